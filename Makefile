@@ -1,0 +1,48 @@
+# Hantile: SG13G2 layout primitives and blocks
+
+PDK_ROOT ?= /opt/pdk
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+CELLS := $(notdir $(wildcard cells/*))
+GDS   := $(CELLS:%=build/gds/%.gds)
+LIB   := $(wildcard hantile/*.tcl)
+
+.PHONY: all deps gds test test-tcl test-magic signoff clean
+.DELETE_ON_ERROR:
+
+all: deps gds signoff
+
+deps:
+	@sh tools/deps.sh
+
+gds: $(GDS)
+
+# one Magic run per cell folder; make -j runs them side by side
+build/gds/%.gds: cells/%/%.tcl $(LIB)
+	@mkdir -p build/gds build/log
+	CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
+	  || { cat build/log/$*.gds.log; exit 1; }
+
+test-tcl:
+	tclsh tests/test_hantile.tcl
+
+test-magic:
+	@mkdir -p build/test
+	$(MAGIC) tests/test_draw.tcl > build/test/draw.log 2>&1; status=$$?; \
+	  grep -E '^(====|draw: )' build/test/draw.log; \
+	  grep -q '^draw: [0-9]* passed, 0 failed' build/test/draw.log && [ $$status -eq 0 ] \
+	  || { cat build/test/draw.log; exit 1; }
+
+signoff: gds
+	signoff run signoff/hantile.toml
+
+test: deps
+	$(MAKE) gds
+	$(MAKE) test-tcl test-magic
+	signoff run signoff/hantile.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,41 @@
+# A PMOS whose P+ is NW.c from the isolated p-well, in an NWell that merges
+# with the ring. nBuLay under that whole NWell keeps it an sg13_lv_pmos.
+
+set nmos [hantile::mos_plan type nmos w 1.0 l 0.13 nf 1]
+set content [hantile::box_um [dict get $nmos bbox]]
+set probe [hantile::iso_well_plan box $content ring_taps {bottom top left}]
+lassign [dict get $probe info hole] hx1 hy1 hx2 hy2
+
+# P+ starts NW.c right of the p-well, centred on it
+set pmos [hantile::mos_plan type pmos w 2.0 l 0.13 nf 2]
+lassign [dict get $pmos info active] ax1 ay1 ax2 ay2
+set dx [expr {$hx2 + [hantile::rule NW.c] - $ax1}]
+set dy [expr {($hy1 + $hy2) / 2 - ($ay1 + $ay2) / 2}]
+set dy [expr {5 * ($dy / 5)}]
+set pmos [hantile::shift $pmos $dx $dy]
+
+# the extension must be wider than pnp.band, or its P+ reads as a pnpMPA
+lassign [lrange [dict get $pmos terminals well] 1 4] wx1 wy1 wx2 wy2
+set wx2 [expr {max($wx2, $wx1 + [hantile::rule pnp.band] + 100)}]
+set extend [hantile::box_um [list $wx1 $wy1 $wx2 $wy2]]
+
+set well [hantile::iso_well box $content ring_taps {bottom top left} extend [list $extend]]
+set n [hantile::draw $nmos]
+set p [hantile::draw $pmos]
+
+lassign [dict get $well bbox] x1 y1 x2 y2
+set gap [expr {[hantile::rule_um NBL.f] + 0.1}]
+set top [expr {$y1 - $gap}]
+set substrate [hantile::tap_strip p [list $x1 [expr {$top - 0.3}] $x2 $top]]
+
+set pins [dict get $n terminals]
+hantile::pin ND [dict get $pins drain] 1
+hantile::pin NG [dict get $pins gate] 2
+hantile::pin NS [dict get $pins source] 3
+set pins [dict get $p terminals]
+hantile::pin PD [dict get $pins drain] 4
+hantile::pin PG [dict get $pins gate] 5
+hantile::pin PS [dict get $pins source] 6
+hantile::pin VNB [dict get $well terminals body] 7
+hantile::pin VPB [dict get $well terminals ring] 8
+hantile::pin VSS [dict get $substrate terminals tap] 9

@@ -1,0 +1,30 @@
+# Magic batch driver: builds cells/$CELL/$CELL.tcl into $OUT/$CELL.gds.
+# Run as: CELL=name OUT=build/gds magic -dnull -noconsole -rcfile <kit magicrc> hantile/build.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root hantile]
+
+proc build_cell {root cell out} {
+    package require hantile
+    set script [file join $root cells $cell $cell.tcl]
+    if {![file exists $script]} {
+        error "no layout script $script"
+    }
+    drc off
+    crashbackups stop
+    cellname create $cell
+    load $cell
+    box values 0 0 0 0
+    source $script
+    file mkdir $out
+    set partial [file join $out $cell.gds.part]
+    gds write $partial
+    file rename -force $partial [file join $out $cell.gds]
+}
+
+if {[catch {build_cell $root $env(CELL) $env(OUT)} problem]} {
+    puts stderr "build of $env(CELL) failed: $problem"
+    exit 1
+}
+puts "built $env(CELL)"
+exit 0

@@ -1,0 +1,144 @@
+# Isolated NMOS well: a p-well over nBuLay with a ptap ring on its own body
+# net, inside an NWell ring with an ntap ring. nBuLay runs under the whole
+# NWell that the ring belongs to, extensions included, so that no P+ in that
+# NWell sits over a narrow band of NWell and nBuLay (Magic reads such a band
+# as a lateral pnp).
+
+namespace eval hantile::isowell {
+    variable defaults [dict create \
+        box        {}   \
+        clearance  0.25 \
+        space      0.40 \
+        ring       0.90 \
+        ring_taps  {bottom top left right} \
+        extend     {}   \
+    ]
+    variable sides {bottom top left right}
+}
+
+# four boxes of the frame between an outer and an inner box
+proc hantile::frame {outer inner} {
+    lassign $outer ox1 oy1 ox2 oy2
+    lassign $inner ix1 iy1 ix2 iy2
+    return [dict create \
+        bottom [list $ox1 $oy1 $ox2 $iy1] \
+        top    [list $ox1 $iy2 $ox2 $oy2] \
+        left   [list $ox1 $iy1 $ix1 $iy2] \
+        right  [list $ix2 $iy1 $ox2 $iy2]]
+}
+
+proc hantile::iso_well_plan {args} {
+    set caller hantile::iso_well
+    set p [params $caller $isowell::defaults $args]
+
+    # parameters
+    if {[dict get $p box] eq {}} {
+        return -code error -errorcode [list HANTILE PARAM box missing] \
+            "$caller: box, the area that the p-well holds, is required"
+    }
+    set content [box_param $caller box [dict get $p box]]
+    set clearance [length $caller clearance [dict get $p clearance]]
+    if {$clearance < [rule Act.b]} {
+        fail $caller clearance Act.b "= [dict get $p clearance] um is below the [rule_um Act.b] um Activ space"
+    }
+    set space [length $caller space [dict get $p space]]
+    if {$space < [rule nmosi.c]} {
+        fail $caller space nmosi.c "= [dict get $p space] um is below the [rule_um nmosi.c] um NWell space to Iso-PWell-Activ"
+    }
+    set ring [length $caller ring [dict get $p ring]]
+    if {$ring < [rule nmosi.d]} {
+        fail $caller ring nmosi.d "= [dict get $p ring] um is below the [rule_um nmosi.d] um NWell-nBuLay ring"
+    }
+    set tap [tap_width]
+    if {$ring < $tap + 2 * [rule NW.e]} {
+        fail $caller ring NW.e "= [dict get $p ring] um cannot enclose its [um $tap] um ntap by [rule_um NW.e] um on both sides"
+    }
+    if {$space + $ring < [rule nmosi.b]} {
+        fail $caller ring nmosi.b "= [dict get $p ring] um with space [dict get $p space] um leaves less than [rule_um nmosi.b] um of nBuLay around the p-well's Activ"
+    }
+    set ringTaps [dict get $p ring_taps]
+    foreach side $ringTaps {
+        if {$side ni $isowell::sides || [llength [lsearch -all -exact $ringTaps $side]] > 1} {
+            return -code error -errorcode [list HANTILE PARAM ring_taps sides] \
+                "$caller: ring_taps = \"$ringTaps\" must list distinct sides among $isowell::sides"
+        }
+    }
+    if {![llength $ringTaps]} {
+        return -code error -errorcode [list HANTILE PARAM ring_taps sides] \
+            "$caller: ring_taps is empty, so the ring would have no tie"
+    }
+
+    # boxes from the inside out
+    set tapInner [grow $content $clearance]
+    set tapOuter [grow $tapInner $tap]
+    set hole [grow $tapOuter $space]
+    set outer [grow $hole $ring]
+
+    set extend {}
+    foreach box [dict get $p extend] {
+        set nm [box_param $caller extend $box]
+        if {[width $nm] < [rule NBL.a] || [height $nm] < [rule NBL.a]} {
+            fail $caller extend NBL.a "box \"$box\" is narrower than the [rule_um NBL.a] um nBuLay width"
+        }
+        # Magic reads P+ in a narrower NWell and nBuLay as a lateral pnp
+        if {[width $nm] <= [rule pnp.band] || [height $nm] <= [rule pnp.band]} {
+            fail $caller extend pnp.band "box \"$box\" is not wider than [rule_um pnp.band] um, so its P+ over NWell and nBuLay extracts as pnpMPA"
+        }
+        lassign $nm x1 y1 x2 y2
+        lassign $outer ox1 oy1 ox2 oy2
+        if {$x2 < $ox1 || $x1 > $ox2 || $y2 < $oy1 || $y1 > $oy2} {
+            fail $caller extend NW.a "box \"$box\" does not touch the ring's NWell"
+        }
+        lappend extend $nm
+    }
+
+    # wells, with nBuLay under the ring and every extension
+    set shapes [list [list dnwell {*}$outer]]
+    foreach box $extend {
+        lappend shapes [list dnwell {*}$box] [list nwell {*}$box]
+    }
+    dict for {side box} [frame $outer $hole] {
+        lappend shapes [list nwell {*}$box]
+    }
+    lappend shapes [list pwell {*}$hole]
+
+    # ptap ring on the body net
+    set terminals [dict create]
+    dict for {side box} [frame $tapOuter $tapInner] {
+        if {$side in {left right}} {
+            lset box 1 [lindex $tapOuter 1]
+            lset box 3 [lindex $tapOuter 3]
+        }
+        lassign [tap_shapes p $box] tapShapes metal
+        lappend shapes {*}$tapShapes
+        dict set terminals body_$side [list metal1 {*}$metal]
+    }
+    dict set terminals body [dict get $terminals body_bottom]
+
+    # ntap ring in the NWell ring, on the chosen sides
+    set inset [expr {5 * (($ring - $tap) / 10)}]
+    set ntapOuter [grow $outer -$inset]
+    set ntapInner [grow $ntapOuter -$tap]
+    set strips [frame $ntapOuter $ntapInner]
+    foreach side $ringTaps {
+        set box [dict get $strips $side]
+        if {$side in {left right}} {
+            lset box 1 [lindex $ntapOuter 1]
+            lset box 3 [lindex $ntapOuter 3]
+        }
+        lassign [tap_shapes n $box] tapShapes metal
+        lappend shapes {*}$tapShapes
+        dict set terminals ring_$side [list metal1 {*}$metal]
+    }
+    dict set terminals ring [dict get $terminals ring_[lindex $ringTaps 0]]
+    dict set terminals well [list pwell {*}$hole]
+
+    set plan [dict create shapes $shapes terminals $terminals \
+        info [dict create hole $hole outer $outer ring $ring content $content]]
+    dict set plan bbox [plan_bbox $plan]
+    return $plan
+}
+
+proc hantile::iso_well {args} {
+    return [draw [iso_well_plan {*}$args]]
+}

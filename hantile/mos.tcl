@@ -1,0 +1,214 @@
+# MOS finger array: sg13_lv_nmos or sg13_lv_pmos with vertical gates,
+# sources tied on Metal1 below, drains on Metal2 across the middle, gates
+# on a poly and Metal1 bar above, and optional body tap strips.
+
+namespace eval hantile::mos {
+    variable defaults [dict create \
+        type    nmos \
+        w       1.0  \
+        l       0.13 \
+        nf      1    \
+        dummies 0    \
+        taps    {}   \
+        origin  {}   \
+    ]
+    variable sides {bottom top left right}
+}
+
+proc hantile::mos_plan {args} {
+    set caller hantile::mos_array
+    set p [params $caller $mos::defaults $args]
+
+    # parameters
+    set type [dict get $p type]
+    if {$type ni {nmos pmos}} {
+        return -code error -errorcode [list HANTILE PARAM type device] \
+            "$caller: type = \"$type\" must be nmos or pmos (sg13_lv_nmos, sg13_lv_pmos)"
+    }
+    set l [length $caller l [dict get $p l]]
+    if {$l < [rule Gat.a]} {
+        fail $caller l Gat.a "= [dict get $p l] um is below the [rule_um Gat.a] um minimum gate length"
+    }
+    set w [length $caller w [dict get $p w]]
+    set wmin [tap_width]
+    if {$w < $wmin} {
+        fail $caller w Cnt.c "= [dict get $p w] um is below [um $wmin] um, the narrowest Activ that holds a contact"
+    }
+    set nf [count $caller nf [dict get $p nf]]
+    set dummies [dict get $p dummies]
+    if {$dummies ni {0 1}} {
+        return -code error -errorcode [list HANTILE PARAM dummies count] \
+            "$caller: dummies = \"$dummies\" must be 0 or 1"
+    }
+    if {$dummies && $nf % 2} {
+        return -code error -errorcode [list HANTILE PARAM nf dummies] \
+            "$caller: nf = $nf must be even with dummies, so both ends are sources and each dummy is shorted"
+    }
+    set taps [dict get $p taps]
+    foreach side $taps {
+        if {$side ni $mos::sides || [llength [lsearch -all -exact $taps $side]] > 1} {
+            return -code error -errorcode [list HANTILE PARAM taps sides] \
+                "$caller: taps = \"$taps\" must list distinct sides among $mos::sides"
+        }
+    }
+
+    # pitches
+    set cut [rule Cnt.a]
+    set enclosure [rule Cnt.c]
+    set toGate [rule Cnt.f]
+    set between [expr {$cut + 2 * $toGate}]
+    set ends [expr {$enclosure + $cut + $toGate}]
+    set strip [expr {[rule V1.a] + 2 * [rule V1.c1]}]
+    set half [expr {$strip / 2}]
+    set endcap [rule M1.c1]
+    set gates [expr {$nf + 2 * $dummies}]
+    set pitch [expr {$l + $between}]
+    set activeX [expr {2 * $ends + $gates * $l + ($gates - 1) * $between}]
+
+    set diffusion [dict get {nmos ndiff pmos pdiff} $type]
+    set contact [dict get {nmos ndc pmos pdc} $type]
+    set shapes [list [list $diffusion 0 0 $activeX $w]]
+
+    # rows above and below the channel
+    set metalTop [expr {$w - $enclosure + $endcap}]
+    set sourceHigh [expr {$w - $metalTop - [rule M1.b]}]
+    set sourceLow [expr {$sourceHigh - 260}]
+    set gateMetalLow [expr {$metalTop + [rule M1.b]}]
+    set gateCutLow [expr {$gateMetalLow + $endcap}]
+    set gateCutHigh [expr {$gateCutLow + $cut}]
+    set gateMetalHigh [expr {$gateCutHigh + $endcap}]
+    set gatePolyLow [expr {$gateCutLow - [rule Cnt.d]}]
+    set gatePolyHigh [expr {$gateCutHigh + [rule Cnt.d]}]
+
+    # gates
+    set gateBoxes {}
+    set gateCuts {}
+    for {set k 0} {$k < $gates} {incr k} {
+        set x1 [expr {$ends + $k * $pitch}]
+        set x2 [expr {$x1 + $l}]
+        if {$l >= $cut + 2 * [rule Cnt.d]} {
+            set cx [list [expr {$x1 + [rule Cnt.d]}] [expr {$x2 - [rule Cnt.d]}]]
+        } else {
+            # centred on the gate, kept on the 5 nm grid
+            set cx1 [expr {$x1 + 5 * round(($l - $cut) / 10.0)}]
+            set cx [list $cx1 [expr {$cx1 + $cut}]]
+        }
+        lassign $cx cx1 cx2
+        set dummy [expr {$dummies && ($k == 0 || $k == $gates - 1)}]
+        if {$dummy} {
+            # dummy gate tied to the source bar through its own pad below
+            set padLow [expr {$sourceLow + 40 - [rule Cnt.d]}]
+            lappend shapes [list poly $x1 $padLow $x2 [expr {$w + [rule Gat.c]}]]
+            lappend shapes [list poly [expr {$cx1 - [rule Cnt.d]}] $padLow \
+                [expr {$cx2 + [rule Cnt.d]}] [expr {$sourceLow + 40 + $cut + [rule Cnt.d]}]]
+            lappend shapes [list pc $cx1 [expr {$sourceLow + 40}] $cx2 [expr {$sourceLow + 40 + $cut}]]
+        } else {
+            lappend shapes [list poly $x1 [expr {-[rule Gat.c]}] $x2 $gatePolyHigh]
+            lappend gateBoxes [list $x1 0 $x2 $w]
+            lappend gateCuts $cx
+        }
+    }
+    set firstCut [lindex $gateCuts 0 0]
+    set lastCut [lindex $gateCuts end 1]
+    lappend shapes [list poly [expr {$firstCut - [rule Cnt.d]}] $gatePolyLow \
+        [expr {$lastCut + [rule Cnt.d]}] $gatePolyHigh]
+    foreach cx $gateCuts {
+        lappend shapes [list pc [lindex $cx 0] $gateCutLow [lindex $cx 1] $gateCutHigh]
+    }
+    set gateMetal [list [expr {$firstCut - $endcap}] $gateMetalLow [expr {$lastCut + $endcap}] $gateMetalHigh]
+    # M1.d asks for 0.09 um2, so a single narrow gate gets a longer bar
+    set short [expr {350 - [width $gateMetal]}]
+    if {$short > 0} {
+        set grow [expr {5 * (($short + 9) / 10)}]
+        lset gateMetal 0 [expr {[lindex $gateMetal 0] - $grow}]
+        lset gateMetal 2 [expr {[lindex $gateMetal 2] + $grow}]
+    }
+    lappend shapes [list metal1 {*}$gateMetal]
+
+    # source and drain columns
+    set middle [expr {5 * round($w / 10.0)}]
+    # Magic's via1 area carries a 5 nm border around the 0.19 um cut
+    set via [expr {[rule V1.a] + 10}]
+    set sources {}
+    set drains {}
+    for {set j 0} {$j <= $gates} {incr j} {
+        if {$j == 0} {
+            set centre [expr {$enclosure + $cut / 2}]
+        } else {
+            set centre [expr {$ends + ($j - 1) * $pitch + $l + $toGate + $cut / 2}]
+        }
+        lappend shapes [list $contact [expr {$centre - $cut / 2}] $enclosure \
+            [expr {$centre + $cut / 2}] [expr {$w - $enclosure}]]
+        set role [expr {($j - $dummies) % 2 ? "drain" : "source"}]
+        if {$j < $dummies || $j > $gates - $dummies} {
+            set role source
+        }
+        if {$role eq "source"} {
+            lappend shapes [list metal1 [expr {$centre - $half}] $sourceLow [expr {$centre + $half}] $metalTop]
+            lappend sources $centre
+        } else {
+            lappend shapes [list metal1 [expr {$centre - $half}] [expr {$w - $metalTop}] [expr {$centre + $half}] $metalTop]
+            lappend shapes [list via1 [expr {$centre - $via / 2}] [expr {$middle - $via / 2}] \
+                [expr {$centre + $via / 2}] [expr {$middle + $via / 2}]]
+            lappend drains $centre
+        }
+    }
+    set sourceMetal [list [expr {[lindex $sources 0] - $half}] $sourceLow [expr {[lindex $sources end] + $half}] $sourceHigh]
+    lappend shapes [list metal1 {*}$sourceMetal]
+    set firstColumn [expr {$enclosure + $cut / 2 - $half}]
+    set drainMetal [list $firstColumn [expr {$middle - 125}] [expr {$activeX - $firstColumn}] [expr {$middle + 125}]]
+    lappend shapes [list metal2 {*}$drainMetal]
+
+    # body taps
+    set terminals [dict create gate [list metal1 {*}$gateMetal] \
+        source [list metal1 {*}$sourceMetal] drain [list metal2 {*}$drainMetal]]
+    set kind [dict get {nmos p pmos n} $type]
+    set tap [tap_width]
+    set low [expr {$sourceLow - [rule M1.b] - 260 - 20}]
+    set high [expr {$gateMetalHigh + [rule M1.b] + 260 + 20}]
+    set yLow [expr {"bottom" in $taps ? $low : $sourceLow}]
+    set yHigh [expr {"top" in $taps ? $high : $gatePolyHigh}]
+    set side [expr {$tap + [rule Act.b] + 40}]
+    set xLow [expr {"left" in $taps ? -$side : 0}]
+    set xHigh [expr {"right" in $taps ? $activeX + $side : $activeX}]
+    set strips [dict create \
+        bottom [list $xLow $low $xHigh [expr {$low + $tap}]] \
+        top    [list $xLow [expr {$high - $tap}] $xHigh $high] \
+        left   [list -$side $yLow [expr {-$side + $tap}] $yHigh] \
+        right  [list [expr {$activeX + $side - $tap}] $yLow [expr {$activeX + $side}] $yHigh]]
+    set first 1
+    foreach name $taps {
+        lassign [tap_shapes $kind [dict get $strips $name]] tapShapes metal
+        lappend shapes {*}$tapShapes
+        dict set terminals body_$name [list metal1 {*}$metal]
+        if {$first} {
+            dict set terminals body [list metal1 {*}$metal]
+            set first 0
+        }
+    }
+
+    # a PMOS sits in its own NWell, NW.c past every P+ and NW.e past every tap
+    if {$type eq "pmos"} {
+        set active {}
+        foreach shape $shapes {
+            if {[lindex $shape 0] in {pdiff nsd}} {
+                lappend active [lrange $shape 1 4]
+            }
+        }
+        set shapes [linsert $shapes 0 [list nwell {*}[grow [union $active] [rule NW.c]]]]
+        dict set terminals well [list nwell {*}[lrange [lindex $shapes 0] 1 4]]
+    }
+
+    set plan [dict create shapes $shapes terminals $terminals \
+        info [dict create type $type w [dict get $p w] l [dict get $p l] nf $nf \
+              dummies $dummies gates $gateBoxes active [list 0 0 $activeX $w]]]
+    dict set plan bbox [plan_bbox $plan]
+    if {[dict get $p origin] ne {}} {
+        set plan [place $caller $plan [dict get $p origin]]
+    }
+    return $plan
+}
+
+proc hantile::mos_array {args} {
+    return [draw [mos_plan {*}$args]]
+}

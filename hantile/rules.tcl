@@ -1,0 +1,65 @@
+# SG13G2 rule values used by the hantile procedures, in um, under their
+# names in "SG13G2 Layout Rules" (Rev. 0.4)
+
+namespace eval hantile::rules {
+    variable values [dict create \
+        grid       0.005 \
+        NW.a       0.62  \
+        NW.c       0.31  \
+        NW.d       0.31  \
+        NW.e       0.24  \
+        NW.f       0.24  \
+        NBL.a      1.00  \
+        NBL.f      0.50  \
+        Act.a      0.15  \
+        Act.b      0.21  \
+        Act.c      0.23  \
+        Gat.a      0.13  \
+        Gat.b      0.18  \
+        Gat.c      0.18  \
+        Gat.d      0.07  \
+        pSD.c      0.18  \
+        pSD.d      0.18  \
+        pSD.j      0.30  \
+        Cnt.a      0.16  \
+        Cnt.b      0.18  \
+        Cnt.c      0.07  \
+        Cnt.d      0.07  \
+        Cnt.e      0.14  \
+        Cnt.f      0.11  \
+        M1.a       0.16  \
+        M1.b       0.18  \
+        M1.c1      0.05  \
+        M1.e.width 0.30  \
+        Mn.a       0.20  \
+        Mn.b       0.21  \
+        Mn.d       0.144 \
+        V1.a       0.19  \
+        V1.c1      0.05  \
+        nmosi.b    1.24  \
+        nmosi.c    0.39  \
+        nmosi.d    0.62  \
+        pnp.band   2.28  \
+    ]
+
+    # entries that are not one rule of the document
+    variable notes [dict create \
+        grid       "drawing grid, section 3.1" \
+        M1.e.width "the line width above which M1.e asks for 0.22 um" \
+        pnp.band   "NWell over nBuLay narrower than this is read from GDS as a pnpMPA around P+ (the kit's Magic cifinput)" \
+    ]
+}
+
+# rule value in nm
+proc hantile::rule {name} {
+    return [expr {round([rule_um $name] * 1000)}]
+}
+
+# rule value in um, as the document gives it
+proc hantile::rule_um {name} {
+    set values $::hantile::rules::values
+    if {![dict exists $values $name]} {
+        error "hantile: no rule named $name in rules.tcl"
+    }
+    return [dict get $values $name]
+}

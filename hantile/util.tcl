@@ -1,0 +1,204 @@
+# Shared helpers: parameters, plans in nm, and painting into Magic
+
+namespace eval hantile {
+    namespace export mos_array mos_plan iso_well iso_well_plan draw pin shift
+}
+
+# Errors carry the procedure, the parameter and the rule, and use the
+# error code {HANTILE PARAM name rule} so tests can match them.
+proc hantile::fail {caller param rule message} {
+    return -code error -errorcode [list HANTILE PARAM $param $rule] \
+        "$caller: $param $message ($rule)"
+}
+
+# Merge key-value arguments over defaults; unknown keys and odd counts stop.
+proc hantile::params {caller defaults arguments} {
+    if {[llength $arguments] % 2} {
+        return -code error -errorcode [list HANTILE PARAM arguments syntax] \
+            "$caller: parameters must come as key value pairs, got \"$arguments\""
+    }
+    set merged $defaults
+    foreach {key value} $arguments {
+        if {![dict exists $defaults $key]} {
+            return -code error -errorcode [list HANTILE PARAM $key unknown] \
+                "$caller: unknown parameter \"$key\" (known: [dict keys $defaults])"
+        }
+        dict set merged $key $value
+    }
+    return $merged
+}
+
+# A length in um, checked and returned in nm on the 5 nm grid
+proc hantile::length {caller param value} {
+    if {![string is double -strict $value]} {
+        fail $caller $param grid "= \"$value\" is not a number in um"
+    }
+    set nm [expr {$value * 1000.0}]
+    set step [rule grid]
+    if {abs($nm / $step - round($nm / $step)) > 1e-6} {
+        fail $caller $param grid "= $value um is off the 0.005 um drawing grid"
+    }
+    return [expr {int(round($nm))}]
+}
+
+proc hantile::count {caller param value {least 1}} {
+    if {![string is integer -strict $value] || $value < $least} {
+        return -code error -errorcode [list HANTILE PARAM $param count] \
+            "$caller: $param = \"$value\" must be a whole number of at least $least"
+    }
+    return $value
+}
+
+# A box {x1 y1 x2 y2} in um, returned in nm
+proc hantile::box_param {caller param value} {
+    if {[llength $value] != 4} {
+        fail $caller $param grid "= \"$value\" is not a box of four coordinates"
+    }
+    set nm {}
+    foreach coordinate $value {
+        lappend nm [length $caller $param $coordinate]
+    }
+    lassign $nm x1 y1 x2 y2
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail $caller $param grid "= \"$value\" is empty or inverted"
+    }
+    return $nm
+}
+
+# box arithmetic in nm
+proc hantile::grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc hantile::union {boxes} {
+    set first 1
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        if {$first} {
+            lassign $box lx ly hx hy
+            set first 0
+            continue
+        }
+        set lx [expr {min($lx, $x1)}]
+        set ly [expr {min($ly, $y1)}]
+        set hx [expr {max($hx, $x2)}]
+        set hy [expr {max($hy, $y2)}]
+    }
+    if {$first} {
+        error "hantile::union: no boxes"
+    }
+    return [list $lx $ly $hx $hy]
+}
+
+proc hantile::width {box} {
+    lassign $box x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+proc hantile::height {box} {
+    lassign $box x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# A plan is a dict: shapes {{type x1 y1 x2 y2} ...}, terminals {name {type x1 y1 x2 y2}},
+# info {...}. Coordinates are nm. bbox is the extent of the shapes.
+proc hantile::plan_bbox {plan} {
+    set boxes {}
+    foreach shape [dict get $plan shapes] {
+        lappend boxes [lrange $shape 1 4]
+    }
+    return [union $boxes]
+}
+
+proc hantile::shift {plan dx dy} {
+    set moved {}
+    foreach shape [dict get $plan shapes] {
+        lassign $shape type x1 y1 x2 y2
+        lappend moved [list $type [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    dict set plan shapes $moved
+    set terminals {}
+    dict for {name terminal} [dict get $plan terminals] {
+        lassign $terminal type x1 y1 x2 y2
+        dict set terminals $name [list $type [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    dict set plan terminals $terminals
+    dict set plan bbox [plan_bbox $plan]
+    return $plan
+}
+
+# Move a plan so that its bbox starts at an origin given in um
+proc hantile::place {caller plan origin} {
+    if {[llength $origin] != 2} {
+        fail $caller origin grid "= \"$origin\" is not a point {x y}"
+    }
+    lassign $origin x y
+    set x [length $caller origin $x]
+    set y [length $caller origin $y]
+    lassign [dict get $plan bbox] x1 y1
+    return [shift $plan [expr {$x - $x1}] [expr {$y - $y1}]]
+}
+
+proc hantile::um {nm} {
+    return [format %.3f [expr {$nm / 1000.0}]]
+}
+
+proc hantile::box_um {box} {
+    set out {}
+    foreach value $box {
+        lappend out [um $value]
+    }
+    return $out
+}
+
+# The plan as the caller sees it: bbox and terminals in um
+proc hantile::result {plan} {
+    set terminals {}
+    dict for {name terminal} [dict get $plan terminals] {
+        dict set terminals $name [list [lindex $terminal 0] {*}[box_um [lrange $terminal 1 4]]]
+    }
+    return [dict create bbox [box_um [dict get $plan bbox]] terminals $terminals \
+        info [dict get $plan info]]
+}
+
+# painting order: wells, diffusion, poly, contacts, then metals upward
+namespace eval hantile {
+    variable order [dict create \
+        dnwell 0 nwell 1 pwell 1 \
+        ndiff 2 pdiff 2 psd 2 nsd 2 \
+        poly 3 \
+        ndc 4 pdc 4 psc 4 nsc 4 pc 4 \
+        metal1 5 via1 6 metal2 7]
+}
+
+proc hantile::by_layer {a b} {
+    variable order
+    return [expr {[dict get $order [lindex $a 0]] - [dict get $order [lindex $b 0]]}]
+}
+
+# Paint a plan into the edit cell with Magic's own commands
+proc hantile::draw {plan} {
+    pushbox
+    foreach shape [lsort -command hantile::by_layer [dict get $plan shapes]] {
+        lassign $shape type x1 y1 x2 y2
+        box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+        paint $type
+    }
+    popbox
+    return [result $plan]
+}
+
+# Label a terminal box (um, as in a result) as a port of the edit cell
+proc hantile::pin {name terminal {index {}}} {
+    lassign $terminal type x1 y1 x2 y2
+    pushbox
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $type
+    if {$index ne {}} {
+        port make $index
+    } else {
+        port make
+    }
+    popbox
+}

@@ -1,0 +1,82 @@
+# The hantile procedures painting in Magic; run with the kit's magicrc
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root hantile]
+package require hantile
+drc off
+crashbackups stop
+
+set counter 0
+proc fresh {} {
+    global counter
+    incr counter
+    cellname create scratch$counter
+    load scratch$counter
+    box values 0 0 0 0
+}
+
+proc extent {} {
+    select top cell
+    set box [box values]
+    select clear
+    return $box
+}
+
+set empty [apply {{} { fresh; extent }}]
+
+# no partial cell after an error
+foreach {name script} {
+    mos-gate-length  {hantile::mos_array l 0.125}
+    mos-width        {hantile::mos_array w 0.295 nf 4 taps {bottom top}}
+    mos-garbled      {hantile::mos_array nf x}
+    mos-dummies      {hantile::mos_array nf 3 dummies 1}
+    iso-ring         {hantile::iso_well box {0 0 2 2} ring 0.615}
+    iso-enclosure    {hantile::iso_well box {0 0 2 2} ring 0.80 space 0.435}
+    iso-pnp          {hantile::iso_well box {0 0 2 2} extend {{3.85 0 6.13 4}}}
+    iso-missing      {hantile::iso_well}
+    tap-narrow       {hantile::tap_strip p {0 0 2 0.295}}
+} {
+    test partial-$name "$script paints nothing" -body {
+        fresh
+        set failed [catch $script]
+        list $failed [expr {[extent] eq $empty}]
+    } -result {1 1}
+}
+
+# what is painted is what the plan says
+foreach {name arguments} {
+    nmos {type nmos w 1.0 nf 2 taps bottom}
+    pmos {type pmos w 2.0 l 0.5 nf 4 dummies 1 taps {top left}}
+} {
+    test drawn-$name "the painted extent is the plan's bbox" -body {
+        fresh
+        set result [hantile::mos_array {*}$arguments]
+        set painted [lmap value [extent] {format %.3f $value}]
+        expr {$painted eq [dict get $result bbox]}
+    } -result 1
+}
+
+test drawn-iso "the isolated well paints its bbox" -body {
+    fresh
+    set result [hantile::iso_well box {0 0 2 1.5}]
+    set painted [lmap value [extent] {format %.3f $value}]
+    expr {$painted eq [dict get $result bbox]}
+} -result 1
+
+test drawn-pin "a pin is a port label on its terminal's layer" -body {
+    fresh
+    set result [hantile::mos_array]
+    hantile::pin G [dict get $result terminals gate] 1
+    select top cell
+    set found [port G index]
+    select clear
+    set found
+} -result 1
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "draw: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

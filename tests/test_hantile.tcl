@@ -1,0 +1,341 @@
+# Plans of the hantile procedures, under plain tclsh
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root hantile]
+package require hantile
+
+# helpers
+proc error_rule {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        return "no error"
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "HANTILE"} {
+        return "foreign error: $message"
+    }
+    return [lrange $code 2 3]
+}
+
+proc shapes_of {plan type} {
+    set found {}
+    foreach shape [dict get $plan shapes] {
+        if {[lindex $shape 0] eq $type} {
+            lappend found [lrange $shape 1 4]
+        }
+    }
+    return $found
+}
+
+proc inside {inner outer {margin 0}} {
+    lassign $inner ix1 iy1 ix2 iy2
+    lassign $outer ox1 oy1 ox2 oy2
+    expr {$ix1 - $ox1 >= $margin && $iy1 - $oy1 >= $margin && $ox2 - $ix2 >= $margin && $oy2 - $iy2 >= $margin}
+}
+
+proc overlaps {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
+}
+
+proc on_grid {plan} {
+    foreach shape [dict get $plan shapes] {
+        foreach value [lrange $shape 1 4] {
+            if {$value % 5} {
+                return $shape
+            }
+        }
+    }
+    return ok
+}
+
+# box arithmetic
+test union-order-1 "union picks the extremes whatever the order" -body {
+    list [hantile::union {{0 0 10 10} {-5 2 3 20}}] [hantile::union {{-5 2 3 20} {0 0 10 10}}]
+} -result {{-5 0 10 20} {-5 0 10 20}}
+
+test union-empty "union of nothing is an error" -body {
+    catch {hantile::union {}}
+} -result 1
+
+# MOS array geometry
+# gates counts dummies; poly is one shape a gate, a pad a dummy, and the gate bar
+foreach {name arguments gates polys} {
+    n1   {type nmos w 1.0 l 0.13 nf 1}                  1 2
+    n4d  {type nmos w 2.0 l 0.13 nf 4 dummies 1}        6 9
+    p3   {type pmos w 0.5 l 0.5 nf 3}                   3 4
+    p4d  {type pmos w 2.0 l 0.5 nf 4 dummies 1}         6 9
+    n1w  {type nmos w 0.3 l 0.135 nf 1 taps bottom}    1 2
+} {
+    set plan [hantile::mos_plan {*}$arguments]
+    set nf [dict get $plan info nf]
+
+    test mos-$name-fingers "one gate a finger, dummies beside" -body {
+        list [llength [dict get $plan info gates]] [llength [shapes_of $plan poly]]
+    } -result [list $nf $polys]
+
+    test mos-$name-contacts "a contact column on every diffusion" -body {
+        set type [expr {[dict get $plan info type] eq "nmos" ? "ndc" : "pdc"}]
+        llength [shapes_of $plan $type]
+    } -result [expr {$gates + 1}]
+
+    test mos-$name-gates-cross "every real gate crosses the Activ" -body {
+        set active [dict get $plan info active]
+        set bad {}
+        foreach gate [dict get $plan info gates] {
+            if {![inside $gate $active]} {lappend bad $gate}
+        }
+        set bad
+    } -result {}
+
+    test mos-$name-terminals "gate, source and drain boxes on their layers, inside the bbox" -body {
+        set out {}
+        foreach name {gate source drain} {
+            set terminal [dict get $plan terminals $name]
+            lappend out [lindex $terminal 0] [inside [lrange $terminal 1 4] [dict get $plan bbox]]
+        }
+        set out
+    } -result {metal1 1 metal1 1 metal2 1}
+
+    test mos-$name-drain-vias "one via on every drain column, all under the drain bar" -body {
+        set drain [lrange [dict get $plan terminals drain] 1 4]
+        set vias [shapes_of $plan via1]
+        set under 0
+        foreach via $vias {
+            incr under [inside $via $drain]
+        }
+        list [llength $vias] $under
+    } -result [list [expr {($nf + 1) / 2}] [expr {($nf + 1) / 2}]]
+
+    test mos-$name-bbox "bbox is the extent of every shape" -body {
+        expr {[dict get $plan bbox] eq [hantile::plan_bbox $plan]}
+    } -result 1
+
+    test mos-$name-grid "every coordinate on the 5 nm grid" -body {
+        on_grid $plan
+    } -result ok
+}
+
+test mos-pmos-nwell "a PMOS NWell encloses P+ by NW.c" -body {
+    set plan [hantile::mos_plan type pmos w 1.0 nf 2 taps {top left}]
+    set well [lrange [dict get $plan terminals well] 1 4]
+    set bad {}
+    foreach box [concat [shapes_of $plan pdiff] [shapes_of $plan nsd]] {
+        if {![inside $box $well [hantile::rule NW.c]]} {lappend bad $box}
+    }
+    set bad
+} -result {}
+
+test mos-nmos-no-nwell "an NMOS draws no NWell" -body {
+    llength [shapes_of [hantile::mos_plan type nmos taps {bottom top}] nwell]
+} -result 0
+
+test mos-taps "a body terminal for each chosen side" -body {
+    set plan [hantile::mos_plan type nmos taps {left bottom}]
+    lsort [lsearch -all -inline [dict keys [dict get $plan terminals]] body*]
+} -result {body body_bottom body_left}
+
+test mos-taps-kind "NMOS taps are psd, PMOS taps nsd" -body {
+    list [llength [shapes_of [hantile::mos_plan type nmos taps {top right}] psd]] \
+         [llength [shapes_of [hantile::mos_plan type pmos taps {top right}] nsd]]
+} -result {2 2}
+
+test mos-no-taps "no taps, no body terminal" -body {
+    dict exists [dict get [hantile::mos_plan] terminals] body
+} -result 0
+
+test mos-origin "origin puts the bbox corner there" -body {
+    lrange [dict get [hantile::mos_plan nf 2 taps bottom origin {3.5 -2}] bbox] 0 1
+} -result {3500 -2000}
+
+test mos-shift "shift moves shapes and terminals alike" -body {
+    set plan [hantile::mos_plan nf 2]
+    set moved [hantile::shift $plan 100 -50]
+    lassign [dict get $plan terminals gate] - x1 y1
+    lassign [dict get $moved terminals gate] - mx1 my1
+    list [expr {$mx1 - $x1}] [expr {$my1 - $y1}]
+} -result {100 -50}
+
+test mos-dummies-shorted "dummy gates reach the source bar, not the gate bar" -body {
+    set plan [hantile::mos_plan nf 2 dummies 1]
+    set source [lrange [dict get $plan terminals source] 1 4]
+    set gate [lrange [dict get $plan terminals gate] 1 4]
+    set onSource 0
+    set onGate 0
+    foreach cut [shapes_of $plan pc] {
+        incr onSource [inside $cut $source]
+        incr onGate [inside $cut $gate]
+    }
+    list $onSource $onGate
+} -result {2 2}
+
+test mos-result-um "result gives um" -body {
+    dict get [hantile::result [hantile::mos_plan origin {0 0}]] bbox
+} -result {0.000 0.000 0.810 1.860}
+
+# MOS array limits, each just past its rule
+foreach {name arguments rule} {
+    l-short       {l 0.125}             {l Gat.a}
+    w-narrow      {w 0.295}             {w Cnt.c}
+    w-offgrid     {w 1.002}             {w grid}
+    l-offgrid     {l 0.1325}            {l grid}
+    w-garbled     {w abc}               {w grid}
+    w-empty       {w {}}                {w grid}
+    type-wrong    {type nfet}           {type device}
+    nf-zero       {nf 0}                {nf count}
+    nf-fraction   {nf 1.5}              {nf count}
+    dummies-two   {dummies 2}           {dummies count}
+    dummies-odd   {nf 3 dummies 1}      {nf dummies}
+    taps-twice    {taps {top top}}      {taps sides}
+    taps-unknown  {taps middle}         {taps sides}
+    unknown-key   {width 1.0}           {width unknown}
+    odd-count     {w}                   {arguments syntax}
+    origin-short  {origin {1}}          {origin grid}
+    origin-off    {origin {0.001 0}}    {origin grid}
+} {
+    test mos-limit-$name "$arguments stops with its rule" -body {
+        error_rule [list hantile::mos_plan {*}$arguments]
+    } -result $rule
+}
+
+foreach {name arguments} {
+    l-least {l 0.13}
+    w-least {w 0.30}
+    dummies-even {nf 2 dummies 1}
+} {
+    test mos-limit-$name "$arguments is within the rules" -body {
+        error_rule [list hantile::mos_plan {*}$arguments]
+    } -result {no error}
+}
+
+test mos-error-names "the message names the parameter and the rule" -body {
+    catch {hantile::mos_plan l 0.12} message
+    list [string match "*l = 0.12*" $message] [string match "*Gat.a*" $message]
+} -result {1 1}
+
+# isolated well geometry
+set content {0 0 2.0 1.5}
+set plan [hantile::iso_well_plan box $content]
+set hole [dict get $plan info hole]
+set outer [dict get $plan info outer]
+
+test iso-ring-width "the NWell ring is the asked width on every side" -body {
+    set widths {}
+    dict for {side box} [hantile::frame $outer $hole] {
+        lappend widths [expr {min([hantile::width $box], [hantile::height $box])}]
+    }
+    set widths
+} -result {900 900 900 900}
+
+test iso-nbulay-under-ring "nBuLay covers the whole ring" -body {
+    set covered 0
+    foreach box [shapes_of $plan dnwell] {
+        incr covered [inside $outer $box]
+    }
+    set covered
+} -result 1
+
+test iso-pwell "the p-well is the ring's hole" -body {
+    shapes_of $plan pwell
+} -result [list $hole]
+
+test iso-ptaps "ptap ring inside the hole, nmosi.c from the NWell" -body {
+    set bad {}
+    foreach box [shapes_of $plan psd] {
+        if {![inside $box $hole [hantile::rule nmosi.c]]} {lappend bad $box}
+    }
+    list [llength [shapes_of $plan psd]] $bad
+} -result {4 {}}
+
+test iso-ntaps "ntap ring NW.e inside the ring NWell" -body {
+    set bad {}
+    set edge [hantile::rule NW.e]
+    foreach box [shapes_of $plan nsd] {
+        if {![inside $box $outer $edge] || [overlaps $box [hantile::grow $hole $edge]]} {
+            lappend bad $box
+        }
+    }
+    list [llength [shapes_of $plan nsd]] $bad
+} -result {4 {}}
+
+test iso-nbulay-enclosure "nBuLay encloses every p-well Activ by nmosi.b" -body {
+    set bad {}
+    foreach box [shapes_of $plan psd] {
+        if {![inside $box $outer [hantile::rule nmosi.b]]} {lappend bad $box}
+    }
+    set bad
+} -result {}
+
+test iso-terminals "body on the ptaps, ring on the ntaps" -body {
+    set body [lrange [dict get $plan terminals body] 1 4]
+    set ring [lrange [dict get $plan terminals ring] 1 4]
+    list [inside $body $hole] [inside $ring $hole] [inside $ring $outer]
+} -result {1 0 1}
+
+test iso-ring-taps "ring taps only on the chosen sides" -body {
+    set plan [hantile::iso_well_plan box $content ring_taps {bottom top left}]
+    list [llength [shapes_of $plan nsd]] [dict exists [dict get $plan terminals] ring_right]
+} -result {3 0}
+
+test iso-extend "an extension gets NWell and nBuLay" -body {
+    set plan [hantile::iso_well_plan box $content extend {{3.0 0 6.0 2.5}}]
+    list [llength [shapes_of $plan dnwell]] [expr {{3000 0 6000 2500} in [shapes_of $plan nwell]}]
+} -result {2 1}
+
+# isolated well limits
+foreach {name arguments rule} {
+    box-missing      {}                                  {box missing}
+    box-garbled      {box {0 0 1}}                       {box grid}
+    box-inverted     {box {1 1 0 0}}                     {box grid}
+    box-words        {box {a b c d}}                     {box grid}
+    ring-narrow      {box {0 0 1 1} ring 0.615}          {ring nmosi.d}
+    ring-no-tap      {box {0 0 1 1} ring 0.775}          {ring NW.e}
+    ring-enclosure   {box {0 0 1 1} ring 0.80 space 0.435} {ring nmosi.b}
+    space-short      {box {0 0 1 1} space 0.385}         {space nmosi.c}
+    clearance-short  {box {0 0 1 1} clearance 0.205}     {clearance Act.b}
+    extend-narrow    {box {0 0 1 1} extend {{2.85 0 3.845 4}}} {extend NBL.a}
+    extend-pnp       {box {0 0 1 1} extend {{2.85 0 5.13 4}}}  {extend pnp.band}
+    extend-pnp-high  {box {0 0 1 1} extend {{2.85 0 6 2.28}}}  {extend pnp.band}
+    extend-apart     {box {0 0 1 1} extend {{30 0 33 4}}}   {extend NW.a}
+    ring-taps-empty  {box {0 0 1 1} ring_taps {}}        {ring_taps sides}
+    ring-taps-wrong  {box {0 0 1 1} ring_taps {inner}}   {ring_taps sides}
+    unknown-key      {box {0 0 1 1} guard 1}             {guard unknown}
+} {
+    test iso-limit-$name "$arguments stops with its rule" -body {
+        error_rule [list hantile::iso_well_plan {*}$arguments]
+    } -result $rule
+}
+
+foreach {name arguments} {
+    ring-least      {box {0 0 1 1} ring 0.80 space 0.44}
+    ring-tap-least  {box {0 0 1 1} ring 0.78 space 0.46}
+    extend-pnp-over {box {0 0 1 1} extend {{2.85 0 5.135 4}}}
+    clearance-least {box {0 0 1 1} clearance 0.21}
+} {
+    test iso-limit-$name "$arguments is within the rules" -body {
+        error_rule [list hantile::iso_well_plan {*}$arguments]
+    } -result {no error}
+}
+
+# tap strip
+foreach {name arguments rule} {
+    narrow  {p {0 0 2 0.295}}  {box Cnt.c}
+    kind    {x {0 0 2 0.3}}    {kind device}
+    garbled {p {0 0 2}}        {box grid}
+} {
+    test tap-limit-$name "tap $arguments stops with its rule" -body {
+        error_rule [list hantile::tap_plan {*}$arguments]
+    } -result $rule
+}
+
+test tap-shapes "a tap is diffusion, contacts and Metal1" -body {
+    lsort [lmap shape [dict get [hantile::tap_plan n {0 0 2 0.3}] shapes] {lindex $shape 0}]
+} -result {metal1 nsc nsd}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "hantile: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

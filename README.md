@@ -1,0 +1,64 @@
+# Hantile
+
+Hantile is a library of layout primitives for the IHP SG13G2 process, written as
+Magic Tcl procedures, and the analog blocks built from them. Every cell has a
+hand-written schematic, a layout script and a small test layout. The first block
+will be a true single-phase clock (TSPC) divide-by-2 whose body terminals are
+pins, so that it runs nominally at 1.2 V and in a low-power mode at 0.8 V with
+0.4 V of forward body bias. The second is a switched-capacitor low-pass filter
+clocked by the divider. The NMOS devices of the divider sit in an isolated
+p-well over nBuLay, drawn by the isolated-well primitive.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | sign-off: the kit's KLayout DRC, Magic extraction and netgen LVS, parasitic extraction, and the benches over corners |
+| Magic 8.3 | draws every layout from the `hantile` package and writes the GDS |
+| ngspice 45 | benches, with the kit's PSP models |
+| KLayout 0.30 and `$PYTHON_EXE` | the kit's DRC deck, own geometric checks |
+| netgen | LVS, run by `signoff` |
+| tclsh 8.6 with tcltest | procedure tests and the Tcl tooling |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | tech files, models, rule decks |
+
+Only a run of `signoff run signoff/hantile.toml` whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
+list in `signoff/pending`, which CI prints.
+
+## Use
+
+    make          # checks the tools, builds every layout, runs signoff
+    make test     # builds from source, runs the tests, then the whole signoff run
+
+`make gds` writes `build/gds/CELL.gds` for every folder under `cells/`, one
+Magic run per cell, so `make -j` builds them side by side. Nothing under
+`build/` is committed.
+
+In Magic, after the kit's magicrc:
+
+    lappend auto_path /path/to/hantile/hantile
+    package require hantile
+    set nmos [hantile::mos_array type nmos w 1.0 l 0.13 nf 2 taps bottom]
+    hantile::iso_well box [dict get $nmos bbox]
+
+Each procedure returns its bounding box and named terminal boxes (gate,
+source, drain, body, ring) in um, so callers connect by name. The `_plan`
+form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`)
+gives the same geometry in nm without painting, which is what the tests under
+plain tclsh use. A parameter outside the rules stops with an error naming the
+parameter and the rule before anything is painted.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `hantile/` | the primitive library; rule values in `hantile/rules.tcl` |
+| `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script) |
+| `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
+| `tests/` | procedure tests, `cases/`, `fixtures/`, `faults/` |
+| `doc/` | design notes, `design_review.rst`, the CI budget |
+| `tools/` | set-up scripts |
+
+Every tool above comes with the machine image of the `chip` kind, not from a
+package. `.ci/run` installs the Debian packages that it needs (tcl, make,
+rsync) where they are missing.

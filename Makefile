@@ -21,9 +21,11 @@ deps:
 gds: $(GDS)
 
 # one Magic run per cell folder; make -j runs them side by side
-build/gds/%.gds: cells/%/%.tcl $(LIB)
+.SECONDEXPANSION:
+build/gds/%.gds: cells/$$*/$$*.tcl $(LIB)
 	@mkdir -p build/gds build/log
-	CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
+	@echo "magic $*"
+	@CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
 	  || { cat build/log/$*.gds.log; exit 1; }
 
 test-tcl:
@@ -31,7 +33,7 @@ test-tcl:
 
 test-magic:
 	@mkdir -p build/test
-	$(MAGIC) tests/test_draw.tcl > build/test/draw.log 2>&1; status=$$?; \
+	@$(MAGIC) tests/test_draw.tcl > build/test/draw.log 2>&1; status=$$?; \
 	  grep -E '^(====|draw: )' build/test/draw.log; \
 	  grep -q '^draw: [0-9]* passed, 0 failed' build/test/draw.log && [ $$status -eq 0 ] \
 	  || { cat build/test/draw.log; exit 1; }
@@ -40,7 +42,7 @@ signoff: gds
 	signoff run signoff/hantile.toml
 
 test: deps
-	$(MAKE) gds
+	$(MAKE) -j4 gds
 	$(MAKE) test-tcl test-magic
 	signoff run signoff/hantile.toml
 

@@ -1,0 +1,54 @@
+CI budget
+=========
+
+CI must end within 60 minutes on two cores. The figures below are measured,
+and each table names the run that made it. The plan's estimate for the
+divider (10 to 30 s for an extracted transient, about 100 runs) is checked
+against the first extracted divider layout, which is not built yet
+(``plan:budget:extracted`` in ``signoff/pending``).
+
+Primitive cells
+---------------
+
+Run: ``bash .ci/run`` in a fresh clone of main at the commit that added the
+six primitive test cells (prim_nmos_1x, prim_nmos_4x, prim_pmos_1x,
+prim_pmos_4x, prim_iso_nmos, prim_iso_pmos_edge), 2026-12-25, on the
+session's 8-core machine. Times are the ones that ``signoff run`` prints for
+each check, and wall-clock time for the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - layouts (``make -j4 gds``)
+     - 1 s
+     - six Magic runs
+   * - procedure tests (tclsh and Magic)
+     - 1 s
+     - 113 cases
+   * - signoff lock
+     - 0 s
+     - no ../shared beside that clone, so N/A there
+   * - signoff spec
+     - 0 s
+     - every row waits for the divider
+   * - signoff lvs
+     - 1 s
+     - six cells
+   * - signoff pex
+     - 1 s
+     - six cells
+   * - signoff drc
+     - 11 s
+     - six cells, the kit's main and maximal decks
+   * - whole ``make test``
+     - 14 s
+     -
+   * - whole ``.ci/run``
+     - 15 s
+     - packages were already present
+
+DRC is the largest item so far, at about 2 s a cell against the 22 s a cell
+that the plan assumed for the kit's deck.

@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The plan was reviewed before any layout existed. This table keeps each
+finding with the case that showed it, what we changed, and the test or run
+that holds the change. A finding whose test belongs to a part that is not
+built yet names its row in ``signoff/pending``.
+
+The first ten rows come from the review of the plan ("Design review of the
+first plan"). Rows 11 and 12 come from a second reading of the plan in which
+nothing was simulated. Both parts concern the divider, which is not built
+yet, so neither case has been run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With VNB open or tied to 0 V the p-well settles between -0.2 and
+       +0.18 V, and the divider still divides 0.5 GHz in low-power mode at
+       all seven corners, so the open tie cannot fail lowpower_500mhz.
+     - high
+     - Three fault entries: open_body_tie_lvs (lvs), open_body_tie_lp
+       (listed as an expected miss, never caught by weakening the design),
+       open_body_tie_bias (the body-current cross-check).
+     - The three faults on the divider layout. Not built:
+       ``plan:fault:open_body_tie_lvs``, ``plan:fault:open_body_tie_lp``,
+       ``plan:fault:open_body_tie_bias``.
+   * - 2
+     - A PMOS at minimum spacing to the isolated p-well has its P+ over a
+       band of NWell and nBuLay narrower than 2.28 um, which Magic reads
+       from GDS as a pnpMPA.
+     - high
+     - ``hantile::iso_well`` draws nBuLay under the ring and under every
+       NWell extension it is given, and refuses an extension not wider than
+       2.28 um (``pnp.band`` in rules.tcl). Our first build of
+       prim_iso_pmos_edge, with a PMOS well 1.94 um wide, extracted as
+       pnpMPA; it now sits in a 2.38 um extension and extracts as
+       sg13_lv_pmos.
+     - LVS of prim_iso_pmos_edge in the signoff run, and the tests
+       ``iso-limit-extend-pnp`` and ``iso-limit-extend-pnp-high``.
+   * - 3
+     - A bisection whose last two steps both pass or both fail makes "the
+       lower divides, the upper does not" fail on a correct search, and a
+       bare edge count calls an output peaking at 0.84 V a division.
+     - high
+     - The fmax search keeps the raw files of its final bracket, and the
+       cross-check applies the bench's whole rule (16 rises and the 10/90
+       swing) to both ends.
+     - Edge-count cross-check and its tests. Not built:
+       ``plan:xcheck:edge_count``, ``plan:bench:fmax``.
+   * - 4
+     - Signed body-pin currents cancel (25.6 nA out of VNB, 39.8 nA into
+       VPB gives 14.2 nA), and a negative figure fails a max-only row.
+     - medium
+     - The bias bench prints each pin's magnitude and their sum, and the
+       datasheet calls the figure a lower bound.
+     - The body-current hand calculation. Not built:
+       ``plan:bench:bias``, ``plan:xcheck:body_current``.
+   * - 5
+     - With a fixed 1 ps step, run time follows simulated time, so the
+       fmin searches alone would take over 11 hours.
+     - high
+     - Every transient sets its maximum step from the input period; fmin
+       bisects on log frequency with a fixed count of steps; bias is a DC
+       operating point; CI is budgeted from measured runs.
+     - The CI budget table in ``doc/ci_budget.rst`` (primitive cells
+       measured). Not built: ``plan:budget:extracted``.
+   * - 6
+     - Once duty is fixed in the buffer, the shrunk clocked NMOS of the
+       second stage still divides at every corner and only duty fails.
+     - high
+     - Two fault entries, shrink_clocked_nmos_divides and
+       shrink_clocked_nmos_duty; a miss is listed, never hidden by resizing.
+     - The two faults. Not built: ``plan:fault:shrink_clocked_nmos_divides``,
+       ``plan:fault:shrink_clocked_nmos_duty``.
+   * - 7
+     - Widening the dynamic-node devices to fix duty makes the precharged
+       node sag at ff and 125 C in low-power mode, and fmin fails.
+     - high
+     - Duty is set in the static buffer; the second stage's evaluate NMOS
+       and the third stage's PMOS stay narrow or long; every sizing change
+       reruns fmin at low-power ff_hot.
+     - fmin_lowpower at ff_hot in signoff. Not built:
+       ``hantile:spec:fmin_lowpower``, ``plan:study:crossings``.
+   * - 8
+     - At the divider's rate the filter switch's R_on C1 exceeds the phase
+       (-64 % corner error), and switch parasitics add about 3 fF to C1.
+     - medium
+     - fs = 50 MHz, R_on C1 at most a seventh of a phase, switch node
+       capacitance at most 1 % of C1, prediction from total extracted
+       node capacitance.
+     - lpf_corner and its hand calculation. Not built:
+       ``plan:stretch:lpf_corner``, ``plan:xcheck:filter_corner``.
+   * - 9
+     - At ff and 125 C an off transmission gate leaks 4.2 to 9.1 nA, so
+       1 mV of droop in 1 us needs picofarads of C2 per um of switch.
+     - medium
+     - The hold bench is stated, and C2 or a T-switch is sized from it; the
+       row is stretch, so a miss is printed with its best figure.
+     - lpf_droop. Not built: ``plan:stretch:lpf_droop``,
+       ``plan:bench:lpf_hold``.
+   * - 10
+     - The kit generates nBuLay 1 um inside a wide NWell, not outside; the
+       rules document and the kit's deck disagree on running LU.b.
+     - low
+     - The area margin is taken from the drawn nBuLay; LU.b is measured by
+       our own check.
+     - The latch-up check. Not built: ``plan:check:latchup``.
+   * - 11
+     - A slow clock edge (a 100 MHz full-swing sine spends about 1 ns
+       between 0.4 and 0.8 V) leaves every clocked device on at once, and
+       the three stages with their feedback may oscillate and toggle Q
+       several times on one edge. Every bench uses 30 ps edges.
+     - not yet known
+     - Not run: the divider is not built. Its port table in
+       ``doc/tspc_div2.rst`` asks for a clock edge no slower than a figure
+       still to be measured, and the case will be an edge-time sweep at
+       every corner in both modes. A clock buffer inside the cell is the
+       fix if a sine fails.
+     - ``plan:case:clock_edge``.
+   * - 12
+     - Changing mode in the wrong pin order (VPB lowered to 0.4 V before
+       VDD leaves 1.2 V) forward-biases the PMOS sources by 0.8 V, which an
+       ideal junction turns into milliamps and possibly latch-up.
+     - not yet known
+     - Not run. The rule is written into the port table of
+       ``doc/tspc_div2.rst``: VDD - VPB and VNB - VSS stay at or below
+       0.4 V and VNB stays at or below VPB at all times, power-up included.
+     - ``plan:case:mode_order``.

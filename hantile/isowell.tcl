@@ -16,17 +16,6 @@ namespace eval hantile::isowell {
     variable sides {bottom top left right}
 }
 
-# four boxes of the frame between an outer and an inner box
-proc hantile::frame {outer inner} {
-    lassign $outer ox1 oy1 ox2 oy2
-    lassign $inner ix1 iy1 ix2 iy2
-    return [dict create \
-        bottom [list $ox1 $oy1 $ox2 $iy1] \
-        top    [list $ox1 $iy2 $ox2 $oy2] \
-        left   [list $ox1 $iy1 $ix1 $iy2] \
-        right  [list $ix2 $iy1 $ox2 $iy2]]
-}
-
 proc hantile::iso_well_plan {args} {
     set caller hantile::iso_well
     set p [params $caller $isowell::defaults $args]
@@ -102,34 +91,15 @@ proc hantile::iso_well_plan {args} {
     }
     lappend shapes [list pwell {*}$hole]
 
-    # ptap ring on the body net
-    set terminals [dict create]
-    dict for {side box} [frame $tapOuter $tapInner] {
-        if {$side in {left right}} {
-            lset box 1 [lindex $tapOuter 1]
-            lset box 3 [lindex $tapOuter 3]
-        }
-        lassign [tap_shapes p $box] tapShapes metal
-        lappend shapes {*}$tapShapes
-        dict set terminals body_$side [list metal1 {*}$metal]
-    }
+    # ptap ring on the body net, ntap ring inside the NWell ring
+    lassign [tap_ring p $tapOuter $tap $isowell::sides body] tapShapes terminals
+    lappend shapes {*}$tapShapes
     dict set terminals body [dict get $terminals body_bottom]
 
-    # ntap ring in the NWell ring, on the chosen sides
     set inset [expr {5 * (($ring - $tap) / 10)}]
-    set ntapOuter [grow $outer -$inset]
-    set ntapInner [grow $ntapOuter -$tap]
-    set strips [frame $ntapOuter $ntapInner]
-    foreach side $ringTaps {
-        set box [dict get $strips $side]
-        if {$side in {left right}} {
-            lset box 1 [lindex $ntapOuter 1]
-            lset box 3 [lindex $ntapOuter 3]
-        }
-        lassign [tap_shapes n $box] tapShapes metal
-        lappend shapes {*}$tapShapes
-        dict set terminals ring_$side [list metal1 {*}$metal]
-    }
+    lassign [tap_ring n [grow $outer -$inset] $tap $ringTaps ring] tapShapes ringTerminals
+    lappend shapes {*}$tapShapes
+    set terminals [dict merge $terminals $ringTerminals]
     dict set terminals ring [dict get $terminals ring_[lindex $ringTaps 0]]
     dict set terminals well [list pwell {*}$hole]
 

@@ -23,6 +23,26 @@ proc hantile::tap_shapes {kind box} {
     return [list $shapes $metal]
 }
 
+# Tap strips of a given width just inside an outer box (nm), on the chosen
+# sides; left and right run the full height. Returns shapes and terminals
+# named PREFIX_SIDE.
+proc hantile::tap_ring {kind outer width sides prefix} {
+    set strips [frame $outer [grow $outer -$width]]
+    set shapes {}
+    set terminals [dict create]
+    foreach side $sides {
+        set box [dict get $strips $side]
+        if {$side in {left right}} {
+            lset box 1 [lindex $outer 1]
+            lset box 3 [lindex $outer 3]
+        }
+        lassign [tap_shapes $kind $box] tapShapes metal
+        lappend shapes {*}$tapShapes
+        dict set terminals ${prefix}_$side [list metal1 {*}$metal]
+    }
+    return [list $shapes $terminals]
+}
+
 # narrowest tap diffusion that holds a contact
 proc hantile::tap_width {} {
     return [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]

@@ -101,6 +101,17 @@ proc hantile::height {box} {
     return [expr {$y2 - $y1}]
 }
 
+# four boxes of the frame between an outer and an inner box
+proc hantile::frame {outer inner} {
+    lassign $outer ox1 oy1 ox2 oy2
+    lassign $inner ix1 iy1 ix2 iy2
+    return [dict create \
+        bottom [list $ox1 $oy1 $ox2 $iy1] \
+        top    [list $ox1 $iy2 $ox2 $oy2] \
+        left   [list $ox1 $iy1 $ix1 $iy2] \
+        right  [list $ix2 $iy1 $ox2 $iy2]]
+}
+
 # A plan is a dict: shapes {{type x1 y1 x2 y2} ...}, terminals {name {type x1 y1 x2 y2}},
 # info {...}. Coordinates are nm. bbox is the extent of the shapes.
 proc hantile::plan_bbox {plan} {
@@ -187,6 +198,17 @@ proc hantile::draw {plan} {
     }
     popbox
     return [result $plan]
+}
+
+# Label several terminals of a result as ports: pairs of pin name and
+# terminal name, numbered from first. Returns the next free index.
+proc hantile::pins {result pairs {first 1}} {
+    set index $first
+    foreach {name terminal} $pairs {
+        pin $name [dict get $result terminals $terminal] $index
+        incr index
+    }
+    return $index
 }
 
 # Label a terminal box (um, as in a result) as a port of the edit cell

@@ -10,10 +10,6 @@ set gap [expr {[hantile::rule_um NBL.f] + 0.1}]
 set top [expr {$y1 - $gap}]
 set substrate [hantile::tap_strip p [list $x1 [expr {$top - 0.3}] $x2 $top]]
 
-set pins [dict get $device terminals]
-hantile::pin D [dict get $pins drain] 1
-hantile::pin G [dict get $pins gate] 2
-hantile::pin S [dict get $pins source] 3
-hantile::pin VNB [dict get $well terminals body] 4
-hantile::pin VPB [dict get $well terminals ring] 5
-hantile::pin VSS [dict get $substrate terminals tap] 6
+set next [hantile::pins $device {D drain G gate S source}]
+set next [hantile::pins $well {VNB body VPB ring} $next]
+hantile::pins $substrate {VSS tap} $next

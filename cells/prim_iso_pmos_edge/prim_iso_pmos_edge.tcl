@@ -28,14 +28,7 @@ set gap [expr {[hantile::rule_um NBL.f] + 0.1}]
 set top [expr {$y1 - $gap}]
 set substrate [hantile::tap_strip p [list $x1 [expr {$top - 0.3}] $x2 $top]]
 
-set pins [dict get $n terminals]
-hantile::pin ND [dict get $pins drain] 1
-hantile::pin NG [dict get $pins gate] 2
-hantile::pin NS [dict get $pins source] 3
-set pins [dict get $p terminals]
-hantile::pin PD [dict get $pins drain] 4
-hantile::pin PG [dict get $pins gate] 5
-hantile::pin PS [dict get $pins source] 6
-hantile::pin VNB [dict get $well terminals body] 7
-hantile::pin VPB [dict get $well terminals ring] 8
-hantile::pin VSS [dict get $substrate terminals tap] 9
+set next [hantile::pins $n {ND drain NG gate NS source}]
+set next [hantile::pins $p {PD drain PG gate PS source} $next]
+set next [hantile::pins $well {VNB body VPB ring} $next]
+hantile::pins $substrate {VSS tap} $next

@@ -15,7 +15,7 @@ proc build_cell {root cell out} {
     cellname create $cell
     load $cell
     box values 0 0 0 0
-    source $script
+    uplevel #0 [list source $script]
     file mkdir $out
     set partial [file join $out $cell.gds.part]
     gds write $partial

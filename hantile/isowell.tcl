@@ -11,6 +11,7 @@ namespace eval hantile::isowell {
         space      0.40 \
         ring       0.90 \
         ring_taps  {bottom top left right} \
+        ptap_sides {bottom top left right} \
         extend     {}   \
     ]
     variable sides {bottom top left right}
@@ -57,10 +58,25 @@ proc hantile::iso_well_plan {args} {
             "$caller: ring_taps is empty, so the ring would have no tie"
     }
 
-    # boxes from the inside out
-    set tapInner [grow $content $clearance]
-    set tapOuter [grow $tapInner $tap]
-    set hole [grow $tapOuter $space]
+    set ptapSides [dict get $p ptap_sides]
+    foreach side $ptapSides {
+        if {$side ni $isowell::sides || [llength [lsearch -all -exact $ptapSides $side]] > 1} {
+            return -code error -errorcode [list HANTILE PARAM ptap_sides sides] \
+                "$caller: ptap_sides = \"$ptapSides\" must list distinct sides among $isowell::sides"
+        }
+    }
+    if {"bottom" ni $ptapSides} {
+        return -code error -errorcode [list HANTILE PARAM ptap_sides sides] \
+            "$caller: ptap_sides = \"$ptapSides\" must hold bottom, where the body terminal is"
+    }
+
+    # boxes from the inside out; a side without ptaps keeps only the space
+    set tapOuter [grow $content [expr {$clearance + $tap}]]
+    set hole {}
+    foreach side {left bottom right top} index {0 1 2 3} sign {-1 -1 1 1} {
+        set margin [expr {$side in $ptapSides ? $clearance + $tap + $space : $space}]
+        lappend hole [expr {[lindex $content $index] + $sign * $margin}]
+    }
     set outer [grow $hole $ring]
 
     set extend {}
@@ -91,8 +107,15 @@ proc hantile::iso_well_plan {args} {
     }
     lappend shapes [list pwell {*}$hole]
 
-    # ptap ring on the body net, ntap ring inside the NWell ring
-    lassign [tap_ring p $tapOuter $tap $isowell::sides body] tapShapes terminals
+    # ptap ring on the body net; a side strip stops at the content where
+    # its neighbour side has no ptaps, to stay nmosi.c from the NWell
+    set trimmed $tapOuter
+    foreach side {left right top} index {0 2 3} {
+        if {$side ni $ptapSides} {
+            lset trimmed $index [lindex $content $index]
+        }
+    }
+    lassign [tap_ring p $trimmed $tap $ptapSides body] tapShapes terminals
     lappend shapes {*}$tapShapes
     dict set terminals body [dict get $terminals body_bottom]
 

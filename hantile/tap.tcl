@@ -12,13 +12,8 @@ proc hantile::tap_shapes {kind box} {
                   [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]]
     lassign $cut cx1 cy1 cx2 cy2
 
-    # Metal1 runs 50 nm past the cuts on the strip's long axis only, so
-    # the strip stays as wide as its diffusion allows.
-    if {$x2 - $x1 >= $y2 - $y1} {
-        set metal [list [expr {$cx1 - $endcap}] $cy1 [expr {$cx2 + $endcap}] $cy2]
-    } else {
-        set metal [list $cx1 [expr {$cy1 - $endcap}] $cx2 [expr {$cy2 + $endcap}]]
-    }
+    # Metal1 50 nm past the cuts all round, so a via1 can land on it
+    set metal [grow $cut $endcap]
     set shapes [list [list $diffusion {*}$box] [list $contact {*}$cut] [list metal1 {*}$metal]]
     return [list $shapes $metal]
 }

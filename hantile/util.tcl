@@ -122,21 +122,87 @@ proc hantile::plan_bbox {plan} {
     return [union $boxes]
 }
 
-proc hantile::shift {plan dx dy} {
+# Apply a box map (a command prefix taking and returning a box) to every
+# shape, terminal and box-valued info entry of a plan
+proc hantile::transform {plan map} {
     set moved {}
     foreach shape [dict get $plan shapes] {
-        lassign $shape type x1 y1 x2 y2
-        lappend moved [list $type [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        lappend moved [list [lindex $shape 0] {*}[{*}$map [lrange $shape 1 4]]]
     }
     dict set plan shapes $moved
     set terminals {}
     dict for {name terminal} [dict get $plan terminals] {
-        lassign $terminal type x1 y1 x2 y2
-        dict set terminals $name [list $type [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+        dict set terminals $name [list [lindex $terminal 0] {*}[{*}$map [lrange $terminal 1 4]]]
     }
     dict set plan terminals $terminals
+    foreach key {active hole outer content nbox pwell} {
+        if {[dict exists $plan info $key]} {
+            dict set plan info $key [{*}$map [dict get $plan info $key]]
+        }
+    }
+    if {[dict exists $plan info gates]} {
+        dict set plan info gates [lmap box [dict get $plan info gates] {{*}$map $box}]
+    }
     dict set plan bbox [plan_bbox $plan]
     return $plan
+}
+
+proc hantile::moved {dx dy box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc hantile::mirrored {box} {
+    lassign $box x1 y1 x2 y2
+    return [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+}
+
+proc hantile::shift {plan dx dy} {
+    return [transform $plan [list hantile::moved $dx $dy]]
+}
+
+# mirror about y = 0
+proc hantile::flip {plan} {
+    return [transform $plan hantile::mirrored]
+}
+
+# Join plans into one: shapes add up, terminals of each plan get its prefix
+proc hantile::merge {args} {
+    set shapes {}
+    set terminals [dict create]
+    foreach {prefix plan} $args {
+        lappend shapes {*}[dict get $plan shapes]
+        dict for {name terminal} [dict get $plan terminals] {
+            dict set terminals $prefix$name $terminal
+        }
+    }
+    set plan [dict create shapes $shapes terminals $terminals info [dict create]]
+    dict set plan bbox [plan_bbox $plan]
+    return $plan
+}
+
+# Metal2 path of 0.29 um through the points {x y} (nm), with a via1 at each
+# end. Each end must land on Metal1 at least 0.29 um across in one
+# direction and 0.21 um in the other (a contact strip or a rail).
+proc hantile::m2_link {points} {
+    set half 145
+    set shapes {}
+    foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
+        lassign $from x1 y1
+        lassign $to x2 y2
+        lappend shapes [list metal2 [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]]
+    }
+    foreach end [list [lindex $points 0] [lindex $points end]] {
+        lassign $end x y
+        lappend shapes [list via1 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]
+    }
+    return $shapes
+}
+
+proc hantile::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {5 * (($x1 + $x2) / 10)}] [expr {5 * (($y1 + $y2) / 10)}]]
 }
 
 # Move a plan so that its bbox starts at an origin given in um

@@ -38,12 +38,14 @@ test-magic:
 	  grep -q '^draw: [0-9]* passed, 0 failed' build/test/draw.log && [ $$status -eq 0 ] \
 	  || { cat build/test/draw.log; exit 1; }
 
+include checks/checks.mk
+
 signoff: gds
 	signoff run signoff/hantile.toml
 
 test: deps
 	$(MAKE) -j4 gds
-	$(MAKE) test-tcl test-magic
+	$(MAKE) test-tcl test-magic test-rings check-rings
 	signoff run signoff/hantile.toml
 
 clean:

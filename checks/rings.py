@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# Isolation ring check, rule nmosi.d of "SG13G2 Layout Rules" (section 6.5)
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+NWELL = (31, 0)
+NBULAY = (32, 0)
+ACTIV = (1, 0)
+
+RING_MIN = 0.62
+GRID = 0.005
+
+# bisection over 2**12 grid steps, so widths up to 20.48 um
+SEARCH_STEPS = 12
+
+CELL_NAME = re.compile(r"[A-Za-z0-9_$.-]+$")
+COUNT = re.compile(r"[0-9]+$")
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_declarations(path):
+    counts = {}
+    problems = []
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        return counts, [f"cannot read {path} ({error})"]
+
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2 or not CELL_NAME.match(fields[0]) or not COUNT.match(fields[1]):
+            problems.append(f"{path}:{number}: expected CELL COUNT, got \"{line.strip()}\"")
+            continue
+        cell, count = fields[0], int(fields[1])
+        if cell in counts:
+            problems.append(f"{path}:{number}: {cell} is declared twice")
+            continue
+        counts[cell] = count
+
+    if not counts and not problems:
+        problems.append(f"{path} declares no cell")
+    return counts, problems
+
+
+def load_cell(path, name):
+    if not path.is_file():
+        raise CheckError(f"no file {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CheckError(f"cannot read {path} ({str(error).strip()})")
+    cell = layout.cell(name)
+    if cell is None:
+        raise CheckError(f"{path} has no cell {name}")
+    if cell.bbox().empty():
+        raise CheckError(f"cell {name} in {path} holds no shapes")
+    return layout, cell
+
+
+def flat_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return kdb.Region()
+    region = kdb.Region(cell.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def find_wells(layout, cell):
+    nwell = flat_region(layout, cell, NWELL)
+    nbulay = flat_region(layout, cell, NBULAY)
+    activ = flat_region(layout, cell, ACTIV)
+    ring = nwell & nbulay
+
+    # Iso-PWell-Activ is Activ AND nBuLay AND PWell, and PWell is all that is
+    # not NWell. nBuLay outside the ring with no Activ on it (nmosi.b often
+    # asks for some) is open to the substrate and is no isolated well.
+    wells = []
+    bare = []
+    for polygon in (nbulay - nwell).each_merged():
+        region = kdb.Region(polygon)
+        if (region & activ).is_empty():
+            bare.append(polygon.bbox())
+        else:
+            wells.append(region)
+    wells.sort(key=lambda region: (region.bbox().left, region.bbox().bottom))
+    return wells, bare, ring
+
+
+def covered(well, ring, size):
+    # Sizing mode 2 keeps square corners, so a Manhattan ring must fill its
+    # corners to the full width. Modes 0 and 1 chamfer them and would miss a
+    # notch cut into the outer corner of the ring.
+    zone = well.sized(size, size, 2) - well
+    return (zone - ring).is_empty()
+
+
+def ring_width(well, ring, step):
+    # zone grows with size, so covered() is monotonic
+    high = step << SEARCH_STEPS
+    window = well.bbox().enlarged(high + step, high + step)
+    ring = ring & kdb.Region(window)
+    if covered(well, ring, high):
+        return high, True
+    low = 0
+    for _ in range(SEARCH_STEPS):
+        middle = (low + high) // 2
+        if covered(well, ring, middle):
+            low = middle
+        else:
+            high = middle
+    return low, False
+
+
+def um(value):
+    return f"{value:.3f}"
+
+
+def check_cell(path, counts, declarations_ok, declarations_path):
+    name = path.stem
+    lines = []
+    try:
+        layout, cell = load_cell(path, name)
+    except CheckError as error:
+        return False, [f"{name}: FAIL, {error}"]
+
+    dbu = layout.dbu
+    step = round(GRID / dbu)
+    if step < 1 or abs(step * dbu - GRID) > 1e-9:
+        return False, [f"{name}: FAIL, database unit {dbu} um does not divide the {GRID} um grid"]
+    minimum = round(RING_MIN / GRID) * step
+
+    wells, bare, ring = find_wells(layout, cell)
+
+    for box in bare:
+        box = box.to_dtype(dbu)
+        lines.append(f"{name}: nBuLay outside NWell at ({um(box.left)}, {um(box.bottom)}) "
+                     f"to ({um(box.right)}, {um(box.top)}) holds no Activ, not an isolated well")
+
+    worst = None
+    for index, well in enumerate(wells, 1):
+        width, capped = ring_width(well, ring, step)
+        good = width >= minimum
+        box = well.bbox().to_dtype(dbu)
+        shown = f"at least {um(width * dbu)}" if capped else um(width * dbu)
+        lines.append(f"{name} well {index}: p-well ({um(box.left)}, {um(box.bottom)}) "
+                     f"to ({um(box.right)}, {um(box.top)}), ring {shown} um, "
+                     f"{'PASS' if good else 'FAIL'}")
+        worst = width if worst is None else min(worst, width)
+
+    def wells_text(count):
+        return f"{count} isolated well{'' if count == 1 else 's'}"
+
+    reasons = []
+    if not declarations_ok:
+        reasons.append(f"declarations in {declarations_path} are unusable")
+    elif name not in counts:
+        reasons.append(f"not declared in {declarations_path}")
+    elif len(wells) != counts[name]:
+        reasons.append(f"{wells_text(len(wells))} found, {counts[name]} declared")
+    if worst is not None and worst < minimum:
+        reasons.append(f"ring below {um(RING_MIN)} um")
+
+    passed = not reasons
+    if passed:
+        summary = f"{wells_text(len(wells))} as declared"
+    else:
+        summary = ", ".join(reasons)
+    if worst is not None:
+        summary += f", worst ring {um(worst * dbu)} um"
+    lines.append(f"{name}: {'PASS' if passed else 'FAIL'}, {summary}")
+    return passed, lines
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Fail unless an NWell and nBuLay ring of at least 0.62 um (nmosi.d) "
+                    "encloses every isolated p-well. The top cell is the file stem.")
+    parser.add_argument("--cells", required=True,
+                        help="declarations, one \"CELL COUNT\" a line, COUNT isolated wells")
+    parser.add_argument("gds", nargs="+", type=Path)
+    arguments = parser.parse_args()
+
+    counts, problems = read_declarations(arguments.cells)
+    for problem in problems:
+        print(f"rings: {problem}")
+
+    passed = failed = 0
+    for path in arguments.gds:
+        try:
+            good, lines = check_cell(path, counts, not problems, arguments.cells)
+        except Exception as error:
+            good, lines = False, [f"{path.stem}: FAIL, check crashed ({type(error).__name__}: {error})"]
+        print("\n".join(lines), flush=True)
+        if good:
+            passed += 1
+        else:
+            failed += 1
+
+    print(f"rings: {passed} passed, {failed} failed")
+    return 0 if failed == 0 and not problems else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

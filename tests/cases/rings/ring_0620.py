@@ -1,0 +1,2 @@
+# exactly nmosi.d
+well(0, 0, ring=0.62)

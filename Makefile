@@ -4,16 +4,17 @@ PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
+SHELL    := /bin/bash
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 CELLS := $(notdir $(wildcard cells/*))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
 
-.PHONY: all deps gds test test-tcl test-magic signoff clean
+.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
-all: deps gds signoff
+all: deps gds signoff xcheck datasheet
 
 deps:
 	@sh tools/deps.sh
@@ -40,13 +41,28 @@ test-magic:
 
 include checks/checks.mk
 
+test-xcheck:
+	$(PYTHON_EXE) tests/test_xcheck.py
+
+# cross-checks read the last signoff run
+xcheck:
+	@mkdir -p build/xcheck
+	@set -o pipefail; $(PYTHON_EXE) xcheck/inv_delay.py | tee build/xcheck/inv_delay.txt
+
+test-datasheet:
+	tclsh tests/test_datasheet.tcl
+
+datasheet: xcheck
+	tclsh char/datasheet.tcl
+
 signoff: gds
 	signoff run signoff/hantile.toml
 
 test: deps
 	$(MAKE) -j4 gds
-	$(MAKE) test-tcl test-magic test-rings check-rings
+	$(MAKE) test-tcl test-magic test-rings test-xcheck test-datasheet check-rings
 	signoff run signoff/hantile.toml
+	$(MAKE) xcheck
 
 clean:
 	rm -rf build

@@ -37,6 +37,11 @@ foreach {name script} {
     iso-pnp          {hantile::iso_well box {0 0 2 2} extend {{3.85 0 6.13 4}}}
     iso-missing      {hantile::iso_well}
     tap-narrow       {hantile::tap_strip p {0 0 2 0.295}}
+    guard-space      {hantile::guard_ring kind n box {0 0 2 2} space 0.545}
+    row-nodes        {hantile::mos_row gates {a b} nodes {x y}}
+    inverter-width   {hantile::inverter wn 0.295}
+    stage-length     {hantile::tspc_stage stage 2 ln {0.13 0.125}}
+    stage-unknown    {hantile::tspc_stage stage 4}
 } {
     test partial-$name "$script paints nothing" -body {
         fresh

@@ -334,6 +334,198 @@ test tap-shapes "a tap is diffusion, contacts and Metal1" -body {
     lsort [lmap shape [dict get [hantile::tap_plan n {0 0 2 0.3}] shapes] {lindex $shape 0}]
 } -result {metal1 nsc nsd}
 
+# plan transforms
+test flip-twice "flipping twice gives the plan back" -body {
+    set plan [hantile::mos_plan nf 2 taps bottom]
+    expr {[hantile::flip [hantile::flip $plan]] eq $plan}
+} -result 1
+
+test flip-mirror "flip mirrors about y = 0" -body {
+    set plan [hantile::mos_plan]
+    lassign [dict get $plan bbox] x1 y1 x2 y2
+    expr {[dict get [hantile::flip $plan] bbox] eq [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]}
+} -result 1
+
+test merge-prefix "merged terminals carry their prefix" -body {
+    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan] b_ [hantile::tap_plan p {0 0 1 0.3}]] terminals]]
+} -result {a_drain a_gate a_source b_tap}
+
+test m2-link "a link is one Metal2 piece a leg and a via at each end" -body {
+    set shapes [hantile::m2_link {{0 0} {0 1000} {2000 1000}}]
+    lmap shape $shapes {lindex $shape 0}
+} -result {metal2 metal2 via1 via1}
+
+# MOS row
+test row-gates "one pad a gate, named" -body {
+    set plan [hantile::mos_row_plan gates {a b c} nodes {n1 n2 n3 n4}]
+    list [llength [dict get $plan info gates]] [lsort [dict keys [dict get $plan terminals]]]
+} -result {3 {a b c n1 n1_0 n2 n2_1 n3 n3_2 n4 n4_3}}
+
+test row-rail "a rail node joins a bar below the row" -body {
+    set plan [hantile::mos_row_plan gates {a b} nodes {x y vss} rail vss]
+    lassign [dict get $plan terminals vss] layer - y1 - y2
+    list $layer [expr {$y2 < 0}] [dict exists [dict get $plan terminals] vss_2]
+} -result {metal1 1 1}
+
+test row-lengths "each gate its own length" -body {
+    set plan [hantile::mos_row_plan gates {a b} nodes {x y z} l {0.13 0.5}]
+    lmap gate [dict get $plan info gates] {hantile::width $gate}
+} -result {130 500}
+
+test row-pads-apart "neighbouring gate pads keep M1.b" -body {
+    set plan [hantile::mos_row_plan gates {a b} nodes {x y z}]
+    lassign [dict get $plan terminals a] - - - ax2
+    lassign [dict get $plan terminals b] - bx1
+    expr {$bx1 - $ax2 >= [hantile::rule M1.b]}
+} -result 1
+
+test row-grid "every coordinate on the 5 nm grid" -body {
+    on_grid [hantile::mos_row_plan type pmos gates {a b} nodes {x y z} l {0.135 0.145} rail z]
+} -result ok
+
+foreach {name arguments rule} {
+    nodes-short   {gates {a b} nodes {x y}}              {nodes count}
+    gates-empty   {gates {} nodes {x}}                   {gates count}
+    l-count       {gates {a b} nodes {x y z} l {0.13 0.13 0.13}} {l count}
+    l-short       {gates {a b} nodes {x y z} l {0.13 0.125}}     {l Gat.a}
+    rail-unknown  {rail vdd}                             {rail count}
+    w-narrow      {w 0.295}                              {w Cnt.c}
+    type-wrong    {type nfet}                            {type device}
+} {
+    test row-limit-$name "$arguments stops with its rule" -body {
+        error_rule [list hantile::mos_row_plan {*}$arguments]
+    } -result $rule
+}
+
+# guard rings
+test guard-p "a P+ ring is four psd strips, space from the box" -body {
+    set plan [hantile::guard_ring_plan kind p box {0 0 2 1} space 0.3]
+    set strips [shapes_of $plan psd]
+    list [llength $strips] [llength [shapes_of $plan nwell]] \
+        [inside [hantile::grow {0 0 2000 1000} 300] [lindex $strips 0] 0]
+} -result {4 0 0}
+
+test guard-p-closed "the P+ ring encloses the box on every side" -body {
+    set plan [hantile::guard_ring_plan kind p box {0 0 2 1} space 0.3]
+    lassign [dict get $plan info outer] x1 y1 x2 y2
+    list $x1 $y1 $x2 $y2
+} -result {-600 -600 2600 1600}
+
+test guard-n "an n ring sits in its own NWell, NW.e all round" -body {
+    set plan [hantile::guard_ring_plan kind n box {0 0 2 1}]
+    set bad {}
+    set wells [shapes_of $plan nwell]
+    foreach strip [shapes_of $plan nsd] {
+        set ok 0
+        foreach well $wells {
+            if {[hantile::width $strip] >= [hantile::height $strip]} {
+                lassign $strip sx1 sy1 sx2 sy2
+                lassign $well wx1 wy1 wx2 wy2
+                if {$wy1 <= $sy1 - 240 && $wy2 >= $sy2 + 240} {set ok 1}
+            } else {
+                lassign $strip sx1 sy1 sx2 sy2
+                lassign $well wx1 wy1 wx2 wy2
+                if {$wx1 <= $sx1 - 240 && $wx2 >= $sx2 + 240} {set ok 1}
+            }
+        }
+        if {!$ok} {lappend bad $strip}
+    }
+    list [llength $wells] $bad
+} -result {4 {}}
+
+test guard-n-space "the n ring's NWell keeps NW.d from the box" -body {
+    set plan [hantile::guard_ring_plan kind n box {0 0 2 1}]
+    set bad {}
+    foreach well [shapes_of $plan nwell] {
+        if {[overlaps $well [hantile::grow {0 0 2000 1000} [hantile::rule NW.d]]]} {lappend bad $well}
+    }
+    set bad
+} -result {}
+
+foreach {name arguments rule} {
+    p-space    {kind p box {0 0 1 1} space 0.205}   {space Act.b}
+    n-space    {kind n box {0 0 1 1} space 0.545}   {space NW.d}
+    width      {kind p box {0 0 1 1} width 0.295}   {width Cnt.c}
+    kind       {kind x box {0 0 1 1}}               {kind device}
+    box        {kind p}                             {box missing}
+    box-words  {kind p box {a b c d}}               {box grid}
+} {
+    test guard-limit-$name "$arguments stops with its rule" -body {
+        error_rule [list hantile::guard_ring_plan {*}$arguments]
+    } -result $rule
+}
+
+foreach {name arguments} {
+    p-space {kind p box {0 0 1 1} space 0.21}
+    n-space {kind n box {0 0 1 1} space 0.55}
+} {
+    test guard-limit-$name "$arguments is within the rules" -body {
+        error_rule [list hantile::guard_ring_plan {*}$arguments]
+    } -result {no error}
+}
+
+# isolated well with open sides
+test iso-ptap-sides "no ptaps on the top side, strips stop at the content" -body {
+    set plan [hantile::iso_well_plan box {0 0 2 1.5} ptap_sides {bottom left right}]
+    set hole [dict get $plan info hole]
+    set bad {}
+    foreach box [shapes_of $plan psd] {
+        if {![inside $box $hole [hantile::rule nmosi.c]]} {lappend bad $box}
+    }
+    list [llength [shapes_of $plan psd]] [lindex $hole 3] $bad
+} -result {3 1900 {}}
+
+test iso-ptap-bottom "the ptaps always include the bottom" -body {
+    error_rule {hantile::iso_well_plan box {0 0 1 1} ptap_sides {left right}}
+} -result {ptap_sides sides}
+
+# columns
+test inverter-terminals "an inverter has in, out and both rails" -body {
+    set plan [hantile::inverter_plan]
+    lmap name {in out vss vdd} {lindex [dict get $plan terminals $name] 0}
+} -result {metal1 metal2 metal1 metal1}
+
+test inverter-pmos-above "the PMOS P+ is NW.c above the p-well edge" -body {
+    set plan [hantile::inverter_plan wn 1.0 wp 2.0]
+    set space [hantile::length test space [dict get $hantile::isowell::defaults space]]
+    lassign [dict get $plan info nbox] - - - nTop
+    set low {}
+    foreach box [shapes_of $plan pdiff] {lappend low [lindex $box 1]}
+    expr {[tcl::mathfunc::min {*}$low] - ($nTop + $space)}
+} -result [hantile::rule NW.c]
+
+foreach stage {1 2 3} single {clk in clk} {
+    test stage-$stage-terminals "stage $stage exposes in, clk, out and rails" -body {
+        lsort [dict keys [dict get [hantile::tspc_stage_plan stage $stage] terminals]]
+    } -result {clk in out vdd vss}
+
+    test stage-$stage-grid "stage $stage on the 5 nm grid" -body {
+        on_grid [hantile::tspc_stage_plan stage $stage wn 1.5 wp 1.5 ln 0.135 lp 0.145]
+    } -result ok
+
+    test stage-$stage-devices "stage $stage has its devices" -body {
+        set plan [hantile::tspc_stage_plan stage $stage]
+        list [llength [shapes_of $plan ndiff]] [llength [shapes_of $plan pdiff]]
+    } -result [dict get {1 {1 1} 2 {1 1} 3 {1 1}} $stage]
+}
+
+test stage-wrong "stage 4 does not exist" -body {
+    error_rule {hantile::tspc_stage_plan stage 4}
+} -result {stage count}
+
+test iso-column-extension "the column's NWell extension is wider than pnp.band both ways" -body {
+    set plan [hantile::iso_column_plan [hantile::inverter_plan]]
+    set boxes [shapes_of $plan dnwell]
+    set extension [lindex $boxes 1]
+    list [expr {[hantile::width $extension] > [hantile::rule pnp.band]}] \
+         [expr {[hantile::height $extension] > [hantile::rule pnp.band]}]
+} -result {1 1}
+
+test isolated-column "a finished column ties VSS to the guard ring" -body {
+    set plan [hantile::isolated_column_plan [hantile::tspc_stage_plan stage 2]]
+    lsort [lsearch -all -inline -not [dict keys [dict get $plan terminals]] {*_*}]
+} -result {clk in out sub vdd vnb vpb vss}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

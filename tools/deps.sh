@@ -19,12 +19,13 @@ packages=""
 command -v tclsh >/dev/null 2>&1 || packages="$packages tcl"
 command -v make >/dev/null 2>&1 || packages="$packages make"
 command -v rsync >/dev/null 2>&1 || packages="$packages rsync"
+echo 'package require csv; package require json' | tclsh >/dev/null 2>&1 || packages="$packages tcllib"
 if [ -n "$packages" ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $packages
 fi
-echo 'package require tcltest 2' | tclsh || {
-    echo "deps: tclsh has no tcltest" >&2
+echo 'package require tcltest 2; package require csv; package require json' | tclsh || {
+    echo "deps: tclsh lacks tcltest or tcllib (csv, json)" >&2
     exit 1
 }
 

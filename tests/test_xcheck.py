@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 # Tests of xcheck/inv_delay.py on small inputs in tests/cases/xcheck/
 
+import contextlib
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -95,7 +97,10 @@ class Inputs(unittest.TestCase):
 
     def test_main_without_signoff(self):
         sys.argv = ["inv_delay.py", "--signoff", str(CASES / "absent"), "--folder", str(ROOT / "build/test/xcheck")]
-        self.assertEqual(inv_delay.main(), 1)
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(inv_delay.main(), 1)
+        self.assertIn("inv-delay: 0 passed, 1 failed", printed.getvalue())
 
 
 if __name__ == "__main__":

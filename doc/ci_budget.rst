@@ -52,3 +52,49 @@ each check, and wall-clock time for the rest.
 
 DRC is the largest item so far, at about 2 s a cell against the 22 s a cell
 that the plan assumed for the kit's deck.
+
+Primitive cells with benches
+----------------------------
+
+Run: ``bash .ci/run`` in a fresh clone of main at the commit that committed
+the raw-file test cases, 2026-12-25, on the session's 8-core machine: 18
+cells, and 12 stretch rows on four benches (inv, tspc1, tspc2, tspc3), each at
+7 corners in both modes, so 56 extracted transient runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - layouts, procedure and check tests, ring check
+     - about 5 s
+     - 231 test cases in all
+   * - signoff lock
+     - 0 s
+     -
+   * - signoff lvs
+     - 4 s
+     - 18 cells
+   * - signoff pex
+     - 4 s
+     - 18 cells
+   * - signoff spec
+     - 11 s
+     - 56 runs of the primitive benches
+   * - signoff drc
+     - 18 s
+     - 18 cells
+   * - inverter delay cross-check
+     - under 1 s
+     - one ngspice run
+   * - whole ``make test``
+     - 32 s
+     -
+   * - whole ``.ci/run``
+     - 33 s
+     - packages were already present
+
+A primitive bench run takes about 0.2 s of CPU on the extracted netlist,
+well below the 1.4 to 1.8 s that the plan measured for a divider run on
+the schematic over 40 input cycles.

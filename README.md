@@ -27,12 +27,18 @@ list in `signoff/pending`, which CI prints.
 
 ## Use
 
-    make          # checks the tools, builds every layout, runs signoff
-    make test     # builds from source, runs the tests, then the whole signoff run
+    make          # checks the tools, builds every layout, runs signoff, the cross-checks and the datasheets
+    make test     # builds from source, runs the tests and own checks, the whole signoff run, then the cross-checks
 
 `make gds` writes `build/gds/CELL.gds` for every folder under `cells/`, one
 Magic run per cell, so `make -j` builds them side by side. Nothing under
-`build/` is committed.
+`build/` is committed. Other targets:
+
+| target | does |
+|---|---|
+| `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells` |
+| `make xcheck` | the second simulation of the inverter delays against the last signoff run |
+| `make datasheet` | writes `doc/datasheet/primitives.md` from the last signoff run and the cross-check |
 
 In Magic, after the kit's magicrc:
 
@@ -43,7 +49,7 @@ In Magic, after the kit's magicrc:
 
 Each procedure returns its bounding box and named terminal boxes (gate,
 source, drain, body, ring) in um, so callers connect by name. The `_plan`
-form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`)
+form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`, and so on)
 gives the same geometry in nm without painting, which is what the tests under
 plain tclsh use. A parameter outside the rules stops with an error naming the
 parameter and the rule before anything is painted.
@@ -54,11 +60,15 @@ parameter and the rule before anything is painted.
 |---|---|
 | `hantile/` | the primitive library; rule values in `hantile/rules.tcl` |
 | `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script) |
+| `benches/` | ngspice decks of the stretch rows |
+| `checks/` | own geometric checks (KLayout Python) |
+| `xcheck/` | cross-checks (Python with numpy) |
+| `char/` | datasheet generator |
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
 | `tests/` | procedure tests, `cases/`, `fixtures/`, `faults/` |
 | `doc/` | design notes, `design_review.rst`, the CI budget |
 | `tools/` | set-up scripts |
 
 Every tool above comes with the machine image of the `chip` kind, not from a
-package. `.ci/run` installs the Debian packages that it needs (tcl, make,
-rsync) where they are missing.
+package. `.ci/run` installs the Debian packages that it needs (tcl, tcllib,
+make, rsync, git) where they are missing.

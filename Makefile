@@ -48,6 +48,7 @@ test-xcheck:
 xcheck:
 	@mkdir -p build/xcheck
 	@set -o pipefail; $(PYTHON_EXE) xcheck/inv_delay.py | tee build/xcheck/inv_delay.txt
+	@set -o pipefail; $(PYTHON_EXE) xcheck/mim_unit.py | tee build/xcheck/mim_unit.txt
 
 test-datasheet:
 	tclsh tests/test_datasheet.tcl

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes doc/datasheet/primitives.md from the last signoff run
-# usage: tclsh char/datasheet.tcl ?signoff folder? ?output? ?cross-check output?
+# usage: tclsh char/datasheet.tcl ?signoff folder? ?output? ?cross-check folder?
 
 package require csv
 package require json
@@ -8,6 +8,7 @@ package require json
 set root [file dirname [file dirname [file normalize [info script]]]]
 set signoff [expr {$argc > 0 ? [lindex $argv 0] : [file join $root build signoff hantile]}]
 set output [expr {$argc > 1 ? [lindex $argv 1] : [file join $root doc datasheet primitives.md]}]
+set xcheck [expr {$argc > 2 ? [lindex $argv 2] : [file join $root build xcheck]}]
 set corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}
 
 proc fail {message} {
@@ -92,17 +93,53 @@ foreach {mode title} {nominal "Nominal mode (1.2 V)" lowpower "Low-power mode (0
     append text "\n"
 }
 
-# second simulation of one delay
-set xcheck [expr {$argc > 2 ? [lindex $argv 2] : [file join $root build xcheck inv_delay.txt]}]
-set found [regexp -all -line -inline {^inv-delay (?:tphl|tplh): .*$} [slurp $xcheck]]
-if {[llength $found] != 2 || ![regexp -line {^inv-delay: 1 passed, 0 failed$} [slurp $xcheck]]} {
-    fail "$xcheck does not hold a passing cross-check of both edges"
+# filter primitives, the same at every corner's own supply
+set filter {
+    mim_c1        "prim_mim_u4 C1, the centre unit with its wiring"
+    mim_c2        "prim_mim_u4 C2, the eight units around it with their wiring"
+    mim_ratio_err "prim_mim_u4 C2/C1 against the ideal 8"
+    swn_ron       "prim_swn_1x on-resistance at mid-supply"
+    swn_ca        "prim_swn_1x capacitance on A, switch off"
+    tg_ron        "prim_tg_1x on-resistance at mid-supply"
+    tg_ca         "prim_tg_1x capacitance on A, gate off"
 }
-append text "## Cross-check\n\nThe low-power delays of prim_inv_1x at tt were simulated a second time "
+append text "## Filter primitives (1.2 V)\n\nCapacitances are measured at 1 MHz with every other pin at AC ground, "
+append text "on-resistances with 10 mV across the switch at half the supply.\n\n"
+append text "| figure | unit | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
+foreach {name about} $filter {
+    set cells {}
+    foreach corner $corners {
+        if {![dict exists $values $name $corner]} {
+            fail "values.csv has no $name at $corner"
+        }
+        lappend cells [format %.4g [dict get $values $name $corner]]
+    }
+    append text "| $about | [dict get $units $name] | [join $cells { | }] |\n"
+}
+append text "\n"
+
+# cross-checks
+proc passing {path prefix lines} {
+    set text [slurp $path]
+    set found [regexp -all -line -inline "^$prefix \[^:\]+: .*\$" $text]
+    if {[llength $found] != $lines || ![regexp -line "^$prefix: 1 passed, 0 failed\$" $text]} {
+        fail "$path does not hold a passing $prefix cross-check"
+    }
+    return $found
+}
+set delays [passing [file join $xcheck inv_delay.txt] inv-delay 2]
+set unit [passing [file join $xcheck mim_unit.txt] mim-unit 1]
+append text "## Cross-checks\n\nThe low-power delays of prim_inv_1x at tt were simulated a second time "
 append text "by `xcheck/inv_delay.py`, with its own deck on the netlist that signoff simulated and crossings "
 append text "found with numpy. It must agree within 2 % on each edge, and the edges must differ by more "
 append text "than that, so a swapped edge or a factor of 2 fails:\n\n"
-foreach line $found {
+foreach line $delays {
+    append text "    $line\n"
+}
+append text "\nThe MIM unit was calculated by `xcheck/mim_unit.py` from the kit's cap_cmim area and "
+append text "perimeter coefficients at the typical corner. The extracted C1 must lie between that value "
+append text "and a quarter more, the rest being its wiring:\n\n"
+foreach line $unit {
     append text "    $line\n"
 }
 append text "\n"

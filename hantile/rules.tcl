@@ -40,6 +40,17 @@ namespace eval hantile::rules {
         nmosi.c    0.39  \
         nmosi.d    0.62  \
         pnp.band   2.28  \
+        MIM.a      1.14  \
+        MIM.b      0.60  \
+        MIM.c      0.60  \
+        MIM.d      0.36  \
+        MIM.f      1.30  \
+        TM1.a      1.64  \
+        TM1.b      1.64  \
+        TV2.a      0.90  \
+        TV2.c      0.50  \
+        TM2.a      2.00  \
+        TM2.b      2.00  \
     ]
 
     # entries that are not one rule of the document
@@ -53,6 +64,11 @@ namespace eval hantile::rules {
 # rule value in nm
 proc hantile::rule {name} {
     return [expr {round([rule_um $name] * 1000)}]
+}
+
+# area rule in nm2
+proc hantile::rule_area {name} {
+    return [expr {round([rule_um $name] * 1e6)}]
 }
 
 # rule value in um, as the document gives it

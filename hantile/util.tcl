@@ -246,7 +246,8 @@ namespace eval hantile {
         ndiff 2 pdiff 2 psd 2 nsd 2 \
         poly 3 \
         ndc 4 pdc 4 psc 4 nsc 4 pc 4 \
-        metal1 5 via1 6 metal2 7]
+        metal1 5 via1 6 metal2 7 \
+        metal5 8 mimcap 9 mimcc 10 metal6 11 via6 12 metal7 13]
 }
 
 proc hantile::by_layer {a b} {

@@ -11,7 +11,7 @@ file mkdir $scratch
 proc generate {signoff {xcheck {}}} {
     global root fixtures scratch
     if {$xcheck eq {}} {
-        set xcheck [file join $fixtures xcheck.txt]
+        set xcheck [file join $fixtures xcheck]
     }
     set output [file join $scratch out.md]
     file delete $output
@@ -59,11 +59,20 @@ test missing-row "a run without every row fails" -body {
 } -result {1 0}
 
 test failed-xcheck "a failed cross-check gives no page" -body {
+    set folder [file join $scratch xcheck_failed]
+    file copy -force [file join $fixtures xcheck] $folder
     set text "inv-delay tphl: 1 ps here, 2 ps from signoff\ninv-delay tplh: 1 ps here, 2 ps from signoff\ninv-delay: 0 passed, 1 failed\n"
-    set file [open [file join $scratch xcheck_failed.txt] w]
+    set file [open [file join $folder inv_delay.txt] w]
     puts -nonewline $file $text
     close $file
-    generate [file join $fixtures good] [file join $scratch xcheck_failed.txt]
+    generate [file join $fixtures good] $folder
+} -result {1 0}
+
+test missing-xcheck "a missing cross-check gives no page" -body {
+    set folder [file join $scratch xcheck_missing]
+    file copy -force [file join $fixtures xcheck] $folder
+    file delete [file join $folder mim_unit.txt]
+    generate [file join $fixtures good] $folder
 } -result {1 0}
 
 set failed $::tcltest::numTests(Failed)

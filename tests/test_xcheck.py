@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/xcheck"
 sys.path.insert(0, str(ROOT / "xcheck"))
 import inv_delay
+import mim_unit
 
 THEIRS = {"tphl": 60.0, "tplh": 50.0}
 
@@ -101,6 +102,55 @@ class Inputs(unittest.TestCase):
         with contextlib.redirect_stdout(printed):
             self.assertEqual(inv_delay.main(), 1)
         self.assertIn("inv-delay: 0 passed, 1 failed", printed.getvalue())
+
+
+class MimUnit(unittest.TestCase):
+    HAND = 24.64
+
+    def test_coefficients(self):
+        self.assertEqual(mim_unit.coefficients(CASES / "kit"), (1.5e-15, 40e-18))
+
+    def test_hand(self):
+        self.assertAlmostEqual(mim_unit.hand_ff(1.5e-15, 40e-18, 4, 4), self.HAND)
+
+    def test_unit(self):
+        self.assertEqual(mim_unit.unit_um(CASES / "mim_u4.spice"), (4.0, 4.0))
+
+    def test_limits(self):
+        self.assertEqual(mim_unit.compare(self.HAND, self.HAND), [])
+        self.assertEqual(len(mim_unit.compare(self.HAND, self.HAND - 0.001)), 1)
+        self.assertEqual(mim_unit.compare(self.HAND, 1.2499 * self.HAND), [])
+        self.assertEqual(len(mim_unit.compare(self.HAND, 1.2501 * self.HAND)), 1)
+
+    def test_factor_two(self):
+        self.assertEqual(len(mim_unit.compare(self.HAND, 2 * self.HAND)), 1)
+        self.assertEqual(len(mim_unit.compare(self.HAND, self.HAND / 2)), 1)
+
+    def test_reported(self):
+        self.assertEqual(mim_unit.reported(CASES / "mim_run/spec/values.csv"), 28.2943)
+
+    def test_reported_missing(self):
+        with self.assertRaises(mim_unit.Failure):
+            mim_unit.reported(CASES / "values.csv")
+
+    def test_no_typical_section(self):
+        with self.assertRaises(mim_unit.Failure):
+            mim_unit.coefficients(CASES / "nokit")
+
+    def test_missing_kit(self):
+        with self.assertRaises(mim_unit.Failure):
+            mim_unit.coefficients(CASES / "absent")
+
+    def test_garbled_schematic(self):
+        with self.assertRaises(mim_unit.Failure):
+            mim_unit.unit_um(CASES / "mim_garbled.spice")
+
+    def test_main_passes(self):
+        sys.argv = ["mim_unit.py", "--signoff", str(CASES / "mim_run"), "--kit", str(CASES / "kit"),
+                    "--schematic", str(CASES / "mim_u4.spice")]
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            self.assertEqual(mim_unit.main(), 0)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,22 @@
+* transmission gate: on-resistance at mid-supply, and the capacitance on A with the gate off
+.param vdd=1.2 vfbb=0
+
+Vdd vdd 0 {vdd}
+Vg g 0 {vdd}
+Vgb gb 0 0
+Va a 0 dc {vdd/2 + 0.005} ac 1
+Vb b 0 {vdd/2 - 0.005}
+Xdut a b g gb vdd 0 prim_tg_1x
+
+.control
+op
+let ron_ohm = 0.01 / abs(i(va))
+let supply = v(vdd)
+print ron_ohm
+alter vg dc=0
+alter vgb dc=$&supply
+ac lin 1 1meg 1meg
+let ca_ff = abs(imag(i(va))) / (2 * pi * 1e6) * 1e15
+print ca_ff
+.endc
+.end

@@ -1,0 +1,6 @@
+* prim_mim_u4: common-centroid MIM array, C2 = 8 C1, 4 um units, 16 dummies on DUM
+.subckt prim_mim_u4 C1 C2 BOT DUM
+XC1 C1 BOT cap_cmim w=4u l=4u
+XC2 C2 BOT cap_cmim w=4u l=4u m=8
+XCD DUM BOT cap_cmim w=4u l=4u m=16
+.ends

@@ -33,10 +33,6 @@ proc hantile::mim_array_plan {args} {
     if {$gap < [rule TM1.b]} {
         fail $caller gap TM1.b "= [dict get $p gap] um is below the [rule_um TM1.b] um TopMetal1 space between units"
     }
-    set plateGap [expr {$gap - 2 * [rule MIM.c]}]
-    if {$plateGap < [rule Mn.b]} {
-        fail $caller gap MIM.c "= [dict get $p gap] um leaves less than [rule_um Mn.b] um between bottom plates that reach MIM.c past their MIM"
-    }
     if {$unit + $gap - [rule TV2.a] - 2 * [rule TV2.c] < [rule TM2.b]} {
         fail $caller gap TM2.b "= [dict get $p gap] um puts the TopMetal2 ends of C1 and C2 closer than [rule_um TM2.b] um"
     }
@@ -51,6 +47,7 @@ proc hantile::mim_array_plan {args} {
     set pitch [expr {$unit + $gap}]
     set shapes {}
     set kinds [dict create]
+    set units [dict create c1 {} c2 {} dummy {}]
     set enclosure [rule MIM.c]
     for {set i 0} {$i < $size} {incr i} {
         for {set j 0} {$j < $size} {incr j} {
@@ -60,6 +57,7 @@ proc hantile::mim_array_plan {args} {
             set x [expr {$i * $pitch}]
             set y [expr {$j * $pitch}]
             set box [list $x $y [expr {$x + $unit}] [expr {$y + $unit}]]
+            dict lappend units $kind $box
             lappend shapes [list metal5 {*}[grow $box $enclosure]]
             lappend shapes [list mimcap {*}$box] [list mimcc {*}$box] [list metal6 {*}$box]
         }
@@ -76,7 +74,6 @@ proc hantile::mim_array_plan {args} {
                 set y [expr {$j * $pitch + $unit / 2}]
                 set x2 [expr {($i + $di) * $pitch + $unit / 2}]
                 set y2 [expr {($j + $dj) * $pitch + $unit / 2}]
-                set width [expr {$di ? $half : $half}]
                 if {$di} {
                     lappend shapes [list metal5 $x [expr {$y - $half}] $x2 [expr {$y + $half}]]
                 } else {
@@ -119,7 +116,7 @@ proc hantile::mim_array_plan {args} {
     set c2Units [expr {(2 * $rings + 1) * (2 * $rings + 1) - 1}]
     set plan [dict create shapes $shapes terminals $terminals \
         info [dict create unit [dict get $p unit] size $size c1 $c1Units c2 $c2Units \
-              dummies [expr {$size * $size - $c1Units - $c2Units}] ratio $c2Units]]
+              dummies [expr {$size * $size - $c1Units - $c2Units}] ratio $c2Units units $units]]
     dict set plan bbox [plan_bbox $plan]
     return $plan
 }

@@ -42,6 +42,8 @@ foreach {name script} {
     inverter-width   {hantile::inverter wn 0.295}
     stage-length     {hantile::tspc_stage stage 2 ln {0.13 0.125}}
     stage-unknown    {hantile::tspc_stage stage 4}
+    mim-unit         {hantile::mim_array unit 1.895}
+    switch-kind      {hantile::switch kind p}
 } {
     test partial-$name "$script paints nothing" -body {
         fresh

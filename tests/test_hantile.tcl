@@ -526,6 +526,137 @@ test isolated-column "a finished column ties VSS to the guard ring" -body {
     lsort [lsearch -all -inline -not [dict keys [dict get $plan terminals]] {*_*}]
 } -result {clk in out sub vdd vnb vpb vss}
 
+# MIM array
+proc centroid {boxes} {
+    set x 0
+    set y 0
+    foreach box $boxes {
+        lassign [hantile::centre $box] cx cy
+        set x [expr {$x + $cx}]
+        set y [expr {$y + $cy}]
+    }
+    list [expr {$x / [llength $boxes]}] [expr {$y / [llength $boxes]}]
+}
+
+foreach {name arguments size c2} {
+    u4 {unit 4.0}          5 8
+    u2 {unit 2.0}          5 8
+    r2 {unit 2.0 rings 2}  7 24
+} {
+    set plan [hantile::mim_array_plan {*}$arguments]
+    set units [dict get $plan info units]
+
+    test mim-$name-units "units of each kind" -body {
+        list [llength [shapes_of $plan mimcap]] [llength [dict get $units c1]] \
+            [llength [dict get $units c2]] [llength [dict get $units dummy]] [dict get $plan info ratio]
+    } -result [list [expr {$size * $size}] 1 $c2 [expr {$size * $size - 1 - $c2}] $c2]
+
+    test mim-$name-centroid "C1 and C2 share their centroid" -body {
+        expr {[centroid [dict get $units c1]] eq [centroid [dict get $units c2]]}
+    } -result 1
+
+    test mim-$name-dummies "every C1 and C2 unit has four neighbours" -body {
+        set pitch [expr {[hantile::width [lindex [dict get $units c1] 0]] + 2000}]
+        set all [concat {*}[dict values $units]]
+        set lonely 0
+        foreach box [concat [dict get $units c1] [dict get $units c2]] {
+            foreach {dx dy} {1 0 -1 0 0 1 0 -1} {
+                if {[hantile::moved [expr {$dx * $pitch}] [expr {$dy * $pitch}] $box] ni $all} {incr lonely}
+            }
+        }
+        set lonely
+    } -result 0
+
+    test mim-$name-plates "every MIM sits MIM.c inside its Metal5" -body {
+        set bad 0
+        foreach box [shapes_of $plan mimcap] {
+            if {[hantile::grow $box [hantile::rule MIM.c]] ni [shapes_of $plan metal5]} {incr bad}
+        }
+        set bad
+    } -result 0
+
+    test mim-$name-links "no TopMetal1 joins units of two nets" -body {
+        set bad 0
+        foreach link [shapes_of $plan metal6] {
+            set kinds {}
+            dict for {kind boxes} $units {
+                foreach box $boxes {
+                    if {[overlaps $link $box]} {lappend kinds $kind}
+                }
+            }
+            if {[llength [lsort -unique $kinds]] > 1} {incr bad}
+        }
+        set bad
+    } -result 0
+
+    test mim-$name-strips "C1 and C2 leave on TopMetal2 at least TM2.b apart" -body {
+        lassign [shapes_of $plan metal7] up down
+        expr {[lindex $up 1] - [lindex $down 3] >= [hantile::rule TM2.b]}
+    } -result 1
+
+    test mim-$name-grid "every coordinate on the 5 nm grid" -body {
+        on_grid $plan
+    } -result ok
+}
+
+foreach {name arguments rule} {
+    unit-small   {unit 1.895}            {unit TV2.c}
+    unit-words   {unit four}             {unit grid}
+    gap-small    {gap 1.635}             {gap TM1.b}
+    gap-strips   {unit 1.9 gap 1.995}    {gap TM2.b}
+    strap-thin   {strap 0.195}           {strap Mn.a}
+    strap-wide   {unit 2.0 strap 2.005}  {strap Mn.a}
+    rings-zero   {rings 0}               {rings count}
+    unknown      {ratio 8}               {ratio unknown}
+} {
+    test mim-limit-$name "$arguments stops with its rule" -body {
+        error_rule [list hantile::mim_array_plan {*}$arguments]
+    } -result $rule
+}
+
+foreach {name arguments} {
+    unit-least   {unit 1.9 gap 2.0}
+    gap-least    {gap 1.64}
+    strap-least  {strap 0.2}
+} {
+    test mim-limit-$name "$arguments is within the rules" -body {
+        error_rule [list hantile::mim_array_plan {*}$arguments]
+    } -result {no error}
+}
+
+# switches
+test switch-n "an NMOS switch has a, b, gate and its body" -body {
+    lsort [dict keys [dict get [hantile::switch_plan kind n] terminals]]
+} -result {a b gate nbody}
+
+test switch-tg "a transmission gate has both gates and both bodies" -body {
+    lsort [dict keys [dict get [hantile::switch_plan kind tg] terminals]]
+} -result {a b gate gate_b nbody pbody}
+
+test switch-tg-links "the source link keeps Mn.b from the drain bars" -body {
+    set plan [hantile::switch_plan kind tg nfn 2 nfp 2]
+    set link [lrange [dict get $plan terminals a] 1 4]
+    set bad {}
+    foreach bar [shapes_of $plan metal2] {
+        if {$bar ne $link && ![overlaps $bar $link] && [overlaps $bar [hantile::grow $link 205]]} {lappend bad $bar}
+    }
+    set bad
+} -result {}
+
+test switch-tg-grid "a transmission gate on the 5 nm grid" -body {
+    on_grid [hantile::switch_plan kind tg wn 1.5 wp 2.5 nfn 3 nfp 2]
+} -result ok
+
+foreach {name arguments rule} {
+    kind     {kind p}            {kind device}
+    width    {kind tg wp 0.295}  {w Cnt.c}
+    fingers  {kind n nfn 0}      {nf count}
+} {
+    test switch-limit-$name "$arguments stops with its rule" -body {
+        error_rule [list hantile::switch_plan {*}$arguments]
+    } -result $rule
+}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

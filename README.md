@@ -47,6 +47,18 @@ In Magic, after the kit's magicrc:
     set nmos [hantile::mos_array type nmos w 1.0 l 0.13 nf 2 taps bottom]
     hantile::iso_well box [dict get $nmos bbox]
 
+| procedure | draws |
+|---|---|
+| `hantile::mos_array` | sg13_lv_nmos or sg13_lv_pmos fingers with shared source and drain, a gate bar, optional shorted dummies and body tap strips |
+| `hantile::mos_row` | single-finger devices in series on one Activ, each gate with its own pad, for stacks |
+| `hantile::iso_well` | the isolated p-well with its ptap ring, the NWell ring with its ntaps, nBuLay under the ring and any NWell extension |
+| `hantile::guard_ring` | a closed P+ ring on the substrate, or a closed ntap ring in its own NWell |
+| `hantile::inverter`, `hantile::tspc_stage` | columns with the NMOS part below and the flipped PMOS part above, for the isolated well |
+| `hantile::isolated_column_plan` | a column with its isolated well, a P+ guard ring and the NMOS rail tied to the ring |
+| `hantile::mim_array` | a common-centroid cap_cmim array, C1 in the centre, C2 around it, a ring of dummies |
+| `hantile::switch` | an NMOS switch or a transmission gate |
+| `hantile::tap_strip` | a lone contacted tap |
+
 Each procedure returns its bounding box and named terminal boxes (gate,
 source, drain, body, ring) in um, so callers connect by name. The `_plan`
 form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`, and so on)

@@ -40,6 +40,7 @@ test-magic:
 	  || { cat build/test/draw.log; exit 1; }
 
 include checks/checks.mk
+include checks/own.mk
 
 test-xcheck:
 	$(PYTHON_EXE) tests/test_xcheck.py
@@ -61,7 +62,8 @@ signoff: gds
 
 test: deps
 	$(MAKE) -j4 gds
-	$(MAKE) test-tcl test-magic test-rings test-xcheck test-datasheet check-rings
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet
+	$(MAKE) check-rings check-latchup check-widemetal
 	signoff run signoff/hantile.toml
 	$(MAKE) xcheck
 

@@ -1,0 +1,1 @@
+# the top cell and nothing in it

@@ -1,0 +1,2 @@
+# line exactly 0.39 um wide, so not wide
+pair("Metal5", 0.39, 1.005, 0.235)

@@ -116,7 +116,10 @@ foreach {name about} $filter {
     }
     append text "| $about | [dict get $units $name] | [join $cells { | }] |\n"
 }
-append text "\n"
+append text "\nC1 measured this way holds its wiring and its coupling to the four C2 pads around it, so "
+append text "its wiring is a larger share than that of a C2 unit, whose neighbours are partly of its own "
+append text "net. That sets the ratio error. The filter's corner prediction takes the extracted "
+append text "capacitance of each node, this share included.\n\n"
 
 # cross-checks
 proc passing {path prefix lines} {

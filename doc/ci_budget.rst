@@ -98,3 +98,47 @@ cells, and 12 stretch rows on four benches (inv, tspc1, tspc2, tspc3), each at
 A primitive bench run takes about 0.2 s of CPU on the extracted netlist,
 well below the 1.4 to 1.8 s that the plan measured for a divider run on
 the schematic over 40 input cycles.
+
+All primitives with the own checks
+----------------------------------
+
+Run: ``bash .ci/run`` in a fresh clone of main at the commit that added the
+latch-up and wide-metal checks, 2026-12-25, on the session's 8-core machine:
+24 cells, 19 stretch rows on seven benches, 98 extracted runs, and the three
+own geometric checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - layouts, procedure tests, check tests, own checks on 24 GDS
+     - about 30 s
+     - 413 test cases and check results in all
+   * - signoff lvs
+     - 4 s
+     - 24 cells
+   * - signoff pex
+     - 4 s
+     - 24 cells
+   * - signoff spec
+     - 8 s
+     - 98 runs of the primitive benches
+   * - signoff drc
+     - 14 s
+     - 24 cells
+   * - cross-checks
+     - about 1 s
+     - inverter delay, MIM unit
+   * - whole ``make test``
+     - 60 s
+     -
+   * - whole ``.ci/run``
+     - 61 s
+     - packages were already present
+
+The own checks and their tests now take about as long as signoff. The
+divider's extracted runs will dominate once it exists; at the plan's
+30 s a run the 50 plain runs alone would take 25 minutes on one core, so
+its first layout is measured before the bench counts are fixed.

@@ -104,7 +104,7 @@ All primitives with the own checks
 
 Run: ``bash .ci/run`` in a fresh clone of main at the commit that added the
 latch-up and wide-metal checks, 2026-12-25, on the session's 8-core machine:
-24 cells, 19 stretch rows on seven benches, 98 extracted runs, and the three
+24 cells, 19 stretch rows on seven benches, 77 extracted runs, and the three
 own geometric checks.
 
 .. list-table::
@@ -124,7 +124,7 @@ own geometric checks.
      - 24 cells
    * - signoff spec
      - 8 s
-     - 98 runs of the primitive benches
+     - 77 runs of the primitive benches
    * - signoff drc
      - 14 s
      - 24 cells

@@ -11,7 +11,7 @@ CELLS := $(notdir $(wildcard cells/*))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
 
-.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet xcheck datasheet signoff clean
+.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe probes xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
 all: deps gds signoff xcheck datasheet
@@ -54,6 +54,14 @@ xcheck:
 test-datasheet:
 	tclsh tests/test_datasheet.tcl
 
+test-probe:
+	tclsh tests/test_probe.tcl
+
+# schematic probes of the design review, run by hand
+probes:
+	tclsh char/probe.tcl char/probes/slow_clock.sp
+	tclsh char/probe.tcl char/probes/mode_order.sp
+
 datasheet: xcheck
 	tclsh char/datasheet.tcl
 
@@ -62,7 +70,7 @@ signoff: gds
 
 test: deps
 	$(MAKE) -j4 gds
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe
 	$(MAKE) check-rings check-latchup check-widemetal
 	signoff run signoff/hantile.toml
 	$(MAKE) xcheck

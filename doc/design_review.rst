@@ -8,8 +8,10 @@ built yet names its row in ``signoff/pending``.
 
 The first ten rows come from the review of the plan ("Design review of the
 first plan"). Rows 11 and 12 come from a second reading of the plan in which
-nothing was simulated. Both parts concern the divider, which is not built
-yet, so neither case has been run here.
+nothing was simulated. Both concern the divider, which is not built yet, so
+each was run here as a schematic probe on the primitive cells' schematics
+(``tclsh char/probe.tcl char/probes/NAME.sp``, ngspice 45, tt), and its
+lasting test waits for the divider.
 
 .. list-table::
    :header-rows: 1
@@ -113,23 +115,29 @@ yet, so neither case has been run here.
        our own check.
      - The latch-up check. Not built: ``plan:check:latchup``.
    * - 11
-     - A slow clock edge (a 100 MHz full-swing sine spends about 1 ns
-       between 0.4 and 0.8 V) leaves every clocked device on at once, and
-       the three stages with their feedback may oscillate and toggle Q
-       several times on one edge. Every bench uses 30 ps edges.
-     - not yet known
-     - Not run: the divider is not built. Its port table in
-       ``doc/tspc_div2.rst`` asks for a clock edge no slower than a figure
-       still to be measured, and the case will be an edge-time sweep at
-       every corner in both modes. A clock buffer inside the cell is the
-       fix if a sine fails.
-     - ``plan:case:clock_edge``.
+     - A slow clock edge leaves every clocked device on at once, and the
+       three stages with their feedback may toggle Q more than once per
+       edge. Every bench uses 30 ps edges.
+     - high
+     - The case holds. Probe ``slow_clock`` (a divider built from the
+       prim_tspc1_1x, prim_tspc2_1x, prim_tspc3_1x and prim_inv_1x
+       schematics, nominal mode, 100 MHz, 10 fF) counted 16 rises of Q in
+       32 clock cycles with linear edges of 30 ps, 1, 2 and 2.5 ns, but 32
+       with 3 ns edges and 32 with a full-swing sine. The same sine through
+       two prim_inv_1x inverters gave 16. The divider will take an input
+       buffer, and its port table the largest edge time found at every
+       corner in both modes.
+     - ``plan:case:clock_edge``, with the edge-time sweep on the extracted
+       divider.
    * - 12
      - Changing mode in the wrong pin order (VPB lowered to 0.4 V before
-       VDD leaves 1.2 V) forward-biases the PMOS sources by 0.8 V, which an
-       ideal junction turns into milliamps and possibly latch-up.
-     - not yet known
-     - Not run. The rule is written into the port table of
+       VDD leaves 1.2 V) forward-biases the PMOS sources by 0.8 V.
+     - high
+     - The case holds. Probe ``mode_order`` (one prim_pmos_1x schematic,
+       off, source and drain at VDD, 125 C) gave 0.00 nA into VPB in
+       nominal mode, 8.5 nA in low-power mode and 233 uA with VDD at 1.2 V
+       and VPB at 0.4 V. The rule is in the port notes of
        ``doc/tspc_div2.rst``: VDD - VPB and VNB - VSS stay at or below
-       0.4 V and VNB stays at or below VPB at all times, power-up included.
-     - ``plan:case:mode_order``.
+       0.4 V and VNB at or below VPB at all times, power-up included. The
+       probe has no parasitic bipolars, so it says nothing of latch-up.
+     - ``plan:case:mode_order``, with a ramp bench on the divider.

@@ -55,6 +55,9 @@ Clock edges
 
 Every bench drives CLK with 30 ps edges. A slow edge leaves the clocked
 NMOS and PMOS devices conducting together, and the loop of three stages
-may then toggle Q more than once per edge. The largest safe edge time, at
-every corner in both modes, is to be measured once the cell exists and
-written into the port table.
+may then toggle Q more than once per edge. On a schematic probe of the
+stage cells at tt (``char/probes/slow_clock.sp``) Q toggled on every input
+cycle with 3 ns edges and with a bare 100 MHz sine, and divided again with
+the sine through two inverters. The divider therefore gets an input
+buffer, and the largest safe edge time, at every corner in both modes, is
+to be measured on the extracted cell and written into the port table.

@@ -38,7 +38,9 @@ Magic run per cell, so `make -j` builds them side by side. Nothing under
 |---|---|
 | `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells` |
 | `make xcheck` | the second simulation of the inverter delays against the last signoff run |
-| `make datasheet` | writes `doc/datasheet/primitives.md` from the last signoff run and the cross-check |
+| `make datasheet` | writes `doc/datasheet/primitives.md` from the last signoff run and the cross-checks |
+| `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
+| `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
 
 In Magic, after the kit's magicrc:
 

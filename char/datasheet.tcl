@@ -56,6 +56,26 @@ foreach line [lrange $lines 1 end] {
     dict set units $row $unit
 }
 
+# a table of rows {name about ...}, one column a corner
+proc table {rows} {
+    global corners values units
+    set text "| figure | unit | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
+    foreach {name about} $rows {
+        if {![dict exists $values $name]} {
+            fail "values.csv has no row $name"
+        }
+        set cells {}
+        foreach corner $corners {
+            if {![dict exists $values $name $corner]} {
+                fail "values.csv has no $name at $corner"
+            }
+            lappend cells [format %.4g [dict get $values $name $corner]]
+        }
+        append text "| $about | [dict get $units $name] | [join $cells { | }] |\n"
+    }
+    return $text
+}
+
 # the primitive rows: bench, figure, what it is
 set rows {
     inv_vm       "prim_inv_1x switching threshold"
@@ -75,22 +95,11 @@ append text "Nominal mode is 1.2 V with the bodies on the rails, low-power mode 
 append text "These rows are measured and printed and gate nothing.\n\n"
 
 foreach {mode title} {nominal "Nominal mode (1.2 V)" lowpower "Low-power mode (0.8 V, 0.4 V forward body bias)"} {
-    append text "## $title\n\n| figure | unit | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
+    set named {}
     foreach {row about} $rows {
-        set name ${row}_$mode
-        if {![dict exists $values $name]} {
-            fail "values.csv has no row $name"
-        }
-        set cells {}
-        foreach corner $corners {
-            if {![dict exists $values $name $corner]} {
-                fail "values.csv has no $name at $corner"
-            }
-            lappend cells [format %.4g [dict get $values $name $corner]]
-        }
-        append text "| $about | [dict get $units $name] | [join $cells { | }] |\n"
+        lappend named ${row}_$mode $about
     }
-    append text "\n"
+    append text "## $title\n\n[table $named]\n"
 }
 
 # filter primitives, the same at every corner's own supply
@@ -105,17 +114,7 @@ set filter {
 }
 append text "## Filter primitives (1.2 V)\n\nCapacitances are measured at 1 MHz with every other pin at AC ground, "
 append text "on-resistances with 10 mV across the switch at half the supply.\n\n"
-append text "| figure | unit | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
-foreach {name about} $filter {
-    set cells {}
-    foreach corner $corners {
-        if {![dict exists $values $name $corner]} {
-            fail "values.csv has no $name at $corner"
-        }
-        lappend cells [format %.4g [dict get $values $name $corner]]
-    }
-    append text "| $about | [dict get $units $name] | [join $cells { | }] |\n"
-}
+append text [table $filter]
 append text "\nC1 measured this way holds its wiring and its coupling to the four C2 pads around it, so "
 append text "its wiring is a larger share than that of a C2 unit, whose neighbours are partly of its own "
 append text "net. That sets the ratio error. The filter's corner prediction takes the extracted "

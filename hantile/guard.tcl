@@ -24,10 +24,7 @@ proc hantile::guard_ring_plan {args} {
             "$caller: box, the area that the ring surrounds, is required"
     }
     set inner [box_param $caller box [dict get $p box]]
-    set width [length $caller width [dict get $p width]]
-    if {$width < [tap_width]} {
-        fail $caller width Cnt.c "= [dict get $p width] um is below [um [tap_width]] um, the narrowest Activ that holds a contact"
-    }
+    set width [contacted_width $caller width [dict get $p width]]
     # default space: NBL.f clear of an nBuLay inside, or NW.d past the NWell edge
     if {[dict get $p space] eq {}} {
         dict set p space [dict get {p 0.50 n 0.55} $kind]

@@ -14,7 +14,6 @@ namespace eval hantile::isowell {
         ptap_sides {bottom top left right} \
         extend     {}   \
     ]
-    variable sides {bottom top left right}
 }
 
 proc hantile::iso_well_plan {args} {
@@ -46,25 +45,13 @@ proc hantile::iso_well_plan {args} {
     if {$space + $ring < [rule nmosi.b]} {
         fail $caller ring nmosi.b "= [dict get $p ring] um with space [dict get $p space] um leaves less than [rule_um nmosi.b] um of nBuLay around the p-well's Activ"
     }
-    set ringTaps [dict get $p ring_taps]
-    foreach side $ringTaps {
-        if {$side ni $isowell::sides || [llength [lsearch -all -exact $ringTaps $side]] > 1} {
-            return -code error -errorcode [list HANTILE PARAM ring_taps sides] \
-                "$caller: ring_taps = \"$ringTaps\" must list distinct sides among $isowell::sides"
-        }
-    }
+    set ringTaps [sides $caller ring_taps [dict get $p ring_taps]]
     if {![llength $ringTaps]} {
         return -code error -errorcode [list HANTILE PARAM ring_taps sides] \
             "$caller: ring_taps is empty, so the ring would have no tie"
     }
 
-    set ptapSides [dict get $p ptap_sides]
-    foreach side $ptapSides {
-        if {$side ni $isowell::sides || [llength [lsearch -all -exact $ptapSides $side]] > 1} {
-            return -code error -errorcode [list HANTILE PARAM ptap_sides sides] \
-                "$caller: ptap_sides = \"$ptapSides\" must list distinct sides among $isowell::sides"
-        }
-    }
+    set ptapSides [sides $caller ptap_sides [dict get $p ptap_sides]]
     if {"bottom" ni $ptapSides} {
         return -code error -errorcode [list HANTILE PARAM ptap_sides sides] \
             "$caller: ptap_sides = \"$ptapSides\" must hold bottom, where the body terminal is"

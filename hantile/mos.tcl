@@ -12,7 +12,6 @@ namespace eval hantile::mos {
         taps    {}   \
         origin  {}   \
     ]
-    variable sides {bottom top left right}
 }
 
 proc hantile::mos_plan {args} {
@@ -20,20 +19,9 @@ proc hantile::mos_plan {args} {
     set p [params $caller $mos::defaults $args]
 
     # parameters
-    set type [dict get $p type]
-    if {$type ni {nmos pmos}} {
-        return -code error -errorcode [list HANTILE PARAM type device] \
-            "$caller: type = \"$type\" must be nmos or pmos (sg13_lv_nmos, sg13_lv_pmos)"
-    }
-    set l [length $caller l [dict get $p l]]
-    if {$l < [rule Gat.a]} {
-        fail $caller l Gat.a "= [dict get $p l] um is below the [rule_um Gat.a] um minimum gate length"
-    }
-    set w [length $caller w [dict get $p w]]
-    set wmin [tap_width]
-    if {$w < $wmin} {
-        fail $caller w Cnt.c "= [dict get $p w] um is below [um $wmin] um, the narrowest Activ that holds a contact"
-    }
+    set type [device_type $caller [dict get $p type]]
+    set l [gate_length $caller l [dict get $p l]]
+    set w [contacted_width $caller w [dict get $p w]]
     set nf [count $caller nf [dict get $p nf]]
     set dummies [dict get $p dummies]
     if {$dummies ni {0 1}} {
@@ -44,13 +32,7 @@ proc hantile::mos_plan {args} {
         return -code error -errorcode [list HANTILE PARAM nf dummies] \
             "$caller: nf = $nf must be even with dummies, so both ends are sources and each dummy is shorted"
     }
-    set taps [dict get $p taps]
-    foreach side $taps {
-        if {$side ni $mos::sides || [llength [lsearch -all -exact $taps $side]] > 1} {
-            return -code error -errorcode [list HANTILE PARAM taps sides] \
-                "$caller: taps = \"$taps\" must list distinct sides among $mos::sides"
-        }
-    }
+    set taps [sides $caller taps [dict get $p taps]]
 
     # pitches
     set cut [rule Cnt.a]

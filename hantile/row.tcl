@@ -19,15 +19,8 @@ proc hantile::mos_row_plan {args} {
     set p [params $caller $row::defaults $args]
 
     # parameters
-    set type [dict get $p type]
-    if {$type ni {nmos pmos}} {
-        return -code error -errorcode [list HANTILE PARAM type device] \
-            "$caller: type = \"$type\" must be nmos or pmos (sg13_lv_nmos, sg13_lv_pmos)"
-    }
-    set w [length $caller w [dict get $p w]]
-    if {$w < [tap_width]} {
-        fail $caller w Cnt.c "= [dict get $p w] um is below [um [tap_width]] um, the narrowest Activ that holds a contact"
-    }
+    set type [device_type $caller [dict get $p type]]
+    set w [contacted_width $caller w [dict get $p w]]
     set gates [dict get $p gates]
     set nodes [dict get $p nodes]
     if {![llength $gates]} {
@@ -45,14 +38,7 @@ proc hantile::mos_row_plan {args} {
         return -code error -errorcode [list HANTILE PARAM l count] \
             "$caller: l = \"[dict get $p l]\" must be one length or one for each gate"
     }
-    set ls {}
-    foreach value $lengths {
-        set nm [length $caller l $value]
-        if {$nm < [rule Gat.a]} {
-            fail $caller l Gat.a "= $value um is below the [rule_um Gat.a] um minimum gate length"
-        }
-        lappend ls $nm
-    }
+    set ls [lmap value $lengths {gate_length $caller l $value}]
     set rail [dict get $p rail]
     if {$rail ne {} && $rail ni $nodes} {
         return -code error -errorcode [list HANTILE PARAM rail count] \

@@ -49,6 +49,44 @@ proc hantile::count {caller param value {least 1}} {
     return $value
 }
 
+# nmos or pmos
+proc hantile::device_type {caller value} {
+    if {$value ni {nmos pmos}} {
+        return -code error -errorcode [list HANTILE PARAM type device] \
+            "$caller: type = \"$value\" must be nmos or pmos (sg13_lv_nmos, sg13_lv_pmos)"
+    }
+    return $value
+}
+
+# a device width in um that holds a contact, returned in nm
+proc hantile::contacted_width {caller param value} {
+    set nm [length $caller $param $value]
+    if {$nm < [tap_width]} {
+        fail $caller $param Cnt.c "= $value um is below [um [tap_width]] um, the narrowest Activ that holds a contact"
+    }
+    return $nm
+}
+
+# a gate length in um, returned in nm
+proc hantile::gate_length {caller param value} {
+    set nm [length $caller $param $value]
+    if {$nm < [rule Gat.a]} {
+        fail $caller $param Gat.a "= $value um is below the [rule_um Gat.a] um minimum gate length"
+    }
+    return $nm
+}
+
+# distinct sides among bottom, top, left and right
+proc hantile::sides {caller param value} {
+    foreach side $value {
+        if {$side ni {bottom top left right} || [llength [lsearch -all -exact $value $side]] > 1} {
+            return -code error -errorcode [list HANTILE PARAM $param sides] \
+                "$caller: $param = \"$value\" must list distinct sides among bottom top left right"
+        }
+    }
+    return $value
+}
+
 # A box {x1 y1 x2 y2} in um, returned in nm
 proc hantile::box_param {caller param value} {
     if {[llength $value] != 4} {

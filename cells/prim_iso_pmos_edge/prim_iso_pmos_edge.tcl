@@ -23,12 +23,10 @@ set well [hantile::iso_well box $content ring_taps {bottom top left} extend [lis
 set n [hantile::draw $nmos]
 set p [hantile::draw $pmos]
 
-lassign [dict get $well bbox] x1 y1 x2 y2
-set gap [expr {[hantile::rule_um NBL.f] + 0.1}]
-set top [expr {$y1 - $gap}]
-set substrate [hantile::tap_strip p [list $x1 [expr {$top - 0.3}] $x2 $top]]
+# P+ guard ring on the substrate, NBL.f clear of the nBuLay
+set substrate [hantile::guard_ring kind p box [dict get $well bbox]]
 
 set next [hantile::pins $n {ND drain NG gate NS source}]
 set next [hantile::pins $p {PD drain PG gate PS source} $next]
 set next [hantile::pins $well {VNB body VPB ring} $next]
-hantile::pins $substrate {VSS tap} $next
+hantile::pins $substrate {VSS ring} $next

@@ -50,7 +50,8 @@ proc hantile::inverter_plan {args} {
         in [list metal1 {*}$gateLink] out [list metal2 {*}$drainLink] \
         vss [dict get $n terminals source] vdd [dict get $pmos terminals source]]
     dict set plan info [dict create nbox [dict get $n bbox] \
-        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $p]
+        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $p \
+        space [dict get $isowell::defaults space]]
     dict set plan bbox [plan_bbox $plan]
     return $plan
 }
@@ -98,7 +99,8 @@ proc hantile::tspc_stage_plan {args} {
         out [dict get $n terminals out] \
         vss [dict get $n terminals vss] vdd [dict get $pmos terminals vdd]]
     dict set plan info [dict create nbox [dict get $n bbox] \
-        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $p]
+        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $p \
+        space [dict get $isowell::defaults space]]
     dict set plan bbox [plan_bbox $plan]
     return $plan
 }
@@ -111,6 +113,12 @@ proc hantile::tspc_stage {args} {
 # ntaps across the top edge where the column's links cross, and nBuLay and
 # NWell over the PMOS part, at least pnp.band in both directions.
 proc hantile::iso_column_plan {column args} {
+    # the column placed its PMOS for this space, so it is not the caller's
+    if {[dict exists $args space]} {
+        return -code error -errorcode [list HANTILE PARAM space column] \
+            "hantile::iso_column: space is set by the column ([dict get $column info space] um)"
+    }
+    set args [dict merge $args [dict create space [dict get $column info space]]]
     set box [box_um [dict get $column info nbox]]
     set sides {bottom left right}
     set first [iso_well_plan box $box ring_taps $sides ptap_sides $sides {*}$args]

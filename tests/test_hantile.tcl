@@ -521,6 +521,10 @@ test iso-column-extension "the column's NWell extension is wider than pnp.band b
          [expr {[hantile::height $extension] > [hantile::rule pnp.band]}]
 } -result {1 1}
 
+test iso-column-space "a column's isolated well keeps the column's space" -body {
+    error_rule {hantile::iso_column_plan [hantile::inverter_plan] space 0.6}
+} -result {space column}
+
 test isolated-column "a finished column ties VSS to the guard ring" -body {
     set plan [hantile::isolated_column_plan [hantile::tspc_stage_plan stage 2]]
     lsort [lsearch -all -inline -not [dict keys [dict get $plan terminals]] {*_*}]

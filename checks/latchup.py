@@ -8,43 +8,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+from layout import (ACTIV, NWELL, PSD, CheckError, box_text, check_files, counted, flat_region, load_cell,
+                    point_text, um)
 
 TIE_MAX = 20.0
 
 # room around the drawing, so that the substrate is one region
 MARGIN = 1.0
-
-
-class CheckError(Exception):
-    pass
-
-
-def load_cell(path, name):
-    if not path.is_file():
-        raise CheckError(f"no file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path} ({str(error).strip()})")
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"{path} has no cell {name}")
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path} holds no shapes")
-    return layout, cell
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    region = kdb.Region(cell.begin_shapes_rec(index))
-    region.merge()
-    return region
 
 
 def disk(radius):
@@ -103,18 +73,6 @@ def pwell_regions(layout, cell, nwell):
     return regions
 
 
-def um(value):
-    return f"{value:.3f}"
-
-
-def point_text(point, dbu):
-    return f"({um(point.x * dbu)}, {um(point.y * dbu)})"
-
-
-def box_text(box, dbu):
-    return f"{point_text(box.p1, dbu)} to {point_text(box.p2, dbu)}"
-
-
 def check_cell(path):
     name = path.stem
     try:
@@ -161,7 +119,7 @@ def check_cell(path):
 
     reasons = []
     if untied:
-        reasons.append(f"N+ Activ in {untied} region{'' if untied == 1 else 's'} without a substrate tie")
+        reasons.append(f"N+ Activ in {counted(untied, 'region')} without a substrate tie")
     if worst is not None and worst > limit:
         reasons.append(f"N+ Activ beyond {um(TIE_MAX)} um of a tie")
     passed = not reasons
@@ -179,19 +137,7 @@ def main():
     parser.add_argument("gds", nargs="+", type=Path)
     arguments = parser.parse_args()
 
-    passed = failed = 0
-    for path in arguments.gds:
-        try:
-            good, lines = check_cell(path)
-        except Exception as error:
-            good, lines = False, [f"{path.stem}: FAIL, check crashed ({type(error).__name__}: {error})"]
-        print("\n".join(lines), flush=True)
-        if good:
-            passed += 1
-        else:
-            failed += 1
-
-    print(f"latchup: {passed} passed, {failed} failed")
+    failed = check_files("latchup", arguments.gds, check_cell)
     return 0 if failed == 0 else 1
 
 

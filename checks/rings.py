@@ -8,22 +8,16 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-NWELL = (31, 0)
-NBULAY = (32, 0)
-ACTIV = (1, 0)
+from layout import (ACTIV, GRID, NBULAY, NWELL, CheckError, box_text, check_files, counted, flat_region,
+                    grid_step, load_cell, um)
 
 RING_MIN = 0.62
-GRID = 0.005
 
 # bisection over 2**12 grid steps, so widths up to 20.48 um
 SEARCH_STEPS = 12
 
 CELL_NAME = re.compile(r"[A-Za-z0-9_$.-]+$")
 COUNT = re.compile(r"[0-9]+$")
-
-
-class CheckError(Exception):
-    pass
 
 
 def read_declarations(path):
@@ -50,31 +44,6 @@ def read_declarations(path):
     if not counts and not problems:
         problems.append(f"{path} declares no cell")
     return counts, problems
-
-
-def load_cell(path, name):
-    if not path.is_file():
-        raise CheckError(f"no file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path} ({str(error).strip()})")
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"{path} has no cell {name}")
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path} holds no shapes")
-    return layout, cell
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    region = kdb.Region(cell.begin_shapes_rec(index))
-    region.merge()
-    return region
 
 
 def find_wells(layout, cell):
@@ -123,44 +92,32 @@ def ring_width(well, ring, step):
     return low, False
 
 
-def um(value):
-    return f"{value:.3f}"
-
-
 def check_cell(path, counts, declarations_ok, declarations_path):
     name = path.stem
     lines = []
     try:
         layout, cell = load_cell(path, name)
+        step = grid_step(layout.dbu)
     except CheckError as error:
         return False, [f"{name}: FAIL, {error}"]
 
     dbu = layout.dbu
-    step = round(GRID / dbu)
-    if step < 1 or abs(step * dbu - GRID) > 1e-9:
-        return False, [f"{name}: FAIL, database unit {dbu} um does not divide the {GRID} um grid"]
     minimum = round(RING_MIN / GRID) * step
 
     wells, bare, ring = find_wells(layout, cell)
 
     for box in bare:
-        box = box.to_dtype(dbu)
-        lines.append(f"{name}: nBuLay outside NWell at ({um(box.left)}, {um(box.bottom)}) "
-                     f"to ({um(box.right)}, {um(box.top)}) holds no Activ, not an isolated well")
+        lines.append(f"{name}: nBuLay outside NWell at {box_text(box, dbu)} holds no Activ, "
+                     f"not an isolated well")
 
     worst = None
     for index, well in enumerate(wells, 1):
         width, capped = ring_width(well, ring, step)
         good = width >= minimum
-        box = well.bbox().to_dtype(dbu)
         shown = f"at least {um(width * dbu)}" if capped else um(width * dbu)
-        lines.append(f"{name} well {index}: p-well ({um(box.left)}, {um(box.bottom)}) "
-                     f"to ({um(box.right)}, {um(box.top)}), ring {shown} um, "
+        lines.append(f"{name} well {index}: p-well {box_text(well.bbox(), dbu)}, ring {shown} um, "
                      f"{'PASS' if good else 'FAIL'}")
         worst = width if worst is None else min(worst, width)
-
-    def wells_text(count):
-        return f"{count} isolated well{'' if count == 1 else 's'}"
 
     reasons = []
     if not declarations_ok:
@@ -168,13 +125,13 @@ def check_cell(path, counts, declarations_ok, declarations_path):
     elif name not in counts:
         reasons.append(f"not declared in {declarations_path}")
     elif len(wells) != counts[name]:
-        reasons.append(f"{wells_text(len(wells))} found, {counts[name]} declared")
+        reasons.append(f"{counted(len(wells), 'isolated well')} found, {counts[name]} declared")
     if worst is not None and worst < minimum:
         reasons.append(f"ring below {um(RING_MIN)} um")
 
     passed = not reasons
     if passed:
-        summary = f"{wells_text(len(wells))} as declared"
+        summary = f"{counted(len(wells), 'isolated well')} as declared"
     else:
         summary = ", ".join(reasons)
     if worst is not None:
@@ -196,19 +153,8 @@ def main():
     for problem in problems:
         print(f"rings: {problem}")
 
-    passed = failed = 0
-    for path in arguments.gds:
-        try:
-            good, lines = check_cell(path, counts, not problems, arguments.cells)
-        except Exception as error:
-            good, lines = False, [f"{path.stem}: FAIL, check crashed ({type(error).__name__}: {error})"]
-        print("\n".join(lines), flush=True)
-        if good:
-            passed += 1
-        else:
-            failed += 1
-
-    print(f"rings: {passed} passed, {failed} failed")
+    failed = check_files("rings", arguments.gds,
+                         lambda path: check_cell(path, counts, not problems, arguments.cells))
     return 0 if failed == 0 and not problems else 1
 
 

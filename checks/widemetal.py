@@ -9,17 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-LAYERS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
-
-# every limit is on this grid, so it is exact in database units
-GRID = 0.005
+from layout import METALS, CheckError, box_text, check_files, counted, flat_region, grid_step, load_cell, um
 
 
 @dataclass
@@ -47,35 +37,6 @@ RULES = (
 
 # Each side is turned to face up in turn, so the top edges give all four.
 TURNS = (kdb.Trans.R0, kdb.Trans.R90, kdb.Trans.R180, kdb.Trans.R270)
-
-
-class CheckError(Exception):
-    pass
-
-
-def load_cell(path, name):
-    if not path.is_file():
-        raise CheckError(f"no file {path}")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read {path} ({str(error).strip()})")
-    cell = layout.cell(name)
-    if cell is None:
-        raise CheckError(f"{path} has no cell {name}")
-    if cell.bbox().empty():
-        raise CheckError(f"cell {name} in {path} holds no shapes")
-    return layout, cell
-
-
-def flat_region(layout, cell, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return kdb.Region()
-    region = kdb.Region(cell.begin_shapes_rec(index))
-    region.merge()
-    return region
 
 
 def horizontal_edges(region):
@@ -206,14 +167,6 @@ def governed_pairs(wide, metal, run, reach):
     return sorted(set(found), key=lambda entry: (entry[0], entry[2].left, entry[2].bottom))
 
 
-def um(value):
-    return f"{value:.3f}"
-
-
-def box_text(box, dbu):
-    return f"({um(box.left * dbu)}, {um(box.bottom * dbu)}) to ({um(box.right * dbu)}, {um(box.top * dbu)})"
-
-
 def check_rule(name, rule, metals, dbu):
     half = round(rule.width / 2 / dbu)
     run = round(rule.run / dbu)
@@ -243,7 +196,7 @@ def check_rule(name, rule, metals, dbu):
         return lines, 0, None
     worst = min(found)
     count = len(found)
-    lines.append(f"{name} {rule.name}: {count} pair{'' if count == 1 else 's'} governed, "
+    lines.append(f"{name} {rule.name}: {counted(count, 'pair')} governed, "
                  f"worst space {um(worst * dbu)} um ({needs}), {'PASS' if worst >= space else 'FAIL'}")
     return lines, count, worst
 
@@ -252,21 +205,19 @@ def check_cell(path):
     name = path.stem
     try:
         layout, cell = load_cell(path, name)
+        # a database unit that does not divide the grid would round the limits
+        grid_step(layout.dbu)
     except CheckError as error:
         return False, [f"{name}: FAIL, {error}"]
 
     dbu = layout.dbu
-    step = round(GRID / dbu)
-    if step < 1 or abs(step * dbu - GRID) > 1e-9:
-        return False, [f"{name}: FAIL, database unit {dbu} um does not divide the {GRID} um grid"]
-
-    metals = {layer: flat_region(layout, cell, number) for layer, number in LAYERS.items()}
+    metals = {layer: flat_region(layout, cell, number) for layer, number in METALS.items()}
     slanted = [layer for layer, region in metals.items()
                if any(edge.dx() != 0 and edge.dy() != 0 for edge in region.edges().each())]
     if slanted:
         return False, [f"{name}: FAIL, non-Manhattan edges on {', '.join(slanted)}, not measured"]
     if all(region.is_empty() for region in metals.values()):
-        return True, [f"{name}: PASS, no metal of {', '.join(LAYERS)}, nothing governed"]
+        return True, [f"{name}: PASS, no metal of {', '.join(METALS)}, nothing governed"]
 
     lines = []
     failing = []
@@ -280,7 +231,7 @@ def check_cell(path):
     if failing:
         lines.append(f"{name}: FAIL, {', '.join(failing)}")
     elif governed:
-        lines.append(f"{name}: PASS, {governed} pair{'' if governed == 1 else 's'} governed, "
+        lines.append(f"{name}: PASS, {counted(governed, 'pair')} governed, "
                      f"none below the space of its rule")
     else:
         lines.append(f"{name}: PASS, no pair governed")
@@ -294,19 +245,7 @@ def main():
     parser.add_argument("gds", nargs="+", type=Path)
     arguments = parser.parse_args()
 
-    passed = failed = 0
-    for path in arguments.gds:
-        try:
-            good, lines = check_cell(path)
-        except Exception as error:
-            good, lines = False, [f"{path.stem}: FAIL, check crashed ({type(error).__name__}: {error})"]
-        print("\n".join(lines), flush=True)
-        if good:
-            passed += 1
-        else:
-            failed += 1
-
-    print(f"widemetal: {passed} passed, {failed} failed")
+    failed = check_files("widemetal", arguments.gds, check_cell)
     return 0 if failed == 0 else 1
 
 

@@ -2,8 +2,6 @@
 # Tests of checks/latchup.py on the drawings in tests/cases/latchup/
 
 import re
-import shutil
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -14,6 +12,7 @@ BUILD = ROOT / "build" / "test" / "latchup"
 CHECK = ROOT / "checks" / "latchup.py"
 
 sys.path.insert(0, str(ROOT / "tests"))
+import checks_harness as harness
 import latchup_cases
 
 UNTIED = "without a substrate tie"
@@ -50,34 +49,26 @@ TOLERANCE = 0.002
 
 
 def run_check(*paths):
-    command = [sys.executable, str(CHECK), *map(str, paths)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout + result.stderr
-
-
-def verdict(output, cell):
-    match = re.search(rf"^{re.escape(cell)}: (PASS|FAIL)(.*)$", output, re.MULTILINE)
-    return (match.group(1), match.group(2)) if match else (None, "")
+    return harness.run_check(CHECK, *paths, timeout=300)
 
 
 def closing(output):
-    match = re.search(r"^latchup: (\d+) passed, (\d+) failed$", output, re.MULTILINE)
-    return (int(match.group(1)), int(match.group(2))) if match else None
+    return harness.closing(output, "latchup")
 
 
-class Latchup(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        shutil.rmtree(BUILD, ignore_errors=True)
-        for script in sorted(CASES.glob("*.py")):
-            latchup_cases.build(script, BUILD)
-        shutil.copy(CASES / "garbled_gds.txt", BUILD / "garbled_gds.gds")
+class Latchup(harness.CheckCases, unittest.TestCase):
+    cases = CASES
+    build = BUILD
+    draw = staticmethod(latchup_cases.build)
+    renamed = ("x_19990", "x_renamed")
+    run_check = staticmethod(run_check)
+    closing = staticmethod(closing)
 
     def check_case(self, case):
         passes, worst, text = EXPECTED[case]
         status, output = run_check(BUILD / f"{case}.gds")
         self.assertEqual(status == 0, passes, output)
-        state, detail = verdict(output, case)
+        state, detail = harness.verdict(output, case)
         self.assertEqual(state, "PASS" if passes else "FAIL", output)
         if worst is None:
             self.assertNotIn("worst distance", detail, output)
@@ -88,33 +79,6 @@ class Latchup(unittest.TestCase):
         if text is not None:
             self.assertIn(text, detail, output)
         self.assertEqual(closing(output), (1, 0) if passes else (0, 1), output)
-
-    def check_failure(self, status, output, cell, reason):
-        self.assertNotEqual(status, 0, output)
-        state, detail = verdict(output, cell)
-        self.assertEqual(state, "FAIL", output)
-        self.assertIn(reason, detail, output)
-        self.assertEqual(closing(output), (0, 1), output)
-
-    # cells that cannot be checked
-    def test_missing_file(self):
-        status, output = run_check(BUILD / "missing.gds")
-        self.check_failure(status, output, "missing", "no file")
-
-    def test_empty_cell(self):
-        status, output = run_check(BUILD / "empty.gds")
-        self.check_failure(status, output, "empty", "holds no shapes")
-
-    def test_garbled_gds(self):
-        status, output = run_check(BUILD / "garbled_gds.gds")
-        self.check_failure(status, output, "garbled_gds", "cannot read")
-
-    def test_wrong_top_cell(self):
-        renamed = BUILD / "renamed" / "x_renamed.gds"
-        renamed.parent.mkdir(exist_ok=True)
-        shutil.copy(BUILD / "x_19990.gds", renamed)
-        status, output = run_check(renamed)
-        self.check_failure(status, output, "x_renamed", "has no cell x_renamed")
 
     # findings
     def test_regions_reported(self):
@@ -141,16 +105,7 @@ class Latchup(unittest.TestCase):
         self.assertEqual(closing(output), (2, 0), output)
 
 
-def add_case(case):
-    setattr(Latchup, f"test_{case}", lambda self: self.check_case(case))
-
-
-for case in EXPECTED:
-    add_case(case)
-
+harness.add_cases(Latchup, EXPECTED)
 
 if __name__ == "__main__":
-    result = unittest.TextTestRunner(verbosity=2).run(unittest.defaultTestLoader.loadTestsFromTestCase(Latchup))
-    failed = len(result.failures) + len(result.errors) + len(result.unexpectedSuccesses)
-    print(f"latchup-tests: {result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed or not result.testsRun else 0)
+    sys.exit(harness.main(Latchup, "latchup"))

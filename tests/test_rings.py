@@ -2,8 +2,6 @@
 # Tests of checks/rings.py on the drawings in tests/cases/rings/
 
 import re
-import shutil
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -15,6 +13,7 @@ CHECK = ROOT / "checks" / "rings.py"
 DECLARATIONS = CASES / "cases.cells"
 
 sys.path.insert(0, str(ROOT / "tests"))
+import checks_harness as harness
 import rings_cases
 
 # case: passes, isolated wells reported, worst ring in um
@@ -38,14 +37,7 @@ EXPECTED = {
 
 
 def run_check(*paths, declarations=DECLARATIONS):
-    command = [sys.executable, str(CHECK), "--cells", str(declarations), *map(str, paths)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
-def verdict(output, cell):
-    match = re.search(rf"^{re.escape(cell)}: (PASS|FAIL)(.*)$", output, re.MULTILINE)
-    return (match.group(1), match.group(2)) if match else (None, "")
+    return harness.run_check(CHECK, "--cells", declarations, *paths, timeout=120)
 
 
 def well_lines(output, cell):
@@ -53,23 +45,22 @@ def well_lines(output, cell):
 
 
 def closing(output):
-    match = re.search(r"^rings: (\d+) passed, (\d+) failed$", output, re.MULTILINE)
-    return (int(match.group(1)), int(match.group(2))) if match else None
+    return harness.closing(output, "rings")
 
 
-class Rings(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        shutil.rmtree(BUILD, ignore_errors=True)
-        for script in sorted(CASES.glob("*.py")):
-            rings_cases.build(script, BUILD)
-        shutil.copy(CASES / "garbled_gds.txt", BUILD / "garbled_gds.gds")
+class Rings(harness.CheckCases, unittest.TestCase):
+    cases = CASES
+    build = BUILD
+    draw = staticmethod(rings_cases.build)
+    renamed = ("ring_intact", "ring_renamed")
+    run_check = staticmethod(run_check)
+    closing = staticmethod(closing)
 
     def check_case(self, case):
         passes, wells, worst = EXPECTED[case]
         status, output = run_check(BUILD / f"{case}.gds")
         self.assertEqual(status == 0, passes, output)
-        state, detail = verdict(output, case)
+        state, detail = harness.verdict(output, case)
         self.assertEqual(state, "PASS" if passes else "FAIL", output)
         self.assertEqual(len(well_lines(output, case)), wells, output)
         if worst is None:
@@ -80,33 +71,7 @@ class Rings(unittest.TestCase):
             self.assertAlmostEqual(float(match.group(1)), worst, places=4, msg=output)
         self.assertEqual(closing(output), (1, 0) if passes else (0, 1), output)
 
-    def check_failure(self, status, output, cell, reason):
-        self.assertNotEqual(status, 0, output)
-        state, detail = verdict(output, cell)
-        self.assertEqual(state, "FAIL", output)
-        self.assertIn(reason, detail, output)
-        self.assertEqual(closing(output), (0, 1), output)
-
-    # cells that cannot be checked
-    def test_missing_file(self):
-        status, output = run_check(BUILD / "missing.gds")
-        self.check_failure(status, output, "missing", "no file")
-
-    def test_empty_cell(self):
-        status, output = run_check(BUILD / "empty.gds")
-        self.check_failure(status, output, "empty", "holds no shapes")
-
-    def test_garbled_gds(self):
-        status, output = run_check(BUILD / "garbled_gds.gds")
-        self.check_failure(status, output, "garbled_gds", "cannot read")
-
-    def test_wrong_top_cell(self):
-        renamed = BUILD / "renamed" / "ring_renamed.gds"
-        renamed.parent.mkdir(exist_ok=True)
-        shutil.copy(BUILD / "ring_intact.gds", renamed)
-        status, output = run_check(renamed)
-        self.check_failure(status, output, "ring_renamed", "has no cell ring_renamed")
-
+    # declarations
     def test_undeclared_cell(self):
         status, output = run_check(BUILD / "undeclared.gds")
         self.check_failure(status, output, "undeclared", "not declared")
@@ -134,16 +99,7 @@ class Rings(unittest.TestCase):
         self.assertEqual(closing(output), (2, 0), output)
 
 
-def add_case(case):
-    setattr(Rings, f"test_{case}", lambda self: self.check_case(case))
-
-
-for case in EXPECTED:
-    add_case(case)
-
+harness.add_cases(Rings, EXPECTED)
 
 if __name__ == "__main__":
-    result = unittest.TextTestRunner(verbosity=2).run(unittest.defaultTestLoader.loadTestsFromTestCase(Rings))
-    failed = len(result.failures) + len(result.errors) + len(result.unexpectedSuccesses)
-    print(f"rings-tests: {result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed or not result.testsRun else 0)
+    sys.exit(harness.main(Rings, "rings"))

@@ -2,8 +2,6 @@
 # Tests of checks/widemetal.py on the drawings in tests/cases/widemetal/
 
 import re
-import shutil
-import subprocess
 import sys
 import unittest
 from pathlib import Path
@@ -14,6 +12,7 @@ BUILD = ROOT / "build" / "test" / "widemetal"
 CHECK = ROOT / "checks" / "widemetal.py"
 
 sys.path.insert(0, str(ROOT / "tests"))
+import checks_harness as harness
 import widemetal_cases
 
 # least space of each rule in um
@@ -63,14 +62,7 @@ EXPECTED = {
 
 
 def run_check(*paths):
-    command = [sys.executable, str(CHECK), *map(str, paths)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout + result.stderr
-
-
-def verdict(output, cell):
-    match = re.search(rf"^{re.escape(cell)}: (PASS|FAIL)(.*)$", output, re.MULTILINE)
-    return (match.group(1), match.group(2)) if match else (None, "")
+    return harness.run_check(CHECK, *paths, timeout=300)
 
 
 def rule_summary(output, cell, rule):
@@ -90,23 +82,22 @@ def pair_lines(output, cell, rule):
 
 
 def closing(output):
-    match = re.search(r"^widemetal: (\d+) passed, (\d+) failed$", output, re.MULTILINE)
-    return (int(match.group(1)), int(match.group(2))) if match else None
+    return harness.closing(output, "widemetal")
 
 
-class WideMetal(unittest.TestCase):
-    @classmethod
-    def setUpClass(cls):
-        shutil.rmtree(BUILD, ignore_errors=True)
-        for script in sorted(CASES.glob("*.py")):
-            widemetal_cases.build(script, BUILD)
-        shutil.copy(CASES / "garbled_gds.txt", BUILD / "garbled_gds.gds")
+class WideMetal(harness.CheckCases, unittest.TestCase):
+    cases = CASES
+    build = BUILD
+    draw = staticmethod(widemetal_cases.build)
+    renamed = ("m1e_fail", "m1e_renamed")
+    run_check = staticmethod(run_check)
+    closing = staticmethod(closing)
 
     def check_case(self, case):
         passes, governed = EXPECTED[case]
         status, output = run_check(BUILD / f"{case}.gds")
         self.assertEqual(status == 0, passes, output)
-        state, _ = verdict(output, case)
+        state, _ = harness.verdict(output, case)
         self.assertEqual(state, "PASS" if passes else "FAIL", output)
         for rule in SPACE:
             summary = rule_summary(output, case, rule)
@@ -123,43 +114,17 @@ class WideMetal(unittest.TestCase):
             self.assertEqual(rule_state, "PASS" if worst >= SPACE[rule] - 1e-9 else "FAIL", f"{rule}\n{output}")
         self.assertEqual(closing(output), (1, 0) if passes else (0, 1), output)
 
-    def check_failure(self, status, output, cell, reason):
-        self.assertNotEqual(status, 0, output)
-        state, detail = verdict(output, cell)
-        self.assertEqual(state, "FAIL", output)
-        self.assertIn(reason, detail, output)
-        self.assertEqual(closing(output), (0, 1), output)
-
     # cells that cannot be checked
-    def test_missing_file(self):
-        status, output = run_check(BUILD / "missing.gds")
-        self.check_failure(status, output, "missing", "no file")
-
-    def test_empty_cell(self):
-        status, output = run_check(BUILD / "empty.gds")
-        self.check_failure(status, output, "empty", "holds no shapes")
-
-    def test_garbled_gds(self):
-        status, output = run_check(BUILD / "garbled_gds.gds")
-        self.check_failure(status, output, "garbled_gds", "cannot read")
-
     def test_slanted_metal(self):
         status, output = run_check(BUILD / "slanted.gds")
         self.check_failure(status, output, "slanted", "non-Manhattan edges on Metal1")
-
-    def test_wrong_top_cell(self):
-        renamed = BUILD / "renamed" / "m1e_renamed.gds"
-        renamed.parent.mkdir(exist_ok=True)
-        shutil.copy(BUILD / "m1e_fail.gds", renamed)
-        status, output = run_check(renamed)
-        self.check_failure(status, output, "m1e_renamed", "has no cell m1e_renamed")
 
     # findings
     def test_worst_pair_named(self):
         status, output = run_check(BUILD / "m1e_pairs_0250_0215.gds")
         pairs = pair_lines(output, "m1e_pairs_0250_0215", "M1.e")
         self.assertEqual(sorted(pairs), [("0.215", "FAIL"), ("0.250", "PASS")], output)
-        state, detail = verdict(output, "m1e_pairs_0250_0215")
+        state, detail = harness.verdict(output, "m1e_pairs_0250_0215")
         self.assertIn("M1.e worst space 0.215 um below 0.220 um", detail, output)
 
     # several cells in one run
@@ -175,16 +140,7 @@ class WideMetal(unittest.TestCase):
         self.assertEqual(closing(output), (2, 0), output)
 
 
-def add_case(case):
-    setattr(WideMetal, f"test_{case}", lambda self: self.check_case(case))
-
-
-for case in EXPECTED:
-    add_case(case)
-
+harness.add_cases(WideMetal, EXPECTED)
 
 if __name__ == "__main__":
-    result = unittest.TextTestRunner(verbosity=2).run(unittest.defaultTestLoader.loadTestsFromTestCase(WideMetal))
-    failed = len(result.failures) + len(result.errors) + len(result.unexpectedSuccesses)
-    print(f"widemetal-tests: {result.testsRun - failed} passed, {failed} failed")
-    sys.exit(1 if failed or not result.testsRun else 0)
+    sys.exit(harness.main(WideMetal, "widemetal"))

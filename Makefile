@@ -11,7 +11,7 @@ CELLS := $(notdir $(wildcard cells/*))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
 
-.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe probes xcheck datasheet signoff clean
+.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending check-pending probes xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
 all: deps gds signoff xcheck datasheet
@@ -57,6 +57,13 @@ test-datasheet:
 test-probe:
 	tclsh tests/test_probe.tcl
 
+test-pending:
+	tclsh tests/test_pending.tcl
+
+# a plan: row must go once its item exists
+check-pending:
+	tclsh tools/pending.tcl
+
 # schematic probes of the design review, run by hand
 probes:
 	tclsh char/probe.tcl char/probes/slow_clock.sp
@@ -70,8 +77,8 @@ signoff: gds
 
 test: deps
 	$(MAKE) -j4 gds
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe
-	$(MAKE) check-rings check-latchup check-widemetal
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending
+	$(MAKE) check-rings check-latchup check-widemetal check-pending
 	signoff run signoff/hantile.toml
 	$(MAKE) xcheck
 

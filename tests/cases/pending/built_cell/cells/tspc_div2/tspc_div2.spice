@@ -1,0 +1,1 @@
+* a cell folder is enough to count as built

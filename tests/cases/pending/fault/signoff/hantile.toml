@@ -1,0 +1,3 @@
+[[fault]]
+name = "delete_iso_ring"
+command = "make check-rings"

@@ -1,0 +1,4 @@
+row = 1
+[[spec]]
+name = "lpf_droop"
+figure = "lpf_hold.droop_mv"

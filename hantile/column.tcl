@@ -17,13 +17,30 @@ namespace eval hantile::column {
 
 # Flip the PMOS part and lift it so its P+ is NW.c above the p-well edge,
 # which lies the isolated well's space above the NMOS part; dx aligns x.
+proc hantile::column_space {} {
+    return [length hantile::iso_well space [dict get $isowell::defaults space]]
+}
+
 proc hantile::stack {nplan pplan dx} {
-    set space [length hantile::iso_well space [dict get $isowell::defaults space]]
+    set space [column_space]
     set pplan [flip $pplan]
     lassign [dict get $pplan info active] - pActiveLow
     lassign [dict get $nplan bbox] - - - nTop
     set lift [expr {$nTop + $space + [rule NW.c] - $pActiveLow}]
     return [shift $pplan $dx $lift]
+}
+
+# The column as one plan: both parts, their links, the column's terminals,
+# and what its isolated well needs to know
+proc hantile::column_plan {n pmos links terminals parameters} {
+    set plan [merge n_ $n p_ $pmos]
+    dict lappend plan shapes {*}$links
+    dict set plan terminals $terminals
+    dict set plan info [dict create nbox [dict get $n bbox] \
+        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $parameters \
+        space [column_space]]
+    dict set plan bbox [plan_bbox $plan]
+    return $plan
 }
 
 proc hantile::inverter_plan {args} {
@@ -44,16 +61,9 @@ proc hantile::inverter_plan {args} {
     set x2 [expr {min($nx2, $px2)}]
     set drainLink [list [expr {$x2 - 250}] $dy1 $x2 $dy2]
 
-    set plan [merge n_ $n p_ $pmos]
-    dict lappend plan shapes [list metal1 {*}$gateLink] [list metal2 {*}$drainLink]
-    dict set plan terminals [dict create \
-        in [list metal1 {*}$gateLink] out [list metal2 {*}$drainLink] \
-        vss [dict get $n terminals source] vdd [dict get $pmos terminals source]]
-    dict set plan info [dict create nbox [dict get $n bbox] \
-        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $p \
-        space [dict get $isowell::defaults space]]
-    dict set plan bbox [plan_bbox $plan]
-    return $plan
+    return [column_plan $n $pmos [list [list metal1 {*}$gateLink] [list metal2 {*}$drainLink]] \
+        [dict create in [list metal1 {*}$gateLink] out [list metal2 {*}$drainLink] \
+             vss [dict get $n terminals source] vdd [dict get $pmos terminals source]] $p]
 }
 
 proc hantile::inverter {args} {
@@ -90,19 +100,12 @@ proc hantile::tspc_stage_plan {args} {
     set gap [expr {5 * (($nTop + $padLow) / 10)}]
     set outLink [m2_link [list [list $ox $oy] [list $ox $gap] [list $qx $gap] [list $qx $qy]]]
 
-    set plan [merge n_ $n p_ $pmos]
-    dict lappend plan shapes [list metal1 {*}$gateLink] {*}$outLink
     lassign [dict get $table single] side name
     set single [dict get [expr {$side eq "n" ? $n : $pmos}] terminals $name]
-    dict set plan terminals [dict create \
-        $shared [list metal1 {*}$gateLink] $name $single \
-        out [dict get $n terminals out] \
-        vss [dict get $n terminals vss] vdd [dict get $pmos terminals vdd]]
-    dict set plan info [dict create nbox [dict get $n bbox] \
-        pwell [lrange [dict get $pmos terminals well] 1 4] parameters $p \
-        space [dict get $isowell::defaults space]]
-    dict set plan bbox [plan_bbox $plan]
-    return $plan
+    return [column_plan $n $pmos [list [list metal1 {*}$gateLink] {*}$outLink] \
+        [dict create $shared [list metal1 {*}$gateLink] $name $single \
+             out [dict get $n terminals out] \
+             vss [dict get $n terminals vss] vdd [dict get $pmos terminals vdd]] $p]
 }
 
 proc hantile::tspc_stage {args} {
@@ -116,9 +119,9 @@ proc hantile::iso_column_plan {column args} {
     # the column placed its PMOS for this space, so it is not the caller's
     if {[dict exists $args space]} {
         return -code error -errorcode [list HANTILE PARAM space column] \
-            "hantile::iso_column: space is set by the column ([dict get $column info space] um)"
+            "hantile::iso_column: space is set by the column ([um [dict get $column info space]] um)"
     }
-    set args [dict merge $args [dict create space [dict get $column info space]]]
+    set args [dict merge $args [dict create space [um [dict get $column info space]]]]
     set box [box_um [dict get $column info nbox]]
     set sides {bottom left right}
     set first [iso_well_plan box $box ring_taps $sides ptap_sides $sides {*}$args]

@@ -112,7 +112,6 @@ proc hantile::mos_plan {args} {
     # Magic's via1 area carries a 5 nm border around the 0.19 um cut
     set via [expr {[rule V1.a] + 10}]
     set sources {}
-    set drains {}
     for {set j 0} {$j <= $gates} {incr j} {
         if {$j == 0} {
             set centre [expr {$enclosure + $cut / 2}]
@@ -132,7 +131,6 @@ proc hantile::mos_plan {args} {
             lappend shapes [list metal1 [expr {$centre - $half}] [expr {$w - $metalTop}] [expr {$centre + $half}] $metalTop]
             lappend shapes [list via1 [expr {$centre - $via / 2}] [expr {$middle - $via / 2}] \
                 [expr {$centre + $via / 2}] [expr {$middle + $via / 2}]]
-            lappend drains $centre
         }
     }
     set sourceMetal [list [expr {[lindex $sources 0] - $half}] $sourceLow [expr {[lindex $sources end] + $half}] $sourceHigh]

@@ -19,7 +19,9 @@ packages=""
 command -v tclsh >/dev/null 2>&1 || packages="$packages tcl"
 command -v make >/dev/null 2>&1 || packages="$packages make"
 command -v rsync >/dev/null 2>&1 || packages="$packages rsync"
-echo 'package require csv; package require json' | tclsh >/dev/null 2>&1 || packages="$packages tcllib"
+command -v git >/dev/null 2>&1 || packages="$packages git"
+command -v tclsh >/dev/null 2>&1 && echo 'package require csv; package require json' | tclsh >/dev/null 2>&1 \
+    || packages="$packages tcllib"
 if [ -n "$packages" ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $packages

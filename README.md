@@ -84,5 +84,5 @@ parameter and the rule before anything is painted.
 | `tools/` | set-up scripts |
 
 Every tool above comes with the machine image of the `chip` kind, not from a
-package. `.ci/run` installs the Debian packages that it needs (tcl, tcllib,
+package. `tools/deps.sh`, which `make` and `.ci/run` call first, installs the Debian packages that it needs (tcl, tcllib,
 make, rsync, git) where they are missing.

@@ -11,10 +11,13 @@ CELLS := $(notdir $(wildcard cells/*))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
 
-.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending check-pending probes xcheck datasheet signoff clean
+# the caller's -j, or one job a core
+JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
+
+.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make check-pending probes xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
-all: deps gds signoff xcheck datasheet
+all: deps gds signoff xcheck build/datasheet/primitives.md
 
 deps:
 	@sh tools/deps.sh
@@ -60,6 +63,9 @@ test-probe:
 test-pending:
 	tclsh tests/test_pending.tcl
 
+test-make:
+	tclsh tests/test_make.tcl
+
 # a plan: row must go once its item exists
 check-pending:
 	tclsh tools/pending.tcl
@@ -69,15 +75,19 @@ probes:
 	tclsh char/probe.tcl char/probes/slow_clock.sp
 	tclsh char/probe.tcl char/probes/mode_order.sp
 
+# a build writes its page under build/; only make datasheet renews the committed one
+build/datasheet/primitives.md: xcheck
+	tclsh char/datasheet.tcl build/signoff/hantile $@ build/xcheck
+
 datasheet: xcheck
-	tclsh char/datasheet.tcl
+	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/primitives.md build/xcheck
 
 signoff: gds
 	signoff run signoff/hantile.toml
 
 test: deps
-	$(MAKE) -j4 gds
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending
+	$(MAKE) $(JOBS) gds
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make
 	$(MAKE) check-rings check-latchup check-widemetal check-pending
 	signoff run signoff/hantile.toml
 	$(MAKE) xcheck

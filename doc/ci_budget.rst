@@ -2,10 +2,11 @@ CI budget
 =========
 
 CI must end within 60 minutes on two cores. The figures below are measured,
-and each table names the run that made it. The plan's estimate for the
-divider (10 to 30 s for an extracted transient, about 100 runs) is checked
-against the first extracted divider layout, which is not built yet
-(``plan:budget:extracted`` in ``signoff/pending``).
+and each table names the run that made it. The divider's estimate in the
+Hantile architecture, section Budgets (about 310 runs before the fault
+copies, an extracted run up to ten times the 1.4 to 1.8 s of a schematic
+run), is checked against the first extracted divider layout, which is not
+built yet (``plan:budget:extracted`` in ``signoff/pending``).
 
 Primitive cells
 ---------------
@@ -51,7 +52,7 @@ each check, and wall-clock time for the rest.
      - packages were already present
 
 DRC is the largest item so far, at about 2 s a cell against the 22 s a cell
-that the plan assumed for the kit's deck.
+assumed for the kit's deck before any layout existed.
 
 Primitive cells with benches
 ----------------------------
@@ -96,8 +97,8 @@ cells, and 12 stretch rows on four benches (inv, tspc1, tspc2, tspc3), each at
      - packages were already present
 
 A primitive bench run takes about 0.2 s of CPU on the extracted netlist,
-well below the 1.4 to 1.8 s that the plan measured for a divider run on
-the schematic over 40 input cycles.
+well below the 1.4 to 1.8 s of a divider run on the schematic over 40
+input cycles (Hantile architecture, section Budgets).
 
 All primitives with the own checks
 ----------------------------------
@@ -139,6 +140,7 @@ own geometric checks.
      - packages were already present
 
 The own checks and their tests now take about as long as signoff. The
-divider's extracted runs will dominate once it exists; at the plan's
-30 s a run the 50 plain runs alone would take 25 minutes on one core, so
-its first layout is measured before the bench counts are fixed.
+divider's extracted runs will dominate once it exists. At 18 s a run, ten
+times a schematic run, the 50 plain runs alone would take 15 minutes on
+one core, so its first layout is measured before the bench counts are
+fixed.

@@ -1,15 +1,16 @@
 Design review findings
 ======================
 
-The plan was reviewed before any layout existed. This table keeps each
-finding with the case that showed it, what we changed, and the test or run
-that holds the change. A finding whose test belongs to a part that is not
-built yet names its row in ``signoff/pending``.
+The Hantile architecture was reviewed before any layout existed. This
+table keeps each finding with the case that showed it, what we changed, and
+the test or run that holds the change. A finding whose test belongs to a
+part that is not built yet names its row in ``signoff/pending``.
 
-The first ten rows come from the review of the plan ("Design review of the
-first plan"). Rows 11 and 12 come from a second reading of the plan in which
-nothing was simulated. Both concern the divider, which is not built yet, so
-each was run here as a schematic probe on the primitive cells' schematics
+The first ten rows come from "Design review of the first plan", and rows
+13 to 15 from "Design review of the divider changes". Rows 11
+and 12 come from a second reading of the architecture in which nothing was
+simulated. Both concern the divider, which is not built yet, so each was
+run here as a schematic probe on the primitive cells' schematics
 (``tclsh char/probe.tcl char/probes/NAME.sp``, ngspice 45, tt), and its
 lasting test waits for the divider.
 
@@ -113,7 +114,8 @@ lasting test waits for the divider.
      - low
      - The area margin is taken from the drawn nBuLay; LU.b is measured by
        our own check.
-     - The latch-up check. Not built: ``plan:check:latchup``.
+     - ``checks/latchup.py`` (``make check-latchup``) on every built GDS,
+       with its cases in ``tests/test_latchup.py``.
    * - 11
      - A slow clock edge leaves every clocked device on at once, and the
        three stages with their feedback may toggle Q more than once per
@@ -141,3 +143,31 @@ lasting test waits for the divider.
        0.4 V and VNB at or below VPB at all times, power-up included. The
        probe has no parasitic bipolars, so it says nothing of latch-up.
      - ``plan:case:mode_order``, with a ramp bench on the divider.
+   * - 13
+     - At 100 MHz the slowest pulse that fits the period has a 4 ns edge,
+       and the buffered divider still divides with it at several corners,
+       so a search bounded there ends at its top and reports the range.
+     - medium
+     - The edge bench runs at 20 MHz, refuses rise plus fall above the
+       period, and fails with no figure when the top of its range still
+       divides. The port table gives only the edge time that was tested.
+     - The edge bench and its top-bound case. Not built:
+       ``plan:case:clock_edge``.
+   * - 14
+     - fmax and edge in two modes at seven corners add 224 search runs,
+       which with the rest passes the CI limit at 14 s a run.
+     - high
+     - In CI the fmax, edge and mode rows run at tt, ss_cold and ff_hot,
+       each row giving that reason. ``make crossings`` runs all seven.
+     - ``doc/ci_budget.rst`` from the first extracted divider. Not built:
+       ``plan:budget:extracted``, ``plan:study:crossings``.
+   * - 15
+     - The input buffer took the 3 GHz power of the schematic probe from
+       98.4 uW to 185.3 uW at tt, and each fF on a clock-rate node costs
+       4.3 uW.
+     - medium
+     - The first buffer inverter is minimum size and the second is sized
+       for the four clocked gates. power_3ghz runs at tt on the first
+       extracted layout before the sizing is frozen.
+     - power_3ghz on the extracted divider. Not built:
+       ``hantile:spec:power_3ghz``.

@@ -1,0 +1,4 @@
+Findings
+========
+
+Nothing yet.

@@ -27,18 +27,19 @@ list in `signoff/pending`, which CI prints.
 
 ## Use
 
-    make          # checks the tools, builds every layout, runs signoff, the cross-checks and the datasheets
+    make          # checks the tools, builds every layout, runs signoff and the cross-checks, writes build/datasheet/
     make test     # builds from source, runs the tests and own checks, the whole signoff run, then the cross-checks
 
 `make gds` writes `build/gds/CELL.gds` for every folder under `cells/`, one
-Magic run per cell, so `make -j` builds them side by side. Nothing under
-`build/` is committed. Other targets:
+Magic run per cell, so `make -j` builds them side by side. `make test` builds
+them with the caller's `-j`, or one job a core when none is given. Nothing
+under `build/` is committed. Other targets:
 
 | target | does |
 |---|---|
 | `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells` |
 | `make xcheck` | the second simulation of the inverter delays against the last signoff run |
-| `make datasheet` | writes `doc/datasheet/primitives.md` from the last signoff run and the cross-checks |
+| `make datasheet` | renews the committed `doc/datasheet/primitives.md` from the last signoff run and the cross-checks (a plain `make` writes the page to `build/datasheet/` only) |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
 
@@ -79,7 +80,7 @@ parameter and the rule before anything is painted.
 | `xcheck/` | cross-checks (Python with numpy) |
 | `char/` | datasheet generator |
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
-| `tests/` | procedure tests, `cases/`, `fixtures/`, `faults/` |
+| `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output) |
 | `doc/` | design notes, `design_review.rst`, the CI budget |
 | `tools/` | set-up scripts |
 

@@ -1,0 +1,5 @@
+# Sample
+
+## Use
+
+text

@@ -1,0 +1,5 @@
+# Sample
+
+## Layout
+
+No table here.

@@ -14,7 +14,7 @@ LIB   := $(wildcard hantile/*.tcl)
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs check-pending probes xcheck datasheet signoff clean
+.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules check-pending probes xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
 all: deps gds signoff xcheck build/datasheet/primitives.md
@@ -69,6 +69,9 @@ test-make:
 test-docs:
 	tclsh tests/test_docs.tcl
 
+test-rules:
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/test_rules.tcl
+
 # a plan: row must go once its item exists
 check-pending:
 	tclsh tools/pending.tcl
@@ -90,7 +93,7 @@ signoff: gds
 
 test: deps
 	$(MAKE) $(JOBS) gds
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules
 	$(MAKE) check-rings check-latchup check-widemetal check-pending
 	signoff run signoff/hantile.toml
 	$(MAKE) xcheck

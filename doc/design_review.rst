@@ -129,8 +129,8 @@ lasting test waits for the divider.
        two prim_inv_1x inverters gave 16. The divider will take an input
        buffer, and its port table the largest edge time found at every
        corner in both modes.
-     - ``plan:case:clock_edge``, with the edge-time sweep on the extracted
-       divider.
+     - ``plan:case:edge`` (the edge bench), with the edge-time sweep on the
+       extracted divider.
    * - 12
      - Changing mode in the wrong pin order (VPB lowered to 0.4 V before
        VDD leaves 1.2 V) forward-biases the PMOS sources by 0.8 V.
@@ -142,7 +142,8 @@ lasting test waits for the divider.
        ``doc/tspc_div2.rst``: VDD - VPB and VNB - VSS stay at or below
        0.4 V and VNB at or below VPB at all times, power-up included. The
        probe has no parasitic bipolars, so it says nothing of latch-up.
-     - ``plan:case:mode_order``, with a ramp bench on the divider.
+     - ``plan:case:mode``, with the ramp bench (``benches/mode.sp``) on the
+       divider.
    * - 13
      - At 100 MHz the slowest pulse that fits the period has a 4 ns edge,
        and the buffered divider still divides with it at several corners,
@@ -152,7 +153,7 @@ lasting test waits for the divider.
        period, and fails with no figure when the top of its range still
        divides. The port table gives only the edge time that was tested.
      - The edge bench and its top-bound case. Not built:
-       ``plan:case:clock_edge``.
+       ``plan:case:edge``.
    * - 14
      - fmax and edge in two modes at seven corners add 224 search runs,
        which with the rest passes the CI limit at 14 s a run.

@@ -5,28 +5,85 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases pending]
 
-proc verdict {case} {
-    global root cases
-    return [catch {exec tclsh [file join $root tools pending.tcl] [file join $cases $case] 2>@1}]
+# another copy of the script can be named, to see which cases it fails;
+# argv is emptied because tcltest reads its own options from it
+set script [expr {$argc ? [file normalize [lindex $argv 0]] : [file join $root tools pending.tcl]}]
+set argv {}
+
+# exit status, and whether the output holds every pattern
+proc verdict {tree patterns} {
+    global script
+    set status [catch {exec tclsh $script $tree 2>@1} output]
+    set found {}
+    foreach pattern $patterns {
+        lappend found [regexp -line -- $pattern $output]
+    }
+    return [list $status {*}$found]
 }
 
-foreach {case result} {
-    good 0
-    built_cell 1
-    garbled 1
-    missing 1
-    fault 1
-    stretch 1
-    unknown_stretch 1
-} {
-    test pending-$case "$case gives exit [expr {$result ? {non-zero} : 0}]" -body {
-        verdict $case
-    } -result $result
+proc tree {name status args} {
+    global cases
+    test pending-$name "$name gives exit [expr {$status ? {non-zero} : 0}]" -body {
+        verdict [file join $cases $name] $args
+    } -result [list $status {*}[lrepeat [llength $args] 1]]
 }
+
+# every kind absent
+tree good 0 {^pending: 11 passed, 0 failed$}
+
+# every kind present
+tree built_cell 1 {plan:cell:tspc_div2 is built \(cells/tspc_div2 exists\)}
+tree cell_library 1 {plan:cell:tspc_div2 is built \(\[library\] cells names tspc_div2\)}
+tree cell_entry 1 {plan:cell:tspc_div2 is built \(a \[\[cell\]\] entry is named tspc_div2\)}
+tree built_bench 1 {plan:bench:divide is built \(benches/divide.sp exists\)}
+tree bench_entry 1 {plan:bench:divide is built \(a \[\[bench\]\] entry is named divide\)}
+tree built_case 1 {plan:case:edge is built \(benches/edge.sp exists\)}
+tree built_xcheck 1 {plan:xcheck:power is built \(xcheck/power.py exists\)}
+tree built_check 1 {plan:check:latchup is built \(checks/latchup.py exists\)}
+tree included_targets 1 {plan:check:latchup is built \(make has a target check-latchup\)} \
+    {plan:study:crossings is built \(make has a target crossings\)} {^pending: 0 passed, 2 failed$}
+tree fault 1 {plan:fault:delete_iso_ring is built \(a \[\[fault\]\] entry is named delete_iso_ring\)}
+tree fault_literal 1 {plan:fault:delete_iso_ring is built \(a \[\[fault\]\] entry is named delete_iso_ring\)}
+tree fault_escape 1 {plan:fault:delete_iso_ring is built \(a \[\[fault\]\] entry is named delete_iso_ring\)}
+tree stretch 1 {plan:stretch:lpf_droop is built \(its bench lpf_hold is built: benches/lpf_hold.sp exists\)}
+tree stretch_literal 1 {plan:stretch:lpf_droop is built \(its bench lpf_hold is built: benches/lpf_hold.sp exists\)}
+tree stretch_entry 1 {plan:stretch:lpf_droop is built \(its bench lpf_hold is built: a \[\[bench\]\] entry is named lpf_hold\)}
+tree built_primitive 1 {plan:primitive:via_stack is built \(hantile/via.tcl defines hantile::via_stack\)}
+tree built_study 1 {plan:study:crossings is built \(make has a target crossings\)}
+tree built_datasheet 1 {plan:datasheet:tspc_div2 is built \(doc/datasheet/tspc_div2.md exists\)}
+tree built_budget 1 {plan:budget:extracted is built \(doc/ci_budget.rst has a section "Extracted divider"\)}
+
+# rows that cannot be judged
+tree unknown_stretch 1 {plan:stretch:no_such_row cannot be judged: no \[\[spec\]\] row is named no_such_row}
+tree not_stretch 1 {plan:stretch:lpf_droop cannot be judged: the \[\[spec\]\] row lpf_droop is no stretch row}
+tree stretch_figure 1 {plan:stretch:lpf_droop cannot be judged: .* no figure of the form BENCH.NAME}
+tree refused_kind 1 {plan:doc:datasheet cannot be judged: no rule tells when a row of kind doc is built}
+tree no_makefile 1 {plan:study:crossings cannot be judged: cannot read Makefile}
+tree make_variable 1 {plan:study:crossings cannot be judged: Makefile has a target made from a variable}
+tree make_function 1 {plan:study:crossings cannot be judged: Makefile calls a function at the top level}
+tree no_budget_page 1 {plan:budget:extracted cannot be judged: cannot read doc/ci_budget.rst}
+tree no_primitives 1 {plan:primitive:via_stack cannot be judged: hantile/ holds no Tcl file}
+tree fault_number 1 {plan:fault:delete_iso_ring cannot be judged: a \[\[fault\]\] entry has a name that is no string}
+tree fault_unnamed 1 {plan:fault:delete_iso_ring cannot be judged: a \[\[fault\]\] entry has no name}
+
+# configuration
+tree no_config 1 {^pending: cannot read signoff/hantile.toml \(no such file}
+tree no_limits 1 {^pending: cannot read signoff/hantile.limits.toml \(no such file}
+tree no_include 1 {^pending: signoff/hantile.toml includes no limits file$}
+tree empty_config 1 {^pending: signoff/hantile.toml is empty$}
+tree empty_limits 1 {^pending: signoff/hantile.limits.toml is empty$}
+tree unreadable_config 1 {^pending: cannot read signoff/hantile.toml \(illegal operation on a directory\)$}
+tree garbled_config 1 {^pending: signoff/hantile.toml line 4: unterminated string$}
+tree garbled_limits 1 {^pending: signoff/hantile.limits.toml line 5: cannot read the value$}
+tree include_glob 1 {^pending: signoff/hantile.toml includes signoff/\*.limits.toml, which cannot be followed$}
+
+# the list itself
+tree garbled 1 {line 1 is no row with a reason of three words}
+tree missing 1 {^pending: cannot read signoff/pending \(no such file}
 
 test pending-project "the project's own list names nothing built" -body {
-    catch {exec tclsh [file join $root tools pending.tcl] 2>@1}
-} -result 0
+    verdict $root {{^pending: [0-9]+ passed, 0 failed$}}
+} -result {0 1}
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

@@ -1,47 +1,543 @@
-#!/usr/bin/env tclsh
-# Fails while a plan: row of signoff/pending stands for something that exists
-# usage: tclsh tools/pending.tcl ?project root?
+# Fails while a plan: row of signoff/pending names something that is built
+
+namespace eval toml {
+    variable text
+    variable at
+}
+
+# TOML reader
+# Returns a list of tables, each {header kind values}: kind is root, table
+# or array, and values a dict from key to {type value}. Multi-line strings
+# and dates are refused, as signoff's files hold none.
+proc toml::parse {source} {
+    variable text $source
+    variable at 0
+    set tables {}
+    set header {}
+    set kind root
+    set values {}
+    set plain {}
+    while 1 {
+        blank
+        if {$at >= [string length $text]} {
+            break
+        }
+        if {[string index $text $at] eq "\["} {
+            lappend tables [list $header $kind $values]
+            set values {}
+            if {[string index $text $at+1] eq "\["} {
+                incr at 2
+                set kind array
+                set header [join [key] .]
+                expect "\]\]"
+            } else {
+                incr at
+                set kind table
+                set header [join [key] .]
+                expect "\]"
+                if {$header in $plain} {
+                    fail "table \[$header\] repeated"
+                }
+                lappend plain $header
+            }
+        } else {
+            pair values
+        }
+        close_line
+    }
+    lappend tables [list $header $kind $values]
+    return $tables
+}
+
+proc toml::fail {message} {
+    variable text
+    variable at
+    set line [expr {[regexp -all \n [string range $text 0 $at-1]] + 1}]
+    error "line $line: $message"
+}
+
+proc toml::space {} {
+    variable text
+    variable at
+    regexp -start $at -indices {\A[ \t]*} $text span
+    set at [expr {[lindex $span 1] + 1}]
+}
+
+# spaces, newlines and comments
+proc toml::blank {} {
+    variable text
+    variable at
+    regexp -start $at -indices {\A(?:[ \t\r\n]|#[^\n]*)*} $text span
+    set at [expr {[lindex $span 1] + 1}]
+}
+
+proc toml::close_line {} {
+    variable text
+    variable at
+    space
+    if {[regexp -start $at -indices {\A(?:#[^\n]*)?(?:\r?\n|$)} $text span]} {
+        set at [expr {[lindex $span 1] + 1}]
+    } else {
+        fail "unexpected text after a value"
+    }
+}
+
+proc toml::expect {token} {
+    variable text
+    variable at
+    space
+    if {[string range $text $at [expr {$at + [string length $token] - 1}]] ne $token} {
+        fail "expected $token"
+    }
+    incr at [string length $token]
+    space
+}
+
+# key = value into a dict
+# Dotted keys are refused, so that every key sits in the table of its header.
+proc toml::pair {name} {
+    upvar 1 $name values
+    set parts [key]
+    if {[llength $parts] > 1} {
+        fail "dotted key [join $parts .] is not read"
+    }
+    set key [lindex $parts 0]
+    expect =
+    if {[dict exists $values $key]} {
+        fail "key $key repeated"
+    }
+    dict set values $key [value]
+}
+
+# parts of a bare, quoted or dotted key
+proc toml::key {} {
+    variable text
+    variable at
+    set parts {}
+    while 1 {
+        space
+        set char [string index $text $at]
+        if {$char eq "\"" || $char eq "'"} {
+            lappend parts [lindex [quoted] 1]
+        } elseif {[regexp -start $at -indices {\A[A-Za-z0-9_-]+} $text span]} {
+            lappend parts [string range $text {*}$span]
+            set at [expr {[lindex $span 1] + 1}]
+        } else {
+            fail "expected a key"
+        }
+        space
+        if {[string index $text $at] ne "."} {
+            return $parts
+        }
+        incr at
+    }
+}
+
+proc toml::value {} {
+    variable text
+    variable at
+    set char [string index $text $at]
+    switch -- $char {
+        \" - ' { return [quoted] }
+        \[ { return [items] }
+        \{ { return [inline] }
+    }
+    if {[regexp -start $at -indices {\A(?:true|false)} $text span]} {
+        set type bool
+    } elseif {[regexp -start $at -indices {\A(?:[+-]?(?:inf|nan)|0x[0-9A-Fa-f_]+|0o[0-7_]+|0b[01_]+|[+-]?[0-9][0-9_]*(?:\.[0-9][0-9_]*)?(?:[eE][+-]?[0-9][0-9_]*)?)} $text span]} {
+        set type number
+    } else {
+        fail "cannot read the value"
+    }
+    set at [expr {[lindex $span 1] + 1}]
+    if {![regexp -start $at {\A(?:[ \t\r\n,\]\}#]|$)} $text]} {
+        fail "cannot read the value"
+    }
+    return [list $type [string range $text {*}$span]]
+}
+
+# basic "..." and literal '...' strings on one line
+proc toml::quoted {} {
+    variable text
+    variable at
+    set quote [string index $text $at]
+    if {[string range $text $at $at+2] eq [string repeat $quote 3]} {
+        fail "multi-line strings are not read"
+    }
+    if {$quote eq "'"} {
+        if {![regexp -start $at -indices {\A'([^'\n]*)'} $text span inner]} {
+            fail "unterminated string"
+        }
+        set at [expr {[lindex $span 1] + 1}]
+        return [list string [string range $text {*}$inner]]
+    }
+    if {![regexp -start $at -indices {\A"((?:[^"\\\n]|\\.)*)"} $text span inner]} {
+        fail "unterminated string"
+    }
+    set raw [string range $text {*}$inner]
+    foreach escape [regexp -all -inline {\\(?:u[0-9A-Fa-f]{4}|U[0-9A-Fa-f]{8}|.)} $raw] {
+        if {[string length $escape] == 2 && [string index $escape 1] ni {b t n f r \" \\}} {
+            fail "unknown escape $escape in a string"
+        }
+    }
+    set at [expr {[lindex $span 1] + 1}]
+    return [list string [subst -nocommands -novariables $raw]]
+}
+
+proc toml::items {} {
+    variable text
+    variable at
+    incr at
+    set items {}
+    while 1 {
+        blank
+        if {[string index $text $at] eq "\]"} {
+            incr at
+            return [list array $items]
+        }
+        lappend items [value]
+        blank
+        switch -- [string index $text $at] {
+            , { incr at }
+            \] { incr at; return [list array $items] }
+            default { fail "expected , or \] in an array" }
+        }
+    }
+}
+
+proc toml::inline {} {
+    variable text
+    variable at
+    incr at
+    set values {}
+    space
+    if {[string index $text $at] eq "\}"} {
+        incr at
+        return [list table $values]
+    }
+    while 1 {
+        pair values
+        space
+        switch -- [string index $text $at] {
+            , { incr at }
+            \} { incr at; return [list table $values] }
+            default { fail "expected , or \} in an inline table" }
+        }
+    }
+}
+
+# whole file or an error naming it
+proc slurp {root path} {
+    if {[catch {
+        set file [open [file join $root $path]]
+        try {
+            set text [read $file]
+        } finally {
+            close $file
+        }
+    } message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "POSIX"} {
+            set message [lindex $code end]
+        }
+        error "cannot read $path ($message)"
+    }
+    return $text
+}
+
+# signoff/hantile.toml and the files it includes, as one list of tables
+proc configuration {root} {
+    set tables {}
+    set queue [list signoff/hantile.toml]
+    set done {}
+    while {[llength $queue]} {
+        set queue [lassign $queue path]
+        if {$path in $done} {
+            continue
+        }
+        lappend done $path
+        set text [slurp $root $path]
+        if {[catch {toml::parse $text} parsed]} {
+            error "$path $parsed"
+        }
+        set include [lindex $parsed 0 2]
+        if {[llength $parsed] == 1 && ![dict size $include]} {
+            error "$path is empty"
+        }
+        if {[dict exists $include include]} {
+            lassign [dict get $include include] type value
+            set names [expr {$type eq "array" ? $value : [list [list $type $value]]}]
+            foreach name $names {
+                lassign $name type value
+                if {$type ne "string" || [string match {*[*$]*} $value]} {
+                    error "$path includes $value, which cannot be followed"
+                }
+                lappend queue $value
+            }
+        }
+        lappend tables {*}$parsed
+    }
+    if {[llength $done] < 2} {
+        error "signoff/hantile.toml includes no limits file"
+    }
+    return $tables
+}
+
+# string values of one key in the [[kind]] entries, in order
+proc entries {tables kind key} {
+    set found {}
+    foreach table $tables {
+        lassign $table header type values
+        if {$header ne $kind || $type ne "array"} {
+            continue
+        }
+        if {![dict exists $values $key]} {
+            error "a \[\[$kind\]\] entry has no $key"
+        }
+        lassign [dict get $values $key] type value
+        if {$type ne "string"} {
+            error "a \[\[$kind\]\] entry has a $key that is no string"
+        }
+        lappend found $value
+    }
+    return $found
+}
+
+# targets of Makefile and the files it includes
+proc make_targets {root} {
+    set targets {}
+    set queue [list Makefile]
+    set done {}
+    while {[llength $queue]} {
+        set queue [lassign $queue path]
+        if {$path in $done} {
+            continue
+        }
+        lappend done $path
+        set text [slurp $root $path]
+        regsub -all {\\\n} $text { } text
+        set inside 0
+        foreach line [split $text \n] {
+            if {[string index $line 0] eq "\t"} {
+                continue
+            }
+            regsub {#.*} $line {} line
+            set line [string trim $line]
+            if {[regexp {^define\M} $line]} {
+                set inside 1
+            }
+            if {$inside} {
+                set inside [expr {![regexp {^endef\M} $line]}]
+                continue
+            }
+            if {[regexp {^(-?include|sinclude)\s+(.*)$} $line - how names]} {
+                foreach name [regexp -all -inline {\S+} $names] {
+                    if {[string match {*[$*?%]*} $name]} {
+                        error "$path includes $name, which cannot be followed"
+                    }
+                    if {$how eq "include" || [file exists [file join $root $name]]} {
+                        lappend queue $name
+                    }
+                }
+                continue
+            }
+            if {[regexp {^(ifeq|ifneq|ifdef|ifndef|else|endif|export|unexport|override|vpath|undefine)\M} $line]} {
+                continue
+            }
+
+            # a rule has a colon before any = and no := or ::=
+            set colon [string first : $line]
+            set equal [string first = $line]
+            if {$colon < 0 || ($equal >= 0 && $equal < $colon) || [regexp {^[^:=]*:+=} $line]} {
+                if {[regexp {^\$[(\{]} $line]} {
+                    error "$path calls a function at the top level, which may make rules ($line)"
+                }
+                continue
+            }
+            foreach name [regexp -all -inline {\S+} [string range $line 0 $colon-1]] {
+                if {[string first \$ $name] >= 0} {
+                    error "$path has a target made from a variable ($name)"
+                }
+                lappend targets $name
+            }
+        }
+    }
+    return $targets
+}
+
+# section titles of a reStructuredText page
+proc titles {text} {
+    set lines [split $text \n]
+    set found {}
+    for {set index 0} {$index < [llength $lines] - 1} {incr index} {
+        set title [string trim [lindex $lines $index]]
+        set under [string trim [lindex $lines $index+1]]
+        if {$title ne {} && ![regexp {^([=\-~^"'`#*+:._])\1*$} $title]
+                && [regexp {^([=\-~^"'`#*+:._])\1+$} $under]} {
+            lappend found $title
+        }
+    }
+    return $found
+}
+
+proc bench_built {root tables name} {
+    if {[file exists [file join $root benches $name.sp]]} {
+        return "benches/$name.sp exists"
+    }
+    if {$name in [entries $tables bench name]} {
+        return "a \[\[bench\]\] entry is named $name"
+    }
+    return {}
+}
+
+# What shows each kind of row built, or an error when it cannot be told
+#   cell       a folder cells/NAME, or NAME in [library] cells or a [[cell]] entry
+#   bench      a deck benches/NAME.sp, or a [[bench]] entry named NAME
+#   case       as bench, NAME being the bench that holds the case
+#   xcheck     a file xcheck/NAME.*
+#   check      a file checks/NAME.*, or a make target check-NAME
+#   fault      a [[fault]] entry named NAME
+#   stretch    the bench of the stretch [[spec]] row NAME, as for bench
+#   primitive  proc hantile::NAME in hantile/*.tcl
+#   study      a make target NAME
+#   datasheet  a page doc/datasheet/NAME.md
+#   budget     a section of doc/ci_budget.rst with the word NAME in its title
+# The configuration is signoff/hantile.toml with the files it includes, and
+# make targets are read from Makefile with the files it includes.
+# A kind missing here is refused.
+proc built {root tables kind name} {
+    switch -- $kind {
+        cell {
+            if {[file exists [file join $root cells $name]]} {
+                return "cells/$name exists"
+            }
+            foreach table $tables {
+                lassign $table header type values
+                if {$header eq "library" && [dict exists $values cells]} {
+                    lassign [dict get $values cells] type cells
+                    if {$type ne "array"} {
+                        error "\[library\] cells is no array"
+                    }
+                    foreach cell $cells {
+                        if {[lindex $cell 0] ne "string"} {
+                            error "\[library\] cells holds [lindex $cell 1], which is no string"
+                        }
+                        if {[lindex $cell 1] eq $name} {
+                            return "\[library\] cells names $name"
+                        }
+                    }
+                }
+            }
+            if {$name in [entries $tables cell name]} {
+                return "a \[\[cell\]\] entry is named $name"
+            }
+            return {}
+        }
+        bench - case {
+            return [bench_built $root $tables $name]
+        }
+        xcheck - check {
+            set folder [expr {$kind eq "xcheck" ? "xcheck" : "checks"}]
+            set files [glob -nocomplain -tails -directory [file join $root $folder] $name.*]
+            if {[llength $files]} {
+                return "$folder/[lindex [lsort $files] 0] exists"
+            }
+            if {$kind eq "check" && "check-$name" in [make_targets $root]} {
+                return "make has a target check-$name"
+            }
+            return {}
+        }
+        fault {
+            if {$name in [entries $tables fault name]} {
+                return "a \[\[fault\]\] entry is named $name"
+            }
+            return {}
+        }
+        stretch {
+            set rows 0
+            foreach table $tables {
+                lassign $table header type values
+                if {$header ne "spec" || $type ne "array"} {
+                    continue
+                }
+                if {![dict exists $values name] || [lindex [dict get $values name] 0] ne "string"} {
+                    error "a \[\[spec\]\] entry has no name that is a string"
+                }
+                if {[lindex [dict get $values name] 1] ne $name} {
+                    continue
+                }
+                if {![dict exists $values stretch] || [dict get $values stretch] ne {bool true}} {
+                    error "the \[\[spec\]\] row $name is no stretch row"
+                }
+                if {![dict exists $values figure]
+                        || ![regexp {^string ([A-Za-z0-9_]+)\.[A-Za-z0-9_]+$} [dict get $values figure] - bench]} {
+                    error "the \[\[spec\]\] row $name has no figure of the form BENCH.NAME"
+                }
+                incr rows
+                set shown [bench_built $root $tables $bench]
+                if {$shown ne {}} {
+                    return "its bench $bench is built: $shown"
+                }
+            }
+            if {!$rows} {
+                error "no \[\[spec\]\] row is named $name"
+            }
+            return {}
+        }
+        primitive {
+            set files [glob -nocomplain -directory [file join $root hantile] *.tcl]
+            if {![llength $files]} {
+                error "hantile/ holds no Tcl file"
+            }
+            foreach path [lsort $files] {
+                if {[regexp -line "^\\s*proc\\s+(::)?hantile::$name\\s" [slurp $root hantile/[file tail $path]]]} {
+                    return "hantile/[file tail $path] defines hantile::$name"
+                }
+            }
+            return {}
+        }
+        study {
+            if {$name in [make_targets $root]} {
+                return "make has a target $name"
+            }
+            return {}
+        }
+        datasheet {
+            if {[file exists [file join $root doc datasheet $name.md]]} {
+                return "doc/datasheet/$name.md exists"
+            }
+            return {}
+        }
+        budget {
+            foreach title [titles [slurp $root doc/ci_budget.rst]] {
+                if {[regexp -nocase "\\m$name\\M" $title]} {
+                    return "doc/ci_budget.rst has a section \"$title\""
+                }
+            }
+            return {}
+        }
+        default {
+            error "no rule tells when a row of kind $kind is built"
+        }
+    }
+}
 
 set root [expr {$argc ? [lindex $argv 0] : [file dirname [file dirname [file normalize [info script]]]]}]
-set path [file join $root signoff pending]
-if {[catch {open $path} file]} {
-    puts "pending: cannot read $path"
+
+# list and configuration
+if {[catch {
+    set text [slurp $root signoff/pending]
+    set tables [configuration $root]
+} message]} {
+    puts "pending: $message"
     puts "pending: 0 passed, 1 failed"
     exit 1
-}
-set lines [split [read $file] \n]
-close $file
-set config {}
-foreach name {hantile.toml hantile.limits.toml} {
-    if {![catch {open [file join $root signoff $name]} file]} {
-        append config [read $file] \n
-        close $file
-    }
-}
-
-# where each kind of row would show that its item is built
-proc built {root config kind name} {
-    switch -- $kind {
-        cell    { return [file isdirectory [file join $root cells $name]] }
-        bench   { return [file exists [file join $root benches $name.sp]] }
-        xcheck  { return [file exists [file join $root xcheck $name.py]] }
-        check   { return [file exists [file join $root checks $name.py]] }
-        fault   { return [regexp "name\\s*=\\s*\"$name\"" $config] }
-        stretch {
-            # a stretch row is measured once the bench of its figure exists
-            if {![regexp "name\\s*=\\s*\"$name\"\[^\\\[\]*figure\\s*=\\s*\"(\[a-z_0-9\]+)\\." $config - bench]} {
-                return -1
-            }
-            return [file exists [file join $root benches $bench.sp]]
-        }
-        default { return 0 }
-    }
 }
 
 set passed 0
 set failed 0
 set number 0
-foreach line $lines {
+foreach line [split $text \n] {
     incr number
     set line [string trim $line]
     if {$line eq {} || [string index $line 0] eq "#" || [string match hantile:* $line]} {
@@ -52,17 +548,11 @@ foreach line $lines {
         incr failed
         continue
     }
-    if {$kind ni {cell bench xcheck check fault stretch primitive study doc budget case}} {
-        puts "pending: line $number has an unknown kind $kind"
+    if {[catch {built $root $tables $kind $name} shown]} {
+        puts "pending: plan:$kind:$name cannot be judged: $shown"
         incr failed
-        continue
-    }
-    set state [built $root $config $kind $name]
-    if {$state < 0} {
-        puts "pending: plan:$kind:$name names no row of the specification"
-        incr failed
-    } elseif {$state} {
-        puts "pending: plan:$kind:$name is built, so its row must go"
+    } elseif {$shown ne {}} {
+        puts "pending: plan:$kind:$name is built ($shown), so its row must go"
         incr failed
     } else {
         incr passed

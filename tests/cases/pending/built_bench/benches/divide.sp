@@ -1,0 +1,2 @@
+* divide bench
+.end

@@ -1,0 +1,7 @@
+CI budget
+=========
+
+Extracted divider
+-----------------
+
+Run on the extracted divider.

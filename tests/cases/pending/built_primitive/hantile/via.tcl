@@ -1,0 +1,3 @@
+proc hantile::via_stack {args} {
+    return {}
+}

@@ -1,0 +1,4 @@
+.PHONY: crossings
+
+crossings: build/gds
+	tclsh char/crossings.tcl

@@ -1,0 +1,5 @@
+include = "signoff/hantile.limits.toml"
+
+[library]
+cells = ["prim_inv_1x",
+         'tspc_div2']

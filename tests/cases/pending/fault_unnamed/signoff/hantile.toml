@@ -1,0 +1,7 @@
+include = "signoff/hantile.limits.toml"
+
+[library]
+cells = ["prim_inv_1x"]
+
+[[fault]]
+command = "make check-rings"

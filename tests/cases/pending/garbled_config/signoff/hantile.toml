@@ -1,0 +1,5 @@
+include = "signoff/hantile.limits.toml"
+
+[[fault]]
+name = "delete_iso_ring
+command = "make check-rings"

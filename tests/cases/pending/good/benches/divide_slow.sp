@@ -1,0 +1,2 @@
+* slow divide bench
+.end

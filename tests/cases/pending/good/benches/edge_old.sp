@@ -1,0 +1,2 @@
+* older edge bench
+.end

@@ -1,0 +1,2 @@
+* older hold bench
+.end

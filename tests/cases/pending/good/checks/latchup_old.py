@@ -1,0 +1,1 @@
+# older latch-up check

@@ -1,0 +1,4 @@
+all:
+	@true
+
+include checks/checks.mk

@@ -1,0 +1,7 @@
+.PHONY: check-latchup crossings
+
+check-latchup: $(GDS)
+	@true
+
+crossings:
+	@true

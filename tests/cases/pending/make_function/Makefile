@@ -1,0 +1,6 @@
+define study
+%: build/gds
+	@true
+endef
+
+$(eval $(call study,crossings))

@@ -1,0 +1,4 @@
+STUDY := crossings
+
+$(STUDY): build/gds
+	tclsh char/crossings.tcl

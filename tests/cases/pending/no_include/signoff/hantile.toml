@@ -1,0 +1,2 @@
+[library]
+cells = ["prim_inv_1x"]

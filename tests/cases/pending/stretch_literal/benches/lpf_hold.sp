@@ -1,0 +1,2 @@
+* hold bench
+.end

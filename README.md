@@ -25,6 +25,12 @@ Only a run of `signoff run signoff/hantile.toml` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
 list in `signoff/pending`, which CI prints.
 
+Rows under `plan:` in `signoff/pending` stand for parts that are not built
+yet. `make check-pending` (`tools/pending.tcl`) fails while such a row names
+something that exists, so a row is removed in the same commit as its part.
+The table above `proc built` in that script says what shows each kind of row
+built, and a row of any other kind fails.
+
 ## Use
 
     make          # checks the tools, builds every layout, runs signoff and the cross-checks, writes build/datasheet/
@@ -41,6 +47,7 @@ under `build/` is committed. Other targets:
 | `make xcheck` | the second simulation of the inverter delays against the last signoff run |
 | `make datasheet` | renews the committed `doc/datasheet/primitives.md` from the last signoff run and the cross-checks (a plain `make` writes the page to `build/datasheet/` only) |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
+| `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
 
 In Magic, after the kit's magicrc:
@@ -82,7 +89,7 @@ parameter and the rule before anything is painted.
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
 | `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output) |
 | `doc/` | design notes, `design_review.rst`, the CI budget |
-| `tools/` | set-up scripts |
+| `tools/` | set-up scripts, the pending-list check and the document check |
 
 Every tool above comes with the machine image of the `chip` kind, not from a
 package. `tools/deps.sh`, which `make` and `.ci/run` call first, installs the Debian packages that it needs (tcl, tcllib,

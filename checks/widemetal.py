@@ -53,28 +53,16 @@ def horizontal_edges(region):
     return tops, bottoms
 
 
-def faces(wide, metal):
-    # top edges of the wide part that are also edges of the metal, so the
-    # cuts where a wide part meets a narrow one are left out
-    metal_tops = {}
-    for y, left, right in horizontal_edges(metal)[0]:
-        metal_tops.setdefault(y, []).append((left, right))
-    result = []
-    for y, left, right in horizontal_edges(wide)[0]:
-        for other_left, other_right in metal_tops.get(y, ()):
-            start, end = max(left, other_left), min(right, other_right)
-            if end > start:
-                result.append((y, start, end))
-    return result
-
-
 def gaps(wide, metal, reach):
-    # Empty columns above each face up to the first metal, as boxes
-    # (left, right, bottom, gap). Metal is entered only through a bottom
-    # edge, so the nearest bottom edge over an x is the gap there.
+    # Columns above each top edge of the wide part up to the next metal, as
+    # boxes (left, right, bottom, gap). Metal is entered only through a
+    # bottom edge, so the nearest bottom edge over an x is the gap there.
+    # Over a bump too short to count as wide, the column passes through the
+    # bump and the gap is taken from the wide edge, as in the kit's deck.
+    # The run is then not split at the bump.
     bottoms = horizontal_edges(metal)[1]
     columns = []
-    for base, start, end in faces(wide, metal):
+    for base, start, end in horizontal_edges(wide)[0]:
         near = [(y - base, left, right) for y, left, right in bottoms
                 if base < y <= base + reach and left < end and right > start]
         cuts = sorted({start, end} | {x for _, left, right in near for x in (left, right) if start < x < end})

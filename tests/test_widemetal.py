@@ -58,6 +58,24 @@ EXPECTED = {
     "m1e_jog": (False, {"M1.e": (0.215, 1)}),
     "m1e_both_wide": (False, {"M1.e": (0.215, 1)}),
     "m1e_in_child": (False, {"M1.e": (0.215, 1)}),
+    "m1e_bump_wide": (False, {"M1.e": (0.215, 1)}),
+    "m2e_bump_wide_top": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_bump_wide_bottom": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_bump_wide_left": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_bump_wide_right": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_bump_space_0240": (True, {"Mn.e": (0.240, 1)}),
+    "m2e_bump_run_1000": (True, {}),
+    "m2e_bump_run_1005": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_bump_width_0390": (True, {}),
+    "m2e_stub_between": (True, {}),
+    "m2e_notch_wide_0250": (True, {"Mn.e": (0.250, 1)}),
+    "m2e_notch_narrow_0250": (True, {"Mn.e": (0.250, 1)}),
+    # The kit's deck passes these four, because it takes the run of each
+    # pair of edges alone and the bump or notch splits an edge.
+    "m2e_bump_narrow_top": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_bump_narrow_bottom": (False, {"Mn.e": (0.230, 1)}),
+    "m2e_notch_wide_0235": (False, {"Mn.e": (0.235, 1)}),
+    "m2e_notch_narrow_0235": (False, {"Mn.e": (0.235, 1)}),
 }
 
 
@@ -126,6 +144,11 @@ class WideMetal(harness.CheckCases, unittest.TestCase):
         self.assertEqual(sorted(pairs), [("0.215", "FAIL"), ("0.250", "PASS")], output)
         state, detail = harness.verdict(output, "m1e_pairs_0250_0215")
         self.assertIn("M1.e worst space 0.215 um below 0.220 um", detail, output)
+
+    def test_bump_keeps_run(self):
+        status, output = run_check(BUILD / "m2e_bump_wide_top.gds")
+        self.assertIn("m2e_bump_wide_top Mn.e: Metal2 space 0.230 um over a 2.000 um run, "
+                      "gap (0.000, 0.500) to (2.000, 0.730), FAIL", output.splitlines(), output)
 
     # several cells in one run
     def test_counts_in_cells(self):

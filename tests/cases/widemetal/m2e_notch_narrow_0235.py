@@ -1,0 +1,5 @@
+# 0.3 x 0.005 um notch in the neighbour's facing edge, 0.235 um away there
+box("Metal2", 0, 0, 2, 0.5)
+box("Metal2", 0, 0.73, 0.85, 1.03)
+box("Metal2", 0.85, 0.735, 1.15, 1.03)
+box("Metal2", 1.15, 0.73, 2, 1.03)

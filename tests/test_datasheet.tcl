@@ -30,17 +30,117 @@ proc damaged {name file text} {
     return $folder
 }
 
+# a copy of the good run with a regsub applied to each line of values.csv
+proc edited {name pattern replacement} {
+    global fixtures
+    set file [open [file join $fixtures good spec values.csv]]
+    set text [read $file]
+    close $file
+    set count [regsub -all -line $pattern $text $replacement text]
+    if {$count == 0} {
+        error "$pattern is not in values.csv"
+    }
+    return [damaged $name spec/values.csv $text]
+}
+
+proc page {} {
+    global scratch
+    set file [open [file join $scratch out.md]]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 test good "a good run gives a page" -body {
     generate [file join $fixtures good]
 } -result {0 1}
 
 test good-rows "the page holds every corner of a row" -body {
     generate [file join $fixtures good]
-    set file [open [file join $scratch out.md]]
+    regexp -line {^\| prim_tspc2_1x CLK rising to OUT falling, 10 fF \| ps \| extracted( \| [0-9.]+){7} \|$} [page]
+} -result 1
+
+test good-netlist "every row of the good run names the extracted netlist" -body {
+    generate [file join $fixtures good]
+    set text [page]
+    list [regexp -all -line {^\| prim_\w+ .* \| extracted( \| [-0-9.e+]+){7} \|$} $text] \
+        [regexp -all -line {^\| prim_\w+ .* \| schematic \|} $text] \
+        [string match "*Every figure is simulated on the netlist that Magic extracted*" $text]
+} -result {22 0 1}
+
+test schematic-rows "rows from the schematic say so, and the page does not claim extraction" -body {
+    lassign [generate [edited schematic {^(inv_vm_nominal,.*),layout$} {\1,schematic}]] failed written
+    set text [page]
+    list $failed $written \
+        [regexp -line {^\| prim_inv_1x switching threshold \| V \| schematic( \| [0-9.]+){7} \|$} $text] \
+        [regexp -all -line {^\| prim_\w+ .* \| extracted \|} $text] \
+        [string match "*netlist that Magic extracted from the layout, with its wiring*" $text] \
+        [string match "*Every figure is simulated on the netlist that Magic extracted*" $text]
+} -result {0 1 1 21 1 0}
+
+test schematic-mim "MIM rows from the schematic drop the wiring paragraph" -body {
+    generate [edited schematic_mim {^(mim_u2_c1,.*),layout$} {\1,schematic}]
+    set text [page]
+    list [string match "*C1 measured this way holds its wiring*" $text] [string match "*from the schematic hold no wiring*" $text]
+} -result {0 1}
+
+test mixed-netlist "a row measured on both netlists fails" -body {
+    generate [edited mixed {^(inv_vm_nominal,tt .*),layout$} {\1,schematic}]
+} -result {1 0}
+
+test unknown-netlist "a netlist that is neither layout nor schematic fails" -body {
+    generate [edited unknown {^(tg_ca,tt,.*),layout$} {\1,magic}]
+} -result {1 0}
+
+test other-unit "a row in two units fails" -body {
+    generate [edited units {^(mim_c1,ss_hot,[0-9.]+),fF,} {\1,pF,}]
+} -result {1 0}
+
+test twice "a row given twice at one corner fails" -body {
+    generate [edited twice {^(swn_ca,tt,.*)$} "\\1\n\\1"]
+} -result {1 0}
+
+foreach {name value} {inf inf negative-inf -Inf nan NaN huge 1e400 hexadecimal 0x10} {
+    test value-$name "a value of $value fails" -body {
+        generate [edited value_$name {^(inv_tphl_nominal,tt vfbb=0.0),[0-9.]+,} "\\1,$value,"]
+    } -result {1 0}
+}
+
+test empty-figures "a report with no figures fails" -body {
+    generate [damaged empty report.json "{\"verdict\": \"OPEN\", \"figures\": {}}"]
+} -result {1 0}
+
+test no-areas "a report with figures but no areas fails" -body {
+    generate [damaged no_areas report.json "{\"verdict\": \"OPEN\", \"figures\": {\"spec.mim_c1\": 28.2943}}"]
+} -result {1 0}
+
+test missing-area "a report without the area of a cell in the tables fails" -body {
+    set file [open [file join $fixtures good report.json]]
     set text [read $file]
     close $file
-    regexp -line {^\| prim_tspc2_1x CLK rising to OUT falling, 10 fF \| ps( \| [0-9.]+){7} \|$} $text
-} -result 1
+    regsub {\s*"prim_mim_u2.area_um2": [0-9.]+,} $text {} text
+    generate [damaged missing_area report.json $text]
+} -result {1 0}
+
+foreach {name value} {huge 1e400 zero 0 negative -963.6} {
+    test area-$name "an area of $value fails" -body {
+        set file [open [file join $fixtures good report.json]]
+        set text [read $file]
+        close $file
+        regsub {"prim_mim_u4.area_um2": [0-9.]+} $text "\"prim_mim_u4.area_um2\": $value" text
+        generate [damaged area_$name report.json $text]
+    } -result {1 0}
+}
+
+test old-mim-unit "a MIM cross-check without the fit gives no page" -body {
+    set folder [file join $scratch xcheck_old_mim]
+    file copy -force [file join $fixtures xcheck] $folder
+    set file [open [file join $folder mim_unit.txt] w]
+    puts $file "mim-unit c1: 4 x 4 um unit by hand 24.640 fF (1.5 fF/um2, 40 aF/um), C1 from signoff 28.294 fF, 14.8 % of wiring"
+    puts $file "mim-unit: 1 passed, 0 failed"
+    close $file
+    generate [file join $fixtures good] $folder
+} -result {1 0}
 
 test missing-run "no run, no page" -body {
     generate [file join $scratch absent]

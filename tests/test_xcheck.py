@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Tests of xcheck/inv_delay.py on small inputs in tests/cases/xcheck/
+# Cross-checks on small inputs in tests/cases/xcheck/
 
 import contextlib
 import io
@@ -41,6 +41,24 @@ class Compare(unittest.TestCase):
         problems = inv_delay.compare(even, even)
         self.assertEqual(len(problems), 1)
         self.assertIn("swap", problems[0])
+
+    def test_not_finite_or_positive_fails(self):
+        for bad in (float("nan"), float("inf"), -float("inf"), -64.2, 0.0):
+            for edge in ("tphl", "tplh"):
+                with self.subTest(value=bad, edge=edge):
+                    self.assertEqual(len(inv_delay.compare({**THEIRS, edge: bad}, THEIRS)), 1)
+                    self.assertEqual(len(inv_delay.compare(THEIRS | {"tphl": 61.0}, {**THEIRS, edge: bad})), 1)
+
+    def test_swapped_bench_fails(self):
+        # trigger and target swapped in the bench give a negative delay
+        theirs = inv_delay.reported(CASES / "values_negative.csv")
+        self.assertTrue(inv_delay.compare({"tphl": 64.032, "tplh": 55.121}, theirs))
+
+    def test_reported_nan_and_inf_fail(self):
+        own = {"tphl": 64.032, "tplh": 55.121}
+        for name in ("values_nan.csv", "values_inf.csv"):
+            with self.subTest(name=name):
+                self.assertTrue(inv_delay.compare(own, inv_delay.reported(CASES / name)))
 
 
 class Crossings(unittest.TestCase):
@@ -96,6 +114,22 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(inv_delay.Failure):
             inv_delay.read_raw(CASES / "values.csv")
 
+    def test_raw_nan(self):
+        with self.assertRaises(inv_delay.Failure):
+            inv_delay.read_raw(CASES / "nan.raw")
+
+    def test_raw_unreadable_value(self):
+        with self.assertRaises(inv_delay.Failure):
+            inv_delay.read_raw(CASES / "garbled_number.raw")
+
+    def test_reported_other_unit(self):
+        with self.assertRaises(inv_delay.Failure):
+            inv_delay.reported(CASES / "values_ns.csv")
+
+    def test_reported_schematic(self):
+        with self.assertRaises(inv_delay.Failure):
+            inv_delay.reported(CASES / "values_schematic.csv")
+
     def test_main_without_signoff(self):
         sys.argv = ["inv_delay.py", "--signoff", str(CASES / "absent"), "--folder", str(ROOT / "build/test/xcheck")]
         printed = io.StringIO()
@@ -105,33 +139,113 @@ class Inputs(unittest.TestCase):
 
 
 class MimUnit(unittest.TestCase):
-    HAND = 24.64
+    KIT = (1.5, 0.04)
+    RUN = CASES / "mim_run"
+    VALUES = CASES / "mim_values"
+    NETLISTS = CASES / "mim_netlists"
+
+    def check(self, values):
+        return mim_unit.check(values, self.RUN, CASES / "kit", CASES / "cells")
 
     def test_coefficients(self):
         self.assertEqual(mim_unit.coefficients(CASES / "kit"), (1.5e-15, 40e-18))
 
     def test_hand(self):
-        self.assertAlmostEqual(mim_unit.hand_ff(1.5e-15, 40e-18, 4, 4), self.HAND)
+        self.assertAlmostEqual(mim_unit.hand_ff(1.5e-15, 40e-18, 4, 4), 24.64)
+        self.assertAlmostEqual(mim_unit.hand_ff(1.5e-15, 40e-18, 2, 2), 6.32)
 
     def test_unit(self):
-        self.assertEqual(mim_unit.unit_um(CASES / "mim_u4.spice"), (4.0, 4.0))
+        self.assertEqual(mim_unit.unit_um(CASES / "cells/prim_mim_u2/prim_mim_u2.spice"), (2.0, 2.0))
 
-    def test_limits(self):
-        self.assertEqual(mim_unit.compare(self.HAND, self.HAND), [])
-        self.assertEqual(len(mim_unit.compare(self.HAND, self.HAND - 0.001)), 1)
-        self.assertEqual(mim_unit.compare(self.HAND, 1.2499 * self.HAND), [])
-        self.assertEqual(len(mim_unit.compare(self.HAND, 1.2501 * self.HAND)), 1)
+    def test_good_run(self):
+        lines, problems = self.check(self.RUN / "spec/values.csv")
+        self.assertEqual(problems, [])
+        self.assertEqual(len(lines), 4)
 
-    def test_factor_two(self):
-        self.assertEqual(len(mim_unit.compare(self.HAND, 2 * self.HAND)), 1)
-        self.assertEqual(len(mim_unit.compare(self.HAND, self.HAND / 2)), 1)
+    # values.csv
 
     def test_reported(self):
-        self.assertEqual(mim_unit.reported(CASES / "mim_run/spec/values.csv"), 28.2943)
+        self.assertEqual(mim_unit.reported(self.RUN / "spec/values.csv", "mim_u2_c1"), 8.82)
 
-    def test_reported_missing(self):
+    def test_reported_missing_row(self):
         with self.assertRaises(mim_unit.Failure):
-            mim_unit.reported(CASES / "values.csv")
+            mim_unit.reported(CASES / "values.csv", "mim_c1")
+
+    def test_schematic_value_fails(self):
+        with self.assertRaises(mim_unit.Failure):
+            self.check(self.VALUES / "schematic.csv")
+
+    def test_no_netlist_column_fails(self):
+        with self.assertRaises(mim_unit.Failure):
+            self.check(self.VALUES / "no_netlist.csv")
+
+    def test_pf_fails(self):
+        for name in ("pf_unit.csv", "pf_value.csv"):
+            with self.subTest(name=name), self.assertRaises(mim_unit.Failure):
+                self.check(self.VALUES / name)
+
+    def test_not_finite_or_positive_fails(self):
+        for name in ("nan.csv", "nan_u2.csv", "inf.csv", "negative.csv"):
+            with self.subTest(name=name), self.assertRaises(mim_unit.Failure):
+                self.check(self.VALUES / name)
+
+    def test_below_wiring_fails(self):
+        with self.assertRaises(mim_unit.Failure):
+            self.check(self.VALUES / "below_wiring.csv")
+
+    # the fit
+
+    def test_doubled_area_fails(self):
+        lines, problems = self.check(self.VALUES / "double_area.csv")
+        self.assertEqual([problem for problem in problems if "term" in problem],
+                         ["the fitted area term is 100.00 % from the kit's, more than 1 %"])
+
+    def test_doubled_perimeter_fails(self):
+        lines, problems = self.check(self.VALUES / "double_perimeter.csv")
+        self.assertEqual(problems, ["the fitted perimeter term is 100.00 % from the kit's, more than 1 %"])
+
+    def test_fit(self):
+        area, side = mim_unit.fit([(4, 4, 24.64), (2, 2, 6.32)])
+        self.assertAlmostEqual(area, 1.5)
+        self.assertAlmostEqual(side, 0.04)
+        area, side = mim_unit.fit([(2, 2, 6.32), (4, 4, 24.64)])
+        self.assertAlmostEqual(area, 1.5)
+        self.assertAlmostEqual(side, 0.04)
+
+    def test_fit_needs_two_ratios(self):
+        for units in ([(4, 4, 24.64), (4, 4, 24.64)], [(4, 4, 24.64), (3, 6, 27.72)], [(4, 4, 24.64)]):
+            with self.subTest(units=units), self.assertRaises(mim_unit.Failure):
+                mim_unit.fit(units)
+
+    def test_tolerance(self):
+        for index in (0, 1):
+            for factor, count in ((1.0099, 0), (0.9901, 0), (1.0101, 1), (0.9899, 1), (2.0, 1), (0.5, 1)):
+                fitted = list(self.KIT)
+                fitted[index] *= factor
+                with self.subTest(term=index, factor=factor):
+                    self.assertEqual(len(mim_unit.compare(fitted, self.KIT)), count)
+        self.assertEqual(len(mim_unit.compare((float("nan"), 0.04), self.KIT)), 1)
+
+    def test_share(self):
+        self.assertEqual(mim_unit.share("prim_mim_u4", 1.2499 * 24.64, 24.64), [])
+        self.assertEqual(len(mim_unit.share("prim_mim_u4", 1.2501 * 24.64, 24.64)), 1)
+        self.assertEqual(mim_unit.share("prim_mim_u2", 2 * 6.32, 6.32), [])
+
+    # extracted netlists
+
+    def test_wiring(self):
+        self.assertAlmostEqual(mim_unit.wiring_ff(self.RUN / "spec/mim/tt/cells.spice", "prim_mim_u4", 4, 4), 3.5)
+        self.assertAlmostEqual(mim_unit.wiring_ff(self.RUN / "spec/mim_u2/tt/cells.spice", "prim_mim_u2", 2, 2), 2.5)
+        self.assertAlmostEqual(mim_unit.wiring_ff(self.NETLISTS / "continued.spice", "prim_mim_u4", 4, 4), 2.0)
+
+    def test_bad_netlists_fail(self):
+        names = ("two_units", "wrong_size", "no_unit", "resistor", "floating", "no_value", "garbled_value",
+                 "negative", "other_device", "unended", "other_cell", "absent")
+        for name in names:
+            with self.subTest(name=name), self.assertRaises(mim_unit.Failure):
+                mim_unit.wiring_ff(self.NETLISTS / f"{name}.spice", "prim_mim_u4", 4, 4)
+
+    # kit and schematics
 
     def test_no_typical_section(self):
         with self.assertRaises(mim_unit.Failure):
@@ -145,16 +259,29 @@ class MimUnit(unittest.TestCase):
         with self.assertRaises(mim_unit.Failure):
             mim_unit.unit_um(CASES / "mim_garbled.spice")
 
-    def test_main_passes(self):
-        sys.argv = ["mim_unit.py", "--signoff", str(CASES / "mim_run"), "--kit", str(CASES / "kit"),
-                    "--schematic", str(CASES / "mim_u4.spice")]
+    # command line
+
+    def run_main(self, signoff):
+        sys.argv = ["mim_unit.py", "--signoff", str(signoff), "--kit", str(CASES / "kit"), "--cells", str(CASES / "cells")]
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
-            self.assertEqual(mim_unit.main(), 0)
+            status = mim_unit.main()
+        return status, printed.getvalue()
+
+    def test_main_passes(self):
+        status, printed = self.run_main(self.RUN)
+        self.assertEqual(status, 0)
+        self.assertIn("mim-unit: 1 passed, 0 failed", printed)
+
+    def test_main_without_signoff(self):
+        status, printed = self.run_main(CASES / "absent")
+        self.assertEqual(status, 1)
+        self.assertIn("mim-unit: 0 passed, 1 failed", printed)
 
 
 if __name__ == "__main__":
     result = unittest.main(exit=False, verbosity=1).result
-    failed = len(result.failures) + len(result.errors)
+    # a test with failing subtests is counted once
+    failed = len({getattr(test, "test_case", test).id() for test, _ in result.failures + result.errors})
     print(f"xcheck-tests: {result.testsRun - failed} passed, {failed} failed")
     sys.exit(1 if failed else 0)

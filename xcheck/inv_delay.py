@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-# Second simulation of prim_inv_1x's delays, low-power mode at tt: our own
-# deck on the netlist that signoff simulated, crossings found with numpy
+# Second simulation of prim_inv_1x's low-power delays at tt
 
 import argparse
 import csv
+import math
 import os
 import subprocess
 import sys
@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = "tt_vdd_0.8_vfbb_0.4"
 WHERE = "tt vdd=0.8 vfbb=0.4"
 ROWS = {"tphl": "inv_tphl_lowpower", "tplh": "inv_tplh_lowpower"}
+UNIT, NETLIST = "ps", "layout"
 TOLERANCE = 0.02
 VDD = 0.8
 VFBB = 0.4
@@ -43,7 +44,6 @@ class Failure(Exception):
 
 
 def read_raw(path):
-    """Time and the named vectors of an ascii ngspice raw file."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -51,7 +51,10 @@ def read_raw(path):
     names, points, at = [], None, None
     for index, line in enumerate(lines):
         if line.startswith("No. Points:"):
-            points = int(line.split(":")[1])
+            try:
+                points = int(line.split(":")[1])
+            except ValueError:
+                raise Failure(f"{path}: cannot read the point count in \"{line}\"")
         elif line.startswith("Variables:"):
             at = index + 1
         elif line.startswith("Values:"):
@@ -62,6 +65,8 @@ def read_raw(path):
         raise Failure(f"{path} lacks its point count or variables")
     while at < len(lines) and not lines[at].startswith("Values:"):
         fields = lines[at].split()
+        if len(fields) < 2:
+            raise Failure(f"{path}: cannot read the variable in \"{lines[at]}\"")
         names.append(fields[1])
         at += 1
     numbers = []
@@ -69,15 +74,19 @@ def read_raw(path):
         fields = line.split()
         if not fields:
             continue
-        numbers.append(float(fields[-1]))
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise Failure(f"{path}: cannot read a value in \"{line.strip()}\"")
     if len(numbers) != points * len(names):
         raise Failure(f"{path} holds {len(numbers)} values, expected {points * len(names)}")
     table = np.array(numbers).reshape(points, len(names))
+    if not np.isfinite(table).all():
+        raise Failure(f"{path} holds {np.count_nonzero(~np.isfinite(table))} values that are not finite")
     return {name: table[:, column] for column, name in enumerate(names)}
 
 
 def crossing(time, wave, level, rising, after=0.0):
-    """First time after 'after' at which wave crosses level in the given sense."""
     above = wave >= level
     change = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))[0]
     if not len(change):
@@ -88,6 +97,9 @@ def crossing(time, wave, level, rising, after=0.0):
 
 
 def delays(vectors, vdd):
+    missing = [name for name in ("time", "v(in)", "v(out)") if name not in vectors]
+    if missing:
+        raise Failure(f"the raw file lacks {', '.join(missing)}")
     time, vin, vout = vectors["time"], vectors["v(in)"], vectors["v(out)"]
     half = vdd / 2
     rise_in = crossing(time, vin, half, True)
@@ -98,7 +110,6 @@ def delays(vectors, vdd):
 
 
 def reported(values_csv):
-    """Signoff's tphl and tplh for the low-power tt run, in ps."""
     try:
         with Path(values_csv).open() as file:
             rows = list(csv.DictReader(file))
@@ -109,16 +120,27 @@ def reported(values_csv):
         match = [line for line in rows if line.get("row") == row and line.get("where") == WHERE]
         if len(match) != 1:
             raise Failure(f"{values_csv} has {len(match)} values for {row} at {WHERE}")
+        line = match[0]
+        if line.get("unit") != UNIT or line.get("netlist") != NETLIST:
+            raise Failure(f"{values_csv}: {row} at {WHERE} is in {line.get('unit')} on the "
+                          f"{line.get('netlist')} netlist, not in {UNIT} on the {NETLIST} netlist")
         try:
-            found[edge] = float(match[0]["value"])
-        except ValueError:
-            raise Failure(f"{values_csv}: {row} at {WHERE} is not a number: {match[0]['value']}")
+            found[edge] = float(line["value"])
+        except (TypeError, ValueError):
+            raise Failure(f"{values_csv}: {row} at {WHERE} is not a number: {line['value']}")
     return found
 
 
 def compare(own, theirs, tolerance=TOLERANCE):
-    """Problems, empty when each edge agrees and the other pairing does not."""
+    # Screen both sides first, because a NaN or a negative delay never exceeds the tolerance below.
     problems = []
+    for side, figures in (("here", own), ("from signoff", theirs)):
+        for edge in ("tphl", "tplh"):
+            if not (math.isfinite(figures[edge]) and figures[edge] > 0):
+                problems.append(f"{edge} {side} is {figures[edge]} ps, not a finite positive delay")
+    if problems:
+        return problems
+
     for edge in ("tphl", "tplh"):
         error = abs(own[edge] - theirs[edge]) / theirs[edge]
         if error > tolerance:
@@ -136,7 +158,10 @@ def simulate(netlist, folder):
     osdi = kit / "libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
     (folder / "inv.sp").write_text(DECK.format(kit=kit, netlist=netlist, vdd=VDD, vfbb=VFBB, vpb=VDD - VFBB))
-    result = subprocess.run(["ngspice", "-b", "inv.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    try:
+        result = subprocess.run(["ngspice", "-b", "inv.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise Failure(f"ngspice did not run to its end ({error})")
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)
     if result.returncode:
         raise Failure(f"ngspice exited {result.returncode}; see {folder / 'ngspice.log'}")

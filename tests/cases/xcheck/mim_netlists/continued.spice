@@ -1,0 +1,11 @@
+* continuation lines and SPICE suffixes
+.subckt prim_mim_u4 C1 C2 BOT DUM
+X0 C2 BOT cap_cmim l=4u w=4u
+X1 C1 BOT cap_cmim
++ l=4u w=4u
+Cw0 BOT C1 1.2f
+Cw1 C1
++ untied_substrate 0.0008p
+Cw2 C2 DUM 4e-15
+Rsubstrate untied_substrate 0 1m
+.ends prim_mim_u4

@@ -4,6 +4,7 @@ import klayout.db as kdb
 
 # GDS layers of the SG13G2 layer table
 ACTIV = (1, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)

@@ -43,8 +43,8 @@ under `build/` is committed. Other targets:
 
 | target | does |
 |---|---|
-| `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells` |
-| `make xcheck` | the second simulation of the inverter delays against the last signoff run |
+| `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells`; `doc/checks.rst` says what it judges and what it does not |
+| `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, and the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients |
 | `make datasheet` | renews the committed `doc/datasheet/primitives.md` from the last signoff run and the cross-checks (a plain `make` writes the page to `build/datasheet/` only) |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
 | `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
@@ -75,6 +75,19 @@ form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`, and so on
 gives the same geometry in nm without painting, which is what the tests under
 plain tclsh use. A parameter outside the rules stops with an error naming the
 parameter and the rule before anything is painted.
+
+## Adding a cell
+
+A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script) and
+`CELL.spice` (its hand-written schematic). `make gds` picks up every folder,
+but two lists name the cell by hand. `checks/rings.cells` needs a line
+`CELL COUNT`, where COUNT is the number of isolated p-wells that the cell is
+designed to hold (0 for none). Without it `make check-rings` fails and prints
+the line to add. The cell must also be added to the `cells` list under
+`[library]` in `signoff/hantile.toml`, or sign-off runs no DRC, LVS or
+extraction on it. Take the well count from the design, not from the check's
+output, because a layout that has lost a well or its ring would otherwise
+declare what it wrongly holds.
 
 ## Layout
 

@@ -10,19 +10,26 @@ proc verdict {args} {
     return [catch {exec tclsh [file join $root tools doccheck.tcl] {*}$args 2>@1}]
 }
 
-foreach {case result} {
-    good           0
-    stale_review   1
-    missing_folder 1
-    missing_file   1
-    no_layout      1
-    no_rows        1
-    no_table       1
-    missing_review 1
+# exit status and the first problem line
+proc outcome {case} {
+    global root cases
+    set failed [catch {exec tclsh [file join $root tools doccheck.tcl] [file join $cases $case] 2>@1} output]
+    return [list $failed [lindex [split $output \n] 0]]
+}
+
+foreach {case result message} {
+    good           0 {docs: 1 passed, 0 failed}
+    stale_review   1 {docs: design_review.rst names plan:check:latchup, which is not in signoff/pending}
+    missing_folder 1 {docs: README.md lists tests/cases under tests/, which does not exist}
+    missing_file   1 {docs: README.md lists lib/rules.tcl under lib/, which does not exist}
+    no_layout      1 {docs: README.md has no Layout section}
+    no_rows        1 {docs: README.md's Layout section has no folder rows}
+    no_table       1 {docs: design_review.rst holds no table}
+    missing_review 1 {docs: cannot read doc/design_review.rst}
 } {
-    test docs-$case "$case gives exit [expr {$result ? {non-zero} : 0}]" -body {
-        verdict [file join $cases $case]
-    } -result $result
+    test docs-$case "$case gives exit $result with its reason" -body {
+        outcome $case
+    } -result [list $result $message]
 }
 
 test docs-project "the README and the design review name nothing stale" -body {

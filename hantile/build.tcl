@@ -1,5 +1,4 @@
-# Magic batch driver: builds cells/$CELL/$CELL.tcl into $OUT/$CELL.gds.
-# Run as: CELL=name OUT=build/gds magic -dnull -noconsole -rcfile <kit magicrc> hantile/build.tcl
+# Magic batch build of one cell folder
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root hantile]

@@ -1,13 +1,10 @@
-# Columns: an NMOS part below and a flipped PMOS part above, so that their
-# gate pads face each other across the top edge of the isolated p-well.
-# The inverter and the three TSPC stages are columns.
+# Inverter and TSPC stage columns
 
 namespace eval hantile::column {
     variable inverter [dict create wn 1.0 wp 2.0 l 0.13 nfn 1 nfp 1]
     variable stage [dict create stage 1 wn 1.0 wp 1.0 ln 0.13 lp 0.13]
 
-    # rows of each stage: gates and nodes from the output outwards, the
-    # gate that both rows share, and the gate that only one row has
+    # stage rows, from the output outwards
     variable stages {
         1 {p {gates {clk in} nodes {out a vdd}} n {gates {in} nodes {out vss}} shared in single {p clk}}
         2 {p {gates {clk} nodes {out vdd}} n {gates {in clk} nodes {out b vss}} shared clk single {n in}}
@@ -15,12 +12,12 @@ namespace eval hantile::column {
     }
 }
 
-# Flip the PMOS part and lift it so its P+ is NW.c above the p-well edge,
-# which lies the isolated well's space above the NMOS part; dx aligns x.
+# space of the column's isolated well
 proc hantile::column_space {} {
     return [length hantile::iso_well space [dict get $isowell::defaults space]]
 }
 
+# PMOS part flipped, P+ NW.c above the p-well
 proc hantile::stack {nplan pplan dx} {
     set space [column_space]
     set pplan [flip $pplan]
@@ -30,8 +27,7 @@ proc hantile::stack {nplan pplan dx} {
     return [shift $pplan $dx $lift]
 }
 
-# The column as one plan: both parts, their links, the column's terminals,
-# and what its isolated well needs to know
+# both parts as one plan
 proc hantile::column_plan {n pmos links terminals parameters} {
     set plan [merge n_ $n p_ $pmos]
     dict lappend plan shapes {*}$links
@@ -46,13 +42,17 @@ proc hantile::column_plan {n pmos links terminals parameters} {
 proc hantile::inverter_plan {args} {
     set caller hantile::inverter
     set p [params $caller $column::inverter $args]
-    set n [mos_plan type nmos w [dict get $p wn] l [dict get $p l] nf [dict get $p nfn]]
-    set pmos [mos_plan type pmos w [dict get $p wp] l [dict get $p l] nf [dict get $p nfp]]
+    set n [as_caller $caller {w wn nf nfn} {
+        mos_plan type nmos w [dict get $p wn] l [dict get $p l] nf [dict get $p nfn]
+    }]
+    set pmos [as_caller $caller {w wp nf nfp} {
+        mos_plan type pmos w [dict get $p wp] l [dict get $p l] nf [dict get $p nfp]
+    }]
 
     set dx [expr {[lindex [dict get $n terminals gate] 1] - [lindex [dict get $pmos terminals gate] 1]}]
     set pmos [stack $n $pmos $dx]
 
-    # gate bars joined on Metal1, drain bars on Metal2 at the right end
+    # gate and drain links
     lassign [dict get $n terminals gate] - gx1 gy1
     lassign [dict get $pmos terminals gate] - - - - gy2
     set gateLink [list $gx1 $gy1 [expr {$gx1 + 260}] $gy2]
@@ -79,10 +79,14 @@ proc hantile::tspc_stage_plan {args} {
             "$caller: stage = \"$stage\" must be 1, 2 or 3"
     }
     set table [dict get $column::stages $stage]
-    set n [mos_row_plan type nmos w [dict get $p wn] l [dict get $p ln] rail vss {*}[dict get $table n]]
-    set pmos [mos_row_plan type pmos w [dict get $p wp] l [dict get $p lp] rail vdd {*}[dict get $table p]]
+    set n [as_caller $caller {w wn l ln} {
+        mos_row_plan type nmos w [dict get $p wn] l [dict get $p ln] rail vss {*}[dict get $table n]
+    }]
+    set pmos [as_caller $caller {w wp l lp} {
+        mos_row_plan type pmos w [dict get $p wp] l [dict get $p lp] rail vdd {*}[dict get $table p]
+    }]
 
-    # shared gate pads on one vertical line
+    # shared gate pads aligned
     set shared [dict get $table shared]
     lassign [centre [lrange [dict get $n terminals $shared] 1 4]] nx
     lassign [centre [lrange [dict get $pmos terminals $shared] 1 4]] px
@@ -92,7 +96,7 @@ proc hantile::tspc_stage_plan {args} {
     lassign [dict get $pmos terminals $shared] - - - - y2
     set gateLink [list [expr {$nx - 130}] $y1 [expr {$nx + 130}] $y2]
 
-    # output: Metal2 from the NMOS output column up across the gap
+    # output link on Metal2
     lassign [centre [lrange [dict get $n terminals out] 1 4]] ox oy
     lassign [centre [lrange [dict get $pmos terminals out] 1 4]] qx qy
     lassign [dict get $n bbox] - - - nTop
@@ -112,11 +116,9 @@ proc hantile::tspc_stage {args} {
     return [draw [tspc_stage_plan {*}$args]]
 }
 
-# The isolated well for a column: the NMOS part in the p-well, no ptaps or
-# ntaps across the top edge where the column's links cross, and nBuLay and
-# NWell over the PMOS part, at least pnp.band in both directions.
+# isolated well of a column
 proc hantile::iso_column_plan {column args} {
-    # the column placed its PMOS for this space, so it is not the caller's
+    # space is fixed by the column's PMOS placement
     if {[dict exists $args space]} {
         return -code error -errorcode [list HANTILE PARAM space column] \
             "hantile::iso_column: space is set by the column ([um [dict get $column info space]] um)"
@@ -136,9 +138,8 @@ proc hantile::iso_column_plan {column args} {
     return [iso_well_plan box $box ring_taps $sides ptap_sides $sides extend [list $extend] {*}$args]
 }
 
-# A column ready for a test cell or a block: the column, its isolated well,
-# a P+ guard ring on the substrate around both, and the NMOS rail tied to
-# that ring on Metal2 so that the substrate and VSS are one net
+# Column with its isolated well and a P+ guard ring. The NMOS rail is tied
+# to the ring on Metal2, as the substrate is VSS.
 proc hantile::isolated_column_plan {column args} {
     set well [iso_column_plan $column {*}$args]
     set guard [guard_ring_plan kind p box [box_um [dict get $well bbox]]]

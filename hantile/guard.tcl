@@ -1,5 +1,4 @@
-# Guard rings: a closed ptap ring on the substrate net (kind p), or a closed
-# ntap ring in its own NWell ring (kind n), around a box
+# Guard rings
 
 namespace eval hantile::guard {
     variable defaults [dict create \
@@ -25,7 +24,7 @@ proc hantile::guard_ring_plan {args} {
     }
     set inner [box_param $caller box [dict get $p box]]
     set width [contacted_width $caller width [dict get $p width]]
-    # default space: NBL.f clear of an nBuLay inside, or NW.d past the NWell edge
+    # default space keeps NBL.f from an nBuLay inside, or NW.d from N+ inside
     if {[dict get $p space] eq {}} {
         dict set p space [dict get {p 0.50 n 0.55} $kind]
     }

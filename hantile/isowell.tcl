@@ -1,8 +1,4 @@
-# Isolated NMOS well: a p-well over nBuLay with a ptap ring on its own body
-# net, inside an NWell ring with an ntap ring. nBuLay runs under the whole
-# NWell that the ring belongs to, extensions included, so that no P+ in that
-# NWell sits over a narrow band of NWell and nBuLay (Magic reads such a band
-# as a lateral pnp).
+# Isolated NMOS well
 
 namespace eval hantile::isowell {
     variable defaults [dict create \
@@ -57,7 +53,7 @@ proc hantile::iso_well_plan {args} {
             "$caller: ptap_sides = \"$ptapSides\" must hold bottom, where the body terminal is"
     }
 
-    # boxes from the inside out; a side without ptaps keeps only the space
+    # boxes from the inside out
     set tapOuter [grow $content [expr {$clearance + $tap}]]
     set hole {}
     foreach side {left bottom right top} index {0 1 2 3} sign {-1 -1 1 1} {
@@ -84,7 +80,7 @@ proc hantile::iso_well_plan {args} {
         lappend extend $nm
     }
 
-    # wells, with nBuLay under the ring and every extension
+    # wells, nBuLay under all NWell
     set shapes [list [list dnwell {*}$outer]]
     foreach box $extend {
         lappend shapes [list dnwell {*}$box] [list nwell {*}$box]
@@ -94,8 +90,8 @@ proc hantile::iso_well_plan {args} {
     }
     lappend shapes [list pwell {*}$hole]
 
-    # ptap ring on the body net; a side strip stops at the content where
-    # its neighbour side has no ptaps, to stay nmosi.c from the NWell
+    # ptap ring on the body net. A side strip stops at the content where the
+    # next side has no ptaps, to stay nmosi.c from the NWell.
     set trimmed $tapOuter
     foreach side {left right top} index {0 2 3} {
         if {$side ni $ptapSides} {

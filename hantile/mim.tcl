@@ -1,9 +1,4 @@
-# Common-centroid MIM array: C1 is the centre unit, C2 the rings of units
-# around it, all inside a ring of dummy units. Every unit is the same
-# cap_cmim with its own Metal5 bottom plate, and the plates are joined into
-# one bottom net by Metal5 straps, so each unit sees the same surroundings.
-# Top plates are joined on TopMetal1 between neighbours of one net; C1 leaves
-# upwards and C2 downwards on TopMetal2.
+# Common-centroid MIM array
 
 namespace eval hantile::mim {
     variable defaults [dict create \
@@ -41,7 +36,7 @@ proc hantile::mim_array_plan {args} {
         fail $caller strap Mn.a "= [dict get $p strap] um must lie between [rule_um Mn.a] um and the unit"
     }
 
-    # units: index i, j from 0 to size-1; kind c1, c2 or dummy
+    # units by kind
     set size [expr {2 * $rings + 3}]
     set middle [expr {$size / 2}]
     set pitch [expr {$unit + $gap}]
@@ -63,7 +58,8 @@ proc hantile::mim_array_plan {args} {
         }
     }
 
-    # bottom plates joined to each neighbour, top plates to neighbours of one net
+    # Every unit keeps its own Metal5 plate, strapped to each neighbour, so
+    # that each sees the same surroundings. Top plates join only within a net.
     set half [expr {$strap / 2}]
     set link [expr {max([rule TM1.a], 5 * ((($unit * 3) / 4) / 5))}]
     set linkHalf [expr {$link / 2}]
@@ -90,7 +86,7 @@ proc hantile::mim_array_plan {args} {
         }
     }
 
-    # C1 up and C2 down the middle column on TopMetal2
+    # C1 up, C2 down
     set via [expr {[rule TV2.a] + 2 * [rule TV2.c]}]
     set viaHalf [expr {$via / 2}]
     set strip [expr {max([rule TM2.a], $via)}]

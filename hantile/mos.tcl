@@ -1,6 +1,4 @@
-# MOS finger array: sg13_lv_nmos or sg13_lv_pmos with vertical gates,
-# sources tied on Metal1 below, drains on Metal2 across the middle, gates
-# on a poly and Metal1 bar above, and optional body tap strips.
+# MOS finger array
 
 namespace eval hantile::mos {
     variable defaults [dict create \
@@ -40,27 +38,42 @@ proc hantile::mos_plan {args} {
     set toGate [rule Cnt.f]
     set between [expr {$cut + 2 * $toGate}]
     set ends [expr {$enclosure + $cut + $toGate}]
-    set strip [expr {[rule V1.a] + 2 * [rule V1.c1]}]
-    set half [expr {$strip / 2}]
+    set half [expr {[via_landing] / 2}]
     set endcap [rule M1.c1]
     set gates [expr {$nf + 2 * $dummies}]
-    set pitch [expr {$l + $between}]
-    set activeX [expr {2 * $ends + $gates * $l + ($gates - 1) * $between}]
-
-    set diffusion [dict get {nmos ndiff pmos pdiff} $type]
-    set contact [dict get {nmos ndc pmos pdc} $type]
-    set shapes [list [list $diffusion 0 0 $activeX $w]]
 
     # rows above and below the channel
     set metalTop [expr {$w - $enclosure + $endcap}]
-    set sourceHigh [expr {$w - $metalTop - [rule M1.b]}]
-    set sourceLow [expr {$sourceHigh - 260}]
+    set stripLow [expr {$w - $metalTop}]
     set gateMetalLow [expr {$metalTop + [rule M1.b]}]
     set gateCutLow [expr {$gateMetalLow + $endcap}]
     set gateCutHigh [expr {$gateCutLow + $cut}]
     set gateMetalHigh [expr {$gateCutHigh + $endcap}]
     set gatePolyLow [expr {$gateCutLow - [rule Cnt.d]}]
     set gatePolyHigh [expr {$gateCutHigh + [rule Cnt.d]}]
+
+    # drain strips widened for M1.d
+    set drainHalf [expr {max($half, [m1_length [expr {$metalTop - $stripLow}]] / 2)}]
+    set pitch [expr {$l + $between}]
+    set least [expr {$drainHalf + $half + [rule M1.b]}]
+    if {$pitch < $least} {
+        set pitch [expr {$l + 10 * (($least - $l + 9) / 10)}]
+    }
+    set activeX [expr {2 * $ends + ($gates - 1) * $pitch + $l}]
+
+    # The source bar of a narrow device is dropped, so that a via1 with its
+    # Metal2 pad on the bar's middle (the column's VSS tie) keeps Mn.b from
+    # the drain bar.
+    set middle [expr {5 * round($w / 10.0)}]
+    set barHalf 125
+    set sourceBar 260
+    set sourceHigh [expr {min($stripLow - [rule M1.b], \
+        $middle - $barHalf - [rule Mn.b] - $half + $sourceBar / 2)}]
+    set sourceLow [expr {$sourceHigh - $sourceBar}]
+
+    set diffusion [dict get {nmos ndiff pmos pdiff} $type]
+    set contact [dict get {nmos ndc pmos pdc} $type]
+    set shapes [list [list $diffusion 0 0 $activeX $w]]
 
     # gates
     set gateBoxes {}
@@ -78,7 +91,7 @@ proc hantile::mos_plan {args} {
         lassign $cx cx1 cx2
         set dummy [expr {$dummies && ($k == 0 || $k == $gates - 1)}]
         if {$dummy} {
-            # dummy gate tied to the source bar through its own pad below
+            # dummy gate tied to source
             set padLow [expr {$sourceLow + 40 - [rule Cnt.d]}]
             lappend shapes [list poly $x1 $padLow $x2 [expr {$w + [rule Gat.c]}]]
             lappend shapes [list poly [expr {$cx1 - [rule Cnt.d]}] $padLow \
@@ -90,6 +103,8 @@ proc hantile::mos_plan {args} {
             lappend gateCuts $cx
         }
     }
+
+    # gate bar, long enough for M1.d
     set firstCut [lindex $gateCuts 0 0]
     set lastCut [lindex $gateCuts end 1]
     lappend shapes [list poly [expr {$firstCut - [rule Cnt.d]}] $gatePolyLow \
@@ -98,8 +113,7 @@ proc hantile::mos_plan {args} {
         lappend shapes [list pc [lindex $cx 0] $gateCutLow [lindex $cx 1] $gateCutHigh]
     }
     set gateMetal [list [expr {$firstCut - $endcap}] $gateMetalLow [expr {$lastCut + $endcap}] $gateMetalHigh]
-    # M1.d asks for 0.09 um2, so a single narrow gate gets a longer bar
-    set short [expr {350 - [width $gateMetal]}]
+    set short [expr {[m1_length [height $gateMetal]] - [width $gateMetal]}]
     if {$short > 0} {
         set grow [expr {5 * (($short + 9) / 10)}]
         lset gateMetal 0 [expr {[lindex $gateMetal 0] - $grow}]
@@ -108,15 +122,13 @@ proc hantile::mos_plan {args} {
     lappend shapes [list metal1 {*}$gateMetal]
 
     # source and drain columns
-    set middle [expr {5 * round($w / 10.0)}]
-    # Magic's via1 area carries a 5 nm border around the 0.19 um cut
-    set via [expr {[rule V1.a] + 10}]
+    set via [via_size]
     set sources {}
     for {set j 0} {$j <= $gates} {incr j} {
         if {$j == 0} {
             set centre [expr {$enclosure + $cut / 2}]
         } else {
-            set centre [expr {$ends + ($j - 1) * $pitch + $l + $toGate + $cut / 2}]
+            set centre [expr {$ends + ($j - 1) * $pitch + $l + ($pitch - $l) / 2}]
         }
         lappend shapes [list $contact [expr {$centre - $cut / 2}] $enclosure \
             [expr {$centre + $cut / 2}] [expr {$w - $enclosure}]]
@@ -128,7 +140,7 @@ proc hantile::mos_plan {args} {
             lappend shapes [list metal1 [expr {$centre - $half}] $sourceLow [expr {$centre + $half}] $metalTop]
             lappend sources $centre
         } else {
-            lappend shapes [list metal1 [expr {$centre - $half}] [expr {$w - $metalTop}] [expr {$centre + $half}] $metalTop]
+            lappend shapes [list metal1 [expr {$centre - $drainHalf}] $stripLow [expr {$centre + $drainHalf}] $metalTop]
             lappend shapes [list via1 [expr {$centre - $via / 2}] [expr {$middle - $via / 2}] \
                 [expr {$centre + $via / 2}] [expr {$middle + $via / 2}]]
         }
@@ -136,7 +148,7 @@ proc hantile::mos_plan {args} {
     set sourceMetal [list [expr {[lindex $sources 0] - $half}] $sourceLow [expr {[lindex $sources end] + $half}] $sourceHigh]
     lappend shapes [list metal1 {*}$sourceMetal]
     set firstColumn [expr {$enclosure + $cut / 2 - $half}]
-    set drainMetal [list $firstColumn [expr {$middle - 125}] [expr {$activeX - $firstColumn}] [expr {$middle + 125}]]
+    set drainMetal [list $firstColumn [expr {$middle - $barHalf}] [expr {$activeX - $firstColumn}] [expr {$middle + $barHalf}]]
     lappend shapes [list metal2 {*}$drainMetal]
 
     # body taps
@@ -144,8 +156,9 @@ proc hantile::mos_plan {args} {
         source [list metal1 {*}$sourceMetal] drain [list metal2 {*}$drainMetal]]
     set kind [dict get {nmos p pmos n} $type]
     set tap [tap_width]
-    set low [expr {$sourceLow - [rule M1.b] - 260 - 20}]
-    set high [expr {$gateMetalHigh + [rule M1.b] + 260 + 20}]
+    set inset [expr {$enclosure - $endcap}]
+    set low [expr {$sourceLow - [rule M1.b] - $tap + $inset}]
+    set high [expr {$gateMetalHigh + [rule M1.b] + $tap - $inset}]
     set yLow [expr {"bottom" in $taps ? $low : $sourceLow}]
     set yHigh [expr {"top" in $taps ? $high : $gatePolyHigh}]
     set side [expr {$tap + [rule Act.b] + 40}]
@@ -167,7 +180,7 @@ proc hantile::mos_plan {args} {
         }
     }
 
-    # a PMOS sits in its own NWell, NW.c past every P+ and NW.e past every tap
+    # PMOS NWell
     if {$type eq "pmos"} {
         set active {}
         foreach shape $shapes {

@@ -1,6 +1,4 @@
-# MOS row: single-finger devices in series or side by side on one Activ,
-# every diffusion contacted and named, each gate with its own pad above.
-# TSPC stages are built from rows.
+# MOS row of single-finger devices on one Activ
 
 namespace eval hantile::row {
     variable defaults [dict create \
@@ -49,31 +47,46 @@ proc hantile::mos_row_plan {args} {
     set cut [rule Cnt.a]
     set enclosure [rule Cnt.c]
     set toGate [rule Cnt.f]
-    set ends [expr {$enclosure + $cut + $toGate}]
-    set half 145
+    set half [expr {[via_landing] / 2}]
     set endcap [rule M1.c1]
     set metalTop [expr {$w - $enclosure + $endcap}]
-    set railHigh [expr {$w - $metalTop - [rule M1.b]}]
+    set stripLow [expr {$w - $metalTop}]
+    set railHigh [expr {$stripLow - [rule M1.b]}]
     set railLow [expr {$railHigh - 260}]
+    set side [expr {max([m1_square], $cut + 2 * $endcap)}]
     set padLow [expr {$metalTop + [rule M1.b]}]
     set cutLow [expr {$padLow + $endcap}]
     set cutHigh [expr {$cutLow + $cut}]
-    set padHigh [expr {$padLow + 300}]
+    set padHigh [expr {$padLow + $side}]
     set polyHigh [expr {$cutHigh + [rule Cnt.d]}]
+
+    # strips off the rail widened for M1.d
+    set narrow [expr {max($half, [m1_length [expr {$metalTop - $stripLow}]] / 2)}]
+    set halves [lmap name $nodes {expr {$name eq $rail ? $half : $narrow}}]
+    set centres [list [expr {$enclosure + $cut / 2}]]
+    set edges {}
+    foreach l $ls left [lrange $halves 0 end-1] right [lrange $halves 1 end] {
+        set step [expr {$l + 2 * $toGate + $cut}]
+        set least [expr {$left + $right + [rule M1.b]}]
+        if {$step < $least} {
+            set step [expr {$l + 10 * (($least - $l + 9) / 10)}]
+        }
+        set x1 [expr {[lindex $centres end] + ($step - $l) / 2}]
+        lappend edges [list $x1 [expr {$x1 + $l}]]
+        lappend centres [expr {[lindex $centres end] + $step}]
+    }
+    set activeX [expr {[lindex $centres end] + $cut / 2 + $enclosure}]
 
     set diffusion [dict get {nmos ndiff pmos pdiff} $type]
     set contact [dict get {nmos ndc pmos pdc} $type]
-    set shapes {}
+    set shapes [list [list $diffusion 0 0 $activeX $w]]
     set terminals [dict create]
     set gateBoxes {}
 
-    # gates, each with its own cut and pads
-    set x [expr {$ends}]
-    set edges {}
-    foreach name $gates l $ls {
-        set x1 $x
-        set x2 [expr {$x1 + $l}]
-        lappend edges [list $x1 $x2]
+    # gates, each with its own cut and pad
+    foreach name $gates edge $edges {
+        lassign $edge x1 x2
+        set l [expr {$x2 - $x1}]
         if {$l >= $cut + 2 * [rule Cnt.d]} {
             set cx1 [expr {$x1 + [rule Cnt.d]}]
             set cx2 [expr {$x2 - [rule Cnt.d]}]
@@ -82,34 +95,25 @@ proc hantile::mos_row_plan {args} {
             set cx2 [expr {$cx1 + $cut}]
         }
         set middle [expr {5 * (($cx1 + $cx2) / 10)}]
-        set padHalf [expr {max(150, ($cx2 - $cx1) / 2 + $endcap)}]
         lappend shapes [list poly $x1 [expr {-[rule Gat.c]}] $x2 $polyHigh]
         lappend shapes [list poly [expr {$cx1 - [rule Cnt.d]}] [expr {$cutLow - [rule Cnt.d]}] \
             [expr {$cx2 + [rule Cnt.d]}] $polyHigh]
         lappend shapes [list pc $cx1 $cutLow $cx2 $cutHigh]
-        set pad [list [expr {$middle - $padHalf}] $padLow [expr {$middle + $padHalf}] $padHigh]
+        set pad [list [expr {$middle - $side / 2}] $padLow [expr {$middle + $side / 2}] $padHigh]
         lappend shapes [list metal1 {*}$pad]
         if {![dict exists $terminals $name]} {
             dict set terminals $name [list metal1 {*}$pad]
         }
         lappend gateBoxes [list $x1 0 $x2 $w]
-        set x [expr {$x2 + 2 * $toGate + $cut}]
     }
-    set activeX [expr {[lindex $edges end 1] + $ends}]
-    lappend shapes [list $diffusion 0 0 $activeX $w]
 
     # diffusions
     set rails {}
-    foreach name $nodes index [lsearch -all $nodes *] {
-        if {$index == 0} {
-            set centre [expr {$enclosure + $cut / 2}]
-        } else {
-            set centre [expr {[lindex $edges $index-1 1] + $toGate + $cut / 2}]
-        }
+    foreach name $nodes centre $centres halfWidth $halves index [lsearch -all $nodes *] {
         lappend shapes [list $contact [expr {$centre - $cut / 2}] $enclosure \
             [expr {$centre + $cut / 2}] [expr {$w - $enclosure}]]
-        set low [expr {$name eq $rail ? $railLow : $w - $metalTop}]
-        set strip [list [expr {$centre - $half}] $low [expr {$centre + $half}] $metalTop]
+        set low [expr {$name eq $rail ? $railLow : $stripLow}]
+        set strip [list [expr {$centre - $halfWidth}] $low [expr {$centre + $halfWidth}] $metalTop]
         lappend shapes [list metal1 {*}$strip]
         if {$name eq $rail} {
             lappend rails $centre
@@ -124,6 +128,7 @@ proc hantile::mos_row_plan {args} {
         dict set terminals $rail [list metal1 {*}$bar]
     }
 
+    # PMOS NWell
     if {$type eq "pmos"} {
         set well [grow [list 0 0 $activeX $w] [rule NW.c]]
         lappend shapes [list nwell {*}$well]

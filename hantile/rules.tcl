@@ -1,5 +1,4 @@
-# SG13G2 rule values used by the hantile procedures, in um, under their
-# names in "SG13G2 Layout Rules" (Rev. 0.4)
+# SG13G2 rule values in um, named as in "SG13G2 Layout Rules" (Rev. 0.4)
 
 namespace eval hantile::rules {
     variable values [dict create \
@@ -14,13 +13,16 @@ namespace eval hantile::rules {
         Act.a      0.15  \
         Act.b      0.21  \
         Act.c      0.23  \
+        Act.d      0.122 \
         Gat.a      0.13  \
         Gat.b      0.18  \
         Gat.c      0.18  \
         Gat.d      0.07  \
         pSD.c      0.18  \
+        pSD.c1     0.03  \
         pSD.d      0.18  \
         pSD.j      0.30  \
+        pSD.k      0.25  \
         Cnt.a      0.16  \
         Cnt.b      0.18  \
         Cnt.c      0.07  \
@@ -30,6 +32,7 @@ namespace eval hantile::rules {
         M1.a       0.16  \
         M1.b       0.18  \
         M1.c1      0.05  \
+        M1.d       0.09  \
         M1.e.width 0.30  \
         Mn.a       0.20  \
         Mn.b       0.21  \
@@ -53,7 +56,7 @@ namespace eval hantile::rules {
         TM2.b      2.00  \
     ]
 
-    # entries that are not one rule of the document
+    # not rules of the document
     variable notes [dict create \
         grid       "drawing grid, section 3.1" \
         M1.e.width "the line width above which M1.e asks for 0.22 um" \
@@ -71,7 +74,7 @@ proc hantile::rule_area {name} {
     return [expr {round([rule_um $name] * 1e6)}]
 }
 
-# rule value in um, as the document gives it
+# rule value in um
 proc hantile::rule_um {name} {
     set values $::hantile::rules::values
     if {![dict exists $values $name]} {

@@ -1,7 +1,4 @@
-# Filter switches from the MOS finger arrays: an NMOS switch, or a
-# transmission gate with the PMOS flipped above the NMOS. Both ends of a
-# transmission gate are joined on Metal2, the sources left of the devices
-# and the drains at their right end.
+# Filter switches
 
 namespace eval hantile::switch {
     variable defaults [dict create \
@@ -22,7 +19,9 @@ proc hantile::switch_plan {args} {
         return -code error -errorcode [list HANTILE PARAM kind device] \
             "$caller: kind = \"$kind\" must be n (NMOS switch) or tg (transmission gate)"
     }
-    set n [mos_plan type nmos w [dict get $p wn] l [dict get $p l] nf [dict get $p nfn] taps bottom]
+    set n [as_caller $caller {w wn nf nfn} {
+        mos_plan type nmos w [dict get $p wn] l [dict get $p l] nf [dict get $p nfn] taps bottom
+    }]
     if {$kind eq "n"} {
         set terminals [dict create a [dict get $n terminals source] b [dict get $n terminals drain] \
             gate [dict get $n terminals gate] nbody [dict get $n terminals body]]
@@ -32,10 +31,12 @@ proc hantile::switch_plan {args} {
         return $plan
     }
 
-    set pmos [mos_plan type pmos w [dict get $p wp] l [dict get $p l] nf [dict get $p nfp] taps bottom]
+    set pmos [as_caller $caller {w wp nf nfp} {
+        mos_plan type pmos w [dict get $p wp] l [dict get $p l] nf [dict get $p nfp] taps bottom
+    }]
     set pmos [stack $n $pmos 0]
 
-    # sources: Metal1 stubs to the left, joined there on Metal2
+    # source stubs joined on Metal2
     set stubLeft -600
     set shapes {}
     set ends {}
@@ -45,9 +46,10 @@ proc hantile::switch_plan {args} {
         lappend ends [list -400 [expr {5 * (($y1 + $y2) / 10)}]]
     }
     lappend shapes {*}[m2_link $ends]
-    set sourceLink [list [expr {-400 - 145}] [lindex $ends 0 1] [expr {-400 + 145}] [lindex $ends 1 1]]
+    set half [expr {[via_landing] / 2}]
+    set sourceLink [list [expr {-400 - $half}] [lindex $ends 0 1] [expr {-400 + $half}] [lindex $ends 1 1]]
 
-    # drains: a Metal2 strip across both drain bars at their right end
+    # drain link at the right end
     lassign [dict get $n terminals drain] - - dy1 nx2
     lassign [dict get $pmos terminals drain] - - - px2 dy2
     set x2 [expr {min($nx2, $px2)}]

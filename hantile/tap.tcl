@@ -1,7 +1,13 @@
-# Contacted tap strip: diffusion, a row of contacts and a Metal1 strip
+# Contacted tap strips
 
-# kind p (psd, substrate or p-well tie) or n (nsd, NWell tie); box in nm
-# is the diffusion. Returns shapes and the Metal1 box.
+namespace eval hantile::tap {
+    variable defaults [dict create \
+        kind p  \
+        box  {} \
+    ]
+}
+
+# shapes and Metal1 box of one strip, box in nm
 proc hantile::tap_shapes {kind box} {
     set diffusion [dict get {p psd n nsd} $kind]
     set contact [dict get {p psc n nsc} $kind]
@@ -10,17 +16,14 @@ proc hantile::tap_shapes {kind box} {
     lassign $box x1 y1 x2 y2
     set cut [list [expr {$x1 + $enclosure}] [expr {$y1 + $enclosure}] \
                   [expr {$x2 - $enclosure}] [expr {$y2 - $enclosure}]]
-    lassign $cut cx1 cy1 cx2 cy2
 
-    # Metal1 50 nm past the cuts all round, so a via1 can land on it
+    # Metal1 M1.c1 past the cuts all round, so a via1 can land on it
     set metal [grow $cut $endcap]
     set shapes [list [list $diffusion {*}$box] [list $contact {*}$cut] [list metal1 {*}$metal]]
     return [list $shapes $metal]
 }
 
-# Tap strips of a given width just inside an outer box (nm), on the chosen
-# sides; left and right run the full height. Returns shapes and terminals
-# named PREFIX_SIDE.
+# strips inside a box on chosen sides, terminals PREFIX_SIDE
 proc hantile::tap_ring {kind outer width sides prefix} {
     set strips [frame $outer [grow $outer -$width]]
     set shapes {}
@@ -38,23 +41,41 @@ proc hantile::tap_ring {kind outer width sides prefix} {
     return [list $shapes $terminals]
 }
 
-# narrowest tap diffusion that holds a contact
+# narrowest contacted tap
 proc hantile::tap_width {} {
     return [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
 }
 
-# A lone tap strip, box in um: kind p ties the substrate or a p-well, kind n an NWell
-proc hantile::tap_plan {kind box} {
+# lone tap strip
+proc hantile::tap_plan {args} {
     set caller hantile::tap_strip
+    set p [params $caller $tap::defaults $args]
+
+    set kind [dict get $p kind]
     if {$kind ni {p n}} {
         return -code error -errorcode [list HANTILE PARAM kind device] \
-            "$caller: kind = \"$kind\" must be p or n"
+            "$caller: kind = \"$kind\" must be p (ptap on the substrate or a p-well) or n (ntap in NWell)"
     }
+    if {[dict get $p box] eq {}} {
+        return -code error -errorcode [list HANTILE PARAM box missing] \
+            "$caller: box, the tap's Activ, is required"
+    }
+    set box [dict get $p box]
     set nm [box_param $caller box $box]
     set least [tap_width]
     if {min([width $nm], [height $nm]) < $least} {
-        fail $caller box Cnt.c "\"$box\" is narrower than [um $least] um, the narrowest Activ that holds a contact"
+        fail $caller box Cnt.c "= \"$box\" is narrower than [um $least] um, the narrowest Activ that holds a contact"
     }
+    if {[width $nm] * [height $nm] < [rule_area Act.d]} {
+        fail $caller box Act.d "= \"$box\" holds less than the [rule_um Act.d] um2 Activ area"
+    }
+
+    # Magic writes pSD pSD.c1 past a ptap's Activ, and pSD.k counts that
+    set implant [grow $nm [rule pSD.c1]]
+    if {$kind eq "p" && [width $implant] * [height $implant] < [rule_area pSD.k]} {
+        fail $caller box pSD.k "= \"$box\" gives less than the [rule_um pSD.k] um2 pSD area, with pSD [rule_um pSD.c1] um past the Activ"
+    }
+
     lassign [tap_shapes $kind $nm] shapes metal
     set plan [dict create shapes $shapes terminals [dict create tap [list metal1 {*}$metal]] \
         info [dict create kind $kind]]
@@ -62,6 +83,6 @@ proc hantile::tap_plan {kind box} {
     return $plan
 }
 
-proc hantile::tap_strip {kind box} {
-    return [draw [tap_plan $kind $box]]
+proc hantile::tap_strip {args} {
+    return [draw [tap_plan {*}$args]]
 }

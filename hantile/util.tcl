@@ -1,17 +1,31 @@
-# Shared helpers: parameters, plans in nm, and painting into Magic
+# Helpers shared by the hantile procedures
 
 namespace eval hantile {
     namespace export mos_array mos_plan iso_well iso_well_plan draw pin shift
 }
 
-# Errors carry the procedure, the parameter and the rule, and use the
-# error code {HANTILE PARAM name rule} so tests can match them.
+# error code {HANTILE PARAM name rule}
 proc hantile::fail {caller param rule message} {
     return -code error -errorcode [list HANTILE PARAM $param $rule] \
         "$caller: $param $message ($rule)"
 }
 
-# Merge key-value arguments over defaults; unknown keys and odd counts stop.
+# part errors in the caller's terms
+proc hantile::as_caller {caller names script} {
+    if {![catch {uplevel 1 $script} result options]} {
+        return $result
+    }
+    set code [dict get $options -errorcode]
+    if {[lrange $code 0 1] ne {HANTILE PARAM}} {
+        return -options $options $result
+    }
+    set inner [lindex $code 2]
+    set outer [expr {[dict exists $names $inner] ? [dict get $names $inner] : $inner}]
+    regsub {^\S+: \S+} $result "$caller: $outer" message
+    return -code error -errorcode [lreplace $code 2 2 $outer] $message
+}
+
+# key-value arguments over defaults
 proc hantile::params {caller defaults arguments} {
     if {[llength $arguments] % 2} {
         return -code error -errorcode [list HANTILE PARAM arguments syntax] \
@@ -28,7 +42,7 @@ proc hantile::params {caller defaults arguments} {
     return $merged
 }
 
-# A length in um, checked and returned in nm on the 5 nm grid
+# length in um to nm, on grid
 proc hantile::length {caller param value} {
     if {![string is double -strict $value]} {
         fail $caller $param grid "= \"$value\" is not a number in um"
@@ -58,7 +72,7 @@ proc hantile::device_type {caller value} {
     return $value
 }
 
-# a device width in um that holds a contact, returned in nm
+# contacted device width
 proc hantile::contacted_width {caller param value} {
     set nm [length $caller $param $value]
     if {$nm < [tap_width]} {
@@ -67,7 +81,7 @@ proc hantile::contacted_width {caller param value} {
     return $nm
 }
 
-# a gate length in um, returned in nm
+# gate length
 proc hantile::gate_length {caller param value} {
     set nm [length $caller $param $value]
     if {$nm < [rule Gat.a]} {
@@ -76,7 +90,7 @@ proc hantile::gate_length {caller param value} {
     return $nm
 }
 
-# distinct sides among bottom, top, left and right
+# tap or ring sides
 proc hantile::sides {caller param value} {
     foreach side $value {
         if {$side ni {bottom top left right} || [llength [lsearch -all -exact $value $side]] > 1} {
@@ -87,7 +101,7 @@ proc hantile::sides {caller param value} {
     return $value
 }
 
-# A box {x1 y1 x2 y2} in um, returned in nm
+# box in um to nm
 proc hantile::box_param {caller param value} {
     if {[llength $value] != 4} {
         fail $caller $param grid "= \"$value\" is not a box of four coordinates"
@@ -139,7 +153,7 @@ proc hantile::height {box} {
     return [expr {$y2 - $y1}]
 }
 
-# four boxes of the frame between an outer and an inner box
+# frame between two boxes
 proc hantile::frame {outer inner} {
     lassign $outer ox1 oy1 ox2 oy2
     lassign $inner ix1 iy1 ix2 iy2
@@ -150,8 +164,7 @@ proc hantile::frame {outer inner} {
         right  [list $ix2 $iy1 $ox2 $iy2]]
 }
 
-# A plan is a dict: shapes {{type x1 y1 x2 y2} ...}, terminals {name {type x1 y1 x2 y2}},
-# info {...}. Coordinates are nm. bbox is the extent of the shapes.
+# plan extent
 proc hantile::plan_bbox {plan} {
     set boxes {}
     foreach shape [dict get $plan shapes] {
@@ -160,8 +173,7 @@ proc hantile::plan_bbox {plan} {
     return [union $boxes]
 }
 
-# Apply a box map (a command prefix taking and returning a box) to every
-# shape, terminal and box-valued info entry of a plan
+# box map over a whole plan
 proc hantile::transform {plan map} {
     set moved {}
     foreach shape [dict get $plan shapes] {
@@ -204,7 +216,7 @@ proc hantile::flip {plan} {
     return [transform $plan hantile::mirrored]
 }
 
-# Join plans into one: shapes add up, terminals of each plan get its prefix
+# plans joined, terminals prefixed
 proc hantile::merge {args} {
     set shapes {}
     set terminals [dict create]
@@ -219,11 +231,38 @@ proc hantile::merge {args} {
     return $plan
 }
 
-# Metal2 path of 0.29 um through the points {x y} (nm), with a via1 at each
-# end. Each end must land on Metal1 at least 0.29 um across in one
-# direction and 0.21 um in the other (a contact strip or a rail).
+# Magic's via1 area carries a 5 nm border around the 0.19 um cut
+proc hantile::via_size {} {
+    return [expr {[rule V1.a] + 10}]
+}
+
+# metal across a via1, V1.c1 on both sides
+proc hantile::via_landing {} {
+    return [expr {[rule V1.a] + 2 * [rule V1.c1]}]
+}
+
+# least Metal1 length for M1.d at this width
+proc hantile::m1_length {width} {
+    set area [rule_area M1.d]
+    set step [expr {2 * [rule grid]}]
+    return [expr {$step * (($area + $step * $width - 1) / ($step * $width))}]
+}
+
+# least square Metal1 pad for M1.d
+proc hantile::m1_square {} {
+    set step [expr {2 * [rule grid]}]
+    set side [expr {$step * int(ceil(sqrt([rule_area M1.d]) / $step))}]
+    while {$side * $side < [rule_area M1.d]} {
+        incr side $step
+    }
+    return $side
+}
+
+# Metal2 path with a via1 at each end. An end must land on Metal1 at least
+# 0.29 um across one way and 0.21 um the other.
 proc hantile::m2_link {points} {
-    set half 145
+    set half [expr {[via_landing] / 2}]
+    set via [expr {[via_size] / 2}]
     set shapes {}
     foreach from [lrange $points 0 end-1] to [lrange $points 1 end] {
         lassign $from x1 y1
@@ -233,7 +272,7 @@ proc hantile::m2_link {points} {
     }
     foreach end [list [lindex $points 0] [lindex $points end]] {
         lassign $end x y
-        lappend shapes [list via1 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]]
+        lappend shapes [list via1 [expr {$x - $via}] [expr {$y - $via}] [expr {$x + $via}] [expr {$y + $via}]]
     }
     return $shapes
 }
@@ -243,7 +282,7 @@ proc hantile::centre {box} {
     return [list [expr {5 * (($x1 + $x2) / 10)}] [expr {5 * (($y1 + $y2) / 10)}]]
 }
 
-# Move a plan so that its bbox starts at an origin given in um
+# bbox corner to an origin in um
 proc hantile::place {caller plan origin} {
     if {[llength $origin] != 2} {
         fail $caller origin grid "= \"$origin\" is not a point {x y}"
@@ -267,7 +306,7 @@ proc hantile::box_um {box} {
     return $out
 }
 
-# The plan as the caller sees it: bbox and terminals in um
+# caller's view in um
 proc hantile::result {plan} {
     set terminals {}
     dict for {name terminal} [dict get $plan terminals] {
@@ -277,7 +316,7 @@ proc hantile::result {plan} {
         info [dict get $plan info]]
 }
 
-# painting order: wells, diffusion, poly, contacts, then metals upward
+# painting order
 namespace eval hantile {
     variable order [dict create \
         dnwell 0 nwell 1 pwell 1 \
@@ -293,7 +332,7 @@ proc hantile::by_layer {a b} {
     return [expr {[dict get $order [lindex $a 0]] - [dict get $order [lindex $b 0]]}]
 }
 
-# Paint a plan into the edit cell with Magic's own commands
+# painting
 proc hantile::draw {plan} {
     pushbox
     foreach shape [lsort -command hantile::by_layer [dict get $plan shapes]] {
@@ -305,8 +344,7 @@ proc hantile::draw {plan} {
     return [result $plan]
 }
 
-# Label several terminals of a result as ports: pairs of pin name and
-# terminal name, numbered from first. Returns the next free index.
+# ports from pin and terminal pairs
 proc hantile::pins {result pairs {first 1}} {
     set index $first
     foreach {name terminal} $pairs {
@@ -316,7 +354,7 @@ proc hantile::pins {result pairs {first 1}} {
     return $index
 }
 
-# Label a terminal box (um, as in a result) as a port of the edit cell
+# one port label
 proc hantile::pin {name terminal {index {}}} {
     lassign $terminal type x1 y1 x2 y2
     pushbox

@@ -36,10 +36,16 @@ foreach {name script} {
     iso-enclosure    {hantile::iso_well box {0 0 2 2} ring 0.80 space 0.435}
     iso-pnp          {hantile::iso_well box {0 0 2 2} extend {{3.85 0 6.13 4}}}
     iso-missing      {hantile::iso_well}
-    tap-narrow       {hantile::tap_strip p {0 0 2 0.295}}
+    tap-narrow       {hantile::tap_strip kind p box {0 0 2 0.295}}
+    tap-activ        {hantile::tap_strip kind n box {0 0 0.405 0.3}}
+    tap-implant      {hantile::tap_strip kind p box {0 0 0.63 0.3}}
+    tap-positional   {hantile::tap_strip p {0 0 2 0.3}}
     guard-space      {hantile::guard_ring kind n box {0 0 2 2} space 0.545}
     row-nodes        {hantile::mos_row gates {a b} nodes {x y}}
     inverter-width   {hantile::inverter wn 0.295}
+    inverter-pmos    {hantile::inverter wp 0.295}
+    stage-pmos       {hantile::tspc_stage stage 1 lp 0.125}
+    switch-pmos      {hantile::switch kind tg nfp 0}
     stage-length     {hantile::tspc_stage stage 2 ln {0.13 0.125}}
     stage-unknown    {hantile::tspc_stage stage 4}
     mim-unit         {hantile::mim_array unit 1.895}
@@ -56,6 +62,7 @@ foreach {name script} {
 foreach {name arguments} {
     nmos {type nmos w 1.0 nf 2 taps bottom}
     pmos {type pmos w 2.0 l 0.5 nf 4 dummies 1 taps {top left}}
+    narrow {type nmos w 0.30 l 0.135 nf 2 dummies 1 taps bottom}
 } {
     test drawn-$name "the painted extent is the plan's bbox" -body {
         fresh
@@ -68,6 +75,13 @@ foreach {name arguments} {
 test drawn-iso "the isolated well paints its bbox" -body {
     fresh
     set result [hantile::iso_well box {0 0 2 1.5}]
+    set painted [lmap value [extent] {format %.3f $value}]
+    expr {$painted eq [dict get $result bbox]}
+} -result 1
+
+test drawn-tap "a lone tap paints its bbox" -body {
+    fresh
+    set result [hantile::tap_strip kind p box {0 0 0.635 0.3}]
     set painted [lmap value [extent] {format %.3f $value}]
     expr {$painted eq [dict get $result bbox]}
 } -result 1

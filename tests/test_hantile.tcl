@@ -40,6 +40,103 @@ proc overlaps {a b} {
     expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
 }
 
+# layers that Magic paints as Metal1 or Metal2
+set metalTypes {
+    metal1 {metal1 ndc pdc psc nsc pc via1}
+    metal2 {metal2 via1}
+}
+
+proc touching {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+    expr {$x >= 0 && $y >= 0 && $x + $y > 0}
+}
+
+# boxes joined into polygons
+proc groups {boxes} {
+    set found {}
+    foreach box $boxes {
+        set joined [list $box]
+        set rest {}
+        foreach group $found {
+            set hit 0
+            foreach other $group {
+                if {[touching $box $other]} {
+                    set hit 1
+                    break
+                }
+            }
+            if {$hit} {
+                lappend joined {*}$group
+            } else {
+                lappend rest $group
+            }
+        }
+        set found [linsert $rest end $joined]
+    }
+    return $found
+}
+
+proc union_area {boxes} {
+    set xs [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 0] [lindex $box 2]}]]]
+    set ys [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
+    set area 0
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            foreach box $boxes {
+                if {[inside [list $x1 $y1 $x2 $y2] $box]} {
+                    incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
+                    break
+                }
+            }
+        }
+    }
+    return $area
+}
+
+# distance between two boxes, Euclidean at corners
+proc gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
+    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
+    expr {sqrt($dx * $dx + $dy * $dy)}
+}
+
+# polygons of one metal under its area rule, and pairs closer than its space
+proc metal_faults {plan metal area space} {
+    global metalTypes
+    set boxes {}
+    foreach type [dict get $metalTypes $metal] {
+        lappend boxes {*}[shapes_of $plan $type]
+    }
+    set polygons [groups $boxes]
+    set faults {}
+    foreach polygon $polygons {
+        if {[union_area $polygon] < [hantile::rule_area $area]} {
+            lappend faults [list $area [hantile::union $polygon]]
+        }
+    }
+    foreach first [lrange $polygons 0 end-1] index [lsearch -all $polygons *] {
+        foreach second [lrange $polygons [expr {$index + 1}] end] {
+            foreach a $first {
+                foreach b $second {
+                    if {[gap $a $b] < [hantile::rule $space]} {
+                        lappend faults [list $space $a $b]
+                    }
+                }
+            }
+        }
+    }
+    return $faults
+}
+
+proc metal_check {plan} {
+    concat [metal_faults $plan metal1 M1.d M1.b] [metal_faults $plan metal2 Mn.d Mn.b]
+}
+
 proc on_grid {plan} {
     foreach shape [dict get $plan shapes] {
         foreach value [lrange $shape 1 4] {
@@ -215,6 +312,49 @@ test mos-error-names "the message names the parameter and the rule" -body {
     list [string match "*l = 0.12*" $message] [string match "*Gat.a*" $message]
 } -result {1 1}
 
+# narrow end of the MOS array against the metal rules
+foreach {name arguments} {
+    n-w30        {type nmos w 0.30 nf 1 taps bottom}
+    p-w30        {type pmos w 0.30 nf 1 taps {top right}}
+    n-w30-nf3    {type nmos w 0.30 nf 3}
+    n-w30-d      {type nmos w 0.30 l 0.135 nf 2 dummies 1}
+    p-w30-d      {type pmos w 0.30 l 0.145 nf 2 dummies 1 taps {bottom top left right}}
+    n-w30-long   {type nmos w 0.30 l 0.5 nf 2}
+    n-w35        {type nmos w 0.35 nf 2}
+    n-w355       {type nmos w 0.355 nf 2}
+} {
+    test mos-metal-$name "$arguments meets M1.d, M1.b, Mn.d and Mn.b" -body {
+        metal_check [hantile::mos_plan {*}$arguments]
+    } -result {}
+}
+
+foreach {w width} {0.35 300 0.355 290} {
+    test mos-drain-strip-$w "a drain strip of a $w um finger is widened only below M1.d" -body {
+        set plan [hantile::mos_plan w $w nf 1]
+        set drain [lrange [dict get $plan terminals drain] 1 4]
+        set strips {}
+        foreach box [shapes_of $plan metal1] {
+            if {[lindex $box 1] > 0 && [overlaps $box $drain]} {lappend strips [hantile::width $box]}
+        }
+        set strips
+    } -result $width
+}
+
+test mos-gate-bar "a single gate's bar is long enough for M1.d" -body {
+    set gate [lrange [dict get [hantile::mos_plan w 0.30 nf 1] terminals gate] 1 4]
+    expr {[hantile::width $gate] * [hantile::height $gate] >= [hantile::rule_area M1.d]}
+} -result 1
+
+# a via1 tie on the middle of the source bar, as the columns draw it
+foreach w {0.30 0.37 0.375 1.0} {
+    test mos-source-tie-$w "a tie on the source bar of a $w um device keeps Mn.b from the drain bar" -body {
+        set plan [hantile::mos_plan w $w nf 2]
+        lassign [hantile::centre [lrange [dict get $plan terminals source] 1 4]] x y
+        dict lappend plan shapes {*}[hantile::m2_link [list [list $x $y] [list $x [expr {$y - 2000}]]]]
+        metal_faults $plan metal2 Mn.d Mn.b
+    } -result {}
+}
+
 # isolated well geometry
 set content {0 0 2.0 1.5}
 set plan [hantile::iso_well_plan box $content]
@@ -321,18 +461,46 @@ foreach {name arguments} {
 
 # tap strip
 foreach {name arguments rule} {
-    narrow  {p {0 0 2 0.295}}  {box Cnt.c}
-    kind    {x {0 0 2 0.3}}    {kind device}
-    garbled {p {0 0 2}}        {box grid}
+    narrow        {kind p box {0 0 2 0.295}}     {box Cnt.c}
+    narrow-high   {kind n box {0 0 0.295 2}}     {box Cnt.c}
+    activ-wide    {kind n box {0 0 0.405 0.3}}   {box Act.d}
+    activ-high    {kind n box {0 0 0.3 0.405}}   {box Act.d}
+    implant-wide  {kind p box {0 0 0.63 0.3}}    {box pSD.k}
+    implant-high  {kind p box {0 0 0.3 0.63}}    {box pSD.k}
+    kind          {kind x box {0 0 2 0.3}}       {kind device}
+    garbled       {kind p box {0 0 2}}           {box grid}
+    words         {kind p box {a b c d}}         {box grid}
+    missing       {kind p}                       {box missing}
+    positional    {p {0 0 2 0.3}}                {p unknown}
+    odd-count     {kind}                         {arguments syntax}
 } {
     test tap-limit-$name "tap $arguments stops with its rule" -body {
         error_rule [list hantile::tap_plan {*}$arguments]
     } -result $rule
 }
 
+foreach {name arguments} {
+    activ-least    {kind n box {0 0 0.41 0.3}}
+    activ-high     {kind n box {0 0 0.3 0.41}}
+    implant-least  {kind p box {0 0 0.635 0.3}}
+    implant-high   {kind p box {0 0 0.3 0.635}}
+} {
+    test tap-limit-$name "tap $arguments is within the rules" -body {
+        error_rule [list hantile::tap_plan {*}$arguments]
+    } -result {no error}
+
+    test tap-metal-$name "tap $arguments meets M1.d" -body {
+        metal_faults [hantile::tap_plan {*}$arguments] metal1 M1.d M1.b
+    } -result {}
+}
+
 test tap-shapes "a tap is diffusion, contacts and Metal1" -body {
-    lsort [lmap shape [dict get [hantile::tap_plan n {0 0 2 0.3}] shapes] {lindex $shape 0}]
+    lsort [lmap shape [dict get [hantile::tap_plan kind n box {0 0 2 0.3}] shapes] {lindex $shape 0}]
 } -result {metal1 nsc nsd}
+
+test tap-default-kind "a tap is a ptap unless asked" -body {
+    dict get [hantile::tap_plan box {0 0 2 0.3}] info kind
+} -result p
 
 # plan transforms
 test flip-twice "flipping twice gives the plan back" -body {
@@ -347,7 +515,7 @@ test flip-mirror "flip mirrors about y = 0" -body {
 } -result 1
 
 test merge-prefix "merged terminals carry their prefix" -body {
-    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan] b_ [hantile::tap_plan p {0 0 1 0.3}]] terminals]]
+    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan] b_ [hantile::tap_plan kind p box {0 0 1 0.3}]] terminals]]
 } -result {a_drain a_gate a_source b_tap}
 
 test m2-link "a link is one Metal2 piece a leg and a via at each end" -body {
@@ -378,6 +546,36 @@ test row-pads-apart "neighbouring gate pads keep M1.b" -body {
     lassign [dict get $plan terminals b] - bx1
     expr {$bx1 - $ax2 >= [hantile::rule M1.b]}
 } -result 1
+
+foreach {name arguments} {
+    four         {w 0.30 gates {a b c} nodes {n1 n2 n3 n4}}
+    rail-right   {w 0.30 gates {a b} nodes {x y vss} rail vss}
+    rail-left    {w 0.30 gates {a b} nodes {vss y x} rail vss}
+    rail-both    {w 0.30 gates {a b} nodes {vss y vss} rail vss}
+    lengths-up   {type pmos w 0.30 gates {a b} nodes {x y z} l {0.135 0.145}}
+    lengths-down {type pmos w 0.30 gates {a b} nodes {x y z} l {0.145 0.135}}
+    long         {w 0.30 gates {a b} nodes {x y z} l 0.5}
+    w35          {w 0.35 gates {a b} nodes {x y z}}
+    w355         {w 0.355 gates {a b} nodes {x y z}}
+} {
+    test row-metal-$name "row $arguments meets M1.d and M1.b" -body {
+        metal_check [hantile::mos_row_plan {*}$arguments]
+    } -result {}
+}
+
+# node pitch: two widened strips need more than a widened strip beside a rail strip
+foreach {nodes steps} {
+    {x y vss} {530 510}
+    {vss y x} {510 530}
+} {
+    test row-step-[join $nodes -] "node pitches of $nodes at w 0.30" -body {
+        set plan [hantile::mos_row_plan w 0.30 gates {a b} nodes $nodes rail vss]
+        set centres [lmap index {0 1 2} {
+            lindex [hantile::centre [lrange [dict get $plan terminals [lindex $nodes $index]_$index] 1 4]] 0
+        }]
+        list [expr {[lindex $centres 1] - [lindex $centres 0]}] [expr {[lindex $centres 2] - [lindex $centres 1]}]
+    } -result $steps
+}
 
 test row-grid "every coordinate on the 5 nm grid" -body {
     on_grid [hantile::mos_row_plan type pmos gates {a b} nodes {x y z} l {0.135 0.145} rail z]
@@ -507,6 +705,79 @@ foreach stage {1 2 3} single {clk in clk} {
         set plan [hantile::tspc_stage_plan stage $stage]
         list [llength [shapes_of $plan ndiff]] [llength [shapes_of $plan pdiff]]
     } -result [dict get {1 {1 1} 2 {1 1} 3 {1 1}} $stage]
+}
+
+# narrow columns against the metal rules, finished as in the test cells
+foreach {name script} {
+    inv-w30        {hantile::inverter_plan wn 0.30 wp 0.30}
+    inv-wn30       {hantile::inverter_plan wn 0.30 wp 2.0}
+    inv-wp30       {hantile::inverter_plan wn 2.0 wp 0.30}
+    inv-wn37       {hantile::inverter_plan wn 0.37 wp 1.0}
+    inv-wn375      {hantile::inverter_plan wn 0.375 wp 1.0}
+    inv-w30-nf2    {hantile::inverter_plan wn 0.30 wp 0.30 nfn 2 nfp 3 l 0.135}
+    stage1-w30     {hantile::tspc_stage_plan stage 1 wn 0.30 wp 0.30}
+    stage2-w30     {hantile::tspc_stage_plan stage 2 wn 0.30 wp 0.30 ln {0.135 0.145} lp 0.135}
+    stage2-w30-rev {hantile::tspc_stage_plan stage 2 wn 0.30 wp 0.30 ln {0.145 0.135} lp 0.145}
+    stage3-w30     {hantile::tspc_stage_plan stage 3 wn 0.30 wp 0.30 ln {0.145 0.135} lp 0.145}
+    stage1-wn30    {hantile::tspc_stage_plan stage 1 wn 0.30 wp 2.0}
+    stage1-wp30    {hantile::tspc_stage_plan stage 1 wn 2.0 wp 0.30}
+} {
+    test column-metal-$name "$script meets M1.d, M1.b, Mn.d and Mn.b" -body {
+        metal_check [hantile::isolated_column_plan [eval $script]]
+    } -result {}
+}
+
+foreach {name arguments} {
+    n-w30   {kind n wn 0.30}
+    tg-w30  {kind tg wn 0.30 wp 0.30 nfn 2 nfp 1 l 0.135}
+    tg-wp30 {kind tg wn 2.0 wp 0.30}
+} {
+    test switch-metal-$name "switch $arguments meets M1.d, M1.b, Mn.d and Mn.b" -body {
+        metal_check [hantile::switch_plan {*}$arguments]
+    } -result {}
+}
+
+# column errors name the column's own parameter
+foreach {name arguments rule} {
+    wn-narrow   {wn 0.295}          {wn Cnt.c}
+    wp-narrow   {wp 0.295}          {wp Cnt.c}
+    wn-garbled  {wn abc}            {wn grid}
+    nfn-zero    {nfn 0}             {nfn count}
+    nfp-garbled {nfp x}             {nfp count}
+    l-short     {l 0.125}           {l Gat.a}
+    unknown     {w 1.0}             {w unknown}
+} {
+    test inverter-limit-$name "inverter $arguments stops with its rule" -body {
+        error_rule [list hantile::inverter_plan {*}$arguments]
+    } -result $rule
+}
+
+foreach {name arguments rule} {
+    wn-narrow   {stage 1 wn 0.295}                 {wn Cnt.c}
+    wp-narrow   {stage 2 wp 0.295}                 {wp Cnt.c}
+    ln-short    {stage 3 ln 0.125}                 {ln Gat.a}
+    lp-short    {stage 1 lp 0.125}                 {lp Gat.a}
+    ln-second   {stage 2 ln {0.13 0.125}}          {ln Gat.a}
+    ln-first    {stage 2 ln {0.125 0.13}}          {ln Gat.a}
+    ln-count    {stage 2 ln {0.13 0.13 0.13}}      {ln count}
+    lp-count    {stage 3 lp {0.13 0.13}}           {lp count}
+    wp-garbled  {stage 1 wp {}}                    {wp grid}
+} {
+    test stage-limit-$name "stage $arguments stops with its rule" -body {
+        error_rule [list hantile::tspc_stage_plan {*}$arguments]
+    } -result $rule
+}
+
+foreach {script expected} {
+    {hantile::inverter_plan wp 0.295}         {hantile::inverter: wp = 0.295 um * (Cnt.c)}
+    {hantile::inverter_plan nfn 0}            {hantile::inverter: nfn = "0" *}
+    {hantile::tspc_stage_plan stage 1 lp 0.125} {hantile::tspc_stage: lp = 0.125 um * (Gat.a)}
+    {hantile::switch_plan kind tg nfp 0}      {hantile::switch: nfp = "0" *}
+} {
+    test column-message-[lindex $script 0]-[lindex $script end-1] "$script names the caller and its parameter" -body {
+        catch $script message
+        string match $expected $message
+    } -result 1
 }
 
 test stage-wrong "stage 4 does not exist" -body {
@@ -652,9 +923,14 @@ test switch-tg-grid "a transmission gate on the 5 nm grid" -body {
 } -result ok
 
 foreach {name arguments rule} {
-    kind     {kind p}            {kind device}
-    width    {kind tg wp 0.295}  {w Cnt.c}
-    fingers  {kind n nfn 0}      {nf count}
+    kind         {kind p}                {kind device}
+    width-n      {kind n wn 0.295}       {wn Cnt.c}
+    width-p      {kind tg wp 0.295}      {wp Cnt.c}
+    width-both   {kind tg wn 0.295 wp 0.295} {wn Cnt.c}
+    fingers-n    {kind n nfn 0}          {nfn count}
+    fingers-p    {kind tg nfp 1.5}       {nfp count}
+    length       {kind tg l 0.125}       {l Gat.a}
+    garbled      {kind tg wp x}          {wp grid}
 } {
     test switch-limit-$name "$arguments stops with its rule" -body {
         error_rule [list hantile::switch_plan {*}$arguments]

@@ -27,13 +27,16 @@ set kitNames {
     Act.a      {Act_a    um}
     Act.b      {Act_b    um}
     Act.c      {Act_c    um}
+    Act.d      {Act_d    um2}
     Gat.a      {Gat_a    um}
     Gat.b      {Gat_b    um}
     Gat.c      {Gat_c    um}
     Gat.d      {Gat_d    um}
     pSD.c      {pSD_c    um}
+    pSD.c1     {pSD_c1   um}
     pSD.d      {pSD_d    um}
     pSD.j      {pSD_j    um}
+    pSD.k      {pSD_k    um2}
     Cnt.a      {Cnt_a    um}
     Cnt.b      {Cnt_b    um}
     Cnt.c      {Cnt_c    um}

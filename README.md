@@ -67,7 +67,7 @@ In Magic, after the kit's magicrc:
 | `hantile::isolated_column_plan` | a column with its isolated well, a P+ guard ring and the NMOS rail tied to the ring |
 | `hantile::mim_array` | a common-centroid cap_cmim array, C1 in the centre, C2 around it, a ring of dummies |
 | `hantile::switch` | an NMOS switch or a transmission gate |
-| `hantile::tap_strip` | a lone contacted tap |
+| `hantile::tap_strip` | a lone contacted tap, called like the others: `hantile::tap_strip kind p box {x1 y1 x2 y2}` |
 
 Each procedure returns its bounding box and named terminal boxes (gate,
 source, drain, body, ring) in um, so callers connect by name. The `_plan`
@@ -75,6 +75,17 @@ form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`, and so on
 gives the same geometry in nm without painting, which is what the tests under
 plain tclsh use. A parameter outside the rules stops with an error naming the
 parameter and the rule before anything is painted.
+
+The inverter, the TSPC stages and the switches report an error in one of
+their devices under their own parameter, so `hantile::inverter wp 0.295`
+stops with `hantile::inverter: wp = 0.295 um is below 0.300 um, the narrowest
+Activ that holds a contact (Cnt.c)`. A lone tap must hold at least
+0.122 um2 of Activ (Act.d), and a ptap at least 0.25 um2 of pSD (pSD.k),
+which is 0.30 by 0.635 um for a narrow one. The `_min` test cells hold each
+procedure at the narrow end of what it accepts (0.30 um fingers, 0.13 um and
+odd gate lengths, one finger, two fingers with dummies, the smallest lone
+ptap), so the narrow end of every accepted range goes through DRC, LVS
+and extraction.
 
 ## Adding a cell
 

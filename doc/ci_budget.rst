@@ -144,3 +144,42 @@ divider's extracted runs will dominate once it exists. At 18 s a run, ten
 times a schematic run, the 50 plain runs alone would take 15 minutes on
 one core, so its first layout is measured before the bench counts are
 fixed.
+
+Narrow-end test cells and the second MIM array
+----------------------------------------------
+
+Run: ``bash .ci/run`` in a fresh clone of main at commit 6664518, with a
+read-only copy of the shared folder beside it and an empty environment
+apart from PATH, PDK_ROOT and PYTHON_EXE, 2026-12-25, on the session's
+8-core machine: 31 cells (the seven ``_min`` cells added), 22 stretch rows
+on eight benches, 84 extracted runs, the three own checks and both
+cross-checks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - layouts, procedure tests, check tests, own checks on 31 GDS
+     - about 25 s
+     - 721 test cases and check results in all
+   * - signoff lvs
+     - 3 s
+     - 31 cells
+   * - signoff pex
+     - 3 s
+     - 31 cells
+   * - signoff spec
+     - 6 s
+     - 84 runs of the primitive benches
+   * - signoff drc
+     - 7 s
+     - 31 cells
+   * - whole ``make test``
+     - 44 s
+     - layouts built with ``-j8``, one job a core
+
+DRC took 7 s for 31 cells against 14 s for 24 in the run before. We have
+not looked into why. The run stays far inside the 60 minutes that CI has on
+two cores.

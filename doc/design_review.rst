@@ -172,3 +172,113 @@ lasting test waits for the divider.
        extracted layout before the sizing is frozen.
      - power_3ghz on the extracted divider. Not built:
        ``hantile:spec:power_3ghz``.
+
+Review of the primitives
+------------------------
+
+After the primitives were signed off, the own checks and cross-checks were
+run on planted and garbled inputs, the primitives were built at sizes that
+no test cell used, and the README was followed as a new user would. Each
+row below has a test case or test cell that failed before its fix; the
+closing line of each test runner is in CI's log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - No.
+     - Finding and failing case
+     - Fix
+     - Covered by
+   * - 16
+     - ``xcheck/inv_delay.py`` passed a NaN, infinite or negative signoff
+       figure (tphl = -64.2 from a swapped trigger and target) and a NaN in
+       its own raw file.
+     - Every delay must be finite and positive on both sides, and the
+       signoff value must be in ps on the extracted netlist.
+     - ``tests/test_xcheck.py``, cases ``values_nan``, ``values_inf``,
+       ``values_negative``, ``values_ns``, ``values_schematic``, ``nan.raw``.
+   * - 17
+     - ``xcheck/mim_unit.py`` passed a NaN C1, a schematic value and a value
+       in pF, and its 1.0 to 1.25 band let a doubled perimeter term through.
+     - It reads only extracted values in fF, takes the extracted wiring
+       capacitors on C1 out of the measured value, and fits area and
+       perimeter terms from prim_mim_u4 and the new prim_mim_u2 rows. Each
+       must lie within 1 % of cap_carea and CJSW.
+     - ``tests/test_xcheck.py`` (doubled area, doubled perimeter, schematic,
+       pF and NaN cases) and ``make xcheck`` on every run.
+   * - 18
+     - ``checks/widemetal.py`` missed Mn.e on a 0.5 um Metal2 line with a
+       0.3 um bump on its facing edge, 0.23 um from a neighbour.
+     - The parallel run is taken over the projection of the whole wide
+       part, however its edge is cut.
+     - ``tests/test_widemetal.py``, the ``m2e_bump_*``, ``m1e_bump_wide``
+       and ``m2e_notch_*`` cases.
+   * - 19
+     - ``checks/rings.py`` looked only at the NWell and nBuLay ring, so a
+       p-well with its ptaps deleted passed every own check.
+     - Every isolated p-well must hold a contacted ptap, and each well's
+       ptap sides are printed. Which sides carry ptap is not judged, so
+       three deleted sides still pass (listed miss
+       ``ptap_three_sides_removed``, see ``doc/checks.rst``).
+     - ``tests/test_rings.py``, the ``ptap_*`` cases.
+   * - 20
+     - ``tools/pending.tcl`` passed fault rows with no configuration, missed
+       single-quoted names, and passed primitive, doc and case rows whose
+       items existed. Its tests could not fail for bench, xcheck or check.
+     - It reads the configuration as TOML (both string forms), fails on a
+       missing or garbled one, and judges every kind in its table; other
+       kinds are refused.
+     - ``tests/test_pending.tcl``, a case per kind with the item present.
+   * - 21
+     - ``char/datasheet.tcl`` wrote an empty area table, printed inf, and
+       called schematic values extracted.
+     - It fails on a missing section or a non-finite value, and each table
+       row names its netlist.
+     - ``tests/test_datasheet.tcl``.
+   * - 22
+     - At the narrow end of the accepted widths a Metal1 strip fell below
+       M1.d, and an inverter with a narrow NMOS broke M2.b.
+     - M1.d, Act.d, pSD.c1 and pSD.k are in ``hantile/rules.tcl``, the
+       strips and the VSS tie are drawn from them, and a lone tap too small
+       for Act.d or pSD.k is refused.
+     - The seven ``_min`` test cells in the signoff run (DRC, LVS,
+       extraction) and the metal checks of ``tests/test_hantile.tcl``.
+   * - 23
+     - ``hantile/rules.tcl`` was typed from the rules document with nothing
+       to catch a wrong value.
+     - Each value is compared with the kit's two KLayout rule tables.
+     - ``tests/test_rules.tcl``.
+   * - 24
+     - Errors of the inverter, stages and switches named the inner device's
+       w, l or nf, and ``hantile::tap_strip`` alone took positional
+       arguments.
+     - Errors name the caller's parameter (wn, wp, nfn, nfp, ln, lp, l),
+       and ``tap_strip`` takes key-value arguments.
+     - ``tests/test_hantile.tcl`` and ``tests/test_draw.tcl``.
+   * - 25
+     - ``make test`` hard-coded ``-j4``, and a plain ``make`` rewrote the
+       committed datasheet.
+     - The caller's ``-j`` is used, or one job a core. A plain ``make``
+       writes ``build/datasheet/``, and only ``make datasheet`` renews the
+       committed page.
+     - ``tests/test_make.tcl``.
+   * - 26
+     - A new folder under ``cells/`` failed ``make check-rings`` with no
+       word of why.
+     - The README says how to add a cell, and the message gives the file
+       and the line to add.
+     - ``tests/test_rings.py`` (``test_undeclared_cell``).
+   * - 27
+     - Stale text: row 10 called the latch-up check not built, and the
+       README listed ``tests/faults/``.
+     - Both corrected.
+     - ``tools/doccheck.tcl`` with ``tests/test_docs.tcl``, which fail on a
+       README folder that does not exist and on an open item named here
+       that is not in ``signoff/pending``.
+   * - 28
+     - Most comments in ``hantile/`` explained routine lines, files opened
+       with summaries, and documents spoke of "the plan".
+     - Comments are mostly labels, files open with a short line, and
+       documents cite the architecture by title and section.
+     - Not tested, as the team's style is not checked in CI.

@@ -8,6 +8,7 @@ import klayout.db as kdb
 # in a check fails its tests instead of agreeing with them.
 LAYERS = {
     "Activ": (1, 0),
+    "Cont": (6, 0),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),

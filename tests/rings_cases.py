@@ -1,11 +1,6 @@
 # Drawing helpers for the ring check cases in tests/cases/rings/
 
-import klayout.db as kdb
-
 import drawing
-
-# Cont layer, kept here beside drawing.LAYERS
-CONT = (6, 0)
 
 # nmosi.c, NWell space to Iso-PWell-Activ
 SPACE = 0.39
@@ -24,8 +19,7 @@ NAMES = ("box", "frame", "content", "well", "child", "cut", "ptap", "iso")
 
 class RingDrawing(drawing.Drawing):
     def cut(self, x, y):
-        index = self.layout.layer(*CONT)
-        self.cell.shapes(index).insert(kdb.DBox(x, y, x + CUT, y + CUT))
+        self.box("Cont", x, y, x + CUT, y + CUT)
 
     def ptap(self, x1, y1, x2, y2, contacts=True):
         # Activ in pSD, contacts in one row along the longer side

@@ -55,10 +55,7 @@ proc hantile::mos_plan {args} {
     # drain strips widened for M1.d
     set drainHalf [expr {max($half, [m1_length [expr {$metalTop - $stripLow}]] / 2)}]
     set pitch [expr {$l + $between}]
-    set least [expr {$drainHalf + $half + [rule M1.b]}]
-    if {$pitch < $least} {
-        set pitch [expr {$l + 10 * (($least - $l + 9) / 10)}]
-    }
+    set pitch [gate_step $l $pitch [expr {$drainHalf + $half + [rule M1.b]}]]
     set activeX [expr {2 * $ends + ($gates - 1) * $pitch + $l}]
 
     # The source bar of a narrow device is dropped, so that a via1 with its

@@ -67,10 +67,7 @@ proc hantile::mos_row_plan {args} {
     set edges {}
     foreach l $ls left [lrange $halves 0 end-1] right [lrange $halves 1 end] {
         set step [expr {$l + 2 * $toGate + $cut}]
-        set least [expr {$left + $right + [rule M1.b]}]
-        if {$step < $least} {
-            set step [expr {$l + 10 * (($least - $l + 9) / 10)}]
-        }
+        set step [gate_step $l $step [expr {$left + $right + [rule M1.b]}]]
         set x1 [expr {[lindex $centres end] + ($step - $l) / 2}]
         lappend edges [list $x1 [expr {$x1 + $l}]]
         lappend centres [expr {[lindex $centres end] + $step}]

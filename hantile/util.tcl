@@ -81,6 +81,15 @@ proc hantile::contacted_width {caller param value} {
     return $nm
 }
 
+# Gate-to-gate step of at least least, grown in 10 nm so that the
+# contact centred between two gates stays on the 5 nm grid
+proc hantile::gate_step {l step least} {
+    if {$step >= $least} {
+        return $step
+    }
+    return [expr {$l + 10 * (($least - $l + 9) / 10)}]
+}
+
 # gate length
 proc hantile::gate_length {caller param value} {
     set nm [length $caller $param $value]

@@ -7,17 +7,22 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL    := /bin/bash
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS := $(notdir $(wildcard cells/*))
+# a cell folder with a layout script; tspc_div2 has a schematic only so far
+CELLS := $(foreach dir,$(wildcard cells/*),$(if $(wildcard $(dir)/$(notdir $(dir)).tcl),$(notdir $(dir))))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
+
+# schematics written by a generator from the cell's sizing.tcl
+GENERATED := $(patsubst cells/%/netlist.tcl,%,$(wildcard cells/*/netlist.tcl))
+NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
 
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: all deps gds test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules check-pending probes xcheck datasheet signoff clean
+.PHONY: all deps gds netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist check-pending probes xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
-all: deps gds signoff xcheck build/datasheet/primitives.md
+all: deps gds netlists signoff xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
 
 deps:
 	@sh tools/deps.sh
@@ -31,6 +36,16 @@ build/gds/%.gds: cells/$$*/$$*.tcl $(LIB)
 	@echo "magic $*"
 	@CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
 	  || { cat build/log/$*.gds.log; exit 1; }
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%/netlist.tcl cells/%/sizing.tcl
+	@mkdir -p build/netlist
+	tclsh $< $@
+
+# renews the committed schematics from their sizing
+schematics:
+	@for cell in $(GENERATED); do tclsh cells/$$cell/netlist.tcl cells/$$cell/$$cell.spice || exit 1; done
 
 test-tcl:
 	tclsh tests/test_hantile.tcl
@@ -47,12 +62,18 @@ include checks/own.mk
 
 test-xcheck:
 	$(PYTHON_EXE) tests/test_xcheck.py
+	$(PYTHON_EXE) tests/test_xcheck_divider.py
+	$(PYTHON_EXE) tests/test_body_current.py
 
 # cross-checks read the last signoff run
 xcheck:
 	@mkdir -p build/xcheck
 	@set -o pipefail; $(PYTHON_EXE) xcheck/inv_delay.py | tee build/xcheck/inv_delay.txt
 	@set -o pipefail; $(PYTHON_EXE) xcheck/mim_unit.py | tee build/xcheck/mim_unit.txt
+	@set -o pipefail; $(PYTHON_EXE) xcheck/power.py | tee build/xcheck/power.txt
+	@set -o pipefail; $(PYTHON_EXE) xcheck/duty.py | tee build/xcheck/duty.txt
+	@set -o pipefail; $(PYTHON_EXE) xcheck/edge_count.py | tee build/xcheck/edge_count.txt
+	@set -o pipefail; $(PYTHON_EXE) xcheck/body_current.py --kit $(KIT) | tee build/xcheck/body_current.txt
 
 test-datasheet:
 	tclsh tests/test_datasheet.tcl
@@ -69,6 +90,13 @@ test-make:
 test-docs:
 	tclsh tests/test_docs.tcl
 
+test-netlist:
+	tclsh tests/test_netlist.tcl
+
+# search benches on ranges they must refuse, through signoff sim
+test-benches:
+	tclsh tests/test_benches.tcl
+
 test-rules:
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/test_rules.tcl
 
@@ -81,21 +109,26 @@ probes:
 	tclsh char/probe.tcl char/probes/slow_clock.sp
 	tclsh char/probe.tcl char/probes/mode_order.sp
 
-# a build writes its page under build/; only make datasheet renews the committed one
+# a build writes its pages under build/; only make datasheet renews the committed ones
 build/datasheet/primitives.md: xcheck
 	tclsh char/datasheet.tcl build/signoff/hantile $@ build/xcheck
 
+build/datasheet/tspc_div2.md: xcheck
+	tclsh char/datasheet.tcl build/signoff/hantile $@ build/xcheck tspc_div2
+
 datasheet: xcheck
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/primitives.md build/xcheck
+	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/tspc_div2.md build/xcheck tspc_div2
 
-signoff: gds
+signoff: gds netlists
 	signoff run signoff/hantile.toml
 
 test: deps
-	$(MAKE) $(JOBS) gds
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules
-	$(MAKE) check-rings check-latchup check-widemetal check-pending
+	$(MAKE) $(JOBS) gds netlists
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches
+	$(MAKE) check-rings check-latchup check-widemetal
 	signoff run signoff/hantile.toml
+	$(MAKE) check-pending
 	$(MAKE) xcheck
 
 clean:

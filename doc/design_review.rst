@@ -9,10 +9,10 @@ part that is not built yet names its row in ``signoff/pending``.
 The first ten rows come from "Design review of the first plan", and rows
 13 to 15 from "Design review of the divider changes". Rows 11
 and 12 come from a second reading of the architecture in which nothing was
-simulated. Both concern the divider, which is not built yet, so each was
-run here as a schematic probe on the primitive cells' schematics
-(``tclsh char/probe.tcl char/probes/NAME.sp``, ngspice 45, tt), and its
-lasting test waits for the divider.
+simulated. Both concern the divider, so each was first run as a schematic
+probe on the primitive cells' schematics (``tclsh char/probe.tcl
+char/probes/NAME.sp``, ngspice 45, tt), and is now held by a bench on the
+divider's own schematic.
 
 .. list-table::
    :header-rows: 1
@@ -55,16 +55,19 @@ lasting test waits for the divider.
      - The fmax search keeps the raw files of its final bracket, and the
        cross-check applies the bench's whole rule (16 rises and the 10/90
        swing) to both ends.
-     - Edge-count cross-check and its tests. Not built:
-       ``plan:xcheck:edge_count``, ``plan:bench:fmax``.
+     - ``xcheck/edge_count.py`` (``make xcheck``) on both ends of every
+       fmax search, with its tests in ``tests/test_xcheck_divider.py``,
+       among them a fail file that fails on swing alone.
    * - 4
      - Signed body-pin currents cancel (25.6 nA out of VNB, 39.8 nA into
        VPB gives 14.2 nA), and a negative figure fails a max-only row.
      - medium
      - The bias bench prints each pin's magnitude and their sum, and the
        datasheet calls the figure a lower bound.
-     - The body-current hand calculation. Not built:
-       ``plan:bench:bias``, ``plan:xcheck:body_current``.
+     - ``benches/bias.sp`` prints ivnb_na, ivpb_na and ibias_ua, and
+       ``xcheck/body_current.py`` holds each pin's signed current at 125 C
+       to the hand calculation within 0.5 %, with its tests in
+       ``tests/test_body_current.py``.
    * - 5
      - With a fixed 1 ps step, run time follows simulated time, so the
        fmin searches alone would take over 11 hours.
@@ -80,8 +83,9 @@ lasting test waits for the divider.
      - high
      - Two fault entries, shrink_clocked_nmos_divides and
        shrink_clocked_nmos_duty; a miss is listed, never hidden by resizing.
-     - The two faults. Not built: ``plan:fault:shrink_clocked_nmos_divides``,
-       ``plan:fault:shrink_clocked_nmos_duty``.
+     - The two [[fault]] entries, both caught on the schematic (faults
+       check of ``signoff run``): the shrunk device stops the division at
+       ss_hot and ss_cold and pulls duty to 41 % or below at every corner.
    * - 7
      - Widening the dynamic-node devices to fix duty makes the precharged
        node sag at ff and 125 C in low-power mode, and fmin fails.
@@ -89,7 +93,9 @@ lasting test waits for the divider.
      - Duty is set in the static buffer; the second stage's evaluate NMOS
        and the third stage's PMOS stay narrow or long; every sizing change
        reruns fmin at low-power ff_hot.
-     - fmin_lowpower at ff_hot in signoff. Not built:
+     - fmin_lowpower at ff_hot in signoff, 9.31 MHz on the schematic with
+       s1_clock_p and s3_pullup_p at 0.25 um (doc/tspc_div2.rst). Still
+       open on the layout:
        ``hantile:spec:fmin_lowpower``, ``plan:study:crossings``.
    * - 8
      - At the divider's rate the filter switch's R_on C1 exceeds the phase
@@ -129,8 +135,12 @@ lasting test waits for the divider.
        two prim_inv_1x inverters gave 16. The divider will take an input
        buffer, and its port table the largest edge time found at every
        corner in both modes.
-     - ``plan:case:edge`` (the edge bench), with the edge-time sweep on the
-       extracted divider.
+     - The edge bench on the divider's schematic divides at its top, a
+       20 ns edge at 20 MHz, at tt, ss_cold and ff_hot in both modes, and
+       the rows sine_100mhz_nominal and sine_100mhz_lowpower divide a bare
+       100 MHz sine at all seven corners (``signoff run``, doc/tspc_div2.rst).
+       The edge rows give no figure: ``plan:miss:edge_nominal``,
+       ``plan:miss:edge_lowpower``.
    * - 12
      - Changing mode in the wrong pin order (VPB lowered to 0.4 V before
        VDD leaves 1.2 V) forward-biases the PMOS sources by 0.8 V.
@@ -142,8 +152,10 @@ lasting test waits for the divider.
        ``doc/tspc_div2.rst``: VDD - VPB and VNB - VSS stay at or below
        0.4 V and VNB at or below VPB at all times, power-up included. The
        probe has no parasitic bipolars, so it says nothing of latch-up.
-     - ``plan:case:mode``, with the ramp bench (``benches/mode.sp``) on the
-       divider.
+     - The mode row (``benches/mode.sp``) on the divider's schematic:
+       it divides after the change into low-power mode and after the change
+       back, at tt, ss_cold and ff_hot, with at most 1.20 uA from VPB and
+       0.56 uA from VNB averaged over a clock period during the ramps.
    * - 13
      - At 100 MHz the slowest pulse that fits the period has a 4 ns edge,
        and the buffered divider still divides with it at several corners,
@@ -152,16 +164,23 @@ lasting test waits for the divider.
      - The edge bench runs at 20 MHz, refuses rise plus fall above the
        period, and fails with no figure when the top of its range still
        divides. The port table gives only the edge time that was tested.
-     - The edge bench and its top-bound case. Not built:
-       ``plan:case:edge``.
+     - The edge bench (``benches/edge.sp``): on the schematic its top
+       bound still divides at all three corners and it prints no figure,
+       as designed. ``tests/test_benches.tcl`` holds a range whose top does
+       not fit the period and one whose top divides, each of which must
+       give no figure.
    * - 14
      - fmax and edge in two modes at seven corners add 224 search runs,
        which with the rest passes the CI limit at 14 s a run.
      - high
      - In CI the fmax, edge and mode rows run at tt, ss_cold and ff_hot,
        each row giving that reason. ``make crossings`` runs all seven.
-     - ``doc/ci_budget.rst`` from the first extracted divider. Not built:
-       ``plan:budget:extracted``, ``plan:study:crossings``.
+     - The rows fmax_nominal, fmax_lowpower, edge_nominal,
+       edge_lowpower and mode run at three corners, and
+       ``doc/ci_budget.rst`` has the run counts and CI time of the
+       divider's schematic. The extracted budget and the seven-corner
+       study are not built: ``plan:budget:extracted``,
+       ``plan:study:crossings``.
    * - 15
      - The input buffer took the 3 GHz power of the schematic probe from
        98.4 uW to 185.3 uW at tt, and each fF on a clock-rate node costs
@@ -170,7 +189,9 @@ lasting test waits for the divider.
      - The first buffer inverter is minimum size and the second is sized
        for the four clocked gates. power_3ghz runs at tt on the first
        extracted layout before the sizing is frozen.
-     - power_3ghz on the extracted divider. Not built:
+     - power_3ghz on the divider's schematic is 158.7 uW at tt with
+       the input buffer (first inverter 0.6 / 0.3 um, second 1.5 /
+       0.75 um). The extracted figure is still open:
        ``hantile:spec:power_3ghz``.
 
 Review of the primitives

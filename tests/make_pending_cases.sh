@@ -29,6 +29,74 @@ stretch = true
 T
 }
 base() { base_toml "$1"; base_limits "$1"; }
+
+# the last signoff run, its values after the header on stdin
+# Python's csv module ends each line with CR LF, so the trees do too.
+values() {
+    { echo 'row,where,value,unit,netlist'; cat; } | sed 's/$/\r/' \
+        | put "$1/build/signoff/hantile/spec/values.csv"
+}
+corners() {  # corners ROW UNIT VALUE...  (a line a corner)
+    local row=$1 unit=$2 corner
+    shift 2
+    for corner in tt ss_hot ss_cold ff_hot ff_cold sf fs; do
+        [ $# -gt 0 ] || break
+        echo "$row,$corner cload=1e-14,$1,$unit,schematic"
+        shift
+    done
+}
+samples() {  # samples ROW VALUE...  (a line a mismatch sample at tt)
+    local row=$1 seed=1 value
+    shift
+    for value in "$@"; do
+        echo "$row,tt seed=$seed,$value,,schematic"
+        seed=$((seed + 1))
+    done
+}
+miss_limits() {
+    put "$1/signoff/hantile.limits.toml" <<'T'
+kind = "analog"
+
+[[spec]]
+name = "nominal_3ghz"
+figure = "divide.divides"
+cell = "tspc_div2"
+min = 1
+
+[[spec]]
+name = "lowpower_2ghz"
+figure = "divide.divides"
+cell = "tspc_div2"
+min = 1
+stretch = true
+at = {vdd = 0.8, vfbb = 0.4, fin = 2.0e9}
+
+[[spec]]
+name = "duty_2ghz"
+figure = "divide.duty_pct"
+cell = "tspc_div2"
+min = 45
+max = 55
+unit = "%"
+stretch = true
+
+[[spec]]
+name = "lpf_droop"
+figure = "lpf_hold.droop_mv"
+cell = "sc_lpf"
+max = 1
+unit = "mV"
+stretch = true
+
+[[spec]]
+name = "edge_nominal"
+figure = "edge.edge_ns"
+cell = "tspc_div2"
+unit = "ns"
+stretch = true
+T
+}
+miss() { base_toml "$1"; miss_limits "$1"; }
 row() { echo "$2" | put "$1/signoff/pending"; }
 
 # every kind absent, with names just past each row's
@@ -48,6 +116,7 @@ plan:primitive:via_stack     the via stack is not drawn yet
 plan:study:crossings         make crossings is not written yet
 plan:datasheet:tspc_div2     the divider page waits for its block
 plan:budget:extracted        the extracted divider is not measured yet
+plan:miss:lowpower_2ghz      not measured yet
 T
 put $c/signoff/hantile.toml <<'T'
 include = "signoff/hantile.limits.toml"
@@ -84,7 +153,23 @@ name = "delete_iso_ring"
 figure = "divide.divides"
 cell = "tspc_div2"
 min = 1
+
+[[spec]]
+name = "lowpower_2ghz"
+figure = "divide.divides"
+cell = "tspc_div2"
+min = 1
+stretch = true
+
+[[spec]]
+name = "lowpower_2ghz_mc"
+figure = "divide.divides"
+cell = "tspc_div2"
+min = 1
+stretch = true
+samples = 20
 T
+samples lowpower_2ghz_mc 1.0 1.0 1.0 | values $c
 echo '* an older divider' | put $c/cells/tspc_div2_old/tspc_div2_old.spice
 printf '* slow divide bench\n.end\n' | put $c/benches/divide_slow.sp
 printf '* older edge bench\n.end\n' | put $c/benches/edge_old.sp
@@ -332,6 +417,121 @@ printf 'define study\n%%: build/gds\n\t@true\nendef\n\n$(eval $(call study,cross
 
 c=fault_escape; base $c; row $c 'plan:fault:delete_iso_ring   needs the divider layout'
 printf '\n[[fault]]\nname = "delete_iso\\u005fring"\ncommand = "make check-rings"\n' >> $c/signoff/hantile.toml
+
+# miss rows against the last signoff run
+c=miss_unmet; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+{ corners lowpower_2ghz '' 1.0 1.0 0.0 1.0 1.0 1.0 1.0; corners duty_2ghz % 50.1 49.7 51.2; } | values $c
+
+c=miss_met; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+corners lowpower_2ghz '' 1.0 1.0 1.0 1.0 1.0 1.0 1.0 | values $c
+
+c=miss_at_bounds; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 45.0 50.2 55.0 | values $c
+
+c=miss_inside_min; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 50.2 45.0001 51.3 | values $c
+
+c=miss_inside_max; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 50.2 54.9999 49.1 | values $c
+
+c=miss_past_min_first; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 44.9999 50.2 54.9999 | values $c
+
+c=miss_past_min_last; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 54.9999 50.2 44.9999 | values $c
+
+c=miss_past_max_first; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 55.0001 50.2 45.0001 | values $c
+
+c=miss_past_max_last; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 45.0001 50.2 55.0001 | values $c
+
+c=miss_max_only_met; miss $c; row $c 'plan:miss:lpf_droop   droops too far at ss_hot'
+corners lpf_droop mV 1e-05 0.99999 -0.5 | values $c
+
+c=miss_max_only_past; miss $c; row $c 'plan:miss:lpf_droop   droops too far at ss_hot'
+corners lpf_droop mV 1e-05 1.00001 -0.5 | values $c
+
+c=miss_quoted; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+{ corners duty_2ghz % 50.2; echo 'duty_2ghz,"tt fin=1e9,2e9 label=""a""",49.9,%,schematic'; } | values $c
+
+c=miss_not_measured; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+corners duty_2ghz % 50.1 49.7 51.2 | values $c
+
+c=miss_no_bounds_values; miss $c; row $c 'plan:miss:edge_nominal   no figure, as the search tops out'
+corners edge_nominal ns 12.5 20.0 8.75 | values $c
+
+c=miss_no_bounds_open; miss $c; row $c 'plan:miss:edge_nominal   no figure, as the search tops out'
+corners duty_2ghz % 50.1 49.7 51.2 | values $c
+
+c=miss_no_run; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+
+c=miss_unreadable_run; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+echo 'a folder where values.csv should be' | put $c/build/signoff/hantile/spec/values.csv/README
+
+c=miss_header; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+printf 'row,where,value,unit\r\nlowpower_2ghz,tt,1.0,\r\n' | put $c/build/signoff/hantile/spec/values.csv
+
+c=miss_empty_run; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+: | put $c/build/signoff/hantile/spec/values.csv
+
+c=miss_unparsed; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+{ corners lowpower_2ghz '' 1.0 0.0; echo 'duty_2ghz,tt,fin=1e9,50.2,%,schematic'; } | values $c
+
+c=miss_open_quote; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+{ corners lowpower_2ghz '' 1.0 0.0; echo 'lowpower_2ghz,"ff_hot cload=1e-14,1.0,,schematic'; } | values $c
+
+c=miss_nan; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+corners lowpower_2ghz '' 1.0 nan 1.0 | values $c
+
+c=miss_inf; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 50.2 inf 49.1 | values $c
+
+c=miss_overflow; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 50.2 -1e999 49.1 | values $c
+
+c=miss_text; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+corners lowpower_2ghz '' 1.0 yes 1.0 | values $c
+
+c=miss_blank_value; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+corners lowpower_2ghz '' 1.0 '' 1.0 | values $c
+
+c=miss_unknown_row; miss $c; row $c 'plan:miss:no_such_row   fails at ss_cold on the schematic'
+corners lowpower_2ghz '' 1.0 0.0 1.0 | values $c
+
+c=miss_not_stretch; miss $c; row $c 'plan:miss:nominal_3ghz   fails at ss_cold on the schematic'
+corners nominal_3ghz '' 1.0 0.0 1.0 | values $c
+
+c=miss_bound_text; base_toml $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+put $c/signoff/hantile.limits.toml <<'T'
+kind = "analog"
+
+[[spec]]
+name = "lowpower_2ghz"
+figure = "divide.divides"
+cell = "tspc_div2"
+min = "1"
+stretch = true
+T
+corners lowpower_2ghz '' 1.0 1.0 1.0 | values $c
+
+c=miss_bound_nan; base_toml $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+put $c/signoff/hantile.limits.toml <<'T'
+kind = "analog"
+
+[[spec]]
+name = "duty_2ghz"
+figure = "divide.duty_pct"
+cell = "tspc_div2"
+min = 45
+max = nan
+stretch = true
+T
+corners duty_2ghz % 50.2 49.1 | values $c
+
+c=miss_twice; miss $c; row $c 'plan:miss:lpf_droop   droops too far at ss_hot'
+printf '\n[[spec]]\nname = "lpf_droop"\nfigure = "lpf_hold.droop_mv"\nmax = 2\nstretch = true\n' >> $c/signoff/hantile.toml
+corners lpf_droop mV 0.5 0.7 | values $c
 
 put README <<'T'
 Generated by tests/make_pending_cases.sh; edit that script and run it again.

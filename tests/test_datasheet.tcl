@@ -175,6 +175,440 @@ test missing-xcheck "a missing cross-check gives no page" -body {
     generate [file join $fixtures good] $folder
 } -result {1 0}
 
+# tspc_div2 page: a good run, its cross-checks and the configuration's rows of the cell
+set divider [file join $fixtures divider]
+set divider_xcheck [file join $fixtures divider_xcheck]
+set divider_config [file join $root tests cases datasheet tspc_div2.toml]
+set edge_tt [file join spec edge tt_cload_1e-14_vfbb_0.0]
+set mode_tt [file join spec mode tt_cload_1e-14_vfbb_0.0]
+
+# {failed written message} of the tspc_div2 page
+proc divide {{signoff {}} {xcheck {}} {config {}}} {
+    global root scratch divider divider_xcheck divider_config
+    foreach {name default} [list signoff $divider xcheck $divider_xcheck config $divider_config] {
+        if {[set $name] eq ""} {
+            set $name $default
+        }
+    }
+    set output [file join $scratch out.md]
+    file delete $output
+    set failed [catch {exec tclsh [file join $root char datasheet.tcl] $signoff $output $xcheck tspc_div2 $config 2>@1} message]
+    return [list $failed [file exists $output] $message]
+}
+
+# ok when the page is refused with a message that holds pattern, or else what happened
+proc refused {pattern args} {
+    lassign [divide {*}$args] failed written message
+    if {$failed && !$written && [string match "datasheet: *$pattern*" $message]} {
+        return ok
+    }
+    return [list $failed $written $message]
+}
+
+# a copy of a fixture folder under the scratch folder, with a regsub on each line of one file
+proc copied {from name {file {}} {pattern {}} {replacement {}}} {
+    global scratch
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    file copy $from $folder
+    if {$file ne ""} {
+        set path [file join $folder $file]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {[regsub -all -line $pattern $text $replacement text] == 0} {
+            error "$pattern is not in $file"
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return $folder
+}
+
+proc run_with {name file pattern replacement} {
+    global divider
+    return [copied $divider $name $file $pattern $replacement]
+}
+
+proc xcheck_with {name file pattern replacement} {
+    global divider_xcheck
+    return [copied $divider_xcheck $name $file $pattern $replacement]
+}
+
+# a copy of both configuration files, with a regsub on one of them
+proc config_with {name file pattern replacement} {
+    global root scratch
+    set folder [copied [file join $root tests cases datasheet] config_$name $file $pattern $replacement]
+    set path [file join $folder tspc_div2.toml]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text [string map [list tests/cases/datasheet/ $folder/] $text]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc line_of {pattern} {
+    global scratch
+    set handle [open [file join $scratch out.md]]
+    set text [read $handle]
+    close $handle
+    return [lmap line [split $text \n] {expr {[regexp -- $pattern $line] ? $line : [continue]}}]
+}
+
+test div-good "a good run gives the tspc_div2 page" -body {
+    lrange [divide] 0 1
+} -result {0 1}
+
+test div-lead "the lead names the netlist and the run" -body {
+    divide
+    list [llength [line_of {simulated on the schematic netlist, because the cell has no layout yet}]] \
+        [llength [line_of {from `signoff run signoff/hantile.toml` at commit [0-9a-f]+ \(verdict OPEN\)}]]
+} -result {1 1}
+
+test div-clock "CLK states the top of the edge search as tested" -body {
+    divide
+    line_of {^\| CLK \| input \| .*$}
+} -result {{| CLK | input | clock, full swing, 10 to 90 % edge time up to the limit under Clock edge. It divides with every edge tested, up to 20 ns at 20 MHz |}}
+
+test div-edge-table "every mode and corner of the edge search says what was tested" -body {
+    divide
+    list [line_of {^\| edge_nominal \|( divides with every edge tested, up to 20 ns at 20 MHz \|){3}$}] \
+        [llength [line_of {^\| edge_lowpower \|( divides with every edge tested, up to 20 ns at 20 MHz \|){3}$}]]
+} -result {{{| edge_nominal | divides with every edge tested, up to 20 ns at 20 MHz | divides with every edge tested, up to 20 ns at 20 MHz | divides with every edge tested, up to 20 ns at 20 MHz |}} 1}
+
+test div-mode "the mode runs give their division and peak body currents" -body {
+    divide
+    line_of {^\| (tt|ss_cold|ff_hot) \| yes .*$}
+} -result {{| tt | yes | yes | 0.5022 | 1.114 |} {| ss_cold | yes | yes | 0.4148 | 1.197 |} {| ff_hot | yes | yes | 0.5584 | 1.18 |}}
+
+test div-rows "binding rows give every corner, a Monte Carlo range and the missing area" -body {
+    divide
+    list [line_of {^\| duty_3ghz \|.*$}] [line_of {^\| duty_3ghz_mc \|.*$}] [line_of {^\| area \|.*$}]
+} -result {{{| duty_3ghz | output duty cycle at 3 GHz, nominal mode | 45 to 55 | % | schematic | 50.3 | 50.65 | 51.72 | 49.73 | 50.21 | 50.97 | 49.8 |}} {{| duty_3ghz_mc | output duty cycle at 3 GHz, every mismatch sample | 45 to 55 | % | schematic | 49.16 to 51.54 over 20 samples | not run | not run | not run | not run | not run | not run |}} {{| area | cell area including its guard ring | at most 400 | um2 |  | no layout yet |  |  |  |  |  |  |}}}
+
+test div-stretch "searches run at three corners and say so" -body {
+    divide
+    list [line_of {^\| fmax_lowpower \| highest.*$}] [line_of {^\| edge_nominal \| largest.*$}] [line_of {^- fmax_nominal.*$}]
+} -result {{{| fmax_lowpower | highest dividing input frequency, low-power mode | none | GHz | schematic | 2.737 | not run | 1.514 | 4.052 | not run | not run | not run |}} {{| edge_nominal | largest 10 to 90 % clock edge time that still divides at 20 MHz, nominal mode | none | ns | schematic | divides up to 20 | not run | divides up to 20 | divides up to 20 | not run | not run | not run |}} {{- fmax_nominal, fmax_lowpower, edge_nominal and edge_lowpower at tt, ss_cold and ff_hot only, with the reason "a search of nine runs; CI takes the typical corner and both extremes, and make crossings takes every corner".}}}
+
+test div-misses "a stretch row outside its limit is named, and the binding rows meet theirs" -body {
+    divide
+    line_of {^(Outside the limit|Every value).*$}
+} -result {{Every value that has a limit meets it.} {Outside the limit: lowpower_2ghz at ss_cold.}}
+
+test div-xcheck "the cross-checks stand on the page with the lower bound" -body {
+    divide
+    list [llength [line_of {158\.798 uW over 32 input periods of 333\.333 ps, against 158\.743 uW from signoff, 0\.034 % apart}]] \
+        [line_of {^\| ss_cold \| 51\.7184 .*$}] \
+        [llength [line_of {^\| fmax_lowpower \| ss_cold \| 1\.51406 \| 1\.51406 GHz: 16 rises.* \| 1\.55938 GHz: 12 rises.*\|$}]] \
+        [line_of {^\| high \| VPB \|.*$}] \
+        [llength [line_of {lower bound on the body current, because R and C extraction has no well junctions or parasitic bipolars}]]
+} -result {1 {{| ss_cold | 51.7184 | 51.7183 | 0.0001 |}} 1 {{| high | VPB | 59.2041 | 59.1577 | 13.8712 | 45.2864 | 0.079 |}} 1}
+
+test div-project-config "the project's configuration reads, with every row of tspc_div2" -body {
+    set script {
+        source [file join [lindex $argv 0] char readers.tcl]
+        set config [read_config [file join [lindex $argv 0] signoff hantile.toml] [lindex $argv 0]]
+        foreach spec [dict get $config spec] {
+            if {([dict exists $spec cell] && [dict get $spec cell] eq "tspc_div2") || [string match tspc_div2.* [dict get $spec figure]]} {
+                puts [dict get $spec name]
+            }
+        }
+    }
+    set path [file join $scratch read_config.tcl]
+    set handle [open $path w]
+    puts $handle $script
+    close $handle
+    lsort [split [exec tclsh $path $root] \n]
+} -result [lsort {nominal_3ghz lowpower_500mhz fmin_nominal fmin_lowpower duty_3ghz power_3ghz area nominal_3ghz_mc
+    duty_3ghz_mc lowpower_2ghz bias_current_125c fmax_nominal fmax_lowpower edge_nominal edge_lowpower mode
+    sine_100mhz_nominal sine_100mhz_lowpower}]
+
+test div-unknown-page "an unknown page fails" -body {
+    set failed [catch {exec tclsh [file join $root char datasheet.tcl] $divider [file join $scratch out.md] $divider_xcheck sc_lpf 2>@1} message]
+    list $failed [lindex [split $message \n] 0]
+} -result {1 {datasheet: no page sc_lpf, only primitives and tspc_div2}}
+
+# each missing piece
+foreach {name folder file pattern} {
+    report       run    report.json                             {cannot read}
+    values       run    spec/values.csv                         {cannot read}
+    edge_log     run    spec/edge/ss_cold_cload_1e-14_vdd_0.8_vfbb_0.4/run.log {cannot read}
+    edge_deck    run    spec/edge/ff_hot_cload_1e-14_vfbb_0.0/run.sp {cannot read}
+    edge_run     run    spec/edge/tt_cload_1e-14_vfbb_0.0       {holds 0 runs at tt}
+    mode_log     run    spec/mode/ss_cold_cload_1e-14_vfbb_0.0/run.log {cannot read}
+    mode_netlist run    spec/mode/tt_cload_1e-14_vfbb_0.0/cells.spice {cannot read}
+    power        xcheck power.txt                               {cannot read}
+    duty         xcheck duty.txt                                {cannot read}
+    edge_count   xcheck edge_count.txt                          {cannot read}
+    body_current xcheck body_current.txt                        {cannot read}
+} {
+    test div-missing-$name "a run without $file gives no page" -body {
+        set from [expr {$folder eq "run" ? $divider : $divider_xcheck}]
+        set copy [copied $from missing_$name]
+        file delete -force [file join $copy $file]
+        if {$folder eq "run"} {
+            refused $pattern $copy
+        } else {
+            refused $pattern {} $copy
+        }
+    } -result ok
+}
+
+test div-missing-config "no configuration, no page" -body {
+    refused {cannot read} {} {} [file join $scratch absent.toml]
+} -result ok
+
+test div-missing-include "a configuration whose include is missing fails" -body {
+    set config [config_with include tspc_div2.toml {^include = .*$} {include = "tests/cases/datasheet/absent.toml"}]
+    refused {cannot read} {} {} $config
+} -result ok
+
+# each missing section
+test div-no-corners "a configuration without corners fails" -body {
+    refused {has no \[\[corner\]\]} {} {} [config_with corners tspc_div2.limits.toml {^\[\[corner\]\]$} {[[place]]}]
+} -result ok
+
+test div-no-spec-check "a report that does not say why the area is missing fails" -body {
+    refused {does not say that tspc_div2 has no layout} [run_with no_spec report.json {has no layout yet} {was not drawn}]
+} -result ok
+
+test div-no-verdict "a report without its verdict fails" -body {
+    refused {has no verdict} [run_with no_verdict report.json {"verdict"} {"outcome"}]
+} -result ok
+
+test div-no-peak "a mode run that does not print its peak VPB current fails" -body {
+    refused {prints ivpb_peak_ua 0 times} [run_with no_peak $mode_tt/run.log {^ivpb_peak_ua = .*$} {}]
+} -result ok
+
+test div-peak-twice "a mode run that prints a figure twice fails" -body {
+    refused {prints divides_nominal 2 times} [run_with peak_twice $mode_tt/run.log {^(divides_nominal = .*)$} "\\1\n\\1"]
+} -result ok
+
+foreach file {power duty edge_count body_current} {
+    test div-no-summary-$file "$file.txt without its summary fails" -body {
+        refused {does not end in a passing summary} {} [xcheck_with no_summary_$file $file.txt {^[-a-z]+: [0-9]+ passed, 0 failed$} {}]
+    } -result ok
+}
+
+test div-failed-xcheck "a failed cross-check gives no page" -body {
+    refused {does not end in a passing summary} {} [xcheck_with failed power.txt {^power: 1 passed, 0 failed$} "power: FAIL, 160.000 uW here\npower: 0 passed, 1 failed"]
+} -result ok
+
+test div-fail-line "a FAIL line before a passing summary is not read as a pass" -body {
+    refused {cannot read "duty: FAIL} {} [xcheck_with fail_line duty.txt {^(duty: 7 passed)} "duty: FAIL, tt: swapped\n\\1"]
+} -result ok
+
+# rows missing from values.csv
+foreach {name pattern message} {
+    corner      {^duty_3ghz,ss_hot .*\n}        {values.csv has no duty_3ghz at ss_hot}
+    row         {^lowpower_2ghz,.*\n}           {values.csv has no lowpower_2ghz at tt}
+    search      {^fmax_nominal,ss_cold .*\n}    {values.csv has no fmax_nominal at ss_cold}
+    mode        {^mode,tt .*\n}                 {values.csv has no mode at tt}
+    sample      {^duty_3ghz_mc,.* sample 7,.*\n} {not 1 to 20}
+} {
+    test div-missing-row-$name "values.csv without $message fails" -body {
+        refused $message [run_with missing_row_$name spec/values.csv $pattern {}]
+    } -result ok
+}
+
+test div-extra-corner "a row at a corner that the configuration leaves out fails" -body {
+    refused {power_3ghz at ss_hot, which the configuration does not run} \
+        [run_with extra spec/values.csv {^power_3ghz,tt( .*)$} "power_3ghz,tt\\1\npower_3ghz,ss_hot\\1"]
+} -result ok
+
+test div-other-conditions "a row run at other conditions than the configuration's fails" -body {
+    refused {not at tt with} {} {} [config_with conditions tspc_div2.toml {fin = 100e6} {fin = 200e6}]
+} -result ok
+
+# garbled and non-finite values
+foreach {name value} {garbled high nan NaN inf inf} {
+    test div-value-$name "a value of $value fails" -body {
+        refused {holds no finite number} [run_with value_$name spec/values.csv {^(nominal_3ghz,tt [^,]*),1\.0,} "\\1,$value,"]
+    } -result ok
+}
+
+test div-mode-nan "a mode run that prints nan fails" -body {
+    refused {gives ivnb_peak_ua as nan} [run_with mode_nan $mode_tt/run.log {^ivnb_peak_ua = .*$} {ivnb_peak_ua = nan}]
+} -result ok
+
+test div-xcheck-nan "a cross-check line with nan fails" -body {
+    refused {cannot read "power tt: nan uW} {} [xcheck_with nan power.txt {^power tt: [0-9.]+ uW} {power tt: nan uW}]
+} -result ok
+
+test div-edge-garbled "an edge top that is no number fails" -body {
+    refused {printed no figure, because} [run_with edge_garbled $edge_tt/run.log {2E-08 s still} {2E-0x s still}]
+} -result ok
+
+test div-config-garbled "a configuration line that cannot be read fails" -body {
+    refused {cannot read} {} {} [config_with garbled tspc_div2.toml {^(stretch = true)$} {\1 yes}]
+} -result ok
+
+# edge runs without a figure for another reason
+foreach {name reason message} {
+    bottom   {edge: no division at the bottom of the range 1E-10 s} {because "edge: no division at the bottom}
+    range    {edge: rise plus fall of 3E-08 s each exceeds the period} {because "edge: rise plus fall}
+    silent   {}                                                   {printed no figure and 0 reasons}
+    twice    "edge: the top of the range 2E-08 s still divides\nedge: the top of the range 2E-08 s still divides" {printed no figure and 2 reasons}
+    error    "edge: the top of the range 2E-08 s still divides\nError: no such vector edge_ns" {reports "Error: no such vector}
+    printed  "edge: the top of the range 2E-08 s still divides\nedge_ns = 1.2e+01" {prints edge_ns}
+} {
+    test div-edge-$name "an edge run without a figure, $name, fails" -body {
+        refused $message [run_with edge_$name $edge_tt/run.log {^edge: the top of the range .*$} $reason]
+    } -result ok
+}
+
+# edge figures, the smallest picked in both orders
+foreach {name tt cold hot corner} {ascending 5.2 8.5 12.5 tt descending 12.5 8.5 5.2 ff_hot} {
+    test div-edge-limit-$name "a measured edge limit stands in CLK, the smallest of $tt, $cold, $hot" -body {
+        set lines {}
+        foreach {where value} [list tt $tt ss_cold $cold ff_hot $hot] {
+            lappend lines "edge_nominal,$where cload=1e-14 vfbb=0.0,$value,ns,schematic"
+        }
+        set run [run_with edge_limit_$name spec/values.csv {^(mode,tt .*)$} "[join $lines \n]\n\\1"]
+        lassign [divide $run] failed written
+        list $failed $written [line_of {^\| CLK \|.*$}] [line_of {^\| edge_nominal \| [0-9].*$}]
+    } -result [list 0 1 [list "| CLK | input | clock, full swing, 10 to 90 % edge time up to the limit under Clock edge, at most 5.2 ns (the smallest limit measured, edge_nominal at $corner) |"] \
+        [list "| edge_nominal | $tt ns | $cold ns | $hot ns |"]]
+}
+
+test div-edge-mixed "an edge figure at one corner, the top tested at the others" -body {
+    set run [run_with edge_mixed spec/values.csv {^(mode,tt .*)$} "edge_lowpower,ss_cold cload=1e-14 vdd=0.8 vfbb=0.4,3.1,ns,schematic\n\\1"]
+    lassign [divide $run] failed written
+    list $failed $written [line_of {^\| edge_lowpower \| divides.*$}]
+} -result {0 1 {{| edge_lowpower | divides with every edge tested, up to 20 ns at 20 MHz | 3.1 ns | divides with every edge tested, up to 20 ns at 20 MHz |}}}
+
+# Monte Carlo range in both orders
+test div-samples-reversed "the sample range does not depend on the order of the samples" -body {
+    set handle [open [file join $divider spec values.csv]]
+    set text [read $handle]
+    close $handle
+    set samples [regexp -all -inline -line {^duty_3ghz_mc,.*$} $text]
+    set others [lsearch -all -inline -not -regexp [split [string trim $text] \n] {^duty_3ghz_mc,}]
+    set run [copied $divider samples_reversed]
+    set handle [open [file join $run spec values.csv] w]
+    puts $handle [join [concat $others [lreverse $samples]] \n]
+    close $handle
+    lassign [divide $run] failed written
+    list $failed $written [line_of {^\| duty_3ghz_mc \|.*$}]
+} -result {0 1 {{| duty_3ghz_mc | output duty cycle at 3 GHz, every mismatch sample | 45 to 55 | % | schematic | 49.16 to 51.54 over 20 samples | not run | not run | not run | not run | not run | not run |}}}
+
+test div-samples-spread "a sample outside the limit is counted" -body {
+    set run [run_with samples_spread spec/values.csv {^(duty_3ghz_mc,tt [^,]* sample 4),[0-9.]+,} {\1,44.5,}]
+    lassign [divide $run] failed written
+    list $failed $written [line_of {^\| duty_3ghz_mc \|.*$}] [line_of {^Outside the limit: duty_3ghz_mc.*$}]
+} -result {0 1 {{| duty_3ghz_mc | output duty cycle at 3 GHz, every mismatch sample | 45 to 55 | % | schematic | 44.5 to 51.54 over 20 samples | not run | not run | not run | not run | not run | not run |}} {{Outside the limit: duty_3ghz_mc at tt (1 of 20 samples).}}}
+
+# the duty cross-check's worst corner, in both orders
+test div-duty-worst-moved "a worst corner that is the largest difference is taken wherever it is" -body {
+    set folder [xcheck_with duty_tt duty.txt {^(duty tt: .*), 0\.0000 points apart$} {\1, 0.0003 points apart}]
+    set handle [open [file join $folder duty.txt]]
+    set text [read $handle]
+    close $handle
+    regsub -line {^duty worst: .*$} $text {duty worst: tt, 0.0003 points apart, tolerance 0.01} text
+    set handle [open [file join $folder duty.txt] w]
+    puts -nonewline $handle $text
+    close $handle
+    lassign [divide {} $folder] failed written
+    list $failed $written [line_of {^The largest difference.*$}]
+} -result {0 1 {{The largest difference is 0.0003 points (tt), against a tolerance of 0.01 points.}}}
+
+test div-duty-worst-wrong "a worst corner that is not the largest difference fails" -body {
+    refused {names ss_cold as its worst corner} {} [xcheck_with duty_wrong duty.txt {^(duty tt: .*), 0\.0000 points apart$} {\1, 0.0003 points apart}]
+} -result ok
+
+# cross-checks of another run
+test div-stale-power "a power cross-check of another run fails" -body {
+    refused {quotes power_3ghz at tt as 158.700} {} [xcheck_with stale power.txt {158\.743 uW from signoff} {158.700 uW from signoff}]
+} -result ok
+
+test div-stale-fmax "an fmax bracket of another run fails" -body {
+    refused {quotes fmax_lowpower at ff_hot} {} [xcheck_with stale_fmax edge_count.txt {fmax 4\.05156 GHz} {fmax 4.1 GHz}]
+} -result ok
+
+test div-stale-body "a body-current check of another run fails" -body {
+    refused {quotes bias_current_125c at tt} {} [xcheck_with stale_body body_current.txt {bias_current_125c 0\.0932229 uA} {bias_current_125c 0.0932 uA}]
+} -result ok
+
+test div-missing-bracket "an fmax search that the cross-check leaves out fails" -body {
+    refused {does not judge fmax_nominal at ss_cold} {} [xcheck_with no_bracket edge_count.txt {^edge-count fmax_nominal ss_cold: .*\n} {}]
+} -result ok
+
+# netlists
+test div-layout "rows from the extracted netlist say so, with the area from the report" -body {
+    set run [copied $divider layout]
+    set path [file join $run spec values.csv]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split [string trim $text] \n] {
+        if {[regexp {^(nominal|lowpower|fmin|duty|power|fmax|mode|sine|bias|edge)} $line]} {
+            regsub {,schematic$} $line {,layout} line
+        }
+        lappend lines $line
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    set path [file join $run report.json]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set key "\"figures\": \{"
+    set text [string map [list $key "$key\"tspc_div2.area_um2\": 352.5, "] $text]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    set xcheck [copied $divider_xcheck layout_xcheck]
+    foreach file {power.txt duty.txt edge_count.txt body_current.txt} {
+        set path [file join $xcheck $file]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        regsub -all {on the schematic} $text {on the layout} text
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    lassign [divide $run $xcheck] failed written message
+    list $failed $written [llength [line_of {simulated on the netlist that Magic extracted from the layout}]] \
+        [line_of {^\| area \|.*$}] [llength [line_of {^\| \w+ \| .* \| extracted \|}]]
+} -result {0 1 1 {{| area | cell area including its guard ring | at most 400 | um2 | layout | 352.5 |  |  |  |  |  |  |}} 17}
+
+test div-mixed-netlist "rows of the cell on both netlists fail" -body {
+    refused {on 2 netlists} [run_with mixed spec/values.csv {^(duty_3ghz,.*),schematic$} {\1,layout}]
+} -result ok
+
+test div-xcheck-netlist "a cross-check on another netlist than the run's fails" -body {
+    refused {quotes power_3ghz at tt as 158.743 on the layout} {} [xcheck_with netlist power.txt {on the schematic} {on the layout}]
+} -result ok
+
+foreach {name value} {nan {"nan"} negative -12 huge 1e400} {
+    test div-area-$name "an area of $value fails" -body {
+        refused {gives tspc_div2.area_um2 as} [run_with area_$name report.json {"figures": \{} "\"figures\": \{\"tspc_div2.area_um2\": $value,"]
+    } -result ok
+}
+
+# the mode row against its own runs, and the pins against the netlist
+test div-mode-disagrees "a mode run whose log disagrees with values.csv fails" -body {
+    set run [run_with mode_disagrees $mode_tt/run.log {^divides = .*$} {divides = 0.0000000000e+00}]
+    copied $run mode_disagrees_log $mode_tt/run.log {^divides_lowpower = .*$} {divides_lowpower = 0.0000000000e+00}
+    refused {values.csv mode at tt as 1.0} [file join $scratch mode_disagrees_log]
+} -result ok
+
+test div-mode-product "a mode run whose divides is not the product of both modes fails" -body {
+    refused {not the product of both modes} [run_with mode_product $mode_tt/run.log {^divides_nominal = .*$} {divides_nominal = 0.0000000000e+00}]
+} -result ok
+
+test div-pins "a netlist whose pins differ from the port table fails" -body {
+    refused {has the pins CLK Q VDD VSS VPB} [run_with pins $mode_tt/cells.spice {^(\.subckt tspc_div2 CLK Q VDD VSS) VNB VPB$} {\1 VPB}]
+} -result ok
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -18,7 +18,7 @@ proc dry {args} {
 }
 
 proc gds_line {output} {
-    set lines [lsearch -all -inline -regexp [split $output \n] {^make\M.*\mgds$}]
+    set lines [lsearch -all -inline -regexp [split $output \n] {^make\M.*\mgds netlists$}]
     if {[llength $lines] != 1} {
         error "expected one make line for gds, found [llength $lines]"
     }
@@ -29,15 +29,15 @@ set cores [exec nproc]
 
 test jobs-default "without -j the layouts build one job a core" -body {
     gds_line [dry test]
-} -result "make -j$cores gds"
+} -result "make -j$cores gds netlists"
 
 test jobs-caller "the caller's -j reaches the layouts through the jobserver" -body {
     gds_line [dry -j3 test]
-} -result "make gds"
+} -result "make gds netlists"
 
 test jobs-caller-one "-j1 from the caller builds one at a time" -body {
     gds_line [dry -j1 test]
-} -result "make gds"
+} -result "make gds netlists"
 
 test build-datasheet "a plain make writes its datasheet under build/" -body {
     set output [dry all]
@@ -47,6 +47,14 @@ test build-datasheet "a plain make writes its datasheet under build/" -body {
 
 test renew-datasheet "make datasheet renews the committed page" -body {
     regexp {char/datasheet\.tcl \S+ doc/datasheet/primitives\.md} [dry datasheet]
+} -result 1
+
+test build-datasheet-divider "a plain make writes the tspc_div2 page under build/" -body {
+    regexp {char/datasheet\.tcl \S+ build/datasheet/tspc_div2\.md \S+ tspc_div2} [dry all]
+} -result 1
+
+test renew-datasheet-divider "make datasheet renews the committed tspc_div2 page" -body {
+    regexp {char/datasheet\.tcl \S+ doc/datasheet/tspc_div2\.md \S+ tspc_div2} [dry datasheet]
 } -result 1
 
 set failed $::tcltest::numTests(Failed)

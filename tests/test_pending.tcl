@@ -29,7 +29,7 @@ proc tree {name status args} {
 }
 
 # every kind absent
-tree good 0 {^pending: 11 passed, 0 failed$}
+tree good 0 {^pending: 12 passed, 0 failed$}
 
 # every kind present
 tree built_cell 1 {plan:cell:tspc_div2 is built \(cells/tspc_div2 exists\)}
@@ -81,9 +81,42 @@ tree include_glob 1 {^pending: signoff/hantile.toml includes signoff/\*.limits.t
 tree garbled 1 {line 1 is no row with a reason of three words}
 tree missing 1 {^pending: cannot read signoff/pending \(no such file}
 
-test pending-project "the project's own list names nothing built" -body {
-    verdict $root {{^pending: [0-9]+ passed, 0 failed$}}
-} -result {0 1}
+# miss rows against the last signoff run
+set run {build/signoff/hantile/spec/values\.csv}
+tree miss_unmet 0 {^pending: 1 passed, 0 failed$}
+tree miss_met 1 {plan:miss:lowpower_2ghz is built \(the last signoff run met it, 7 values from 1\.0 to 1\.0 within min 1\), so its row must go}
+tree miss_at_bounds 1 {plan:miss:duty_2ghz is built \(the last signoff run met it, 3 values from 45\.0 to 55\.0 within min 45 and max 55\)}
+tree miss_inside_min 1 {plan:miss:duty_2ghz is built \(the last signoff run met it, 3 values from 45\.0001 to 51\.3 within}
+tree miss_inside_max 1 {plan:miss:duty_2ghz is built \(the last signoff run met it, 3 values from 49\.1 to 54\.9999 within}
+tree miss_past_min_first 0 {^pending: 1 passed, 0 failed$}
+tree miss_past_min_last 0 {^pending: 1 passed, 0 failed$}
+tree miss_past_max_first 0 {^pending: 1 passed, 0 failed$}
+tree miss_past_max_last 0 {^pending: 1 passed, 0 failed$}
+tree miss_max_only_met 1 {plan:miss:lpf_droop is built \(the last signoff run met it, 3 values from -0\.5 to 0\.99999 within max 1\)}
+tree miss_max_only_past 0 {^pending: 1 passed, 0 failed$}
+tree miss_quoted 1 {plan:miss:duty_2ghz is built \(the last signoff run met it, 2 values from 49\.9 to 50\.2 within}
+tree miss_not_measured 0 {^pending: 1 passed, 0 failed$}
+tree miss_no_bounds_values 1 {plan:miss:edge_nominal is built \(the last signoff run measured it, 3 values from 8\.75 to 20\.0, and it has no min or max\)}
+tree miss_no_bounds_open 0 {^pending: 1 passed, 0 failed$}
+tree miss_no_run 1 "plan:miss:lowpower_2ghz cannot be judged: cannot read $run \\(no such file or directory\\), so signoff run signoff/hantile.toml must come first"
+tree miss_unreadable_run 1 "plan:miss:lowpower_2ghz cannot be judged: cannot read $run \\(illegal operation on a directory\\), so signoff run"
+tree miss_header 1 "plan:miss:lowpower_2ghz cannot be judged: $run has the header \"row,where,value,unit\", not row,where,value,unit,netlist"
+tree miss_empty_run 1 "plan:miss:lowpower_2ghz cannot be judged: $run has the header \"\", not"
+tree miss_unparsed 1 "plan:miss:lowpower_2ghz cannot be judged: line 4 of $run cannot be read: duty_2ghz,tt,fin=1e9,50\\.2,%,schematic"
+tree miss_open_quote 1 "plan:miss:lowpower_2ghz cannot be judged: line 4 of $run cannot be read: lowpower_2ghz,\"ff_hot"
+tree miss_nan 1 "plan:miss:lowpower_2ghz cannot be judged: line 3 of $run gives lowpower_2ghz the value \"nan\", which is no finite decimal number"
+tree miss_inf 1 "plan:miss:duty_2ghz cannot be judged: line 3 of $run gives duty_2ghz the value \"inf\", which is no finite"
+tree miss_overflow 1 "plan:miss:duty_2ghz cannot be judged: line 3 of $run gives duty_2ghz the value \"-1e999\", which is no finite"
+tree miss_text 1 "plan:miss:lowpower_2ghz cannot be judged: line 3 of $run gives lowpower_2ghz the value \"yes\", which is no finite"
+tree miss_blank_value 1 "plan:miss:lowpower_2ghz cannot be judged: line 3 of $run gives lowpower_2ghz the value \"\", which is no finite"
+tree miss_unknown_row 1 {plan:miss:no_such_row cannot be judged: no \[\[spec\]\] row is named no_such_row}
+tree miss_not_stretch 1 {plan:miss:nominal_3ghz cannot be judged: the \[\[spec\]\] row nominal_3ghz is no stretch row}
+tree miss_bound_text 1 {plan:miss:lowpower_2ghz cannot be judged: the \[\[spec\]\] row lowpower_2ghz has min = "1", which is no finite number}
+tree miss_bound_nan 1 {plan:miss:duty_2ghz cannot be judged: the \[\[spec\]\] row duty_2ghz has max = nan, which is no finite number}
+tree miss_twice 1 {plan:miss:lpf_droop cannot be judged: 2 \[\[spec\]\] rows are named lpf_droop}
+
+# The project's own list is judged by make check-pending after the signoff
+# run, because its miss rows read that run's values and a fresh checkout has none.
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

@@ -390,6 +390,134 @@ proc bench_built {root tables name} {
     return {}
 }
 
+# the stretch [[spec]] rows named NAME, each a dict of its values
+proc stretch_rows {tables name} {
+    set found {}
+    foreach table $tables {
+        lassign $table header type values
+        if {$header ne "spec" || $type ne "array"} {
+            continue
+        }
+        if {![dict exists $values name] || [lindex [dict get $values name] 0] ne "string"} {
+            error "a \[\[spec\]\] entry has no name that is a string"
+        }
+        if {[lindex [dict get $values name] 1] ne $name} {
+            continue
+        }
+        if {![dict exists $values stretch] || [dict get $values stretch] ne {bool true}} {
+            error "the \[\[spec\]\] row $name is no stretch row"
+        }
+        lappend found $values
+    }
+    if {![llength $found]} {
+        error "no \[\[spec\]\] row is named $name"
+    }
+    return $found
+}
+
+# values of row NAME in the last signoff run, each {number text}
+# signoff writes the file with Python's csv module, which quotes a field
+# only where it holds a comma, a quote or a line break.
+proc run_values {root name} {
+    set path build/signoff/hantile/spec/values.csv
+    if {[catch {slurp $root $path} text]} {
+        error "$text, so signoff run signoff/hantile.toml must come first"
+    }
+    set lines [split [string map {\r\n \n} $text] \n]
+    if {[lindex $lines end] eq {}} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set header [lindex $lines 0]
+    if {$header ne "row,where,value,unit,netlist"} {
+        error "$path has the header \"$header\", not row,where,value,unit,netlist"
+    }
+
+    set field {("(?:[^"]|"")*"|[^,"]*)}
+    set record "^[join [lrepeat 5 $field] ,]\$"
+    set found {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {![regexp $record $line - row - value]} {
+            error "line $number of $path cannot be read: $line"
+        }
+        set row [unquote $row]
+        set value [unquote $value]
+        if {$row ne $name} {
+            continue
+        }
+        set finite [finite $value]
+        if {$finite eq {} || ![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]} {
+            error "line $number of $path gives $name the value \"$value\", which is no finite decimal number"
+        }
+        lappend found [list $finite $value]
+    }
+    return $found
+}
+
+proc unquote {field} {
+    if {[string index $field 0] ne "\""} {
+        return $field
+    }
+    return [string map {{""} {"}} [string range $field 1 end-1]]
+}
+
+# the number as a double, or empty when it is none or not finite
+proc finite {text} {
+    if {[catch {expr {double($text)}} number] || !($number == $number && abs($number) < Inf)} {
+        return {}
+    }
+    return $number
+}
+
+# whether the last signoff run met the stretch row NAME at every value
+proc met {root tables name} {
+    set rows [stretch_rows $tables $name]
+    if {[llength $rows] > 1} {
+        error "[llength $rows] \[\[spec\]\] rows are named $name"
+    }
+    set bounds {}
+    foreach bound {min max} {
+        if {![dict exists [lindex $rows 0] $bound]} {
+            continue
+        }
+        lassign [dict get [lindex $rows 0] $bound] type text
+        set number [expr {$type eq "number" ? [finite [string map {_ {}} $text]] : {}}]
+        if {$number eq {}} {
+            if {$type eq "string"} {
+                set text "\"$text\""
+            }
+            error "the \[\[spec\]\] row $name has $bound = $text, which is no finite number"
+        }
+        dict set bounds $bound [list $number $text]
+    }
+
+    set values [lsort -real -index 0 [run_values $root $name]]
+    if {![llength $values]} {
+        return {}
+    }
+    foreach item $values {
+        set value [lindex $item 0]
+        if {[dict exists $bounds min] && $value < [lindex [dict get $bounds min] 0]
+                || [dict exists $bounds max] && $value > [lindex [dict get $bounds max] 0]} {
+            return {}
+        }
+    }
+    if {[llength $values] == 1} {
+        set spread "its one value [lindex $values 0 1]"
+    } else {
+        set spread "[llength $values] values from [lindex $values 0 1] to [lindex $values end 1]"
+    }
+    if {![dict size $bounds]} {
+        return "the last signoff run measured it, $spread, and it has no min or max"
+    }
+    set limits {}
+    dict for {bound pair} $bounds {
+        lappend limits "$bound [lindex $pair 1]"
+    }
+    return "the last signoff run met it, $spread within [join $limits { and }]"
+}
+
 # What shows each kind of row built, or an error when it cannot be told
 #   cell       a folder cells/NAME, or NAME in [library] cells or a [[cell]] entry
 #   bench      a deck benches/NAME.sp, or a [[bench]] entry named NAME
@@ -398,6 +526,9 @@ proc bench_built {root tables name} {
 #   check      a file checks/NAME.*, or a make target check-NAME
 #   fault      a [[fault]] entry named NAME
 #   stretch    the bench of the stretch [[spec]] row NAME, as for bench
+#   miss       values of the stretch [[spec]] row NAME in the last signoff
+#              run (build/signoff/hantile/spec/values.csv), every one within
+#              the row's min and max; a row that gave no value stays open
 #   primitive  proc hantile::NAME in hantile/*.tcl
 #   study      a make target NAME
 #   datasheet  a page doc/datasheet/NAME.md
@@ -454,35 +585,20 @@ proc built {root tables kind name} {
             return {}
         }
         stretch {
-            set rows 0
-            foreach table $tables {
-                lassign $table header type values
-                if {$header ne "spec" || $type ne "array"} {
-                    continue
-                }
-                if {![dict exists $values name] || [lindex [dict get $values name] 0] ne "string"} {
-                    error "a \[\[spec\]\] entry has no name that is a string"
-                }
-                if {[lindex [dict get $values name] 1] ne $name} {
-                    continue
-                }
-                if {![dict exists $values stretch] || [dict get $values stretch] ne {bool true}} {
-                    error "the \[\[spec\]\] row $name is no stretch row"
-                }
+            foreach values [stretch_rows $tables $name] {
                 if {![dict exists $values figure]
                         || ![regexp {^string ([A-Za-z0-9_]+)\.[A-Za-z0-9_]+$} [dict get $values figure] - bench]} {
                     error "the \[\[spec\]\] row $name has no figure of the form BENCH.NAME"
                 }
-                incr rows
                 set shown [bench_built $root $tables $bench]
                 if {$shown ne {}} {
                     return "its bench $bench is built: $shown"
                 }
             }
-            if {!$rows} {
-                error "no \[\[spec\]\] row is named $name"
-            }
             return {}
+        }
+        miss {
+            return [met $root $tables $name]
         }
         primitive {
             set files [glob -nocomplain -directory [file join $root hantile] *.tcl]

@@ -1,0 +1,728 @@
+# TSPC divide-by-2 page
+
+set cell tspc_div2
+set ports {CLK Q VDD VSS VNB VPB}
+set number {([-+]?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?)}
+
+# configuration and run
+set configuration [read_config $config $root]
+foreach table {corner spec} {
+    if {![dict exists $configuration $table]} {
+        fail "$config has no \[\[$table\]\]"
+    }
+}
+set corners {}
+foreach entry [dict get $configuration corner] {
+    if {![dict exists $entry name]} {
+        fail "$config has a corner without a name"
+    }
+    lappend corners [dict get $entry name]
+}
+set report [read_report $signoff]
+set run [read_values $signoff $corners]
+set made "`signoff run signoff/hantile.toml` at commit [commit $root]"
+
+proc fmt {value} {
+    return [format %.4g $value]
+}
+
+# a, b and c
+proc words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# the cell's rows in the order of the configuration, binding rows first
+set specs [dict create]
+set binding {}
+set stretch {}
+foreach spec [dict get $configuration spec] {
+    foreach key {name figure} {
+        if {![dict exists $spec $key]} {
+            fail "$config has a row without a $key"
+        }
+    }
+    set figure [dict get $spec figure]
+    if {!([dict exists $spec cell] && [dict get $spec cell] eq $cell) && ![string match $cell.* $figure]} {
+        continue
+    }
+    set name [dict get $spec name]
+    if {[dict exists $specs $name]} {
+        fail "$config has the row $name twice"
+    }
+    dict set specs $name $spec
+    if {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"} {
+        lappend stretch $name
+    } else {
+        lappend binding $name
+    }
+}
+if {[llength $binding] == 0} {
+    fail "$config has no binding row of $cell"
+}
+
+proc field {name key} {
+    global specs
+    set spec [dict get $specs $name]
+    if {[dict exists $spec $key]} {
+        return [dict get $spec $key]
+    }
+    return {}
+}
+
+proc bench {name} {
+    return [lindex [split [field $name figure] .] 0]
+}
+
+proc rows_of {bench} {
+    global specs
+    set found {}
+    foreach name [dict keys $specs] {
+        if {[bench $name] eq $bench} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# corners that the configuration runs a row at
+proc runs {name} {
+    global corners
+    set wanted [field $name corners]
+    if {$wanted eq ""} {
+        return $corners
+    }
+    foreach corner $wanted {
+        if {$corner ni $corners} {
+            fail "the row $name names the unknown corner $corner"
+        }
+    }
+    return [lmap corner $corners {expr {$corner in $wanted ? $corner : [continue]}}]
+}
+
+proc limit {name} {
+    set bounds {}
+    foreach key {min max} {
+        set bound [field $name $key]
+        if {$bound ne "" && ![finite $bound]} {
+            fail "the row $name has $key = $bound"
+        }
+        lappend bounds [expr {$bound eq "" ? "" : [format %g $bound]}]
+    }
+    lassign $bounds low high
+    if {$low ne "" && $high ne ""} {
+        return "$low to $high"
+    } elseif {$low ne ""} {
+        return "at least $low"
+    } elseif {$high ne ""} {
+        return "at most $high"
+    }
+    return none
+}
+
+proc outside {name value} {
+    foreach {key test} {min < max >} {
+        set bound [field $name $key]
+        if {$bound ne "" && [expr "double(\$value) $test double(\$bound)"]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# signoff names a run by its corner and conditions, "tt cload=1e-14 vfbb=0.0" in values.csv
+# and tt_cload_1e-14_vfbb_0.0 as a folder; the values are compared as numbers
+proc place_matches {where corner at} {
+    set text [string map {" " _ = _} $where]
+    if {![string match ${corner}* $text]} {
+        return 0
+    }
+    set pattern {}
+    set keys [lsort [dict keys $at]]
+    foreach key $keys {
+        append pattern "_${key}_(\[^_\]+)"
+    }
+    set found [regexp -inline "^$pattern\$" [string range $text [string length $corner] end]]
+    if {$found eq ""} {
+        return 0
+    }
+    foreach key $keys value [lrange $found 1 end] {
+        set wanted [dict get $at $key]
+        if {![finite $value] || ![finite $wanted] || double($value) != double($wanted)} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc run_folder {bench corner at} {
+    global signoff
+    set matches {}
+    foreach folder [glob -nocomplain -type d [file join $signoff spec $bench *]] {
+        if {[place_matches [file tail $folder] $corner $at]} {
+            lappend matches $folder
+        }
+    }
+    if {[llength $matches] != 1} {
+        fail "spec/$bench holds [llength $matches] runs at $corner with $at, not one"
+    }
+    return [lindex $matches 0]
+}
+
+# A .param value of a deck, the last one given.
+proc deck_parameter {path name} {
+    set found {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            foreach {- value} [regexp -all -inline -nocase "\\m$name\\s*=\\s*(\\S+)" $line] {
+                set found $value
+            }
+        }
+    }
+    if {![finite $found] || $found <= 0} {
+        fail "$path gives $name no plain positive value"
+    }
+    return $found
+}
+
+# An edge run that printed no figure. The only accepted reason is that the top of the search
+# still divided, and the page then states that top as tested: {top_s fin_hz}.
+proc edge_top {name corner} {
+    set folder [run_folder edge $corner [field $name at]]
+    set path [file join $folder run.log]
+    set log [slurp $path]
+    if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {
+        fail "$path reports \"$line\""
+    }
+    if {[regexp -line {^edge_ns\s*=} $log]} {
+        fail "$path prints edge_ns, while values.csv has no $name at $corner"
+    }
+    set reasons [regexp -all -inline -line {^edge: .*$} $log]
+    if {[llength $reasons] != 1} {
+        fail "$path printed no figure and [llength $reasons] reasons"
+    }
+    set reason [lindex $reasons 0]
+    if {![regexp {^edge: the top of the range,? (\S+) s,? still divides$} $reason - top] || ![finite $top] || $top <= 0} {
+        fail "$name at $corner printed no figure, because \"$reason\""
+    }
+    return [list $top [deck_parameter [file join $folder run.sp] fin]]
+}
+
+proc tested {top} {
+    lassign $top edge frequency
+    return "divides with every edge tested, up to [format %g [expr {$edge * 1e9}]] ns at [format %g [expr {$frequency / 1e6}]] MHz"
+}
+
+# the netlist of the cell's rows, which signoff simulates on one netlist
+set used {}
+foreach name [dict keys $specs] {
+    foreach column {values samples} {
+        if {[dict exists $run $column $name]} {
+            dict set used [dict get $run netlists $name] 1
+        }
+    }
+}
+if {[dict size $used] != 1} {
+    fail "values.csv holds the rows of $cell on [dict size $used] netlists, not one"
+}
+set netlist [dict keys $used]
+set labels {layout extracted schematic schematic}
+
+# one table row a spec row, one cell a corner
+set edges [dict create]
+set misses [dict create]
+set lines [dict create]
+foreach name [concat $binding $stretch] {
+    set at [field $name at]
+    set wanted [runs $name]
+    set count [field $name samples]
+    set label [dict get $labels $netlist]
+    foreach column {values samples} {
+        if {![dict exists $run $column $name]} {
+            continue
+        }
+        if {($column eq "samples") != ($count ne "")} {
+            fail "values.csv holds $name [expr {$count eq "" ? "with" : "without"}] samples"
+        }
+        foreach corner [dict keys [dict get $run $column $name]] {
+            if {$corner ni $wanted} {
+                fail "values.csv holds $name at $corner, which the configuration does not run"
+            }
+            set where [dict get $run places $name $corner]
+            if {![place_matches $where $corner $at]} {
+                fail "values.csv holds $name at \"$where\", not at $corner with $at"
+            }
+        }
+    }
+
+    set cells {}
+    if {[string match $cell.area_um2 [field $name figure]] && ![dict exists $run values $name]} {
+        # corner-free, so it stands under the first corner
+        if {[dict exists $report figures $cell.area_um2]} {
+            set area [dict get $report figures $cell.area_um2]
+            if {![finite $area] || $area <= 0} {
+                fail "report.json gives $cell.area_um2 as $area"
+            }
+            set cells [list [fmt $area]]
+            set label layout
+            if {[outside $name $area]} {
+                dict set misses $name [list $name]
+            }
+        } else {
+            set said 0
+            if {[dict exists $report checks spec items]} {
+                foreach item [dict get $report checks spec items] {
+                    if {[dict exists $item name] && [dict get $item name] eq $name && [dict exists $item text]} {
+                        set said [string match "*$cell has no layout yet*" [dict get $item text]]
+                    }
+                }
+            }
+            if {!$said} {
+                fail "report.json has no $cell.area_um2 and does not say that $cell has no layout"
+            }
+            set cells [list "no layout yet"]
+            set label ""
+        }
+        lappend cells {*}[lrepeat [expr {[llength $corners] - 1}] ""]
+    } else {
+        foreach corner $corners {
+            if {$corner ni $wanted} {
+                lappend cells "not run"
+            } elseif {$count ne ""} {
+                if {![dict exists $run samples $name $corner]} {
+                    fail "values.csv has no $name at $corner"
+                }
+                set drawn [dict get $run samples $name $corner]
+                set numbers {}
+                for {set sample 1} {$sample <= $count} {incr sample} {
+                    lappend numbers $sample
+                }
+                if {[lsort -integer [dict keys $drawn]] ne $numbers} {
+                    fail "values.csv holds samples [lsort -integer [dict keys $drawn]] of $name at $corner, not 1 to $count"
+                }
+                set sorted [lsort -real [dict values $drawn]]
+                set low [lindex $sorted 0]
+                set high [lindex $sorted end]
+                if {$low == $high} {
+                    lappend cells "[fmt $low] in all $count samples"
+                } else {
+                    lappend cells "[fmt $low] to [fmt $high] over $count samples"
+                }
+                set failing 0
+                foreach value $sorted {
+                    incr failing [outside $name $value]
+                }
+                if {$failing} {
+                    dict lappend misses $name "$name at $corner ($failing of $count samples)"
+                }
+            } elseif {[dict exists $run values $name $corner]} {
+                set value [dict get $run values $name $corner]
+                lappend cells [fmt $value]
+                if {[outside $name $value]} {
+                    dict lappend misses $name "$name at $corner"
+                }
+            } elseif {[bench $name] eq "edge"} {
+                set top [edge_top $name $corner]
+                dict set edges $name $corner $top
+                lappend cells "divides up to [format %g [expr {[lindex $top 0] * 1e9}]]"
+            } else {
+                fail "values.csv has no $name at $corner"
+            }
+        }
+    }
+    set unit [expr {[dict exists $run units $name] ? [dict get $run units $name] : [field $name unit]}]
+    dict set lines $name "| $name | [field $name about] | [limit $name] | $unit | $label | [join $cells { | }] |"
+}
+
+# a results table with the corners that its rows leave out
+proc results {names} {
+    global corners lines misses
+    set text "| row | figure | limit | unit | netlist | [join $corners { | }] |\n"
+    append text "|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
+    foreach name $names {
+        append text [dict get $lines $name] \n
+    }
+    set groups [dict create]
+    foreach name $names {
+        set wanted [field $name corners]
+        if {$wanted eq ""} {
+            continue
+        }
+        set reason [field $name reason]
+        if {$reason eq ""} {
+            fail "the row $name runs at fewer corners and gives no reason"
+        }
+        dict lappend groups [list $wanted $reason] $name
+    }
+    if {[dict size $groups]} {
+        append text "\nThe configuration runs some rows at fewer corners, and leaves the others out:\n\n"
+        dict for {key group} $groups {
+            lassign $key wanted reason
+            append text "- [words $group] at [words $wanted] only, with the reason \"$reason\".\n"
+        }
+    }
+    set missed {}
+    foreach name $names {
+        if {[dict exists $misses $name]} {
+            lappend missed {*}[dict get $misses $name]
+        }
+    }
+    if {[llength $missed]} {
+        append text "\nOutside the limit: [words $missed].\n"
+    } else {
+        append text "\nEvery value that has a limit meets it.\n"
+    }
+    return $text
+}
+
+# clock edge: a figure where the search found a limit, otherwise the top that was tested
+set edge_rows [rows_of edge]
+if {[llength $edge_rows] == 0} {
+    fail "the configuration has no edge row"
+}
+set edge_corners {}
+foreach corner $corners {
+    foreach name $edge_rows {
+        if {$corner in [runs $name] && $corner ni $edge_corners} {
+            lappend edge_corners $corner
+        }
+    }
+}
+set edge_table "| row | [join $edge_corners { | }] |\n|---|[string repeat ---| [llength $edge_corners]]\n"
+set smallest {}
+set tops {}
+foreach name $edge_rows {
+    set cells {}
+    foreach corner $edge_corners {
+        if {$corner ni [runs $name]} {
+            lappend cells "not run"
+        } elseif {[dict exists $run values $name $corner]} {
+            set value [dict get $run values $name $corner]
+            lappend cells "[fmt $value] ns"
+            if {$smallest eq "" || $value < [lindex $smallest 0]} {
+                set smallest [list $value $name $corner]
+            }
+        } else {
+            set top [dict get $edges $name $corner]
+            lappend cells [tested $top]
+            dict set tops $top 1
+        }
+    }
+    append edge_table "| $name | [join $cells { | }] |\n"
+}
+set clock "clock, full swing, 10 to 90 % edge time up to the limit under Clock edge"
+if {$smallest ne ""} {
+    lassign $smallest value name corner
+    append clock ", at most [fmt $value] ns (the smallest limit measured, $name at $corner)"
+} elseif {[dict size $tops] == 1} {
+    append clock ". It [tested [lindex [dict keys $tops] 0]]"
+} else {
+    append clock ". It divides with every edge tested, up to the top of each search"
+}
+
+# mode changes, from the printed lines of each mode run
+set mode_rows [rows_of mode]
+if {[llength $mode_rows] != 1} {
+    fail "the configuration has [llength $mode_rows] mode rows, not one"
+}
+set mode [lindex $mode_rows 0]
+set mode_table "| corner | divides in low-power mode | divides in nominal mode, before and after | peak VNB current (uA) | peak VPB current (uA) |\n|---|---|---|---|---|\n"
+set netlists {}
+foreach corner [runs $mode] {
+    set folder [run_folder mode $corner [field $mode at]]
+    set path [file join $folder run.log]
+    set log [slurp $path]
+    set printed [dict create]
+    foreach figure {divides divides_lowpower divides_nominal ivnb_peak_ua ivpb_peak_ua} {
+        set found [regexp -all -inline -line "^$figure\\s*=\\s*(\\S+)\\s*\$" $log]
+        if {[llength $found] != 2} {
+            fail "$path prints $figure [expr {[llength $found] / 2}] times, not once"
+        }
+        set value [lindex $found 1]
+        if {![finite $value]} {
+            fail "$path gives $figure as $value"
+        }
+        dict set printed $figure $value
+    }
+    foreach figure {divides divides_lowpower divides_nominal} {
+        if {[dict get $printed $figure] != 0 && [dict get $printed $figure] != 1} {
+            fail "$path gives $figure as [dict get $printed $figure], neither 0 nor 1"
+        }
+    }
+    if {[dict get $printed divides] != [dict get $printed divides_lowpower] * [dict get $printed divides_nominal]} {
+        fail "$path gives divides as [dict get $printed divides], not the product of both modes"
+    }
+    if {![dict exists $run values $mode $corner]} {
+        fail "values.csv has no $mode at $corner"
+    }
+    if {[dict get $run values $mode $corner] != [dict get $printed divides]} {
+        fail "$path gives divides as [dict get $printed divides], values.csv $mode at $corner as [dict get $run values $mode $corner]"
+    }
+    set answer {0 no 1 yes}
+    append mode_table "| $corner | [dict get $answer [expr {int([dict get $printed divides_lowpower])}]] |\
+        [dict get $answer [expr {int([dict get $printed divides_nominal])}]] |\
+        [fmt [dict get $printed ivnb_peak_ua]] | [fmt [dict get $printed ivpb_peak_ua]] |\n"
+    lappend netlists [file join $folder cells.spice]
+}
+
+# the port table's pins against the simulated cell
+set text [regsub -all {\n\+} [slurp [lindex $netlists 0]] " "]
+if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)\$" $text - pins]} {
+    fail "[lindex $netlists 0] holds no .subckt $cell"
+}
+set pins [lsearch -all -inline -not [string toupper $pins] *=*]
+if {[lsort $pins] ne [lsort $ports]} {
+    fail "$cell has the pins $pins in [lindex $netlists 0], the page [join $ports]"
+}
+
+# cross-check texts: every line one of the patterns, then a passing summary
+proc xcheck_lines {name prefix patterns} {
+    global xcheck
+    set path [file join $xcheck $name]
+    set lines [split [string trimright [slurp $path] \n] \n]
+    if {![regexp "^$prefix: (\[0-9\]+) passed, 0 failed\$" [lindex $lines end] - count]} {
+        fail "$path does not end in a passing summary"
+    }
+    set parsed {}
+    foreach line [lrange $lines 0 end-1] {
+        set groups {}
+        foreach {kind pattern} $patterns {
+            set groups [regexp -inline -- $pattern $line]
+            if {$groups ne ""} {
+                lappend parsed [list $kind {*}[lrange $groups 1 end]]
+                break
+            }
+        }
+        if {$groups eq ""} {
+            fail "$path: cannot read \"$line\""
+        }
+    }
+    return [list $parsed $count]
+}
+
+proc numbers {path args} {
+    foreach value $args {
+        if {![finite $value]} {
+            fail "$path holds $value, not a finite number"
+        }
+    }
+}
+
+# A figure that a cross-check quotes from signoff must be the run's own, to its printed digits.
+proc agree {path name corner printed form netlist} {
+    global run
+    if {![dict exists $run values $name $corner]} {
+        fail "$path quotes $name at $corner, which values.csv does not hold"
+    }
+    set value [format $form [dict get $run values $name $corner]]
+    if {$value ne $printed || [dict get $run netlists $name] ne $netlist} {
+        fail "$path quotes $name at $corner as $printed on the $netlist, values.csv gives $value on the [dict get $run netlists $name]"
+    }
+}
+
+foreach name {power_3ghz duty_3ghz} {
+    if {![dict exists $specs $name]} {
+        fail "the configuration has no row $name"
+    }
+}
+
+# power
+set path [file join $xcheck power.txt]
+lassign [xcheck_lines power.txt power [list power "^power (\\w+): $number uW here over (\[0-9\]+) input periods of $number ps, $number uW from signoff on the (schematic|layout), $number % apart\$"]] found count
+if {[llength $found] != 1 || $count != 1} {
+    fail "$path holds [llength $found] power figures and $count passes, not one"
+}
+lassign [lindex $found 0] - corner own periods period theirs checked apart
+numbers $path $own $period $theirs $apart
+agree $path power_3ghz $corner $theirs %.3f $checked
+set power "`xcheck/power.py` integrated the power that VDD, VNB and VPB deliver over the judged window\
+    of the 3 GHz run at $corner, from its raw file: $own uW over $periods input periods of $period ps,\
+    against $theirs uW from signoff, $apart % apart. The two must agree within 1 %.\n"
+
+# duty
+set path [file join $xcheck duty.txt]
+lassign [xcheck_lines duty.txt duty [list \
+    corner "^duty (\\w+): $number % here, $number % from signoff on the (schematic|layout), $number points apart\$" \
+    worst "^duty worst: (\\w+), $number points apart, tolerance $number\$"]] found count
+set duties [dict create]
+set worst {}
+foreach item $found {
+    if {[lindex $item 0] eq "worst"} {
+        if {$worst ne ""} {
+            fail "$path names its worst corner twice"
+        }
+        set worst [lrange $item 1 end]
+        numbers $path {*}[lrange $worst 1 end]
+        continue
+    }
+    lassign $item - corner own theirs checked apart
+    numbers $path $own $theirs $apart
+    if {[dict exists $duties $corner]} {
+        fail "$path gives $corner twice"
+    }
+    agree $path duty_3ghz $corner $theirs %.4f $checked
+    dict set duties $corner [list $own $theirs $apart]
+}
+if {[lsort [dict keys $duties]] ne [lsort [runs duty_3ghz]] || $count != [dict size $duties]} {
+    fail "$path passes $count of the corners [dict keys $duties], not the corners [runs duty_3ghz]"
+}
+if {$worst eq ""} {
+    fail "$path names no worst corner"
+}
+lassign $worst worst_corner worst_apart tolerance
+set largest [tcl::mathfunc::max {*}[lmap {key item} $duties {lindex $item 2}]]
+if {![dict exists $duties $worst_corner] || [lindex [dict get $duties $worst_corner] 2] != $worst_apart || $worst_apart != $largest} {
+    fail "$path names $worst_corner as its worst corner at $worst_apart points, while the largest difference is $largest points"
+}
+set duty "`xcheck/duty.py` measured duty at 3 GHz from the crossings of Q in the raw file of each corner's run:\n\n"
+append duty "| corner | here (%) | signoff (%) | apart (points) |\n|---|---|---|---|\n"
+foreach corner $corners {
+    if {[dict exists $duties $corner]} {
+        append duty "| $corner | [join [dict get $duties $corner] { | }] |\n"
+    }
+}
+append duty "\nThe largest difference is $worst_apart points ($worst_corner), against a tolerance of $tolerance points.\n"
+
+# fmax brackets
+set path [file join $xcheck edge_count.txt]
+lassign [xcheck_lines edge_count.txt edge-count [list search "^edge-count (\\w+) (\\w+): fmax $number GHz from signoff on the (schematic|layout); fmax_pass\\.raw at $number GHz \\((.+)\\); fmax_fail\\.raw at $number GHz \\((.+)\\)\$"]] found count
+set brackets [dict create]
+foreach item $found {
+    lassign $item - name corner fmax checked low passing high failing
+    numbers $path $fmax $low $high
+    if {[dict exists $brackets $name $corner]} {
+        fail "$path gives $name at $corner twice"
+    }
+    if {![dict exists $specs $name] || [bench $name] ne "fmax"} {
+        fail "$path names $name, which is not an fmax row of $cell"
+    }
+    agree $path $name $corner $fmax %.6g $checked
+    dict set brackets $name $corner [list $fmax "$low GHz: $passing" "$high GHz: $failing"]
+}
+set searches 0
+foreach name [rows_of fmax] {
+    foreach corner [runs $name] {
+        if {![dict exists $brackets $name $corner]} {
+            fail "$path does not judge $name at $corner"
+        }
+        incr searches
+    }
+}
+if {$searches != [llength $found] || $count != $searches} {
+    fail "$path passes $count of [llength $found] searches, not the $searches of the fmax rows"
+}
+set bracket "`xcheck/edge_count.py` judged both raw files that each fmax search keeps, the highest dividing\
+    and the lowest failing input frequency, by the testbench's own rule:\n\n"
+append bracket "| row | corner | fmax (GHz) | highest dividing run | lowest failing run |\n|---|---|---|---|---|\n"
+foreach name [rows_of fmax] {
+    foreach corner [runs $name] {
+        append bracket "| $name | $corner | [join [dict get $brackets $name $corner] { | }] |\n"
+    }
+}
+
+# body current
+set path [file join $xcheck body_current.txt]
+lassign [xcheck_lines body_current.txt body-current [list \
+    run "^body-current run: $cell at (.+) on \\S+, section (\\S+) of \\S+, (\\w+) measured by signoff on the (schematic|layout) netlist\$" \
+    pin "^body-current clock (low|high): I\\((VNB|VPB)\\) $number nA simulated, $number nA by hand \\(ideal $number, SRH $number\\), $number % apart\$" \
+    figures "^body-current figures: ivnb_na $number, ivpb_na $number and ibias_ua $number by hand, (\\w+) $number uA in values.csv\$"]] found count
+set kinds [lmap item $found {lindex $item 0}]
+if {[llength [lsearch -all $kinds run]] != 1 || [llength [lsearch -all $kinds figures]] != 1 || $count != 1} {
+    fail "$path does not hold one run, one figures line and one pass"
+}
+set currents [dict create]
+foreach item $found {
+    switch [lindex $item 0] {
+        run {
+            lassign $item - where section name checked
+        }
+        pin {
+            lassign $item - level pin simulated hand ideal recombination apart
+            numbers $path $simulated $hand $ideal $recombination $apart
+            if {[dict exists $currents $level $pin]} {
+                fail "$path gives I($pin) with the clock $level twice"
+            }
+            dict set currents $level $pin [list $simulated $hand $ideal $recombination $apart]
+        }
+        figures {
+            lassign $item - ivnb ivpb ibias quoted bias
+            numbers $path $ivnb $ivpb $ibias $bias
+        }
+    }
+}
+set pairs 0
+dict for {level pins} $currents {
+    incr pairs [dict size $pins]
+}
+if {[dict size $currents] != 2 || $pairs != 4} {
+    fail "$path does not give both pins at both clock levels"
+}
+set corner [lindex [split $where " "] 0]
+if {$quoted ne $name || ![dict exists $specs $name] || ![place_matches $where $corner [field $name at]]} {
+    fail "$path checks $name at \"$where\", not a row of $cell at its conditions"
+}
+agree $path $name $corner $bias %g $checked
+set body "`xcheck/body_current.py` calculated the DC current of each body pin by hand from the kit's junction\
+    model (section $section) with the device areas of the netlist, for the run of $name at $corner\
+    ([lrange [split $where " "] 1 end]). Currents are signed, in nA:\n\n"
+append body "| clock | pin | simulated | by hand | ideal diode | recombination | apart (%) |\n|---|---|---|---|---|---|---|\n"
+foreach level {low high} {
+    foreach pin {VNB VPB} {
+        append body "| $level | $pin | [join [dict get $currents $level $pin] { | }] |\n"
+    }
+}
+append body "\nBy hand the bench's figures are ivnb_na $ivnb, ivpb_na $ivpb and ibias_ua $ibias, against\
+    $name $bias uA from signoff. Note that this is a lower bound on the body current,\
+    because R and C extraction has no well junctions or parasitic bipolars.\n"
+
+# page
+if {$netlist eq "layout"} {
+    set simulated "Every figure on this page was simulated on the netlist that Magic extracted from the layout,\
+        with its wire resistance and capacitance."
+} else {
+    set simulated "Every figure on this page was simulated on the schematic netlist, because the cell has no\
+        layout yet, so no wiring is included."
+}
+set text "# TSPC divide-by-2\n\n"
+append text "`$cell` divides its clock by two with a true single-phase clock (TSPC) flip-flop, buffered at the\
+    clock input and at Q, and runs in a nominal mode at 1.2 V or in a low-power mode at 0.8 V with 0.4 V\
+    of forward body bias, set only by the voltages on its pins. $simulated Generated by\
+    `char/datasheet.tcl` from $made (verdict [dict get $report verdict]) and the cross-checks of that run.\n\n"
+
+append text "## Ports\n\n| port | direction | function |\n|---|---|---|\n"
+append text "| CLK | input | $clock |\n"
+append text "| Q | output | divided clock, buffered |\n"
+append text "| VDD | supply | 1.2 V nominal, 0.8 V low-power |\n"
+append text "| VSS | ground | ground and substrate |\n"
+append text "| VNB | bias | NMOS bodies (isolated p-well), 0 V nominal, 0.4 V low-power, at most 0.4 V above VSS and never above VPB |\n"
+append text "| VPB | bias | PMOS bodies and the isolation ring (NWell), VDD nominal, 0.4 V low-power, at most 0.4 V below VDD |\n\n"
+
+append text "### Clock edge\n\n"
+append text "A slow clock edge leaves the clocked NMOS and PMOS devices conducting together, which the input\
+    buffer avoids. The edge bench searches the largest 10 to 90 % edge time at which the cell still\
+    divides, and prints no figure when the top of its range still divides. In that case the table\
+    gives the top that was tested. From $made:\n\n$edge_table\n"
+
+append text "### Bias order\n\n"
+append text "The body pins are junctions. At every moment, power-up and mode changes included, VDD - VPB and\
+    VNB - VSS must stay at or below 0.4 V, and VNB must stay at or below VPB. Going into the low-power\
+    mode, VDD comes down to 0.8 V before VPB comes down to 0.4 V. Going back, VPB rises to 1.2 V before\
+    VDD does. The mode bench ramps the pins in this order at a 0.5 GHz input and judges the division in\
+    each mode. Its peak body currents during the ramps are averaged over one input period, so that the\
+    charge moved by every clock edge cancels. From the runs of the row $mode in $made:\n\n$mode_table\n"
+
+append text "## Results\n\n"
+append text "Each value is the row's figure at one corner, from $made. A divides figure is 1 where the output\
+    divides the input by two and 0 where it does not, as the testbench judges it. The fmin search covers\
+    1 to 100 MHz, so an fmin of 1 means that the cell still divides at 1 MHz. Monte Carlo rows give\
+    the range over their mismatch samples. The area is the bounding box including the guard ring,\
+    which does not depend on the corner.\n\n"
+append text "### Binding rows\n\n[results $binding]\n"
+append text "### Stretch rows\n\nThese rows are measured and printed and gate nothing.\n\n[results $stretch]\n"
+
+append text "## Cross-checks\n\nEach cross-check read the run of $made.\n\n"
+append text "### Power\n\n$power\n### Duty\n\n$duty\n### fmax brackets\n\n$bracket\n### Body current\n\n$body"
+
+write_page $output $text

@@ -1,0 +1,98 @@
+# Piecewise-linear tspc_div2 runs for the divider cross-check tests, and the raw files in tests/cases/xcheck/divider/
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CASES = Path(__file__).resolve().parent / "cases/xcheck/divider"
+
+# the benches' pulse, and the run length in input periods
+EDGE = 30e-12
+LENGTH = 41
+
+# Q rises 0.8 input periods after its cycle starts, with edges of a tenth of a period. The fourth
+# cycle is then the first one whose rise lies in the judged window.
+OFFSET = 0.8
+Q_EDGE = 0.1
+FIRST = 4
+
+NAMES = ["time", "v(clk)", "v(q)", "v(vdd)", "v(vnb)", "v(vpb)", "i(vdd)", "i(vnb)", "i(vpb)"]
+
+# supply current, half of it again while the clock is high, and the body-pin currents
+SUPPLY = 98.74e-6
+BODY = 2.5e-9
+
+
+def expected_power_uw(vdd=1.2, vfbb=0.0):
+    return 1e6 * (vdd * 1.25 * SUPPLY + vfbb * BODY + (vdd - vfbb) * BODY)
+
+
+def divider(frequency, vdd=1.2, vfbb=0.0, duty=0.48347, multiple=2, tops=None, bottoms=None, extra=()):
+    """Vectors of one run. tops and bottoms map a cycle to its peak and to its level after the fall;
+    extra adds full pulses as (rise, width) in seconds."""
+    period = 1 / frequency
+    edge = Q_EDGE * period
+    tops, bottoms = tops or {}, bottoms or {}
+
+    pulses = []
+    for cycle in range(LENGTH // multiple + 1):
+        rise = (OFFSET + cycle * multiple) * period
+        pulses.append((rise, rise + duty * multiple * period, tops.get(cycle, vdd), bottoms.get(cycle, 0.0)))
+    pulses += [(rise, rise + width, vdd, 0.0) for rise, width in extra]
+
+    corners = [(0.0, 0.0)]
+    for rise, fall, top, bottom in sorted(pulses):
+        corners += [(rise - edge / 2, corners[-1][1]), (rise + edge / 2, top),
+                    (fall - edge / 2, top), (fall + edge / 2, bottom)]
+    corners = [(time, level) for time, level in corners if time < LENGTH * period]
+
+    clock = [(0.0, 0.0)]
+    for cycle in range(LENGTH):
+        start = (0.25 + cycle) * period
+        clock += [(start, 0.0), (start + EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE, 0.0)]
+
+    # on a 0.1 fs grid, so that no two points print alike
+    time = np.unique(np.round(np.array([point for point, _ in corners + clock] + [LENGTH * period]) * 1e16) / 1e16)
+    q = np.interp(time, *zip(*corners))
+    clk = np.interp(time, *zip(*clock))
+    ones = np.ones_like(time)
+    return {"time": time, "v(clk)": clk, "v(q)": q,
+            "v(vdd)": vdd * ones, "v(vnb)": vfbb * ones, "v(vpb)": (vdd - vfbb) * ones,
+            "i(vdd)": -SUPPLY * (1 + 0.5 * clk / vdd), "i(vnb)": -BODY * ones, "i(vpb)": -BODY * ones}
+
+
+def write_raw(path, vectors, names=NAMES):
+    """An ascii raw file in ngspice's layout, with shorter numbers."""
+    lines = ["Title: * tspc_div2 case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(vectors['time'])}", "Variables:"]
+    for index, name in enumerate(names):
+        kind = "time" if name == "time" else "voltage" if name.startswith("v(") else "current"
+        lines.append(f"\t{index}\t{name}\t{kind}")
+    lines.append("Values:")
+    for point in range(len(vectors["time"])):
+        lines.append(f" {point}\t{vectors['time'][point]:.13e}")
+        lines += [f"\t{vectors[name][point]:.9g}" for name in names[1:]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    short = NAMES[:4]
+
+    # 3 GHz nominal run at 48.347 % duty
+    write_raw(CASES / "divide.raw", divider(3e9))
+
+    # final brackets of both modes, the low-power failing run by swing alone
+    write_raw(CASES / "nominal_pass.raw", divider(6.7578125e9), short)
+    write_raw(CASES / "nominal_fail.raw", divider(6.84375e9, multiple=4), short)
+    write_raw(CASES / "lowpower_pass.raw", divider(2.828125e9, vdd=0.8, vfbb=0.4), short)
+    write_raw(CASES / "lowpower_fail.raw",
+              divider(2.8734375e9, vdd=0.8, vfbb=0.4, tops={cycle: 0.7 for cycle in range(LENGTH)}), short)
+
+    # 16 rises, one peak at 1.07 V
+    write_raw(CASES / "swing_low.raw", divider(6.7578125e9, tops={FIRST + 9: 1.07}), short)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,379 @@
+#!/usr/bin/env python3
+# Body-current cross-check on small inputs in tests/cases/xcheck/body_current/
+
+import contextlib
+import io
+import math
+import shutil
+import sys
+import tempfile
+import unittest
+import unittest.mock
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/xcheck/body_current"
+FIXTURES = ROOT / "tests/fixtures/body_current"
+sys.path.insert(0, str(ROOT / "xcheck"))
+import body_current
+
+KIT = FIXTURES / "kit"
+LIMITS = CASES / "limits.toml"
+RUN = "spec/bias/tt_temp_125_vdd_0.8_vfbb_0.4"
+
+# the good case's currents by hand (A), as ngspice signs them
+HAND = {("low", "VNB"): -5.7965e-9, ("low", "VPB"): 11.5766e-9,
+        ("high", "VNB"): -13.8349e-9, ("high", "VPB"): 5.7278e-9}
+
+
+def check(signoff, netlist=None, kit=KIT, corner="tt"):
+    return body_current.check(Path(signoff), corner, Path(kit), LIMITS, netlist)
+
+
+class Run(unittest.TestCase):
+    """The whole check on a copy of the good run with one file replaced."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        shutil.copytree(FIXTURES / "good", self.folder / "good")
+        self.run = self.folder / "good" / RUN
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def replace(self, name, case):
+        shutil.copy(CASES / case, self.run / name)
+
+    def problems(self, **options):
+        return check(self.folder / "good", **options)[1]
+
+    def test_good(self):
+        lines, problems = check(FIXTURES / "good")
+        self.assertEqual(problems, [])
+        self.assertEqual(len(lines), 6)
+        self.assertIn("schematic netlist", lines[0])
+
+    def test_good_layout_netlist(self):
+        self.replace("cells.spice", "netlists/layout.spice")
+        shutil.copy(CASES / "values/layout.csv", self.folder / "good/spec/values.csv")
+        lines, problems = check(self.folder / "good")
+        self.assertEqual(problems, [])
+        self.assertIn("layout netlist", lines[0])
+
+    def test_netlist_argument(self):
+        for name in ("layout", "nested"):
+            with self.subTest(name=name):
+                self.assertEqual(check(FIXTURES / "good", CASES / f"netlists/{name}.spice")[1], [])
+
+    def test_each_pin_sign(self):
+        for name in ("ivnb_sign", "ivpb_sign"):
+            with self.subTest(name=name):
+                self.replace("bias_low.raw", f"raw/{name}.raw")
+                problems = self.problems()
+                self.assertEqual(len(problems), 1)
+                self.assertIn("not of one sign", problems[0])
+
+    def test_factor_two(self):
+        for name in ("ivnb_double", "ivpb_half"):
+            with self.subTest(name=name):
+                self.replace("bias_low.raw", f"raw/{name}.raw")
+                problems = self.problems()
+                self.assertEqual(len(problems), 1)
+                self.assertIn("% apart", problems[0])
+
+    def test_swapped_pins(self):
+        for name in ("swapped_pins", "swapped_magnitudes"):
+            with self.subTest(name=name):
+                self.replace("bias_low.raw", f"raw/{name}.raw")
+                self.assertEqual(len(self.problems()), 2)
+
+    def test_swapped_clock_levels(self):
+        shutil.copy(FIXTURES / "good" / RUN / "bias_low.raw", self.run / "bias_high.raw")
+        shutil.copy(FIXTURES / "good" / RUN / "bias_high.raw", self.run / "bias_low.raw")
+        with self.assertRaisesRegex(body_current.Failure, "v\\(clk\\)"):
+            self.problems()
+
+    def test_bad_raw_fails(self):
+        cases = {"nan_current": "not finite: i\\(vpb\\)", "nan_node": "not finite: v\\(xdut.m\\)",
+                 "garbled_value": "cannot read the value", "garbled_variable": "cannot read the variable",
+                 "truncated": "18 values", "no_ivnb": "no i\\(vnb\\)", "no_node": "no v\\(xdut.m\\)",
+                 "nominal": "v\\(vnb\\) is 0.0000 V", "transient": "not one real operating point"}
+        for name, message in cases.items():
+            with self.subTest(name=name):
+                self.replace("bias_low.raw", f"raw/{name}.raw")
+                with self.assertRaisesRegex(body_current.Failure, message):
+                    self.problems()
+
+    def test_missing_files_fail(self):
+        for name in ("bias_low.raw", "bias_high.raw", "run.sp", "run.log", "cells.spice"):
+            with self.subTest(name=name):
+                shutil.copytree(FIXTURES / "good", self.folder / name)
+                (self.folder / name / RUN / name).unlink()
+                with self.assertRaisesRegex(body_current.Failure, f"cannot read .*{name}"):
+                    check(self.folder / name)
+        (self.folder / "good/spec/values.csv").unlink()
+        with self.assertRaisesRegex(body_current.Failure, "cannot read .*values.csv"):
+            self.problems()
+
+    def test_wrong_corner_fails(self):
+        cases = {"ss": "section mos_ss, not mos_tt", "mismatch": "section mos_tt_mismatch, not mos_tt",
+                 "cold": "runs at 27 C", "two_cells": "2 instances"}
+        for name, message in cases.items():
+            with self.subTest(name=name):
+                self.replace("run.sp", f"decks/{name}.sp")
+                with self.assertRaisesRegex(body_current.Failure, message):
+                    self.problems()
+
+    def test_other_corner_name_fails(self):
+        with self.assertRaises(body_current.Failure):
+            check(FIXTURES / "good", corner="ss_hot")
+        with self.assertRaises(body_current.Failure):
+            check(FIXTURES / "good", corner="ff_hot")
+
+    def test_bad_log(self):
+        for name, message in (("missing", "does not print ivpb_na"), ("garbled", "not a number"), ("twice", "twice")):
+            with self.subTest(name=name):
+                self.replace("run.log", f"logs/{name}.log")
+                with self.assertRaisesRegex(body_current.Failure, message):
+                    self.problems()
+        for name, text in (("negative", "not a finite positive magnitude"), ("nan", "not a finite positive magnitude"),
+                           ("double", "% apart")):
+            with self.subTest(name=name):
+                self.replace("run.log", f"logs/{name}.log")
+                problems = self.problems()
+                self.assertEqual(len(problems), 1)
+                self.assertIn(text, problems[0])
+
+    def test_bad_values(self):
+        values = self.folder / "good/spec/values.csv"
+        cases = {"garbled": "not a number", "na": "in nA, not uA", "other_netlist": "extracted netlist",
+                 "missing_row": "0 values", "other_corner": "0 values"}
+        for name, message in cases.items():
+            with self.subTest(name=name):
+                shutil.copy(CASES / f"values/{name}.csv", values)
+                with self.assertRaisesRegex(body_current.Failure, message):
+                    self.problems()
+        for name, message in (("nan", "not a finite"), ("negative", "not a finite"), ("double", "100.07 % apart")):
+            with self.subTest(name=name):
+                shutil.copy(CASES / f"values/{name}.csv", values)
+                problems = self.problems()
+                self.assertEqual(len(problems), 1)
+                self.assertIn(message, problems[0])
+
+    def test_missing_kit(self):
+        with self.assertRaisesRegex(body_current.Failure, "does not exist"):
+            check(FIXTURES / "good", kit=FIXTURES / "nokit")
+
+    def test_main_exit_status(self):
+        for kit, status in ((KIT, 0), (FIXTURES / "nokit", 1)):
+            with self.subTest(kit=kit.name):
+                arguments = ["body_current.py", "--signoff", str(FIXTURES / "good"), "--kit", str(kit),
+                             "--limits", str(LIMITS)]
+                output = io.StringIO()
+                with contextlib.redirect_stdout(output), unittest.mock.patch.object(sys, "argv", arguments):
+                    self.assertEqual(body_current.main(), status)
+                self.assertTrue(output.getvalue().endswith(f"{1 - status} passed, {status} failed\n"))
+
+
+class OpenBodyTie(unittest.TestCase):
+    """open_body_tie_bias: the p-well taps cut from VNB, so no current leaves VNB."""
+
+    def test_extracted_fault_fails(self):
+        lines, problems = check(FIXTURES / "open_tie")
+        self.assertEqual(sum("has its body on xdut.w_120_40#, not on VNB" in problem for problem in problems), 2)
+        self.assertEqual(sum("I(VNB)" in problem and "not of one sign" in problem for problem in problems), 2)
+        self.assertTrue(any(problem.startswith("ivnb_na in run.log is 0.0") for problem in problems))
+
+    def test_zero_current_fails_alone(self):
+        # Extraction could still name the cut well VNB, and then only the currents show the fault.
+        problems = check(FIXTURES / "open_tie", CASES / "netlists/layout.spice")[1]
+        self.assertEqual(len(problems), 5)
+        self.assertEqual(sum(problem.startswith("I(VNB)") for problem in problems), 2)
+        self.assertEqual(sum(problem.startswith(("ivnb_na", "ibias_ua")) for problem in problems), 3)
+
+    def test_near_zero_current_fails(self):
+        found = dict(HAND)
+        found["low", "VNB"] = found["high", "VNB"] = -4e-13
+        self.assertEqual(len(body_current.compare(HAND, found)), 2)
+
+
+class Compare(unittest.TestCase):
+    def test_agree(self):
+        self.assertEqual(body_current.compare(HAND, dict(HAND)), [])
+
+    def test_tolerance_each_side(self):
+        for key in HAND:
+            for factor, count in ((1.00499, 0), (0.99501, 0), (1.00501, 1), (0.99499, 1)):
+                found = dict(HAND)
+                found[key] = HAND[key] * factor
+                with self.subTest(key=key, factor=factor):
+                    self.assertEqual(len(body_current.compare(HAND, found)), count)
+
+    def test_factor_two(self):
+        for key in HAND:
+            for factor in (2.0, 0.5):
+                with self.subTest(key=key, factor=factor):
+                    self.assertEqual(len(body_current.compare(HAND, {**HAND, key: HAND[key] * factor})), 1)
+
+    def test_sign_each_pin(self):
+        for key in HAND:
+            with self.subTest(key=key):
+                problems = body_current.compare(HAND, {**HAND, key: -HAND[key]})
+                self.assertEqual(len(problems), 1)
+                self.assertIn("not of one sign", problems[0])
+
+    def test_swapped_pins(self):
+        for level in ("low", "high"):
+            found = dict(HAND)
+            found[level, "VNB"], found[level, "VPB"] = HAND[level, "VPB"], HAND[level, "VNB"]
+            with self.subTest(level=level):
+                self.assertEqual(len(body_current.compare(HAND, found)), 2)
+            found[level, "VNB"], found[level, "VPB"] = -HAND[level, "VPB"], -HAND[level, "VNB"]
+            with self.subTest(level=level, signs="kept"):
+                self.assertEqual(len(body_current.compare(HAND, found)), 2)
+
+    def test_not_finite(self):
+        for bad in (math.nan, math.inf, -math.inf):
+            for key in HAND:
+                with self.subTest(value=bad, key=key):
+                    self.assertEqual(len(body_current.compare(HAND, {**HAND, key: bad})), 1)
+                    self.assertEqual(len(body_current.compare({**HAND, key: bad}, HAND)), 1)
+
+    def test_missing_current(self):
+        found = dict(HAND)
+        del found["high", "VPB"]
+        self.assertEqual(len(body_current.compare(HAND, found)), 1)
+
+    def test_figures(self):
+        figures = body_current.magnitudes(HAND)
+        self.assertAlmostEqual(figures["ivnb_na"], 13.8349)
+        self.assertAlmostEqual(figures["ivpb_na"], 11.5766)
+        self.assertAlmostEqual(figures["ibias_ua"], 0.0195627)
+        for name in figures:
+            for factor, count in ((1.00499, 0), (1.00501, 1), (0.99499, 1), (-1.0, 1), (math.nan, 1)):
+                with self.subTest(name=name, factor=factor):
+                    found = {name: figures[name] * factor}
+                    self.assertEqual(len(body_current.compare_figures(figures, found, "run.log")), count)
+
+
+class Kit(unittest.TestCase):
+    CORNER = body_current.corner_parameters(KIT, "tt")
+
+    def junction_pair(self, device, model, kit=KIT):
+        """Forward current (A) of both junctions of a 1 um device at 0.4 V, and its parts."""
+        card = body_current.model_card(kit, model, self.CORNER)
+        name, parameters = body_current.KitDevice(kit, device).instance({"w": 1e-6, "l": 0.13e-6}, "test")
+        self.assertEqual(name, model)
+        sides, multiplier = body_current.geometry(card, parameters, "test")
+        junction = body_current.Junction(card, 125.0)
+        parts = [junction.current(lengths, 0.4) for lengths in sides.values()]
+        return multiplier * sum(part["ideal"] + part["srh"] for part in parts), parts
+
+    def test_single_devices_against_ngspice(self):
+        # One 1 um device in ngspice 45 with the kit at tt and 125 C, source and drain 0.4 V forward of the body.
+        # The hand figure is lower by the trap-assisted tunnelling that it leaves out.
+        for device, model, simulated, share in (("sg13_lv_nmos", "sg13g2_lv_nmos_psp", 6.419696862e-9, 0.00017),
+                                                ("sg13_lv_pmos", "sg13g2_lv_pmos_psp", 8.5138730478e-9, 0.00078)):
+            with self.subTest(device=device):
+                hand, _ = self.junction_pair(device, model)
+                self.assertAlmostEqual(1 - hand / simulated, share, delta=0.00003)
+
+    def test_pmos_current_is_mostly_srh(self):
+        _, parts = self.junction_pair("sg13_lv_pmos", "sg13g2_lv_pmos_psp")
+        self.assertAlmostEqual(parts[0]["srh"] / (parts[0]["ideal"] + parts[0]["srh"]), 0.765, places=3)
+
+    def test_geometry_of_the_wrapper(self):
+        card = body_current.model_card(KIT, "sg13g2_lv_nmos_psp", self.CORNER)
+        wrapper = body_current.KitDevice(KIT, "sg13_lv_nmos")
+        for given, source, drain in (({"w": 1e-6, "l": 0.13e-6, "ng": 2}, (0.34e-12 / 2, 3.36e-6 / 2 - 0.52e-6),
+                                      (0.19e-12 / 2, 1.76e-6 / 2 - 0.52e-6)),
+                                     ({"w": 1e-6, "l": 0.13e-6, "ng": 2, "as": 0.34e-12, "ad": 0.19e-12,
+                                       "ps": 3.36e-6, "pd": 1.76e-6}, (0.34e-12 / 2, 3.36e-6 / 2 - 0.52e-6),
+                                      (0.19e-12 / 2, 1.76e-6 / 2 - 0.52e-6))):
+            with self.subTest(given=given):
+                sides, multiplier = body_current.geometry(card, wrapper.instance(given, "test")[1], "test")
+                self.assertEqual(multiplier, 2)
+                for found, expected in ((sides["s"], source), (sides["d"], drain)):
+                    for value, reference in zip(found, expected + (0.52e-6,)):
+                        self.assertAlmostEqual(value / reference, 1.0, places=9)
+
+    def test_continuous_at_vmax(self):
+        card = body_current.model_card(KIT, "sg13g2_lv_nmos_psp", self.CORNER)
+        junction = body_current.Junction(card, 125.0)
+        lengths = (0.34e-12, 1.66e-6, 1.02e-6)
+        vmax = junction.thermal * math.log(junction.imax / (junction.terms["bot"]["saturation"] * lengths[0]) + 1)
+        below, above = (junction.current(lengths, vmax + step)["ideal"] for step in (-1e-9, 1e-9))
+        self.assertAlmostEqual(above / below, 1.0, places=6)
+
+    def test_corner_section(self):
+        self.assertEqual(body_current.corner_parameters(KIT, "ss")["sg13g2_lv_pmos_cjorgat"], 1.08)
+        with self.assertRaises(body_current.Failure):
+            body_current.corner_parameters(KIT, "ff")
+
+    def test_missing_parameter(self):
+        with self.assertRaisesRegex(body_current.Failure, "has no csrhgat"):
+            body_current.model_card(FIXTURES / "kit_missing", "sg13g2_lv_pmos_psp", self.CORNER)
+
+    def test_express_model_fails(self):
+        with self.assertRaisesRegex(body_current.Failure, "swjunexp"):
+            body_current.model_card(FIXTURES / "kit_express", "sg13g2_lv_nmos_psp", self.CORNER)
+
+    def test_missing_model(self):
+        with self.assertRaises(body_current.Failure):
+            body_current.model_card(KIT, "sg13g2_lv_nmos_psp_rf", self.CORNER)
+
+    def test_missing_kit(self):
+        for call in (lambda: body_current.corner_parameters(FIXTURES / "nokit", "tt"),
+                     lambda: body_current.model_card(FIXTURES / "nokit", "sg13g2_lv_nmos_psp", self.CORNER),
+                     lambda: body_current.KitDevice(FIXTURES / "nokit", "sg13_lv_nmos")):
+            with self.assertRaises(body_current.Failure):
+                call()
+
+    def test_unknown_instance_parameter(self):
+        with self.assertRaisesRegex(body_current.Failure, "no parameter sa"):
+            body_current.KitDevice(KIT, "sg13_lv_nmos").instance({"sa": 1e-6}, "test")
+
+    def test_evaluate(self):
+        self.assertEqual(body_current.evaluate("as <= 1e-50", {"as": 0.0}, "test"), 1.0)
+        self.assertAlmostEqual(body_current.evaluate("'max(w/ng,wmin)*z2/2*ng'",
+                                                     {"w": 1e-6, "ng": 2, "wmin": 0.15e-6, "z2": 0.38e-6}, "test"),
+                               0.19e-12)
+        for text in ("w*", "unknown*2", "__import__('os')", "w.real", "1/0"):
+            with self.subTest(text=text), self.assertRaises(body_current.Failure):
+                body_current.evaluate(text, {"w": 1.0}, "test")
+
+
+class Netlists(unittest.TestCase):
+    def test_bad_netlists_fail(self):
+        cases = {"antenna": "D0 VNB Q dantenna", "pnp": "X3 is a pnpmpa", "garbled_width": "cannot read w",
+                 "negative_area": "ad of xdut.x1", "unknown_parameter": "no parameter sa",
+                 "other_cell": "no subcircuit tspc_div2", "unended": "no .ends", "missing_port": "ports CLK Q VDD VSS VNB,",
+                 "absent": "cannot read"}
+        for name, message in cases.items():
+            with self.subTest(name=name), self.assertRaisesRegex(body_current.Failure, message):
+                check(FIXTURES / "good", CASES / f"netlists/{name}.spice")
+
+    def test_body_on_the_other_pin(self):
+        problems = check(FIXTURES / "good", CASES / "netlists/wrong_pin.spice")[1]
+        self.assertIn("xdut.x0 has its body on vnb, not on VPB", problems)
+
+    def test_same_currents_from_every_view(self):
+        kit_run = FIXTURES / "good" / RUN
+        section, temperature, instance = body_current.deck(kit_run)
+        vectors = body_current.read_point(kit_run / "bias_low.raw")
+        currents = []
+        for netlist in (kit_run / "cells.spice", CASES / "netlists/layout.spice", CASES / "netlists/nested.spice"):
+            hand = body_current.Hand(KIT, "tt", temperature, netlist, instance)
+            currents.append(hand.currents(vectors, "test"))
+        for other in currents[1:]:
+            for pin in body_current.PINS:
+                for part in ("ideal", "srh"):
+                    self.assertAlmostEqual(other[pin][part] / currents[0][pin][part], 1.0, places=9)
+
+
+if __name__ == "__main__":
+    result = unittest.main(exit=False, verbosity=1).result
+    # a test with failing subtests is counted once
+    failed = len({getattr(test, "test_case", test).id() for test, _ in result.failures + result.errors})
+    print(f"body-current-tests: {result.testsRun - failed} passed, {failed} failed")
+    sys.exit(1 if failed else 0)

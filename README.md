@@ -3,9 +3,10 @@
 Hantile is a library of layout primitives for the IHP SG13G2 process, written as
 Magic Tcl procedures, and the analog blocks built from them. Every cell has a
 hand-written schematic, a layout script and a small test layout. The first block
-will be a true single-phase clock (TSPC) divide-by-2 whose body terminals are
+is a true single-phase clock (TSPC) divide-by-2, `tspc_div2`, whose body terminals are
 pins, so that it runs nominally at 1.2 V and in a low-power mode at 0.8 V with
-0.4 V of forward body bias. The second is a switched-capacitor low-pass filter
+0.4 V of forward body bias. It has a schematic and every bench so far, and its
+layout comes next; `doc/tspc_div2.rst` describes its circuit, sizing and results. The second is a switched-capacitor low-pass filter
 clocked by the divider. The NMOS devices of the divider sit in an isolated
 p-well over nBuLay, drawn by the isolated-well primitive.
 
@@ -28,15 +29,19 @@ list in `signoff/pending`, which CI prints.
 Rows under `plan:` in `signoff/pending` stand for parts that are not built
 yet. `make check-pending` (`tools/pending.tcl`) fails while such a row names
 something that exists, so a row is removed in the same commit as its part.
-The table above `proc built` in that script says what shows each kind of row
-built, and a row of any other kind fails.
+A `plan:miss:` row stands for a stretch row that the last signoff run did not
+meet, and it must go once every value of that row in
+`build/signoff/hantile/spec/values.csv` is within its limits. The check needs
+that run, so `make test` runs it after signoff. The table above `proc built`
+in that script says what shows each kind of row built, and a row of any other
+kind fails.
 
 ## Use
 
     make          # checks the tools, builds every layout, runs signoff and the cross-checks, writes build/datasheet/
     make test     # builds from source, runs the tests and own checks, the whole signoff run, then the cross-checks
 
-`make gds` writes `build/gds/CELL.gds` for every folder under `cells/`, one
+`make gds` writes `build/gds/CELL.gds` for every folder under `cells/` that holds a layout script, one
 Magic run per cell, so `make -j` builds them side by side. `make test` builds
 them with the caller's `-j`, or one job a core when none is given. Nothing
 under `build/` is committed. Other targets:
@@ -44,8 +49,9 @@ under `build/` is committed. Other targets:
 | target | does |
 |---|---|
 | `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells`; `doc/checks.rst` says what it judges and what it does not |
-| `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, and the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients |
-| `make datasheet` | renews the committed `doc/datasheet/primitives.md` from the last signoff run and the cross-checks (a plain `make` writes the page to `build/datasheet/` only) |
+| `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients, and for the divider the 3 GHz power integrated from the raw file, duty from the crossing times, the bench's rule on both ends of every fmax bracket, and the body currents at 125 C against a hand calculation from the kit's junction parameters |
+| `make schematics` | renews the committed schematic of every cell that has a `netlist.tcl` generator from its `sizing.tcl` (`make netlists` writes them to `build/netlist/`, which signoff compares with the committed files) |
+| `make datasheet` | renews the committed `doc/datasheet/primitives.md` and `doc/datasheet/tspc_div2.md` from the last signoff run and the cross-checks (a plain `make` writes the pages to `build/datasheet/` only) |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
 | `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
@@ -90,7 +96,7 @@ and extraction.
 ## Adding a cell
 
 A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script) and
-`CELL.spice` (its hand-written schematic). `make gds` picks up every folder,
+`CELL.spice` (its hand-written schematic). `make gds` picks up every folder that holds its `CELL.tcl`,
 but two lists name the cell by hand. `checks/rings.cells` needs a line
 `CELL COUNT`, where COUNT is the number of isolated p-wells that the cell is
 designed to hold (0 for none). Without it `make check-rings` fails and prints
@@ -105,11 +111,11 @@ declare what it wrongly holds.
 | folder | contents |
 |---|---|
 | `hantile/` | the primitive library; rule values in `hantile/rules.tcl` |
-| `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script) |
-| `benches/` | ngspice decks of the stretch rows |
+| `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script); a block also has its device sizes and the generator that writes its schematic from them (`cells/tspc_div2/sizing.tcl`, `cells/tspc_div2/netlist.tcl`) |
+| `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge and mode benches |
 | `checks/` | own geometric checks (KLayout Python) |
 | `xcheck/` | cross-checks (Python with numpy) |
-| `char/` | datasheet generator |
+| `char/` | datasheet generator and the schematic probes of the design review |
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
 | `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output) |
 | `doc/` | design notes, `design_review.rst`, the CI budget |

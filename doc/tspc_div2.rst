@@ -224,7 +224,7 @@ at ff_hot and fmax at ss_cold, both modes.
 Results on the schematic
 ------------------------
 
-Run: ``signoff run signoff/hantile.toml`` on the committed sizing,
+Run: ``signoff run signoff/hantile.toml`` at commit 2be6720,
 2026-12-25, 62 s on 8 cores, verdict OPEN. Searches run at tt, ss_cold and
 ff_hot only (design review finding 14). The datasheet,
 ``doc/datasheet/tspc_div2.md``, gives every corner and names its commit.

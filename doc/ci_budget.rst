@@ -183,3 +183,89 @@ cross-checks.
 DRC took 7 s for 31 cells against 14 s for 24 in the run before. We have
 not looked into why. The run stays far inside the 60 minutes that CI has on
 two cores.
+
+The divider on its schematic
+----------------------------
+
+Run: ``bash .ci/run`` in a fresh clone of main at commit cbeecd5, with a
+read-only copy of the shared folder beside it and an empty environment
+apart from PATH, PDK_ROOT and PYTHON_EXE, 2026-12-25, with the whole run
+held to two cores of the session's machine (``taskset -c 0,1``), so
+``make`` took ``-j2``. tspc_div2 has no layout yet, so its rows ran on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - layouts, procedure tests, check tests, bench tests, own checks
+     - about 40 s
+     - 930 test cases and check results in all
+   * - signoff lvs, pex
+     - 10 s each
+     - 31 cells
+   * - signoff drc
+     - 17 s
+     - 31 cells
+   * - signoff spec
+     - 210 s
+     - the primitive benches and every divider row
+   * - signoff faults
+     - 19 s
+     - both shrink faults, each rerunning its row at seven corners
+   * - whole ``make test``
+     - 286 s
+     -
+   * - whole ``.ci/run``
+     - 287 s
+     - packages were already present
+
+The divider's runs, counted from the run folders and timed one bench at a
+time with ``signoff sim signoff/hantile.toml BENCH --schematic -j 1`` on one
+core while other jobs shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time on one core
+     - Per run
+   * - divide (3 GHz, 0.5 and 2 GHz low-power, 100 MHz sine, 20 samples)
+     - 55
+     - 147 s
+     - 2.7 s
+   * - fmin (14 searches, 2 to 9 runs each)
+     - 42
+     - 95 s
+     - 2.3 s
+   * - fmax (6 searches of 9 runs)
+     - 54
+     - 117 s
+     - 2.2 s
+   * - edge (6 searches that stop at their top)
+     - 12
+     - 29 s
+     - 2.4 s
+   * - mode
+     - 3
+     - 22 s
+     - 7.3 s
+   * - bias (two operating points a run)
+     - 7
+     - 4 s
+     - 0.5 s
+   * - all divider benches
+     - 173
+     - 414 s
+     - 2.4 s
+
+A schematic run takes about 2.4 s of one core, above the 1.4 to 1.8 s of
+the architecture's probe because the cell now holds both buffers and runs
+41 input cycles. An extracted run is expected to take up to ten times as
+long, which at 173 runs would be about 70 minutes of one core, or 35 on
+two, before the fault copies. The first extracted layout is measured
+before the search step counts and the CI corners are fixed
+(``plan:budget:extracted``).

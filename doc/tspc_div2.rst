@@ -225,7 +225,7 @@ Results on the schematic
 ------------------------
 
 Run: ``signoff run signoff/hantile.toml`` at commit 2be6720,
-2026-12-25, 62 s on 8 cores, verdict OPEN. Searches run at tt, ss_cold and
+2026-12-25, verdict OPEN. Searches run at tt, ss_cold and
 ff_hot only (design review finding 14). The datasheet,
 ``doc/datasheet/tspc_div2.md``, gives every corner and names its commit.
 
@@ -301,9 +301,38 @@ ff_hot only (design review finding 14). The datasheet,
 lowpower_2ghz misses at ss_cold, where the low-power fmax is 1.51 GHz.
 The Hantile architecture, section Budgets, records that only the two
 fastest probe sizings passed 2 GHz at every corner, and that the best probe
-sizing drew 247 uW at 3 GHz once the input buffer was added. We keep the
-power margin for the layout's wiring instead, and this stretch row stays
-open (``plan:miss:lowpower_2ghz``).
+sizing drew 247 uW at 3 GHz once the input buffer was added. Four changes
+to the committed sizing were tried in the same way as the sizing steps
+(low-power fmax at ss_cold, power at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - fmax (GHz)
+     - power (uW)
+     - other rows
+   * - s2_evaluate_n and s2_clock_n at 1.5 um, s3_clock_n and
+       s3_pulldown_n at 0.9 um
+     - 1.65
+     - 170.5
+     - duty 46.7 to 47.8 %
+   * - clk_inv2 at 2.0 / 1.0 um
+     - 1.51
+     - 168.3
+     -
+   * - s3_pullup_p at 2.0 um
+     - 1.38
+     - 162.7
+     - duty up to 53.9 %
+   * - s3_pullup_p at 0.18 um, s1_clock_p at 0.3 um
+     - 1.51
+     - 158.3
+     - duty 55.4 % at ss_hot, outside the row
+
+None reaches 2 GHz, and the best costs 12 uW of the margin that the
+layout's wiring needs, so the committed sizing stays and this stretch row
+stays open (``plan:miss:lowpower_2ghz``).
 
 The cross-checks on the same run agree with signoff: power integrated from
 the raw file 0.034 % from the bench's figure, duty from the crossing times

@@ -57,6 +57,27 @@ miss_limits() {
     put "$1/signoff/hantile.limits.toml" <<'T'
 kind = "analog"
 
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss_hot"
+
+[[corner]]
+name = "ss_cold"
+
+[[corner]]
+name = "ff_hot"
+
+[[corner]]
+name = "ff_cold"
+
+[[corner]]
+name = "sf"
+
+[[corner]]
+name = "fs"
+
 [[spec]]
 name = "nominal_3ghz"
 figure = "divide.divides"
@@ -79,6 +100,7 @@ min = 45
 max = 55
 unit = "%"
 stretch = true
+corners = ["tt", "ss_hot", "ss_cold"]
 
 [[spec]]
 name = "lpf_droop"
@@ -87,6 +109,7 @@ cell = "sc_lpf"
 max = 1
 unit = "mV"
 stretch = true
+corners = ["tt", "ss_hot", "ss_cold"]
 
 [[spec]]
 name = "edge_nominal"
@@ -94,6 +117,7 @@ figure = "edge.edge_ns"
 cell = "tspc_div2"
 unit = "ns"
 stretch = true
+corners = ["tt", "ss_hot", "ss_cold"]
 T
 }
 miss() { base_toml "$1"; miss_limits "$1"; }
@@ -453,7 +477,7 @@ c=miss_max_only_past; miss $c; row $c 'plan:miss:lpf_droop   droops too far at s
 corners lpf_droop mV 1e-05 1.00001 -0.5 | values $c
 
 c=miss_quoted; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
-{ corners duty_2ghz % 50.2; echo 'duty_2ghz,"tt fin=1e9,2e9 label=""a""",49.9,%,schematic'; } | values $c
+{ corners duty_2ghz % 50.2 50.1 50.3; echo 'duty_2ghz,"tt fin=1e9,2e9 label=""a""",49.9,%,schematic'; } | values $c
 
 c=miss_not_measured; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
 corners duty_2ghz % 50.1 49.7 51.2 | values $c
@@ -463,6 +487,25 @@ corners edge_nominal ns 12.5 20.0 8.75 | values $c
 
 c=miss_no_bounds_open; miss $c; row $c 'plan:miss:edge_nominal   no figure, as the search tops out'
 corners duty_2ghz % 50.1 49.7 51.2 | values $c
+
+c=miss_partial; miss $c; row $c 'plan:miss:duty_2ghz   outside 45 to 55 % at a corner'
+corners duty_2ghz % 50.2 49.7 | values $c
+
+c=miss_partial_no_bounds; miss $c; row $c 'plan:miss:edge_nominal   no figure, as the search tops out'
+corners edge_nominal ns 12.5 20.0 | values $c
+
+c=miss_no_corners; base_toml $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
+put $c/signoff/hantile.limits.toml <<'T'
+kind = "analog"
+
+[[spec]]
+name = "lowpower_2ghz"
+figure = "divide.divides"
+cell = "tspc_div2"
+min = 1
+stretch = true
+T
+corners lowpower_2ghz '' 1.0 1.0 1.0 | values $c
 
 c=miss_no_run; miss $c; row $c 'plan:miss:lowpower_2ghz   fails at ss_cold on the schematic'
 

@@ -94,10 +94,13 @@ tree miss_past_max_first 0 {^pending: 1 passed, 0 failed$}
 tree miss_past_max_last 0 {^pending: 1 passed, 0 failed$}
 tree miss_max_only_met 1 {plan:miss:lpf_droop is built \(the last signoff run met it, 3 values from -0\.5 to 0\.99999 within max 1\)}
 tree miss_max_only_past 0 {^pending: 1 passed, 0 failed$}
-tree miss_quoted 1 {plan:miss:duty_2ghz is built \(the last signoff run met it, 2 values from 49\.9 to 50\.2 within}
+tree miss_quoted 1 {plan:miss:duty_2ghz is built \(the last signoff run met it, 4 values from 49\.9 to 50\.3 within}
 tree miss_not_measured 0 {^pending: 1 passed, 0 failed$}
 tree miss_no_bounds_values 1 {plan:miss:edge_nominal is built \(the last signoff run measured it, 3 values from 8\.75 to 20\.0, and it has no min or max\)}
 tree miss_no_bounds_open 0 {^pending: 1 passed, 0 failed$}
+tree miss_partial 0 {^pending: 1 passed, 0 failed$}
+tree miss_partial_no_bounds 0 {^pending: 1 passed, 0 failed$}
+tree miss_no_corners 1 {plan:miss:lowpower_2ghz cannot be judged: the \[\[spec\]\] row lowpower_2ghz runs at no corner: the configuration has no \[\[corner\]\]}
 tree miss_no_run 1 "plan:miss:lowpower_2ghz cannot be judged: cannot read $run \\(no such file or directory\\), so signoff run signoff/hantile.toml must come first"
 tree miss_unreadable_run 1 "plan:miss:lowpower_2ghz cannot be judged: cannot read $run \\(illegal operation on a directory\\), so signoff run"
 tree miss_header 1 "plan:miss:lowpower_2ghz cannot be judged: $run has the header \"row,where,value,unit\", not row,where,value,unit,netlist"

@@ -438,11 +438,12 @@ proc run_values {root name} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {![regexp $record $line - row - value]} {
+        if {![regexp $record $line - row where value]} {
             error "line $number of $path cannot be read: $line"
         }
         set row [unquote $row]
         set value [unquote $value]
+        set corner [lindex [split [unquote $where] " "] 0]
         if {$row ne $name} {
             continue
         }
@@ -450,9 +451,32 @@ proc run_values {root name} {
         if {$finite eq {} || ![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]} {
             error "line $number of $path gives $name the value \"$value\", which is no finite decimal number"
         }
-        lappend found [list $finite $value]
+        lappend found [list $finite $value $corner]
     }
     return $found
+}
+
+# the corners that a row runs at: its own list, or every [[corner]] of the configuration
+proc row_corners {tables row name} {
+    if {[dict exists $row corners]} {
+        lassign [dict get $row corners] type items
+        if {$type ne "array"} {
+            error "the \[\[spec\]\] row $name has corners that are no array"
+        }
+        set corners {}
+        foreach item $items {
+            if {[lindex $item 0] ne "string"} {
+                error "the \[\[spec\]\] row $name names a corner that is no string"
+            }
+            lappend corners [lindex $item 1]
+        }
+    } else {
+        set corners [entries $tables corner name]
+    }
+    if {![llength $corners]} {
+        error "the \[\[spec\]\] row $name runs at no corner: the configuration has no \[\[corner\]\]"
+    }
+    return $corners
 }
 
 proc unquote {field} {
@@ -503,6 +527,13 @@ proc met {root tables name} {
             return {}
         }
     }
+
+    # a corner whose run gave no value leaves the row open
+    foreach corner [row_corners $tables [lindex $rows 0] $name] {
+        if {[lsearch -exact -index 2 $values $corner] < 0} {
+            return {}
+        }
+    }
     if {[llength $values] == 1} {
         set spread "its one value [lindex $values 0 1]"
     } else {
@@ -527,8 +558,9 @@ proc met {root tables name} {
 #   fault      a [[fault]] entry named NAME
 #   stretch    the bench of the stretch [[spec]] row NAME, as for bench
 #   miss       values of the stretch [[spec]] row NAME in the last signoff
-#              run (build/signoff/hantile/spec/values.csv), every one within
-#              the row's min and max; a row that gave no value stays open
+#              run (build/signoff/hantile/spec/values.csv) at every corner
+#              that the row runs at, each within the row's min and max; a
+#              row that gave no value at some corner stays open
 #   primitive  proc hantile::NAME in hantile/*.tcl
 #   study      a make target NAME
 #   datasheet  a page doc/datasheet/NAME.md

@@ -1,5 +1,26 @@
 kind = "analog"
 
+[[corner]]
+name = "tt"
+
+[[corner]]
+name = "ss_hot"
+
+[[corner]]
+name = "ss_cold"
+
+[[corner]]
+name = "ff_hot"
+
+[[corner]]
+name = "ff_cold"
+
+[[corner]]
+name = "sf"
+
+[[corner]]
+name = "fs"
+
 [[spec]]
 name = "nominal_3ghz"
 figure = "divide.divides"
@@ -22,6 +43,7 @@ min = 45
 max = 55
 unit = "%"
 stretch = true
+corners = ["tt", "ss_hot", "ss_cold"]
 
 [[spec]]
 name = "lpf_droop"
@@ -30,6 +52,7 @@ cell = "sc_lpf"
 max = 1
 unit = "mV"
 stretch = true
+corners = ["tt", "ss_hot", "ss_cold"]
 
 [[spec]]
 name = "edge_nominal"
@@ -37,3 +60,4 @@ figure = "edge.edge_ns"
 cell = "tspc_div2"
 unit = "ns"
 stretch = true
+corners = ["tt", "ss_hot", "ss_cold"]

@@ -30,8 +30,8 @@ Rows under `plan:` in `signoff/pending` stand for parts that are not built
 yet. `make check-pending` (`tools/pending.tcl`) fails while such a row names
 something that exists, so a row is removed in the same commit as its part.
 A `plan:miss:` row stands for a stretch row that the last signoff run did not
-meet, and it must go once every value of that row in
-`build/signoff/hantile/spec/values.csv` is within its limits. The check needs
+meet, and it must go once that row has a value at every corner it runs at in
+`build/signoff/hantile/spec/values.csv`, each within its limits. The check needs
 that run, so `make test` runs it after signoff. The table above `proc built`
 in that script says what shows each kind of row built, and a row of any other
 kind fails.

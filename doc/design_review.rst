@@ -84,8 +84,9 @@ divider's own schematic.
      - Two fault entries, shrink_clocked_nmos_divides and
        shrink_clocked_nmos_duty; a miss is listed, never hidden by resizing.
      - The two [[fault]] entries, both caught on the schematic (faults
-       check of ``signoff run``): the shrunk device stops the division at
-       ss_hot and ss_cold and pulls duty to 41 % or below at every corner.
+       check of ``signoff run``). In ``signoff sim`` of the divide bench on
+       the patched schematic the shrunk device stops the division at ss_hot
+       and ss_cold and pulls duty to 41.3 % or below at every corner.
    * - 7
      - Widening the dynamic-node devices to fix duty makes the precharged
        node sag at ff and 125 C in low-power mode, and fmin fails.

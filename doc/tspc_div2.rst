@@ -151,9 +151,10 @@ at ff_hot and fmax at ss_cold, both modes.
    Every binding row held except fmin_lowpower, which was 50.5 MHz at
    ff_hot. Duty was 47.9 to 49.1 % over the corners and power 148.1 uW at
    tt. fmax at ss_cold was 5.38 GHz nominal and 1.56 GHz low-power.
-2. A probe at 30 MHz, ff_hot, low-power showed the failure. While CLK is
-   high and Q-bar is low, node x floats low and leaks up through
-   s1_clock_p to about 0.15 V. With 0.4 V of body bias that is enough for
+2. A transient probe at 30 MHz, ff_hot, low-power, on the first sizing
+   (a scratch ngspice deck with the inner nodes saved, not kept) showed the
+   failure. While CLK is high and Q-bar is low, node x floats low and
+   leaks up through s1_clock_p to about 0.15 V. With 0.4 V of body bias that is enough for
    s2_evaluate_n to pull y down to about 0.46 V, and Q-bar then floats near
    mid-supply while CLK is low, where s3_pullup_p leaks it up.
 3. Longer devices on the leaking paths, fmin_lowpower at ff_hot:
@@ -348,6 +349,7 @@ Faults
 shrink_clocked_nmos_divides and shrink_clocked_nmos_duty apply one patch
 (``tests/faults/shrink_clocked_nmos.patch``) that sets s2_clock_n to the
 kit's minimum width, 0.15 um, in ``sizing.tcl`` and renews the netlist
-with ``make schematics``. On the schematic the shrunk device stops the
-division at ss_hot and ss_cold and pulls duty to 41 % or below at every
-corner, so both entries catch.
+with ``make schematics``. In ``signoff sim`` of the divide bench on the
+patched schematic at all seven corners, the shrunk device stops the
+division at ss_hot and ss_cold and pulls duty to 41.3 % or below at every
+corner. The faults check of the sign-off run above catches both entries.

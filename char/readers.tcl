@@ -2,6 +2,7 @@
 
 package require csv
 package require json
+source [file join [file dirname [file dirname [file normalize [info script]]]] tools toml.tcl]
 
 proc fail {message} {
     puts stderr "datasheet: $message"
@@ -117,143 +118,49 @@ proc passing {path prefix lines} {
     return $found
 }
 
-# TOML, the part that signoff's configurations use: tables, arrays of tables, includes,
-# strings, numbers, booleans, arrays and inline tables. Numbers stay as written, less underscores.
-proc toml_uncomment {line} {
-    set quote {}
-    for {set index 0} {$index < [string length $line]} {incr index} {
-        set char [string index $line $index]
-        if {$quote ne ""} {
-            if {$char eq "\\" && $quote eq "\""} {
-                incr index
-            } elseif {$char eq $quote} {
-                set quote {}
+# TOML values of tools/toml.tcl without their types; numbers stay as written, less underscores
+proc toml_plain {item} {
+    lassign $item type value
+    switch -- $type {
+        array {
+            set plain {}
+            foreach element $value {
+                lappend plain [toml_plain $element]
             }
-        } elseif {$char eq "\"" || $char eq "'"} {
-            set quote $char
-        } elseif {$char eq "#"} {
-            return [string range $line 0 [expr {$index - 1}]]
+            return $plain
         }
-    }
-    return $line
-}
-
-# depth of open brackets and braces, outside strings
-proc toml_depth {text} {
-    set depth 0
-    set quote {}
-    for {set index 0} {$index < [string length $text]} {incr index} {
-        set char [string index $text $index]
-        if {$quote ne ""} {
-            if {$char eq "\\" && $quote eq "\""} {
-                incr index
-            } elseif {$char eq $quote} {
-                set quote {}
+        table {
+            set plain [dict create]
+            dict for {key element} $value {
+                dict set plain $key [toml_plain $element]
             }
-        } elseif {$char eq "\"" || $char eq "'"} {
-            set quote $char
-        } elseif {$char eq "\[" || $char eq "\{"} {
-            incr depth
-        } elseif {$char eq "\]" || $char eq "\}"} {
-            incr depth -1
+            return $plain
+        }
+        number {
+            return [string map {_ {}} $value]
+        }
+        default {
+            return $value
         }
     }
-    return $depth
-}
-
-# one value from the start of text: {value rest}
-proc toml_item {text} {
-    set text [string trimleft $text " \t\n"]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"(.*)$} $text - body rest]} {
-        return [list [subst -nocommands -novariables $body] $rest]
-    }
-    if {[regexp {^'([^']*)'(.*)$} $text - body rest]} {
-        return [list $body $rest]
-    }
-    if {[regexp {^(true|false)(.*)$} $text - word rest]} {
-        return [list $word $rest]
-    }
-    if {[regexp {^([-+]?[0-9][0-9_]*(?:\.[0-9][0-9_]*)?(?:[eE][-+]?[0-9][0-9_]*)?)(.*)$} $text - number rest]} {
-        return [list [string map {_ {}} $number] $rest]
-    }
-    set open [string index $text 0]
-    if {$open ne "\[" && $open ne "\{"} {
-        error "cannot read a value at \"[string range $text 0 30]\""
-    }
-    set close [expr {$open eq "\[" ? "\]" : "\}"}]
-    set items {}
-    set text [string range $text 1 end]
-    while 1 {
-        set text [string trimleft $text " \t\n"]
-        if {[string index $text 0] eq $close} {
-            break
-        }
-        if {$open eq "\{"} {
-            if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $text - key text]} {
-                error "cannot read a key at \"[string range $text 0 30]\""
-            }
-            if {[dict exists $items $key]} {
-                error "$key is given twice"
-            }
-            lassign [toml_item $text] item text
-            dict set items $key $item
-        } else {
-            lassign [toml_item $text] item text
-            lappend items $item
-        }
-        set text [string trimleft $text " \t\n"]
-        if {[string index $text 0] eq ","} {
-            set text [string range $text 1 end]
-        } elseif {[string index $text 0] ne $close} {
-            error "expected , or $close at \"[string range $text 0 30]\""
-        }
-    }
-    return [list $items [string range $text 1 end]]
 }
 
 # A configuration and the files that it includes, relative to root: a dict of table name to a
 # list of tables, one for a [name] table and one each for [[name]], with included tables first.
 # The top-level keys are the table "".
 proc read_config {path root} {
-    set own [dict create]
-    set lines [split [slurp $path] \n]
-    set table {}
-    set entry [dict create]
-    for {set number 1} {$number <= [llength $lines]} {incr number} {
-        set line [string trim [toml_uncomment [lindex $lines $number-1]]]
-        set start $number
-        while {[toml_depth $line] > 0 && $number < [llength $lines]} {
-            incr number
-            append line \n [string trim [toml_uncomment [lindex $lines $number-1]]]
-        }
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^\[\[([A-Za-z0-9_.-]+)\]\]$} $line - name] || [regexp {^\[([A-Za-z0-9_.-]+)\]$} $line - name]} {
-            dict lappend own $table $entry
-            if {![string match {\[\[*} $line] && [dict exists $own $name]} {
-                fail "$path line $start: \[$name\] is given twice"
-            }
-            set table $name
-            set entry [dict create]
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_-]+)\s*=(.*)$} $line - key text]} {
-            fail "$path line $start: cannot read \"$line\""
-        }
-        if {[catch {toml_item $text} parsed]} {
-            fail "$path line $start: $parsed"
-        }
-        lassign $parsed value rest
-        if {[string trim $rest] ne ""} {
-            fail "$path line $start: cannot read \"[string trim $rest]\" after the value of $key"
-        }
-        if {[dict exists $entry $key]} {
-            fail "$path line $start: $key is given twice"
-        }
-        dict set entry $key $value
+    if {[catch {toml::parse [slurp $path]} tables]} {
+        fail "cannot read $path, $tables"
     }
-    dict lappend own $table $entry
+    set own [dict create]
+    foreach table $tables {
+        lassign $table header kind values
+        set entry [dict create]
+        dict for {key item} $values {
+            dict set entry $key [toml_plain $item]
+        }
+        dict lappend own $header $entry
+    }
 
     set config [dict create]
     set top [lindex [dict get $own {}] 0]

@@ -49,6 +49,7 @@ schematics:
 
 test-tcl:
 	tclsh tests/test_hantile.tcl
+	tclsh tests/test_pins.tcl
 
 test-magic:
 	@mkdir -p build/test

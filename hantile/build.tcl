@@ -9,6 +9,7 @@ proc build_cell {root cell out} {
     if {![file exists $script]} {
         error "no layout script $script"
     }
+    set hantile::pintable::file [file join $root cells $cell $cell.pins]
     drc off
     crashbackups stop
     cellname create $cell

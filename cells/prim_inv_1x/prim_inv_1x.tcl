@@ -1,4 +1,4 @@
 # inverter, NMOS in the isolated p-well, PMOS in the ring's NWell
 set plan [hantile::isolated_column_plan [hantile::inverter_plan wn 1.0 wp 2.0 l 0.13]]
 set cell [hantile::draw $plan]
-hantile::pins $cell {IN in OUT out VDD vdd VSS vss VNB vnb VPB vpb}
+hantile::place_pins [dict get $cell terminals]

@@ -7,6 +7,4 @@ set device [hantile::draw $device]
 # P+ guard ring on the substrate, NBL.f clear of the nBuLay
 set substrate [hantile::guard_ring kind p box [dict get $well bbox]]
 
-set next [hantile::pins $device {D drain G gate S source}]
-set next [hantile::pins $well {VNB body VPB ring} $next]
-hantile::pins $substrate {VSS ring} $next
+hantile::place_pins [hantile::joined_terminals {} $device well_ $well substrate_ $substrate]

@@ -26,7 +26,4 @@ set p [hantile::draw $pmos]
 # P+ guard ring on the substrate, NBL.f clear of the nBuLay
 set substrate [hantile::guard_ring kind p box [dict get $well bbox]]
 
-set next [hantile::pins $n {ND drain NG gate NS source}]
-set next [hantile::pins $p {PD drain PG gate PS source} $next]
-set next [hantile::pins $well {VNB body VPB ring} $next]
-hantile::pins $substrate {VSS ring} $next
+hantile::place_pins [hantile::joined_terminals {} $n p_ $p well_ $well substrate_ $substrate]

@@ -1,3 +1,3 @@
 # filter MIM array: C1 one 4 um unit, C2 the eight around it, dummies outside
 set array [hantile::mim_array unit 4.0 rings 1]
-hantile::pins $array {C1 c1 C2 c2 BOT bottom DUM dummy}
+hantile::place_pins [dict get $array terminals]

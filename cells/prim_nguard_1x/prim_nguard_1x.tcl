@@ -2,5 +2,4 @@
 set device [hantile::mos_plan type nmos w 1.0 l 0.13 nf 1 taps bottom]
 set ring [hantile::guard_ring kind n box [hantile::box_um [dict get $device bbox]]]
 set device [hantile::draw $device]
-hantile::pins $device {D drain G gate S source B body}
-hantile::pins $ring {R ring} 5
+hantile::place_pins [hantile::joined_terminals {} $device ring_ $ring]

@@ -2,5 +2,4 @@
 set device [hantile::mos_plan type nmos w 2.0 l 0.13 nf 4 taps {bottom top}]
 set ring [hantile::guard_ring kind n box [hantile::box_um [dict get $device bbox]] space 0.80 width 0.60]
 set device [hantile::draw $device]
-hantile::pins $device {D drain G gate S source B body}
-hantile::pins $ring {R ring} 5
+hantile::place_pins [hantile::joined_terminals {} $device ring_ $ring]

@@ -7,5 +7,4 @@ set top [format %.3f [expr {$sourceLow - 0.25}]]
 set bottom [format %.3f [expr {$top - 0.30}]]
 set tap [hantile::tap_strip kind p box [list 0 $bottom 0.635 $top]]
 
-set next [hantile::pins $device {D drain G gate S source}]
-hantile::pins $tap {B tap} $next
+hantile::place_pins [hantile::joined_terminals {} $device tap_ $tap]

@@ -2,5 +2,4 @@
 set device [hantile::mos_plan type nmos w 2.0 l 0.13 nf 4 dummies 1]
 set ring [hantile::guard_ring kind p box [hantile::box_um [dict get $device bbox]] space 0.50 width 0.60]
 set device [hantile::draw $device]
-hantile::pins $device {D drain G gate S source}
-hantile::pins $ring {B ring} 4
+hantile::place_pins [hantile::joined_terminals {} $device ring_ $ring]

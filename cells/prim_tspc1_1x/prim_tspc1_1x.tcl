@@ -1,4 +1,4 @@
 # TSPC stage 1 in the isolated p-well
 set plan [hantile::isolated_column_plan [hantile::tspc_stage_plan stage 1 wn 1.0 wp 1.0 ln {0.13} lp {0.13}]]
 set cell [hantile::draw $plan]
-hantile::pins $cell {IN in CLK clk OUT out VDD vdd VSS vss VNB vnb VPB vpb}
+hantile::place_pins [dict get $cell terminals]

@@ -1,0 +1,4 @@
+* cellx: four ports
+.subckt cellx CLK Q VDD VSS
+XM1 Q CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+.ends

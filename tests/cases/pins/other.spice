@@ -1,0 +1,3 @@
+* no .subckt of cellx
+.subckt celly CLK Q VDD VSS
+.ends

@@ -1,0 +1,111 @@
+# Pin tables against the schematics, under plain tclsh
+
+package require tcltest 2
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases pins]
+lappend auto_path [file join $root hantile]
+package require hantile
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+# the error's first words, or ok
+proc outcome {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "HANTILE"} {
+            return "foreign error: $message"
+        }
+        return "error: $message"
+    }
+    return ok
+}
+
+# reading a table
+test read-good "a table reads in its own order" -body {
+    lmap row [hantile::read_pins [case good.pins]] {lindex $row 0}
+} -result {CLK Q VDD VSS}
+
+test read-fields "each row keeps terminal, direction and use" -body {
+    lindex [hantile::read_pins [case good.pins]] 0
+} -result {CLK clk input clock}
+
+foreach {name file pattern} {
+    garbled   garbled.pins   {*expected name terminal direction use*}
+    direction direction.pins {*direction "in"*}
+    use       use.pins       {*use "supply"*}
+    duplicate duplicate.pins {*listed twice*}
+    empty     empty.pins     {*lists no port*}
+    name      name.pins      {*not a port name*}
+    missing   nothing.pins   {*cannot be read*}
+} {
+    test read-$name "$file is refused" -body {
+        string match $pattern [outcome {hantile::read_pins [case $file]}]
+    } -result 1
+}
+
+# reading a schematic
+test subckt-good "ports of the named .subckt" -body {
+    hantile::subckt_ports [case good.spice] cellx
+} -result {CLK Q VDD VSS}
+
+test subckt-continued "a continuation line joins, parameters drop" -body {
+    hantile::subckt_ports [case continued.spice] cellx
+} -result {CLK Q VDD VSS}
+
+test subckt-other "another cell's .subckt is not taken" -body {
+    string match {*no .subckt cellx*} [outcome {hantile::subckt_ports [case other.spice] cellx}]
+} -result 1
+
+test subckt-missing "a missing schematic fails" -body {
+    string match {*cannot be read*} [outcome {hantile::subckt_ports [case nothing.spice] cellx}]
+} -result 1
+
+# table against schematic
+test match-good "equal lists agree" -body {
+    hantile::port_mismatch [hantile::read_pins [case good.pins]] [hantile::subckt_ports [case good.spice] cellx]
+} -result {}
+
+test match-swapped "two ports swapped disagree" -body {
+    expr {[hantile::port_mismatch [hantile::read_pins [case good.pins]] \
+        [hantile::subckt_ports [case swapped.spice] cellx]] ne ""}
+} -result 1
+
+test match-extra "one port more in the schematic disagrees" -body {
+    expr {[hantile::port_mismatch [hantile::read_pins [case good.pins]] \
+        [hantile::subckt_ports [case extra.spice] cellx]] ne ""}
+} -result 1
+
+test match-fewer "one port fewer in the schematic disagrees" -body {
+    set rows [hantile::read_pins [case good.pins]]
+    expr {[hantile::port_mismatch $rows {CLK Q VDD}] ne ""}
+} -result 1
+
+# placing, refused before anything is labelled
+test place-terminal "a port whose terminal the cell lacks fails" -body {
+    set terminals [dict create clk {metal1 0 0 1 1} q {metal1 0 0 1 1} vdd {metal1 0 0 1 1}]
+    string match {*port VSS names terminal "vss"*} [outcome {hantile::place_pins $terminals [case good.pins]}]
+} -result 1
+
+test place-none "no table and no cell being built fails" -body {
+    string match {*no pin table given*} [outcome {hantile::place_pins {}}]
+} -result 1
+
+# every cell of the project
+foreach dir [lsort [glob -directory [file join $root cells] -type d *]] {
+    set cell [file tail $dir]
+    if {![file exists [file join $dir $cell.tcl]]} {
+        continue
+    }
+    test cell-$cell "the pin table of $cell holds its .subckt line" -body {
+        set rows [hantile::read_pins [file join $dir $cell.pins]]
+        hantile::port_mismatch $rows [hantile::subckt_ports [file join $dir $cell.spice] $cell]
+    } -result {}
+}
+
+set failed $::tcltest::numTests(Failed)
+set passed $::tcltest::numTests(Passed)
+cleanupTests
+puts "pins: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

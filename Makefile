@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL    := /bin/bash
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-# a cell folder with a layout script; tspc_div2 has a schematic only so far
+# a cell folder with a layout script
 CELLS := $(foreach dir,$(wildcard cells/*),$(if $(wildcard $(dir)/$(notdir $(dir)).tcl),$(notdir $(dir))))
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
@@ -19,7 +19,7 @@ NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: all deps gds netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist check-pending probes xcheck datasheet signoff clean
+.PHONY: all deps gds check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist check-pending probes xcheck datasheet signoff clean
 .DELETE_ON_ERROR:
 
 all: deps gds netlists signoff xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
@@ -39,6 +39,9 @@ build/gds/%.gds: cells/$$*/$$*.tcl $(LIB)
 
 netlists: $(NETLISTS)
 
+# a block's layout also reads its sizing
+build/gds/tspc_div2.gds: cells/tspc_div2/sizing.tcl
+
 build/netlist/%.spice: cells/%/netlist.tcl cells/%/sizing.tcl
 	@mkdir -p build/netlist
 	tclsh $< $@
@@ -50,6 +53,10 @@ schematics:
 test-tcl:
 	tclsh tests/test_hantile.tcl
 	tclsh tests/test_pins.tcl
+	tclsh tests/test_narrow.tcl
+	tclsh tests/test_via.tcl
+	tclsh tests/test_columnrow.tcl
+	tclsh tests/test_route.tcl
 
 test-magic:
 	@mkdir -p build/test
@@ -76,8 +83,14 @@ xcheck:
 	@set -o pipefail; $(PYTHON_EXE) xcheck/edge_count.py | tee build/xcheck/edge_count.txt
 	@set -o pipefail; $(PYTHON_EXE) xcheck/body_current.py --kit $(KIT) | tee build/xcheck/body_current.txt
 
+# the body-current cross-check on a bias run of its own at tt, as the open-tie fault runs it
+check-body-current: gds
+	signoff sim signoff/hantile.toml bias --corner tt --out build/body_current -j 1
+	$(PYTHON_EXE) xcheck/body_current.py --kit $(KIT) --signoff build/body_current
+
 test-datasheet:
 	tclsh tests/test_datasheet.tcl
+	$(PYTHON_EXE) tests/test_layout_png.py
 
 test-probe:
 	tclsh tests/test_probe.tcl
@@ -117,7 +130,11 @@ build/datasheet/primitives.md: xcheck
 build/datasheet/tspc_div2.md: xcheck
 	tclsh char/datasheet.tcl build/signoff/hantile $@ build/xcheck tspc_div2
 
-datasheet: xcheck
+# renews the committed layout picture of the datasheet
+layout-png: build/gds/tspc_div2.gds
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) doc/datasheet/layout_png.py $< tspc_div2 doc/datasheet/tspc_div2_layout.png
+
+datasheet: xcheck layout-png
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/primitives.md build/xcheck
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/tspc_div2.md build/xcheck tspc_div2
 

@@ -1,8 +1,8 @@
 # Inverter and TSPC stage columns
 
 namespace eval hantile::column {
-    variable inverter [dict create wn 1.0 wp 2.0 l 0.13 nfn 1 nfp 1]
-    variable stage [dict create stage 1 wn 1.0 wp 1.0 ln 0.13 lp 0.13]
+    variable inverter [dict create wn 1.0 wp 2.0 l 0.13 nfn 1 nfp 1 ptop {}]
+    variable stage [dict create stage 1 wn 1.0 wp 1.0 ln 0.13 lp 0.13 ptop {}]
 
     # stage rows, from the output outwards
     variable stages {
@@ -17,13 +17,22 @@ proc hantile::column_space {} {
     return [length hantile::iso_well space [dict get $isowell::defaults space]]
 }
 
-# PMOS part flipped, P+ NW.c above the p-well
-proc hantile::stack {nplan pplan dx} {
+# PMOS part flipped, P+ NW.c above the p-well, or its Activ top at ptop
+# (um) so that columns of one row share their rails
+proc hantile::stack {nplan pplan dx {caller hantile::stack} {ptop {}}} {
     set space [column_space]
     set pplan [flip $pplan]
-    lassign [dict get $pplan info active] - pActiveLow
+    lassign [dict get $pplan info active] - pActiveLow - pActiveHigh
     lassign [dict get $nplan bbox] - - - nTop
     set lift [expr {$nTop + $space + [rule NW.c] - $pActiveLow}]
+    if {$ptop ne {}} {
+        set top [length $caller ptop $ptop]
+        set least [expr {$pActiveHigh + $lift}]
+        if {$top < $least} {
+            fail $caller ptop nmosi.c "= $ptop um puts the PMOS Activ within [um [expr {$space + [rule NW.c]}]] um of the NMOS part, below [um $least] um"
+        }
+        set lift [expr {$lift + $top - $least}]
+    }
     return [shift $pplan $dx $lift]
 }
 
@@ -50,7 +59,7 @@ proc hantile::inverter_plan {args} {
     }]
 
     set dx [expr {[lindex [dict get $n terminals gate] 1] - [lindex [dict get $pmos terminals gate] 1]}]
-    set pmos [stack $n $pmos $dx]
+    set pmos [stack $n $pmos $dx $caller [dict get $p ptop]]
 
     # gate and drain links
     lassign [dict get $n terminals gate] - gx1 gy1
@@ -90,7 +99,7 @@ proc hantile::tspc_stage_plan {args} {
     set shared [dict get $table shared]
     lassign [centre [lrange [dict get $n terminals $shared] 1 4]] nx
     lassign [centre [lrange [dict get $pmos terminals $shared] 1 4]] px
-    set pmos [stack $n $pmos [expr {$nx - $px}]]
+    set pmos [stack $n $pmos [expr {$nx - $px}] $caller [dict get $p ptop]]
 
     lassign [dict get $n terminals $shared] - - y1
     lassign [dict get $pmos terminals $shared] - - - - y2

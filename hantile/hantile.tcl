@@ -5,7 +5,7 @@ namespace eval hantile {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules util pins tap mos row isowell guard column mim switch} {
+foreach part {rules util pins tap mos row isowell guard column columnrow route mim switch via} {
     source [file join $hantile::home $part.tcl]
 }
 unset part

@@ -12,6 +12,53 @@ namespace eval hantile::mos {
     ]
 }
 
+# Contact to gate, on a side where the diffusion is wider than the channel.
+# The widened Activ stops Gat.d short of the gate and holds the contact
+# Cnt.c inside, which is more than Cnt.f.
+proc hantile::contact_to_gate {stepped} {
+    if {!$stepped} {
+        return [rule Cnt.f]
+    }
+    return [expr {max([rule Cnt.f], [rule Gat.d] + [rule Cnt.c])}]
+}
+
+# Activ under gates of channel widths and diffusions of heights, all from
+# y = 0. A diffusion taller than a gate's channel steps down Gat.d from it.
+proc hantile::activ_boxes {edges widths heights right} {
+    set clear [rule Gat.d]
+    set count [llength $edges]
+    set runs {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set height [lindex $heights $k]
+        set x1 0
+        if {$k > 0} {
+            set x1 [expr {[lindex $edges $k-1 1] + ($height > [lindex $widths $k-1] ? $clear : 0)}]
+        }
+        set x2 $right
+        if {$k < $count} {
+            set x2 [expr {[lindex $edges $k 0] - ($height > [lindex $widths $k] ? $clear : 0)}]
+        }
+        lappend runs [list $x1 $x2 $height]
+        if {$k < $count} {
+            set width [lindex $widths $k]
+            set next [expr {[lindex $edges $k 1] + ([lindex $heights $k+1] > $width ? $clear : 0)}]
+            lappend runs [list $x2 $next $width]
+        }
+    }
+
+    # runs of one height joined
+    set boxes {}
+    foreach run $runs {
+        lassign $run x1 x2 height
+        if {[llength $boxes] && [lindex $boxes end 3] == $height} {
+            lset boxes end 2 $x2
+        } else {
+            lappend boxes [list $x1 0 $x2 $height]
+        }
+    }
+    return $boxes
+}
+
 proc hantile::mos_plan {args} {
     set caller hantile::mos_array
     set p [params $caller $mos::defaults $args]
@@ -19,7 +66,8 @@ proc hantile::mos_plan {args} {
     # parameters
     set type [device_type $caller [dict get $p type]]
     set l [gate_length $caller l [dict get $p l]]
-    set w [contacted_width $caller w [dict get $p w]]
+    set w [device_width $caller w [dict get $p w]]
+    set height [expr {max($w, [tap_width])}]
     set nf [count $caller nf [dict get $p nf]]
     set dummies [dict get $p dummies]
     if {$dummies ni {0 1}} {
@@ -35,7 +83,7 @@ proc hantile::mos_plan {args} {
     # pitches
     set cut [rule Cnt.a]
     set enclosure [rule Cnt.c]
-    set toGate [rule Cnt.f]
+    set toGate [contact_to_gate [expr {$height > $w}]]
     set between [expr {$cut + 2 * $toGate}]
     set ends [expr {$enclosure + $cut + $toGate}]
     set half [expr {[via_landing] / 2}]
@@ -43,8 +91,8 @@ proc hantile::mos_plan {args} {
     set gates [expr {$nf + 2 * $dummies}]
 
     # rows above and below the channel
-    set metalTop [expr {$w - $enclosure + $endcap}]
-    set stripLow [expr {$w - $metalTop}]
+    set metalTop [expr {$height - $enclosure + $endcap}]
+    set stripLow [expr {$height - $metalTop}]
     set gateMetalLow [expr {$metalTop + [rule M1.b]}]
     set gateCutLow [expr {$gateMetalLow + $endcap}]
     set gateCutHigh [expr {$gateCutLow + $cut}]
@@ -61,7 +109,7 @@ proc hantile::mos_plan {args} {
     # The source bar of a narrow device is dropped, so that a via1 with its
     # Metal2 pad on the bar's middle (the column's VSS tie) keeps Mn.b from
     # the drain bar.
-    set middle [expr {5 * round($w / 10.0)}]
+    set middle [expr {5 * round($height / 10.0)}]
     set barHalf 125
     set sourceBar 260
     set sourceHigh [expr {min($stripLow - [rule M1.b], \
@@ -70,7 +118,14 @@ proc hantile::mos_plan {args} {
 
     set diffusion [dict get {nmos ndiff pmos pdiff} $type]
     set contact [dict get {nmos ndc pmos pdc} $type]
-    set shapes [list [list $diffusion 0 0 $activeX $w]]
+    set edges {}
+    for {set k 0} {$k < $gates} {incr k} {
+        set x1 [expr {$ends + $k * $pitch}]
+        lappend edges [list $x1 [expr {$x1 + $l}]]
+    }
+    set shapes [lmap box [activ_boxes $edges [lrepeat $gates $w] [lrepeat [expr {$gates + 1}] $height] $activeX] {
+        list $diffusion {*}$box
+    }]
 
     # gates
     set gateBoxes {}
@@ -128,7 +183,7 @@ proc hantile::mos_plan {args} {
             set centre [expr {$ends + ($j - 1) * $pitch + $l + ($pitch - $l) / 2}]
         }
         lappend shapes [list $contact [expr {$centre - $cut / 2}] $enclosure \
-            [expr {$centre + $cut / 2}] [expr {$w - $enclosure}]]
+            [expr {$centre + $cut / 2}] [expr {$height - $enclosure}]]
         set role [expr {($j - $dummies) % 2 ? "drain" : "source"}]
         if {$j < $dummies || $j > $gates - $dummies} {
             set role source
@@ -191,7 +246,7 @@ proc hantile::mos_plan {args} {
 
     set plan [dict create shapes $shapes terminals $terminals \
         info [dict create type $type w [dict get $p w] l [dict get $p l] nf $nf \
-              dummies $dummies gates $gateBoxes active [list 0 0 $activeX $w]]]
+              dummies $dummies gates $gateBoxes active [list 0 0 $activeX $height]]]
     dict set plan bbox [plan_bbox $plan]
     if {[dict get $p origin] ne {}} {
         set plan [place $caller $plan [dict get $p origin]]

@@ -18,7 +18,6 @@ proc hantile::mos_row_plan {args} {
 
     # parameters
     set type [device_type $caller [dict get $p type]]
-    set w [contacted_width $caller w [dict get $p w]]
     set gates [dict get $p gates]
     set nodes [dict get $p nodes]
     if {![llength $gates]} {
@@ -37,6 +36,18 @@ proc hantile::mos_row_plan {args} {
             "$caller: l = \"[dict get $p l]\" must be one length or one for each gate"
     }
     set ls [lmap value $lengths {gate_length $caller l $value}]
+    set widths [dict get $p w]
+    if {![string is list $widths]} {
+        fail $caller w grid "= \"$widths\" is not a width or a list of widths"
+    }
+    if {[llength $widths] <= 1} {
+        set widths [lrepeat [llength $gates] [lindex $widths 0]]
+    }
+    if {[llength $widths] != [llength $gates]} {
+        return -code error -errorcode [list HANTILE PARAM w count] \
+            "$caller: w = \"[dict get $p w]\" must be one width or one for each gate"
+    }
+    set ws [lmap value $widths {device_width $caller w $value}]
     set rail [dict get $p rail]
     if {$rail ne {} && $rail ni $nodes} {
         return -code error -errorcode [list HANTILE PARAM rail count] \
@@ -46,11 +57,17 @@ proc hantile::mos_row_plan {args} {
     # pitches
     set cut [rule Cnt.a]
     set enclosure [rule Cnt.c]
-    set toGate [rule Cnt.f]
     set half [expr {[via_landing] / 2}]
     set endcap [rule M1.c1]
-    set metalTop [expr {$w - $enclosure + $endcap}]
-    set stripLow [expr {$w - $metalTop}]
+
+    # a diffusion as tall as its wider gate, and at least contacted
+    set heights {}
+    foreach left [concat 0 $ws] right [concat $ws 0] {
+        lappend heights [expr {max($left, $right, [tap_width])}]
+    }
+    set height [tcl::mathfunc::max {*}$heights]
+    set metalTop [expr {$height - $enclosure + $endcap}]
+    set stripLow [expr {$enclosure - $endcap}]
     set railHigh [expr {$stripLow - [rule M1.b]}]
     set railLow [expr {$railHigh - 260}]
     set side [expr {max([m1_square], $cut + 2 * $endcap)}]
@@ -61,14 +78,21 @@ proc hantile::mos_row_plan {args} {
     set polyHigh [expr {$cutHigh + [rule Cnt.d]}]
 
     # strips off the rail widened for M1.d
-    set narrow [expr {max($half, [m1_length [expr {$metalTop - $stripLow}]] / 2)}]
-    set halves [lmap name $nodes {expr {$name eq $rail ? $half : $narrow}}]
+    set halves {}
+    set tops {}
+    foreach name $nodes nodeHeight $heights {
+        set top [expr {$nodeHeight - $enclosure + $endcap}]
+        lappend tops $top
+        lappend halves [expr {$name eq $rail ? $half : max($half, [m1_length [expr {$top - $stripLow}]] / 2)}]
+    }
     set centres [list [expr {$enclosure + $cut / 2}]]
     set edges {}
-    foreach l $ls left [lrange $halves 0 end-1] right [lrange $halves 1 end] {
-        set step [expr {$l + 2 * $toGate + $cut}]
-        set step [gate_step $l $step [expr {$left + $right + [rule M1.b]}]]
-        set x1 [expr {[lindex $centres end] + ($step - $l) / 2}]
+    foreach l $ls w $ws left [lrange $halves 0 end-1] right [lrange $halves 1 end] \
+            leftHeight [lrange $heights 0 end-1] rightHeight [lrange $heights 1 end] {
+        set leftGap [contact_to_gate [expr {$leftHeight > $w}]]
+        set least [expr {$l + $leftGap + [contact_to_gate [expr {$rightHeight > $w}]] + $cut}]
+        set step [gate_step $l $least [expr {$left + $right + [rule M1.b]}]]
+        set x1 [expr {[lindex $centres end] + $cut / 2 + $leftGap + ($step - $least) / 2}]
         lappend edges [list $x1 [expr {$x1 + $l}]]
         lappend centres [expr {[lindex $centres end] + $step}]
     }
@@ -76,12 +100,12 @@ proc hantile::mos_row_plan {args} {
 
     set diffusion [dict get {nmos ndiff pmos pdiff} $type]
     set contact [dict get {nmos ndc pmos pdc} $type]
-    set shapes [list [list $diffusion 0 0 $activeX $w]]
+    set shapes [lmap box [activ_boxes $edges $ws $heights $activeX] {list $diffusion {*}$box}]
     set terminals [dict create]
     set gateBoxes {}
 
     # gates, each with its own cut and pad
-    foreach name $gates edge $edges {
+    foreach name $gates edge $edges w $ws {
         lassign $edge x1 x2
         set l [expr {$x2 - $x1}]
         if {$l >= $cut + 2 * [rule Cnt.d]} {
@@ -106,11 +130,11 @@ proc hantile::mos_row_plan {args} {
 
     # diffusions
     set rails {}
-    foreach name $nodes centre $centres halfWidth $halves index [lsearch -all $nodes *] {
+    foreach name $nodes centre $centres halfWidth $halves top $tops index [lsearch -all $nodes *] {
         lappend shapes [list $contact [expr {$centre - $cut / 2}] $enclosure \
-            [expr {$centre + $cut / 2}] [expr {$w - $enclosure}]]
+            [expr {$centre + $cut / 2}] [expr {$top - $endcap}]]
         set low [expr {$name eq $rail ? $railLow : $stripLow}]
-        set strip [list [expr {$centre - $halfWidth}] $low [expr {$centre + $halfWidth}] $metalTop]
+        set strip [list [expr {$centre - $halfWidth}] $low [expr {$centre + $halfWidth}] $top]
         lappend shapes [list metal1 {*}$strip]
         if {$name eq $rail} {
             lappend rails $centre
@@ -127,13 +151,13 @@ proc hantile::mos_row_plan {args} {
 
     # PMOS NWell
     if {$type eq "pmos"} {
-        set well [grow [list 0 0 $activeX $w] [rule NW.c]]
+        set well [grow [list 0 0 $activeX $height] [rule NW.c]]
         lappend shapes [list nwell {*}$well]
         dict set terminals well [list nwell {*}$well]
     }
 
     set plan [dict create shapes $shapes terminals $terminals \
-        info [dict create type $type w [dict get $p w] gates $gateBoxes active [list 0 0 $activeX $w]]]
+        info [dict create type $type w [dict get $p w] gates $gateBoxes active [list 0 0 $activeX $height]]]
     dict set plan bbox [plan_bbox $plan]
     if {[dict get $p origin] ne {}} {
         set plan [place $caller $plan [dict get $p origin]]

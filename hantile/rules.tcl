@@ -36,9 +36,20 @@ namespace eval hantile::rules {
         M1.e.width 0.30  \
         Mn.a       0.20  \
         Mn.b       0.21  \
+        Mn.c1      0.05  \
         Mn.d       0.144 \
         V1.a       0.19  \
+        V1.b       0.22  \
+        V1.b1      0.29  \
         V1.c1      0.05  \
+        Vn.a       0.19  \
+        Vn.b       0.22  \
+        Vn.b1      0.29  \
+        Vn.c1      0.05  \
+        TV1.a      0.42  \
+        TV1.b      0.42  \
+        TV1.c      0.10  \
+        TV1.d      0.42  \
         nmosi.b    1.24  \
         nmosi.c    0.39  \
         nmosi.d    0.62  \
@@ -51,7 +62,9 @@ namespace eval hantile::rules {
         TM1.a      1.64  \
         TM1.b      1.64  \
         TV2.a      0.90  \
+        TV2.b      1.06  \
         TV2.c      0.50  \
+        TV2.d      0.50  \
         TM2.a      2.00  \
         TM2.b      2.00  \
     ]

@@ -81,6 +81,16 @@ proc hantile::contacted_width {caller param value} {
     return $nm
 }
 
+# Device width from Act.a up. Below the contacted width the device is
+# drawn as a dogbone, so only the channel is this narrow.
+proc hantile::device_width {caller param value} {
+    set nm [length $caller $param $value]
+    if {$nm < [rule Act.a]} {
+        fail $caller $param Act.a "= $value um is below the [rule_um Act.a] um minimum Activ width"
+    }
+    return $nm
+}
+
 # Gate-to-gate step of at least least, grown in 10 nm so that the
 # contact centred between two gates stays on the 5 nm grid
 proc hantile::gate_step {l step least} {
@@ -194,7 +204,7 @@ proc hantile::transform {plan map} {
         dict set terminals $name [list [lindex $terminal 0] {*}[{*}$map [lrange $terminal 1 4]]]
     }
     dict set plan terminals $terminals
-    foreach key {active hole outer content nbox pwell} {
+    foreach key {active hole outer content nbox pwell pmos} {
         if {[dict exists $plan info $key]} {
             dict set plan info $key [{*}$map [dict get $plan info $key]]
         }
@@ -332,8 +342,8 @@ namespace eval hantile {
         ndiff 2 pdiff 2 psd 2 nsd 2 \
         poly 3 \
         ndc 4 pdc 4 psc 4 nsc 4 pc 4 \
-        metal1 5 via1 6 metal2 7 \
-        metal5 8 mimcap 9 mimcc 10 metal6 11 via6 12 metal7 13]
+        metal1 5 via1 6 metal2 7 via2 8 metal3 9 via3 10 metal4 11 via4 12 \
+        metal5 13 via5 14 mimcap 15 mimcc 16 metal6 17 via6 18 metal7 19]
 }
 
 proc hantile::by_layer {a b} {

@@ -275,7 +275,7 @@ test mos-result-um "result gives um" -body {
 # MOS array limits, each just past its rule
 foreach {name arguments rule} {
     l-short       {l 0.125}             {l Gat.a}
-    w-narrow      {w 0.295}             {w Cnt.c}
+    w-narrow      {w 0.145}             {w Act.a}
     w-offgrid     {w 1.002}             {w grid}
     l-offgrid     {l 0.1325}            {l grid}
     w-garbled     {w abc}               {w grid}
@@ -299,7 +299,7 @@ foreach {name arguments rule} {
 
 foreach {name arguments} {
     l-least {l 0.13}
-    w-least {w 0.30}
+    w-least {w 0.15}
     dummies-even {nf 2 dummies 1}
 } {
     test mos-limit-$name "$arguments is within the rules" -body {
@@ -587,7 +587,7 @@ foreach {name arguments rule} {
     l-count       {gates {a b} nodes {x y z} l {0.13 0.13 0.13}} {l count}
     l-short       {gates {a b} nodes {x y z} l {0.13 0.125}}     {l Gat.a}
     rail-unknown  {rail vdd}                             {rail count}
-    w-narrow      {w 0.295}                              {w Cnt.c}
+    w-narrow      {w 0.145}                              {w Act.a}
     type-wrong    {type nfet}                            {type device}
 } {
     test row-limit-$name "$arguments stops with its rule" -body {
@@ -739,8 +739,8 @@ foreach {name arguments} {
 
 # column errors name the column's own parameter
 foreach {name arguments rule} {
-    wn-narrow   {wn 0.295}          {wn Cnt.c}
-    wp-narrow   {wp 0.295}          {wp Cnt.c}
+    wn-narrow   {wn 0.145}          {wn Act.a}
+    wp-narrow   {wp 0.145}          {wp Act.a}
     wn-garbled  {wn abc}            {wn grid}
     nfn-zero    {nfn 0}             {nfn count}
     nfp-garbled {nfp x}             {nfp count}
@@ -753,8 +753,8 @@ foreach {name arguments rule} {
 }
 
 foreach {name arguments rule} {
-    wn-narrow   {stage 1 wn 0.295}                 {wn Cnt.c}
-    wp-narrow   {stage 2 wp 0.295}                 {wp Cnt.c}
+    wn-narrow   {stage 1 wn 0.145}                 {wn Act.a}
+    wp-narrow   {stage 2 wp 0.145}                 {wp Act.a}
     ln-short    {stage 3 ln 0.125}                 {ln Gat.a}
     lp-short    {stage 1 lp 0.125}                 {lp Gat.a}
     ln-second   {stage 2 ln {0.13 0.125}}          {ln Gat.a}
@@ -769,7 +769,7 @@ foreach {name arguments rule} {
 }
 
 foreach {script expected} {
-    {hantile::inverter_plan wp 0.295}         {hantile::inverter: wp = 0.295 um * (Cnt.c)}
+    {hantile::inverter_plan wp 0.145}         {hantile::inverter: wp = 0.145 um * (Act.a)}
     {hantile::inverter_plan nfn 0}            {hantile::inverter: nfn = "0" *}
     {hantile::tspc_stage_plan stage 1 lp 0.125} {hantile::tspc_stage: lp = 0.125 um * (Gat.a)}
     {hantile::switch_plan kind tg nfp 0}      {hantile::switch: nfp = "0" *}
@@ -924,9 +924,9 @@ test switch-tg-grid "a transmission gate on the 5 nm grid" -body {
 
 foreach {name arguments rule} {
     kind         {kind p}                {kind device}
-    width-n      {kind n wn 0.295}       {wn Cnt.c}
-    width-p      {kind tg wp 0.295}      {wp Cnt.c}
-    width-both   {kind tg wn 0.295 wp 0.295} {wn Cnt.c}
+    width-n      {kind n wn 0.145}       {wn Act.a}
+    width-p      {kind tg wp 0.145}      {wp Act.a}
+    width-both   {kind tg wn 0.145 wp 0.145} {wn Act.a}
     fingers-n    {kind n nfn 0}          {nfn count}
     fingers-p    {kind tg nfp 1.5}       {nfp count}
     length       {kind tg l 0.125}       {l Gat.a}

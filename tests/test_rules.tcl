@@ -14,7 +14,7 @@ if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
     set pdkRoot /opt/pdk
 }
 
-# our name, kit key, unit
+# our name, kit key, unit, and the tables that hold the key when not both
 set kitNames {
     grid       {grid     um}
     NW.a       {NW_a     um}
@@ -50,9 +50,20 @@ set kitNames {
     M1.e.width {M1_e_w   um}
     Mn.a       {Mn_a     um}
     Mn.b       {Mn_b     um}
+    Mn.c1      {Mn_c1    um   techParams}
     Mn.d       {Mn_d     um2}
     V1.a       {V1_a     um}
+    V1.b       {V1_b     um}
+    V1.b1      {V1_b1    um}
     V1.c1      {V1_c1    um}
+    Vn.a       {Vn_a     um}
+    Vn.b       {Vn_b     um}
+    Vn.b1      {Vn_b1    um}
+    Vn.c1      {Vn_c1    um}
+    TV1.a      {TV1_a    um}
+    TV1.b      {TV1_b    um}
+    TV1.c      {TV1_c    um}
+    TV1.d      {TV1_d    um}
     nmosi.b    {nmosi_b  um}
     nmosi.c    {nmosi_c  um}
     nmosi.d    {nmosi_d  um}
@@ -64,7 +75,9 @@ set kitNames {
     TM1.a      {TM1_a    um}
     TM1.b      {TM1_b    um}
     TV2.a      {TV2_a    um}
+    TV2.b      {TV2_b    um}
     TV2.c      {TV2_c    um}
+    TV2.d      {TV2_d    um}
     TM2.a      {TM2_a    um}
     TM2.b      {TM2_b    um}
 }
@@ -201,13 +214,16 @@ proc compare_rules {values tables} {
             continue
         }
 
-        lassign [dict get $kitNames $name] key unit
+        lassign [dict get $kitNames $name] key unit holders
+        if {$holders eq {}} {
+            set holders $kitTables
+        }
         set problems {}
         if {![is_number $ours]} {
             lappend problems "our value '$ours' is not a number"
         }
         set found {}
-        foreach table $kitTables {
+        foreach table $holders {
             if {![dict exists $tables $table] || ![dict exists [dict get $tables $table] $key]} {
                 lappend problems "$table lacks $key"
                 continue
@@ -320,6 +336,10 @@ foreach {name value} {
     NW.a       0.615
     Mn.d       0.145
     Mn.d       0.143
+    Mn.c1      0.055
+    Mn.c1      0.045
+    TV1.c      0.01
+    Vn.b1      0.22
     MIM.f      1.3001
     M1.e.width 0.03
     grid       0.001
@@ -333,6 +353,10 @@ foreach {name value} {
 test rules-typo-same "the copy with the value unchanged matches" -body {
     failures [compare_rules [retyped Mn.b 0.21] $kit]
 } -result {}
+
+test rules-one-table "a rule mapped to one table fails where that table lacks the key" -body {
+    failures [compare_rules {Mn.c1 0.05 M1.b 0.18} [load_kit {*}[case_files good]]]
+} -result Mn.c1
 
 test rules-unmapped "a rule with no kit key and no reason fails" -body {
     failures [compare_rules [dict merge $ours {Foo.z 1.0}] $kit]

@@ -54,14 +54,15 @@ proc read_report {signoff} {
     return $report
 }
 
-# values.csv as a dict: values ROW CORNER, samples ROW CORNER SAMPLE, and
-# units ROW, netlists ROW, places ROW CORNER (the where column without its sample)
+# values.csv as a dict: values ROW CORNER, samples ROW CORNER SAMPLE, boxes ROW {CELL VALUE},
+# and units ROW, netlists ROW, places ROW CORNER (the where column without its sample).
+# A row measured on a cell's bounding box has no corner, so it goes to boxes.
 proc read_values {signoff corners} {
     set lines [split [string trim [slurp [file join $signoff spec values.csv]]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         fail "values.csv does not start with its header"
     }
-    set run [dict create values {} samples {} units {} netlists {} places {}]
+    set run [dict create values {} samples {} boxes {} units {} netlists {} places {}]
     foreach line [lrange $lines 1 end] {
         set fields [csv::split $line]
         if {[llength $fields] != 5} {
@@ -69,16 +70,24 @@ proc read_values {signoff corners} {
         }
         lassign $fields row where value unit netlist
         set sample {}
+        set box {}
         regexp {^(.*) sample ([0-9]+)$} $where - where sample
-        set corner [lindex [split $where " "] 0]
-        if {$corner ni $corners} {
-            fail "values.csv line \"$line\" names no known corner"
+        if {[regexp {^the bounding box of (\S+)$} $where - box]} {
+            set corner {}
+        } else {
+            set corner [lindex [split $where " "] 0]
+            if {$corner ni $corners} {
+                fail "values.csv line \"$line\" names no known corner"
+            }
         }
         if {![finite $value]} {
             fail "values.csv line \"$line\" holds no finite number"
         }
         if {$netlist ni {layout schematic}} {
             fail "values.csv line \"$line\" names no known netlist"
+        }
+        if {$box ne "" && ($sample ne "" || $netlist ne "layout")} {
+            fail "values.csv line \"$line\" gives a bounding box [expr {$sample ne "" ? "per sample" : "on the $netlist"}]"
         }
         foreach {column field} [list units $unit netlists $netlist places $where] {
             set key [expr {$column eq "places" ? [list $row $corner] : [list $row]}]
@@ -87,7 +96,12 @@ proc read_values {signoff corners} {
             }
             dict set run $column {*}$key $field
         }
-        if {$sample eq ""} {
+        if {$box ne "" || [dict exists $run boxes $row]} {
+            if {$box eq "" || [dict exists $run boxes $row] || [dict exists $run values $row] || [dict exists $run samples $row]} {
+                fail "values.csv holds $row more than once, where it is a bounding box"
+            }
+            dict set run boxes $row [list $box $value]
+        } elseif {$sample eq ""} {
             if {[dict exists $run samples $row]} {
                 fail "values.csv holds $row with and without samples"
             }

@@ -215,20 +215,76 @@ proc tested {top} {
     return "divides with every edge tested, up to [format %g [expr {$edge * 1e9}]] ns at [format %g [expr {$frequency / 1e6}]] MHz"
 }
 
-# the netlist of the cell's rows, which signoff simulates on one netlist
+# The cell's rows must share one netlist. Signoff picks it by whether the cell has a layout,
+# and every bench of the cell holds only the cell, so a mix means values.csv joins two runs.
 set used {}
 foreach name [dict keys $specs] {
-    foreach column {values samples} {
+    foreach column {values samples boxes} {
         if {[dict exists $run $column $name]} {
-            dict set used [dict get $run netlists $name] 1
+            dict lappend used [dict get $run netlists $name] $name
         }
     }
 }
 if {[dict size $used] != 1} {
-    fail "values.csv holds the rows of $cell on [dict size $used] netlists, not one"
+    set groups [lsort -integer -index 0 [lmap {key names} $used {list [llength $names] $key $names}]]
+    set found [lmap group [lrange $groups 0 end-1] {
+        lassign $group - key names
+        expr {"[words $names] on the $key"}
+    }]
+    lassign [lindex $groups end] count key
+    lappend found "the other $count rows on the $key"
+    fail "values.csv holds the rows of $cell on [dict size $used] netlists, not one: [words $found]"
 }
 set netlist [dict keys $used]
 set labels {layout extracted schematic schematic}
+
+# Area from the bounding box row. Without it the report must say that the cell has no layout.
+proc area_of {name} {
+    global cell run report
+    set figure $cell.area_um2
+    set said {}
+    if {[dict exists $report figures $figure]} {
+        set said [dict get $report figures $figure]
+        if {![finite $said] || $said <= 0} {
+            fail "report.json gives $figure as $said"
+        }
+    }
+    foreach column {values samples} {
+        if {[dict exists $run $column $name]} {
+            fail "values.csv holds $name at a corner, not on the bounding box of $cell"
+        }
+    }
+    if {[dict exists $run boxes $name]} {
+        lassign [dict get $run boxes $name] box area
+        if {$box ne $cell} {
+            fail "values.csv gives $name on the bounding box of $box, not of $cell"
+        }
+        if {$area <= 0} {
+            fail "values.csv gives $name as $area"
+        }
+        if {$said ne "" && double($said) != double($area)} {
+            fail "report.json gives $figure as $said, values.csv $name as $area"
+        }
+        return $area
+    }
+    if {$said ne ""} {
+        fail "values.csv has no $name, while report.json gives $figure as $said"
+    }
+    set told 0
+    if {[dict exists $report checks spec items]} {
+        foreach item [dict get $report checks spec items] {
+            if {[dict exists $item name] && [dict get $item name] eq $name && [dict exists $item text]} {
+                set told [string match "*$cell has no layout yet*" [dict get $item text]]
+            }
+        }
+    }
+    if {!$told} {
+        fail "values.csv has no $name and report.json does not say that $cell has no layout"
+    }
+    return {}
+}
+set area_row {}
+set area {}
 
 # one table row a spec row, one cell a corner
 set edges [dict create]
@@ -238,7 +294,7 @@ foreach name [concat $binding $stretch] {
     set at [field $name at]
     set wanted [runs $name]
     set count [field $name samples]
-    set label [dict get $labels $netlist]
+    set label [dict get $labels [expr {[dict exists $run netlists $name] ? [dict get $run netlists $name] : $netlist}]]
     foreach column {values samples} {
         if {![dict exists $run $column $name]} {
             continue
@@ -258,34 +314,26 @@ foreach name [concat $binding $stretch] {
     }
 
     set cells {}
-    if {[string match $cell.area_um2 [field $name figure]] && ![dict exists $run values $name]} {
+    if {[field $name figure] eq "$cell.area_um2"} {
         # corner-free, so it stands under the first corner
-        if {[dict exists $report figures $cell.area_um2]} {
-            set area [dict get $report figures $cell.area_um2]
-            if {![finite $area] || $area <= 0} {
-                fail "report.json gives $cell.area_um2 as $area"
-            }
+        if {$area_row ne ""} {
+            fail "the configuration has two area rows of $cell, $area_row and $name"
+        }
+        set area_row $name
+        set area [area_of $name]
+        if {$area ne ""} {
             set cells [list [fmt $area]]
             set label layout
             if {[outside $name $area]} {
                 dict set misses $name [list $name]
             }
         } else {
-            set said 0
-            if {[dict exists $report checks spec items]} {
-                foreach item [dict get $report checks spec items] {
-                    if {[dict exists $item name] && [dict get $item name] eq $name && [dict exists $item text]} {
-                        set said [string match "*$cell has no layout yet*" [dict get $item text]]
-                    }
-                }
-            }
-            if {!$said} {
-                fail "report.json has no $cell.area_um2 and does not say that $cell has no layout"
-            }
             set cells [list "no layout yet"]
             set label ""
         }
         lappend cells {*}[lrepeat [expr {[llength $corners] - 1}] ""]
+    } elseif {[dict exists $run boxes $name]} {
+        fail "values.csv gives $name on a bounding box, which is no area row of $cell"
     } else {
         foreach corner $corners {
             if {$corner ni $wanted} {
@@ -336,10 +384,15 @@ foreach name [concat $binding $stretch] {
     dict set lines $name "| $name | [field $name about] | [limit $name] | $unit | $label | [join $cells { | }] |"
 }
 
+if {$area_row eq ""} {
+    fail "the configuration has no area row of $cell"
+}
+
 # a results table with the corners that its rows leave out
-proc results {names} {
-    global corners lines misses
-    set text "| row | figure | limit | unit | netlist | [join $corners { | }] |\n"
+proc results {names {intro ""}} {
+    global corners lines misses run netlist made
+    set text "${intro}From $made:\n\n"
+    append text "| row | figure | limit | unit | netlist | [join $corners { | }] |\n"
     append text "|---|---|---|---|---|[string repeat ---| [llength $corners]]\n"
     foreach name $names {
         append text [dict get $lines $name] \n
@@ -373,6 +426,17 @@ proc results {names} {
         append text "\nOutside the limit: [words $missed].\n"
     } else {
         append text "\nEvery value that has a limit meets it.\n"
+    }
+
+    # no well junctions in either netlist
+    foreach name $names {
+        if {[bench $name] ne "bias"} {
+            continue
+        }
+        set source [expr {[dict exists $run netlists $name] ? [dict get $run netlists $name] : $netlist}]
+        set missing [dict get {layout "R and C extraction has" schematic "the schematic has"} $source]
+        append text "\nThe $name figure is a lower bound on the current of the body-bias pins, because\
+            $missing no well junctions or parasitic bipolars.\n"
     }
     return $text
 }
@@ -538,7 +602,7 @@ lassign [lindex $found 0] - corner own periods period theirs checked apart
 numbers $path $own $period $theirs $apart
 agree $path power_3ghz $corner $theirs %.3f $checked
 set power "`xcheck/power.py` integrated the power that VDD, VNB and VPB deliver over the judged window\
-    of the 3 GHz run at $corner, from its raw file: $own uW over $periods input periods of $period ps,\
+    of the 3 GHz run at $corner in $made, from its raw file: $own uW over $periods input periods of $period ps,\
     against $theirs uW from signoff, $apart % apart. The two must agree within 1 %.\n"
 
 # duty
@@ -576,7 +640,8 @@ set largest [tcl::mathfunc::max {*}[lmap {key item} $duties {lindex $item 2}]]
 if {![dict exists $duties $worst_corner] || [lindex [dict get $duties $worst_corner] 2] != $worst_apart || $worst_apart != $largest} {
     fail "$path names $worst_corner as its worst corner at $worst_apart points, while the largest difference is $largest points"
 }
-set duty "`xcheck/duty.py` measured duty at 3 GHz from the crossings of Q in the raw file of each corner's run:\n\n"
+set duty "`xcheck/duty.py` measured duty at 3 GHz from the crossings of Q in the raw file of each corner's run\
+    in $made:\n\n"
 append duty "| corner | here (%) | signoff (%) | apart (points) |\n|---|---|---|---|\n"
 foreach corner $corners {
     if {[dict exists $duties $corner]} {
@@ -613,8 +678,8 @@ foreach name [rows_of fmax] {
 if {$searches != [llength $found] || $count != $searches} {
     fail "$path passes $count of [llength $found] searches, not the $searches of the fmax rows"
 }
-set bracket "`xcheck/edge_count.py` judged both raw files that each fmax search keeps, the highest dividing\
-    and the lowest failing input frequency, by the testbench's own rule:\n\n"
+set bracket "`xcheck/edge_count.py` judged both raw files that each fmax search of $made keeps, the\
+    highest dividing and the lowest failing input frequency, by the testbench's own rule:\n\n"
 append bracket "| row | corner | fmax (GHz) | highest dividing run | lowest failing run |\n|---|---|---|---|---|\n"
 foreach name [rows_of fmax] {
     foreach corner [runs $name] {
@@ -666,7 +731,7 @@ if {$quoted ne $name || ![dict exists $specs $name] || ![place_matches $where $c
 agree $path $name $corner $bias %g $checked
 set body "`xcheck/body_current.py` calculated the DC current of each body pin by hand from the kit's junction\
     model (section $section) with the device areas of the netlist, for the run of $name at $corner\
-    ([lrange [split $where " "] 1 end]). Currents are signed, in nA:\n\n"
+    ([lrange [split $where " "] 1 end]) in $made. Currents are signed, in nA:\n\n"
 append body "| clock | pin | simulated | by hand | ideal diode | recombination | apart (%) |\n|---|---|---|---|---|---|---|\n"
 foreach level {low high} {
     foreach pin {VNB VPB} {
@@ -676,6 +741,44 @@ foreach level {low high} {
 append body "\nBy hand the bench's figures are ivnb_na $ivnb, ivpb_na $ivpb and ibias_ua $ibias, against\
     $name $bias uA from signoff. Note that this is a lower bound on the body current,\
     because R and C extraction has no well junctions or parasitic bipolars.\n"
+
+# layout, linked from the page's own folder
+proc relative {folder path} {
+    set from [file split [file normalize $folder]]
+    set to [file split [file normalize $path]]
+    set shared 0
+    while {$shared < [llength $from] && $shared < [llength $to] && [lindex $from $shared] eq [lindex $to $shared]} {
+        incr shared
+    }
+    return [join [concat [lrepeat [expr {[llength $from] - $shared}] ..] [lrange $to $shared end]] /]
+}
+
+if {$area eq ""} {
+    set layout "The run simulated the cell before it had a layout, so there is no layout to show.\n"
+} else {
+    if {[catch {open $picture rb} handle]} {
+        fail "cannot read the layout picture $picture"
+    }
+    set signature [read $handle 8]
+    close $handle
+    if {$signature ne "\x89PNG\r\n\x1a\n"} {
+        fail "$picture is not a PNG picture"
+    }
+    set bound [limit $area_row]
+    if {$bound eq "none"} {
+        set judged "and has no limit"
+    } else {
+        set judged "[expr {[outside $area_row $area] ? "outside" : "within"}] the specification's limit of $bound um2"
+    }
+    set layout "!\[layout of $cell\]([relative [file dirname $output] $picture])\n\n"
+    append layout "The cell is one row of columns: the clock buffer, the three TSPC stages and the output\
+        buffer. Their NMOS parts share one isolated p-well, whose NWell ring reaches over the PMOS parts\
+        and is on VPB. nBuLay lies under all NWell, and a P+ guard ring on VSS encloses the cell. The nets\
+        between columns run on Metal3. The picture was drawn from build/gds/tspc_div2.gds by\
+        `make layout-png`.\n\n"
+    append layout "The bounding box, guard ring included, is [fmt $area] um2, $judged. This is the\
+        $area_row row of $made.\n"
+}
 
 # page
 if {$netlist eq "layout"} {
@@ -691,7 +794,8 @@ append text "`$cell` divides its clock by two with a true single-phase clock (TS
     of forward body bias, set only by the voltages on its pins. $simulated Generated by\
     `char/datasheet.tcl` from $made (verdict [dict get $report verdict]) and the cross-checks of that run.\n\n"
 
-append text "## Ports\n\n| port | direction | function |\n|---|---|---|\n"
+append text "## Ports\n\nThe edge limit of CLK is taken from $made, as shown under Clock edge.\n\n"
+append text "| port | direction | function |\n|---|---|---|\n"
 append text "| CLK | input | $clock |\n"
 append text "| Q | output | divided clock, buffered |\n"
 append text "| VDD | supply | 1.2 V nominal, 0.8 V low-power |\n"
@@ -713,16 +817,18 @@ append text "The body pins are junctions. At every moment, power-up and mode cha
     each mode. Its peak body currents during the ramps are averaged over one input period, so that the\
     charge moved by every clock edge cancels. From the runs of the row $mode in $made:\n\n$mode_table\n"
 
+append text "## Layout\n\n$layout\n"
+
 append text "## Results\n\n"
-append text "Each value is the row's figure at one corner, from $made. A divides figure is 1 where the output\
+append text "Each value is the row's figure at one corner. A divides figure is 1 where the output\
     divides the input by two and 0 where it does not, as the testbench judges it. The fmin search covers\
     1 to 100 MHz, so an fmin of 1 means that the cell still divides at 1 MHz. Monte Carlo rows give\
     the range over their mismatch samples. The area is the bounding box including the guard ring,\
     which does not depend on the corner.\n\n"
 append text "### Binding rows\n\n[results $binding]\n"
-append text "### Stretch rows\n\nThese rows are measured and printed and gate nothing.\n\n[results $stretch]\n"
+append text "### Stretch rows\n\n[results $stretch {These rows are measured and printed and gate nothing. }]\n"
 
-append text "## Cross-checks\n\nEach cross-check read the run of $made.\n\n"
+append text "## Cross-checks\n\nThe cross-checks come from `make xcheck`, which reads the same run.\n\n"
 append text "### Power\n\n$power\n### Duty\n\n$duty\n### fmax brackets\n\n$bracket\n### Body current\n\n$body"
 
 write_page $output $text

@@ -4,7 +4,8 @@ Design review findings
 The Hantile architecture was reviewed before any layout existed. This
 table keeps each finding with the case that showed it, what we changed, and
 the test or run that holds the change. A finding whose test belongs to a
-part that is not built yet names its row in ``signoff/pending``.
+part that is not built yet, or whose item is still open, names its row in
+``signoff/pending``.
 
 The first ten rows come from "Design review of the first plan", and rows
 13 to 15 from "Design review of the divider changes". Rows 11
@@ -31,9 +32,13 @@ divider's own schematic.
      - Three fault entries: open_body_tie_lvs (lvs), open_body_tie_lp
        (listed as an expected miss, never caught by weakening the design),
        open_body_tie_bias (the body-current cross-check).
-     - The three faults on the divider layout. Not built:
-       ``plan:fault:open_body_tie_lvs``, ``plan:fault:open_body_tie_lp``,
-       ``plan:fault:open_body_tie_bias``.
+     - The three faults on the divider layout, one patch
+       (``tests/faults/open_body_tie.patch``, the p-well's ptap contacts
+       erased). open_body_tie_lvs is caught (the NMOS bodies extract on a
+       floating well net), open_body_tie_bias is caught (``make
+       check-body-current`` finds 0 nA on VNB against 25.7 nA by hand), and
+       open_body_tie_lp misses as expected, dividing at all seven corners
+       with the tie open: ``hantile:faults:open_body_tie_lp``.
    * - 2
      - A PMOS at minimum spacing to the isolated p-well has its P+ over a
        band of NWell and nBuLay narrower than 2.28 um, which Magic reads
@@ -46,7 +51,10 @@ divider's own schematic.
        pnpMPA; it now sits in a 2.38 um extension and extracts as
        sg13_lv_pmos.
      - LVS of prim_iso_pmos_edge in the signoff run, and the tests
-       ``iso-limit-extend-pnp`` and ``iso-limit-extend-pnp-high``.
+       ``iso-limit-extend-pnp`` and ``iso-limit-extend-pnp-high``. In the
+       divider every PMOS sits in the NWell extension over nBuLay that
+       ``hantile::column_row`` draws, and all nine extract as
+       sg13_lv_pmos.
    * - 3
      - A bisection whose last two steps both pass or both fail makes "the
        lower divides, the upper does not" fail on a correct search, and a
@@ -75,18 +83,19 @@ divider's own schematic.
      - Every transient sets its maximum step from the input period; fmin
        bisects on log frequency with a fixed count of steps; bias is a DC
        operating point; CI is budgeted from measured runs.
-     - The CI budget table in ``doc/ci_budget.rst`` (primitive cells
-       measured). Not built: ``plan:budget:extracted``.
+     - The CI budget tables in ``doc/ci_budget.rst``, the last from the
+       first whole extracted run of the divider.
    * - 6
      - Once duty is fixed in the buffer, the shrunk clocked NMOS of the
        second stage still divides at every corner and only duty fails.
      - high
      - Two fault entries, shrink_clocked_nmos_divides and
        shrink_clocked_nmos_duty; a miss is listed, never hidden by resizing.
-     - The two [[fault]] entries, both caught on the schematic (faults
-       check of ``signoff run``). In ``signoff sim`` of the divide bench on
-       the patched schematic the shrunk device stops the division at ss_hot
-       and ss_cold and pulls duty to 41.3 % or below at every corner.
+     - The two [[fault]] entries. Their build renews the schematic and the
+       layout, which draws the shrunk device as a dogbone, and both are
+       caught on the extracted cell (faults check of ``signoff run``). On
+       the schematic the shrunk device stopped the division at ss_hot and
+       ss_cold and pulled duty to 41.3 % or below at every corner.
    * - 7
      - Widening the dynamic-node devices to fix duty makes the precharged
        node sag at ff and 125 C in low-power mode, and fmin fails.
@@ -94,10 +103,10 @@ divider's own schematic.
      - Duty is set in the static buffer; the second stage's evaluate NMOS
        and the third stage's PMOS stay narrow or long; every sizing change
        reruns fmin at low-power ff_hot.
-     - fmin_lowpower at ff_hot in signoff, 9.31 MHz on the schematic with
-       s1_clock_p and s3_pullup_p at 0.25 um (doc/tspc_div2.rst). Still
-       open on the layout:
-       ``hantile:spec:fmin_lowpower``, ``plan:study:crossings``.
+     - fmin_lowpower at ff_hot in signoff, 9.31 MHz on the schematic and
+       6.49 MHz on the extracted layout, with s1_clock_p and s3_pullup_p at
+       0.25 um (doc/tspc_div2.rst). The supply crossings are still open:
+       ``plan:study:crossings``.
    * - 8
      - At the divider's rate the filter switch's R_on C1 exceeds the phase
        (-64 % corner error), and switch parasitics add about 3 fF to C1.
@@ -179,8 +188,7 @@ divider's own schematic.
      - The rows fmax_nominal, fmax_lowpower, edge_nominal,
        edge_lowpower and mode run at three corners, and
        ``doc/ci_budget.rst`` has the run counts and CI time of the
-       divider's schematic. The extracted budget and the seven-corner
-       study are not built: ``plan:budget:extracted``,
+       extracted divider. The seven-corner study is not built:
        ``plan:study:crossings``.
    * - 15
      - The input buffer took the 3 GHz power of the schematic probe from
@@ -190,10 +198,10 @@ divider's own schematic.
      - The first buffer inverter is minimum size and the second is sized
        for the four clocked gates. power_3ghz runs at tt on the first
        extracted layout before the sizing is frozen.
-     - power_3ghz on the divider's schematic is 158.7 uW at tt with
-       the input buffer (first inverter 0.6 / 0.3 um, second 1.5 /
-       0.75 um). The extracted figure is still open:
-       ``hantile:spec:power_3ghz``.
+     - power_3ghz is 158.7 uW at tt on the schematic and 190.8 uW on the
+       extracted layout, with the input buffer (first inverter 0.6 /
+       0.3 um, second 1.5 / 0.75 um); the wiring of the clock net ck holds
+       about 4.4 fF.
 
 Review of the primitives
 ------------------------

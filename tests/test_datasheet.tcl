@@ -96,6 +96,10 @@ test other-unit "a row in two units fails" -body {
     generate [edited units {^(mim_c1,ss_hot,[0-9.]+),fF,} {\1,pF,}]
 } -result {1 0}
 
+test box-row "a row on a bounding box, without a corner, is read" -body {
+    generate [edited box {^(swn_ca,tt,.*)$} "\\1\narea,the bounding box of tspc_div2,164.2113,um2,layout"]
+} -result {0 1}
+
 test twice "a row given twice at one corner fails" -body {
     generate [edited twice {^(swn_ca,tt,.*)$} "\\1\n\\1"]
 } -result {1 0}
@@ -183,16 +187,19 @@ set edge_tt [file join spec edge tt_cload_1e-14_vfbb_0.0]
 set mode_tt [file join spec mode tt_cload_1e-14_vfbb_0.0]
 
 # {failed written message} of the tspc_div2 page
-proc divide {{signoff {}} {xcheck {}} {config {}}} {
+proc divide {{signoff {}} {xcheck {}} {config {}} {picture {}} {output {}}} {
     global root scratch divider divider_xcheck divider_config
-    foreach {name default} [list signoff $divider xcheck $divider_xcheck config $divider_config] {
+    foreach {name default} [list signoff $divider xcheck $divider_xcheck config $divider_config output [file join $scratch out.md]] {
         if {[set $name] eq ""} {
             set $name $default
         }
     }
-    set output [file join $scratch out.md]
+    set command [list tclsh [file join $root char datasheet.tcl] $signoff $output $xcheck tspc_div2 $config]
+    if {$picture ne ""} {
+        lappend command $picture
+    }
     file delete $output
-    set failed [catch {exec tclsh [file join $root char datasheet.tcl] $signoff $output $xcheck tspc_div2 $config 2>@1} message]
+    set failed [catch {exec {*}$command 2>@1} message]
     return [list $failed [file exists $output] $message]
 }
 
@@ -539,7 +546,7 @@ test div-missing-bracket "an fmax search that the cross-check leaves out fails" 
 } -result ok
 
 # netlists
-test div-layout "rows from the extracted netlist say so, with the area from the report" -body {
+test div-layout "rows from the extracted netlist say so, with the area from its row" -body {
     set run [copied $divider layout]
     set path [file join $run spec values.csv]
     set handle [open $path]
@@ -552,6 +559,7 @@ test div-layout "rows from the extracted netlist say so, with the area from the 
         }
         lappend lines $line
     }
+    lappend lines "area,the bounding box of tspc_div2,352.5,um2,layout"
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
@@ -607,6 +615,248 @@ test div-mode-product "a mode run whose divides is not the product of both modes
 
 test div-pins "a netlist whose pins differ from the port table fails" -body {
     refused {has the pins CLK Q VDD VSS VPB} [run_with pins $mode_tt/cells.spice {^(\.subckt tspc_div2 CLK Q VDD VSS) VNB VPB$} {\1 VPB}]
+} -result ok
+
+# tspc_div2 page on the first extracted run
+set layout_run [file join $fixtures divider_layout run]
+set layout_xcheck [file join $fixtures divider_layout xcheck]
+set made {`signoff run signoff/hantile.toml` at commit [0-9a-f]+}
+
+proc extracted {{signoff {}} {xcheck {}} {picture {}} {output {}}} {
+    global layout_run layout_xcheck
+    if {$signoff eq ""} {
+        set signoff $layout_run
+    }
+    if {$xcheck eq ""} {
+        set xcheck $layout_xcheck
+    }
+    return [divide $signoff $xcheck {} $picture $output]
+}
+
+proc refused_layout {pattern args} {
+    lassign [extracted {*}$args] failed written message
+    if {$failed && !$written && [string match "datasheet: *$pattern*" $message]} {
+        return ok
+    }
+    return [list $failed $written $message]
+}
+
+# a regsub on each line of one file, in place
+proc edit {path pattern replacement} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {[regsub -all -line $pattern $text $replacement text] == 0} {
+        error "$pattern is not in $path"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc layout_with {name file pattern replacement} {
+    global layout_run
+    return [copied $layout_run $name $file $pattern $replacement]
+}
+
+# the area in both values.csv and report.json
+proc layout_area {name value} {
+    set run [layout_with $name spec/values.csv {^(area,the bounding box of tspc_div2),164\.2113,} "\\1,$value,"]
+    edit [file join $run report.json] {"tspc_div2\.area_um2": 164\.2113} "\"tspc_div2.area_um2\": $value"
+    return $run
+}
+
+proc blocks {} {
+    global scratch
+    set handle [open [file join $scratch out.md]]
+    set text [read $handle]
+    close $handle
+    return [regsub -all {\n\n+} [string trim $text] "\f"]
+}
+
+test layout-good "the extracted run gives the tspc_div2 page" -body {
+    lrange [extracted] 0 1
+} -result {0 1}
+
+test layout-lead "the lead says that the figures come from the extracted netlist" -body {
+    extracted
+    list [llength [line_of {simulated on the netlist that Magic extracted from the layout, with its wire resistance}]] \
+        [llength [line_of {simulated on the schematic netlist}]]
+} -result {1 0}
+
+test layout-binding "every binding row names the extracted netlist at every corner it runs" -body {
+    extracted
+    list [llength [line_of {^\| (nominal_3ghz|lowpower_500mhz|fmin_nominal|fmin_lowpower|duty_3ghz) \| .* \| extracted( \| [0-9.]+){7} \|$}]] \
+        [line_of {^\| power_3ghz \|.*$}] [line_of {^\| duty_3ghz \|.*$}]
+} -result {5 {{| power_3ghz | average supply power at 3 GHz, nominal mode, 10 fF load | at most 250 | uW | extracted | 190.8 | not run | not run | not run | not run | not run | not run |}} {{| duty_3ghz | output duty cycle at 3 GHz, nominal mode | 45 to 55 | % | extracted | 52.1 | 50.23 | 54.5 | 51.12 | 52.26 | 53.26 | 51.23 |}}}
+
+test layout-monte-carlo "both Monte Carlo rows give their range on the extracted netlist" -body {
+    extracted
+    list [line_of {^\| nominal_3ghz_mc \|.*$}] [line_of {^\| duty_3ghz_mc \|.*$}]
+} -result {{{| nominal_3ghz_mc | nominal mode divides a 3 GHz input, every mismatch sample | at least 1 |  | extracted | 1 in all 20 samples | not run | not run | not run | not run | not run | not run |}} {{| duty_3ghz_mc | output duty cycle at 3 GHz, every mismatch sample | 45 to 55 | % | extracted | 50.52 to 53.66 over 20 samples | not run | not run | not run | not run | not run | not run |}}}
+
+test layout-area "the area comes from its row, with the limit" -body {
+    extracted
+    list [line_of {^\| area \|.*$}] [line_of {^The bounding box.*$}]
+} -result [list {{| area | cell area including its guard ring | at most 400 | um2 | layout | 164.2 |  |  |  |  |  |  |}} \
+    [list "The bounding box, guard ring included, is 164.2 um2, within the specification's limit of at most 400 um2. This is the area row of `signoff run signoff/hantile.toml` at commit [exec git -C $root rev-parse --short HEAD]."]]
+
+test layout-picture "the layout section links the picture from the page's folder" -body {
+    extracted
+    set link [line_of {^!\[layout of tspc_div2\]\(.*\)$}]
+    regexp {\((.*)\)} [lindex $link 0] - path
+    list [llength $link] [file normalize [file join $scratch $path]] [llength [line_of {^The cell is one row of columns: the clock buffer, the three TSPC stages and the output buffer\..*P\+ guard ring on VSS.*Metal3}]]
+} -result [list 1 [file join $root doc datasheet tspc_div2_layout.png] 1]
+
+test layout-picture-beside "a picture beside the page is linked by its name" -body {
+    set folder [file join $scratch beside]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $root doc datasheet tspc_div2_layout.png] [file join $folder layout.png]
+    lassign [extracted {} {} [file join $folder layout.png] [file join $folder page.md]] failed written
+    set handle [open [file join $folder page.md]]
+    set text [read $handle]
+    close $handle
+    list $failed $written [regexp -all -line {^!\[layout of tspc_div2\]\(layout\.png\)$} $text]
+} -result {0 1 1}
+
+test layout-lower-bound "the bias figure is called a lower bound where it is shown" -body {
+    extracted
+    set text [blocks]
+    set index [lsearch -regexp [split $text \f] {(?n)^\| bias_current_125c \|}]
+    set stretch [lrange [split $text \f] $index [expr {$index + 4}]]
+    llength [lsearch -all -regexp $stretch {^The bias_current_125c figure is a lower bound on the current of the body-bias pins, because R and C extraction has no well junctions or parasitic bipolars\.$}]
+} -result 1
+
+test layout-tables-name-run "the paragraph before every table names the run" -body {
+    extracted
+    set pieces [split [blocks] \f]
+    set tables 0
+    set unnamed {}
+    foreach index [lsearch -all -regexp $pieces {^\|}] {
+        incr tables
+        if {![regexp $made [lindex $pieces [expr {$index - 1}]]]} {
+            lappend unnamed [lindex [split [lindex $pieces $index] \n] 0]
+        }
+    }
+    list $tables $unnamed
+} -result {8 {}}
+
+test layout-xcheck "the cross-checks of the extracted run stand on the page" -body {
+    extracted
+    list [llength [line_of {190\.835 uW over 32 input periods of 333\.333 ps, against 190\.822 uW from signoff, 0\.007 % apart}]] \
+        [line_of {^\| high \| VPB \|.*$}]
+} -result {1 {{| high | VPB | 58.3173 | 58.2709 | 12.9874 | 45.2835 | 0.080 |}}}
+
+test schematic-no-picture "the schematic run shows no layout" -body {
+    divide
+    list [llength [line_of {^!\[}]] [line_of {^The run simulated the cell before it had a layout.*$}]
+} -result {0 {{The run simulated the cell before it had a layout, so there is no layout to show.}}}
+
+test schematic-lower-bound "the schematic run names the schematic as the reason for the lower bound" -body {
+    divide
+    line_of {^The bias_current_125c figure is a lower bound.*$}
+} -result {{The bias_current_125c figure is a lower bound on the current of the body-bias pins, because the schematic has no well junctions or parasitic bipolars.}}
+
+# the area row
+test layout-no-area "an extracted run without the area row fails" -body {
+    refused_layout {values.csv has no area, while report.json gives tspc_div2.area_um2 as 164.2113} \
+        [layout_with no_area spec/values.csv {^area,.*\n} {}]
+} -result ok
+
+test layout-no-area-anywhere "an extracted run without any area, and no word of a missing layout, fails" -body {
+    set run [layout_with no_area_anywhere spec/values.csv {^area,.*\n} {}]
+    edit [file join $run report.json] {^\s*"tspc_div2\.area_um2": .*\n} {}
+    refused_layout {does not say that tspc_div2 has no layout} $run
+} -result ok
+
+foreach {name value message} {
+    garbled  164.2x113 {holds no finite number}
+    empty    {}        {holds no finite number}
+    nan      nan       {holds no finite number}
+    huge     1e400     {holds no finite number}
+    zero     0         {values.csv gives area as 0}
+    negative -164.2113 {values.csv gives area as -164.2113}
+} {
+    test layout-area-$name "an area of \"$value\" fails" -body {
+        refused_layout $message [layout_with area_$name spec/values.csv {^(area,the bounding box of tspc_div2),164\.2113,} "\\1,$value,"]
+    } -result ok
+}
+
+test layout-area-report "an area row that the report contradicts fails" -body {
+    refused_layout {report.json gives tspc_div2.area_um2 as 164.2113, values.csv area as 170} \
+        [layout_with area_report spec/values.csv {^(area,the bounding box of tspc_div2),164\.2113,} {\1,170,}]
+} -result ok
+
+foreach {name where netlist message} {
+    other_cell {the bounding box of prim_inv_1x}  layout    {on the bounding box of prim_inv_1x, not of tspc_div2}
+    corner     {tt}                               layout    {holds area at a corner}
+    schematic  {the bounding box of tspc_div2}    schematic {gives a bounding box on the schematic}
+    sample     {the bounding box of tspc_div2 sample 1} layout {gives a bounding box per sample}
+    misspelt   {the bounding bx of tspc_div2}     layout    {names no known corner}
+} {
+    test layout-area-$name "an area row at \"$where\" on the $netlist fails" -body {
+        refused_layout $message [layout_with area_$name spec/values.csv {^area,the bounding box of tspc_div2,(.*),layout$} "area,$where,\\1,$netlist"]
+    } -result ok
+}
+
+test layout-area-twice "an area row given twice fails" -body {
+    refused_layout {holds area more than once} [layout_with area_twice spec/values.csv {^(area,.*)$} "\\1\n\\1"]
+} -result ok
+
+# the limit of 400 um2, met at the limit and missed just past it
+foreach {name value within table} {
+    at   400     within  {Every value that has a limit meets it.}
+    past 400.001 outside {Outside the limit: area.}
+} {
+    test layout-area-limit-$name "an area of $value um2 is $within the limit" -body {
+        lassign [extracted [layout_area area_limit_$name $value]] failed written
+        list $failed $written [llength [line_of "^The bounding box, guard ring included, is [format %.4g $value] um2, $within the specification's limit of at most 400 um2\\."]] \
+            [lindex [line_of {^(Outside the limit|Every value).*$}] 0]
+    } -result [list 0 1 1 $table]
+}
+
+test layout-area-no-limit "an area row without a limit says so" -body {
+    set config [config_with area_no_limit tspc_div2.limits.toml {^max = 400$} {}]
+    lassign [divide $layout_run $layout_xcheck $config] failed written
+    list $failed $written [line_of {^The bounding box.*$}]
+} -result [list 0 1 [list "The bounding box, guard ring included, is 164.2 um2, and has no limit. This is the area row of `signoff run signoff/hantile.toml` at commit [exec git -C $root rev-parse --short HEAD]."]]
+
+test layout-no-area-row "a configuration without an area row fails" -body {
+    refused {has no area row of tspc_div2} $layout_run $layout_xcheck [config_with no_area_row tspc_div2.limits.toml {^figure = "tspc_div2\.area_um2"$} {figure = "prim_inv_1x.area_um2"}]
+} -result ok
+
+# netlists: the cell's rows share one, so a mix is refused
+test layout-binding-schematic "a binding row on the schematic while the others are on the layout fails" -body {
+    refused_layout {on 2 netlists, not one: duty_3ghz on the schematic and the other 15 rows on the layout} \
+        [layout_with binding_schematic spec/values.csv {^(duty_3ghz,.*),layout$} {\1,schematic}]
+} -result ok
+
+test layout-area-alone "the area on the layout while every other row is on the schematic fails" -body {
+    refused_layout {on 2 netlists, not one: area on the layout and the other 15 rows on the schematic} \
+        [layout_with area_alone spec/values.csv {^((?!area,).*),layout$} {\1,schematic}]
+} -result ok
+
+test layout-one-corner-schematic "one corner of a binding row on the schematic fails" -body {
+    refused_layout {differs from the other lines of duty_3ghz in its netlist} \
+        [layout_with corner_schematic spec/values.csv {^(duty_3ghz,ss_hot .*),layout$} {\1,schematic}]
+} -result ok
+
+# the picture
+test layout-picture-missing "a missing layout picture gives no page" -body {
+    refused_layout {cannot read the layout picture} {} {} [file join $scratch absent.png]
+} -result ok
+
+test layout-picture-garbled "a layout picture that is no PNG gives no page" -body {
+    set path [file join $scratch garbled.png]
+    set handle [open $path w]
+    puts $handle "not a picture"
+    close $handle
+    refused_layout {is not a PNG picture} {} {} $path
+} -result ok
+
+test layout-mode-nan "a mode run of the extracted netlist that prints nan fails" -body {
+    refused_layout {gives ivpb_peak_ua as nan} [layout_with mode_nan $mode_tt/run.log {^ivpb_peak_ua = .*$} {ivpb_peak_ua = nan}]
 } -result ok
 
 set failed $::tcltest::numTests(Failed)

@@ -5,10 +5,11 @@ Magic Tcl procedures, and the analog blocks built from them. Every cell has a
 hand-written schematic, a layout script and a small test layout. The first block
 is a true single-phase clock (TSPC) divide-by-2, `tspc_div2`, whose body terminals are
 pins, so that it runs nominally at 1.2 V and in a low-power mode at 0.8 V with
-0.4 V of forward body bias. It has a schematic and every bench so far, and its
-layout comes next; `doc/tspc_div2.rst` describes its circuit, sizing and results. The second is a switched-capacitor low-pass filter
-clocked by the divider. The NMOS devices of the divider sit in an isolated
-p-well over nBuLay, drawn by the isolated-well primitive.
+0.4 V of forward body bias. It is drawn from the primitives as one row of
+columns in a single isolated p-well and signed off after extraction with
+wire resistance; `doc/tspc_div2.rst` describes its circuit, sizing, layout
+and results, and `doc/datasheet/tspc_div2.md` is its datasheet. The second
+block is a switched-capacitor low-pass filter clocked by the divider.
 
 ## Tools
 
@@ -53,6 +54,8 @@ under `build/` is committed. Other targets:
 | `make schematics` | renews the committed schematic of every cell that has a `netlist.tcl` generator from its `sizing.tcl` (`make netlists` writes them to `build/netlist/`, which signoff compares with the committed files) |
 | `make datasheet` | renews the committed `doc/datasheet/primitives.md` and `doc/datasheet/tspc_div2.md` from the last signoff run and the cross-checks (a plain `make` writes the pages to `build/datasheet/` only) |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
+| `make check-body-current` | the body-current cross-check on a bias run of its own at tt (`signoff sim`), as the open-tie fault runs it |
+| `make layout-png` | renews the layout picture of the divider's datasheet (`doc/datasheet/layout_png.py`, KLayout) |
 | `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
 
@@ -65,12 +68,16 @@ In Magic, after the kit's magicrc:
 
 | procedure | draws |
 |---|---|
-| `hantile::mos_array` | sg13_lv_nmos or sg13_lv_pmos fingers with shared source and drain, a gate bar, optional shorted dummies and body tap strips |
-| `hantile::mos_row` | single-finger devices in series on one Activ, each gate with its own pad, for stacks |
+| `hantile::mos_array` | sg13_lv_nmos or sg13_lv_pmos fingers with shared source and drain, a gate bar, optional shorted dummies and body tap strips; below 0.30 um a dogbone device, its contacted Activ widened 0.07 um (Gat.d) from the poly |
+| `hantile::mos_row` | single-finger devices in series on one Activ, each gate with its own pad and width, for stacks |
 | `hantile::iso_well` | the isolated p-well with its ptap ring, the NWell ring with its ntaps, nBuLay under the ring and any NWell extension |
 | `hantile::guard_ring` | a closed P+ ring on the substrate, or a closed ntap ring in its own NWell |
 | `hantile::inverter`, `hantile::tspc_stage` | columns with the NMOS part below and the flipped PMOS part above, for the isolated well |
 | `hantile::isolated_column_plan` | a column with its isolated well, a P+ guard ring and the NMOS rail tied to the ring |
+| `hantile::column_row` | columns side by side at one rail pitch in one isolated p-well, with VSS, VDD, VNB and VPB straight through and a P+ guard ring |
+| `hantile::route_plan` | a net between named terminals on Metal3 or Metal2, refused where it would come within the metal's space of another net |
+| `hantile::via_stack` | a via stack from one metal up to another (Metal1 to TopMetal2), its landing on each level a terminal |
+| `hantile::place_pins` | the cell's port labels from its pin table `cells/CELL/CELL.pins` |
 | `hantile::mim_array` | a common-centroid cap_cmim array, C1 in the centre, C2 around it, a ring of dummies |
 | `hantile::switch` | an NMOS switch or a transmission gate |
 | `hantile::tap_strip` | a lone contacted tap, called like the others: `hantile::tap_strip kind p box {x1 y1 x2 y2}` |
@@ -83,20 +90,25 @@ plain tclsh use. A parameter outside the rules stops with an error naming the
 parameter and the rule before anything is painted.
 
 The inverter, the TSPC stages and the switches report an error in one of
-their devices under their own parameter, so `hantile::inverter wp 0.295`
-stops with `hantile::inverter: wp = 0.295 um is below 0.300 um, the narrowest
-Activ that holds a contact (Cnt.c)`. A lone tap must hold at least
-0.122 um2 of Activ (Act.d), and a ptap at least 0.25 um2 of pSD (pSD.k),
-which is 0.30 by 0.635 um for a narrow one. The `_min` test cells hold each
-procedure at the narrow end of what it accepts (0.30 um fingers, 0.13 um and
-odd gate lengths, one finger, two fingers with dummies, the smallest lone
-ptap), so the narrow end of every accepted range goes through DRC, LVS
-and extraction.
+their devices under their own parameter, so `hantile::inverter wp 0.145`
+stops with `hantile::inverter: wp = 0.145 um is below the 0.15 um minimum
+Activ width (Act.a)`. A lone tap must hold at least 0.122 um2 of Activ
+(Act.d), and a ptap at least 0.25 um2 of pSD (pSD.k), which is 0.30 by
+0.635 um for a narrow one. The `_min` test cells hold each procedure at the
+narrow end of contacted widths (0.30 um fingers, 0.13 um and odd gate
+lengths, one finger, two fingers with dummies, the smallest lone ptap), and
+the `_dog_` and `tspc2_n` cells hold the dogbone devices (0.15 and 0.22 um),
+so the narrow end of every accepted range goes through DRC, LVS and
+extraction.
 
 ## Adding a cell
 
-A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script) and
-`CELL.spice` (its hand-written schematic). `make gds` picks up every folder that holds its `CELL.tcl`,
+A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script),
+`CELL.spice` (its hand-written schematic) and `CELL.pins`, its pin table
+(name, terminal, direction, use), one port a line in the order of the
+`.subckt` line. The layout script ends with `hantile::place_pins`, which
+labels each terminal of the table, and `tests/test_pins.tcl` holds every
+table to its schematic. `make gds` picks up every folder that holds its `CELL.tcl`,
 but two lists name the cell by hand. `checks/rings.cells` needs a line
 `CELL COUNT`, where COUNT is the number of isolated p-wells that the cell is
 designed to hold (0 for none). Without it `make check-rings` fails and prints

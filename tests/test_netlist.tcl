@@ -62,7 +62,7 @@ test netlist-no-length "a size without a length fails" -body {
 } -result {error {sizing.tcl: s3_clock_n has no number for l}}
 
 test netlist-extra "a sized device that the topology does not place fails" -body {
-    generate {"out_inv2_n       \{w 0.60 l 0.13 nf 1\}" "out_inv2_n       \{w 0.60 l 0.13 nf 1\}\n        spare_n \{w 1 l 0.13 nf 1\}"}
+    generate {"out_inv2_n       \{w 0.75 l 0.13 nf 1\}" "out_inv2_n       \{w 0.75 l 0.13 nf 1\}\n        spare_n \{w 1 l 0.13 nf 1\}"}
 } -result {error {sizing.tcl sizes spare_n, which the topology does not place}}
 
 set failed $::tcltest::numTests(Failed)

@@ -23,6 +23,6 @@ namespace eval tspc_div2 {
         out_inv1_p       {w 0.90 l 0.13 nf 1}
         out_inv1_n       {w 0.65 l 0.13 nf 1}
         out_inv2_p       {w 3.00 l 0.13 nf 1}
-        out_inv2_n       {w 0.60 l 0.13 nf 1}
+        out_inv2_n       {w 0.75 l 0.13 nf 1}
     }
 }

@@ -45,15 +45,17 @@ set columns [list \
     [tspc_div2::inverter out2 out_inv2_p out_inv2_n] \
 ]
 
-# wider spaces beside the second stage leave room for the vias to its inner gate pads
-set row [hantile::column_row_plan columns $columns gap {0.21 0.21 0.60 0.80 0.21 0.21}]
+# Wider spaces beside the second stage leave room for the vias to its inner
+# gate pads. The others keep the clock nets' links and drops off x and qb:
+# at 0.21 um, ck coupled 1.2 fF into x and cost a quarter of fmax at ss_cold.
+set row [hantile::column_row_plan columns $columns gap {0.60 0.60 0.60 0.80 0.60 0.21}]
 
 # nets between columns on Metal3, each on its own track (um)
 set routes {
     ck   0.60 {clk2_out s1_clk s2_clk s3_clk}
-    x    1.20 {s1_out s2_in}
+    x    1.60 {s1_out s2_in}
     y    2.00 {s2_out s3_in}
-    qb   2.60 {s3_out s1_in out1_in}
+    qb   3.20 {s3_out s1_in out1_in}
     ck1  0.60 {clk1_out clk2_in}
     q1   0.60 {out1_out out2_in}
 }

@@ -5,8 +5,8 @@ CI must end within 60 minutes on two cores. The figures below are measured,
 and each table names the run that made it. The divider's estimate in the
 Hantile architecture, section Budgets (about 310 runs before the fault
 copies, an extracted run up to ten times the 1.4 to 1.8 s of a schematic
-run), is checked against the first extracted divider layout, which is not
-built yet (``plan:budget:extracted`` in ``signoff/pending``).
+run), is checked against the first extracted divider layout in the last
+section.
 
 Primitive cells
 ---------------
@@ -269,3 +269,63 @@ long, which at 173 runs would be about 70 minutes of one core, or 35 on
 two, before the fault copies. The first extracted layout is measured
 before the search step counts and the CI corners are fixed
 (``plan:budget:extracted``).
+
+The divider extracted
+---------------------
+
+The divider's layout is extracted with wire resistance and capacitance
+(``parasitics = "rc"``), 17 devices with about 100 resistors and 280
+capacitors. Every search step is a run of its own, counted from the
+transient analyses in each search's log. The benches were timed one at a
+time with ``signoff sim signoff/hantile.toml BENCH -j 1 --out
+build/budget/BENCH`` on one core (``taskset -c 7``) at commit 01dd041,
+while other jobs shared the rest of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time on one core
+     - Per run
+   * - divide (3 GHz, 0.5 and 2 GHz low-power, 100 MHz sine, 20 samples)
+     - 55
+     - 202 s
+     - 3.7 s
+   * - fmin (14 searches: 13 of 2 steps, 9 steps at low-power ff_hot)
+     - 35
+     - 144 s
+     - 4.1 s
+   * - fmax (6 searches of 9 steps)
+     - 54
+     - 184 s
+     - 3.4 s
+   * - edge (6 searches that stop at their top, 2 steps each)
+     - 12
+     - 48 s
+     - 4.0 s
+   * - mode
+     - 3
+     - 36 s
+     - 12.1 s
+   * - bias (two operating points a run)
+     - 7
+     - 4 s
+     - 0.6 s
+   * - all divider benches
+     - 166
+     - 618 s
+     - 3.7 s
+
+An extracted run takes about 1.5 times a schematic run, not the ten times
+that the architecture allowed, because the resistors and capacitors add
+about 400 elements to a circuit whose step count is set by the input
+period. The divider's 166 runs take about 10 minutes of one core, or 5 on
+two. The faults add their reruns: each shrink fault reruns one row at seven
+corners, open_body_tie_lp reruns lowpower_500mhz at seven corners and
+open_body_tie_bias one bias run, about 30 runs or 2 minutes of one core,
+beside a rebuild of the patched layouts.
+
+No search was shortened and no corner dropped: the fmax, edge and mode rows
+stay at tt, ss_cold and ff_hot in CI (design review finding 14), and every
+other row runs at all seven corners.

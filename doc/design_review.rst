@@ -53,7 +53,7 @@ divider's own schematic.
      - LVS of prim_iso_pmos_edge in the signoff run, and the tests
        ``iso-limit-extend-pnp`` and ``iso-limit-extend-pnp-high``. In the
        divider every PMOS sits in the NWell extension over nBuLay that
-       ``hantile::column_row`` draws, and all nine extract as
+       ``hantile::column_row`` draws, and all eight extract as
        sg13_lv_pmos.
    * - 3
      - A bisection whose last two steps both pass or both fail makes "the
@@ -198,10 +198,9 @@ divider's own schematic.
      - The first buffer inverter is minimum size and the second is sized
        for the four clocked gates. power_3ghz runs at tt on the first
        extracted layout before the sizing is frozen.
-     - power_3ghz is 158.7 uW at tt on the schematic and 190.8 uW on the
-       extracted layout, with the input buffer (first inverter 0.6 /
-       0.3 um, second 1.5 / 0.75 um); the wiring of the clock net ck holds
-       about 4.4 fF.
+     - power_3ghz is 158.7 uW at tt on the schematic and 185.5 uW on the
+       extracted layout (``signoff run`` at commit 210d120), with the input
+       buffer (first inverter 0.6 / 0.3 um, second 1.5 / 0.75 um).
 
 Review of the primitives
 ------------------------

@@ -8,13 +8,14 @@ divider) with its third-stage output Q-bar fed back to its data input. Two
 inverters buffer the clock into the core and two more buffer Q-bar out to
 Q. The body terminals are pins, so the same cell runs in a nominal mode at
 1.2 V and in a low-power mode at 0.8 V with 0.4 V of forward body bias.
-The NMOS devices will sit in one isolated p-well over nBuLay, and the NWell
+The NMOS devices sit in one isolated p-well over nBuLay, and the NWell
 that holds the PMOS devices forms the isolation ring, so the ring is on
 VPB.
 
-The cell has a schematic only so far. Its layout is the next step, and
-until then signoff holds the schematic to every row of the specification
-(the items ROW/schematic).
+The layout (``cells/tspc_div2/tspc_div2.tcl``) is drawn from the hantile
+primitives and reads the same sizes as the schematic. Signoff extracts it
+with wire resistance and capacitance and holds the extracted netlist to
+every row of the specification.
 
 Ports
 -----
@@ -131,7 +132,7 @@ netlist. Widths and lengths are in um, with one finger each.
    * - out_inv2_p, out_inv2_n
      - q1
      - Q
-     - 3.00 / 0.13, 0.60 / 0.13
+     - 3.00 / 0.13, 0.75 / 0.13
 
 The first clock inverter is small because it switches at the input rate and
 every fF there costs about 4.3 uW at 3 GHz. The second drives the four
@@ -221,9 +222,187 @@ at ff_hot and fmax at ss_cold, both modes.
 
    We took 0.9 / 0.65 and 3.0 / 0.6, which centres the corners on 50.7 %
    and keeps the first inverter's threshold near half the supply.
+5. After extraction out_inv2_n went from 0.6 to 0.75 um (see Layout
+   below), because the wiring on Q and q1 moved duty up by about two
+   points at ss_cold.
+
+Layout
+------
+
+.. image:: datasheet/tspc_div2_layout.png
+
+The cell is one row of seven columns, built by ``hantile::column_row``:
+the two clock inverters, the three TSPC stages and the two output
+inverters, each column with its NMOS part at the bottom and its PMOS part
+flipped above. All NMOS parts sit in one isolated p-well, and all PMOS
+Activ tops are at one height, so VSS and VDD run through the row as
+straight Metal1 rails whatever the device widths. The p-well has ptaps
+(VNB) on three sides. The NWell ring (VPB) has its ntaps on the same three
+sides and an ntap strip above the VDD rail, and its top side is the NWell
+that holds the PMOS parts. nBuLay is drawn under all of it. A P+ guard ring
+on VSS encloses the cell 0.5 um (NBL.f) outside the nBuLay, and two Metal2
+ties join the VSS rail to it. The bounding box is 176.2 um2 with the guard
+ring, against the 400 um2 of the specification.
+
+The six nets between columns (ck1, ck, x, y, qb, q1) run on Metal3, each on
+a track of its own, and drop to the columns' terminals through via stacks.
+``hantile::route_plan`` finds each drop on the net's own Metal1 or Metal2
+and refuses any shape that would come within the metal's space of another
+net or leave a notch in its own. The pins are placed from the cell's pin
+table, ``tspc_div2.pins``.
+
+The first layout had every column 0.21 um from the next, except 0.6 and
+0.8 um beside the second stage. Its extracted netlist met every binding
+row (``signoff run`` at commit 01dd041), but fmax at ss_cold fell from
+5.04 GHz on the schematic to 3.32 GHz and duty at 3 GHz reached 54.5 %
+there. A study on copies of that run's decks (ngspice, ss_cold, nominal
+mode) split the loss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist
+     - fmax at ss_cold (GHz)
+     - duty at 3 GHz (%)
+   * - as signed off
+     - 3.32
+     - 54.5
+   * - every wiring capacitor removed
+     - 6.41
+     - 52.3
+   * - every wiring resistor shorted
+     - 3.32
+     - 54.5
+   * - junction areas removed
+     - 3.32
+     - 54.5
+   * - the capacitance between ck and x alone removed (1.23 fF)
+     - 3.97 (a finer search)
+     - 52.2
+
+The wiring capacitance costs nearly all of it, and most of that is coupling
+between switching nets. ck fell while x rose through its two series PMOS
+devices, and the Metal2 link of ck ran 0.21 um from the Metal2 link of x
+over 2.4 um. Junction areas cost nothing, because the kit's model already
+gives a schematic device the same diffusion areas. Note that the
+schematic's devices take the model's default ``pre_layout=1``, which adds
+an allowance for gate overlap that the extracted devices
+(``pre_layout=0``) leave to the extraction, so the extracted netlist
+without its wiring is faster than the schematic.
+
+We widened the spaces around the clock inverters and the first stage to
+0.6 um and moved the Metal3 tracks of qb and x away from y and ck. That
+brought fmax at ss_cold to 3.66 GHz and cost 12 um2 of area. About half of
+the rise in duty came from the wiring on Q, which the 0.6 um NMOS of
+out_inv2 pulls down, so out_inv2_n went to 0.75 um, which brings duty to
+49.3 to 51.9 % over the corners. The ck drop into the first stage still runs
+beside the Metal2 link of x inside that column (about 0.7 fF in the study),
+and moving it needs a change to the stage column.
+
+Results after extraction
+------------------------
+
+Run: ``signoff run signoff/hantile.toml`` at commit 210d120, 2026-12-25,
+verdict OPEN (only the expected miss of open_body_tie_lp is open). Searches
+run at tt, ss_cold and ff_hot only (design review finding 14). The
+schematic column is the run at commit 2be6720, before the last sizing step.
+``doc/datasheet/tspc_div2.md`` gives every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic, worst corner
+     - Extracted, tt
+     - Extracted, worst corner
+   * - nominal_3ghz
+     - divides
+     - divides at all seven
+     - divides
+     - divides at all seven (fmax 3.66 GHz at ss_cold)
+   * - lowpower_500mhz
+     - divides
+     - divides at all seven
+     - divides
+     - divides at all seven (low-power fmax 1.06 GHz at ss_cold)
+   * - fmin_nominal
+     - at most 20 MHz
+     - 1 MHz
+     - 1 MHz
+     - 1 MHz at all seven
+   * - fmin_lowpower
+     - at most 20 MHz
+     - 9.31 MHz at ff_hot
+     - 1 MHz
+     - 6.49 MHz at ff_hot
+   * - duty_3ghz
+     - 45 to 55 %
+     - 49.73 to 51.72 %
+     - 49.89 %
+     - 49.31 % at ff_hot, 51.90 % at ss_cold
+   * - power_3ghz
+     - at most 250 uW
+     - 158.7 uW at tt
+     - 185.5 uW
+     - tt only
+   * - area
+     - at most 400 um2
+     - no layout
+     - 176.2 um2
+     -
+   * - nominal_3ghz_mc
+     - divides in every sample
+     - 20 of 20
+     - 20 of 20
+     -
+   * - duty_3ghz_mc
+     - 45 to 55 %
+     - 49.16 to 51.54 %
+     - 48.45 to 51.66 %
+     -
+   * - lowpower_2ghz (stretch)
+     - divides
+     - fails at ss_cold
+     - fails
+     - divides only at ff_hot and ff_cold
+   * - bias_current_125c (stretch)
+     - below 1 uA
+     - 0.098 uA at ff_hot
+     - 0.090 uA
+     - 0.094 uA at ff_hot
+   * - fmax_nominal, fmax_lowpower
+     -
+     - 5.04, 1.51 GHz at ss_cold
+     - 4.44, 1.97 GHz
+     - 3.66, 1.06 GHz at ss_cold
+   * - mode
+     -
+     - divides at three corners
+     - divides
+     - divides at tt, ss_cold, ff_hot
+
+fmin in the low-power mode fell from 9.31 to 6.49 MHz at ff_hot. We take
+this to be the wiring capacitance on the dynamic nodes, which holds their
+charge longer against the same leakage, but it was not run apart. The lower fmax at ss_cold leaves 22 % of margin
+at 3 GHz in the nominal mode and a factor of 2.1 at 0.5 GHz in the
+low-power mode. The supply steps of the crossings study have not been run
+on this layout.
+
+The cross-checks on the same run agree with signoff: power integrated from
+the raw file 0.008 % from the bench's figure, duty from the crossing times
+within 0.0002 points at all seven corners, both ends of each fmax bracket
+judged as the bench judges them, and the body currents at 125 C within
+0.08 % of the hand calculation per pin and with sign. The body current is
+a lower bound, because R and C extraction holds no well junctions or
+parasitic bipolars.
 
 Results on the schematic
 ------------------------
+
+These are the figures of the schematic before the layout, with out_inv2_n
+at 0.6 um. They are kept as the reference that the layout was drawn
+against.
 
 Run: ``signoff run signoff/hantile.toml`` at commit 2be6720,
 2026-12-25, verdict OPEN. Searches run at tt, ss_cold and
@@ -333,7 +512,9 @@ to the committed sizing were tried in the same way as the sizing steps
 
 None reaches 2 GHz, and the best costs 12 uW of the margin that the
 layout's wiring needs, so the committed sizing stays and this stretch row
-stays open (``plan:miss:lowpower_2ghz``).
+stays open (``plan:miss:lowpower_2ghz``). After extraction the low-power
+fmax is 1.97 GHz at tt, so the row fails at every corner but ff_hot and
+ff_cold.
 
 The cross-checks on the same run agree with signoff: power integrated from
 the raw file 0.034 % from the bench's figure, duty from the crossing times
@@ -348,8 +529,24 @@ Faults
 
 shrink_clocked_nmos_divides and shrink_clocked_nmos_duty apply one patch
 (``tests/faults/shrink_clocked_nmos.patch``) that sets s2_clock_n to the
-kit's minimum width, 0.15 um, in ``sizing.tcl`` and renews the netlist
-with ``make schematics``. In ``signoff sim`` of the divide bench on the
-patched schematic at all seven corners, the shrunk device stops the
-division at ss_hot and ss_cold and pulls duty to 41.3 % or below at every
-corner. The faults check of the sign-off run above catches both entries.
+kit's minimum width, 0.15 um, in ``sizing.tcl``. Their build renews the
+schematic and the layout (``make schematics gds``), which draws the device
+as a dogbone in the second stage's NMOS stack, so the row is simulated on
+the extracted, shrunk cell. The faults check of the sign-off run above
+catches both entries. On the schematic, ``signoff sim`` of the divide bench
+on the patched sizing stopped the division at ss_hot and ss_cold and pulled
+duty to 41.3 % or below at every corner.
+
+open_body_tie_lvs, open_body_tie_lp and open_body_tie_bias apply one patch
+(``tests/faults/open_body_tie.patch``) that erases the ptap contacts of the
+isolated p-well, so the p-well no longer reaches the VNB metal. LVS fails,
+with the nine NMOS bodies on a floating well net. ``make
+check-body-current``, a bias run of its own at tt and 125 C followed by the
+body-current cross-check, fails with 0 nA on VNB against about 26 nA by
+hand. lowpower_500mhz still divides at all seven corners with the tie open,
+as design review finding 1 foresaw, so open_body_tie_lp is a listed miss
+(``hantile:faults:open_body_tie_lp``).
+
+delete_iso_ring (``tests/faults/delete_iso_ring.patch``) erases the NWell,
+nBuLay and ntaps of the ring below and beside the p-well, and ``make
+check-rings`` fails with a ring of 0 um.

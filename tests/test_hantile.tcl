@@ -1,108 +1,11 @@
 # Plans of the hantile procedures, under plain tclsh
 
-package require tcltest 2
-namespace import ::tcltest::*
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root hantile]
-package require hantile
-
-# helpers
-proc error_rule {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "HANTILE"} {
-        return "foreign error: $message"
-    }
-    return [lrange $code 2 3]
-}
-
-proc shapes_of {plan type} {
-    set found {}
-    foreach shape [dict get $plan shapes] {
-        if {[lindex $shape 0] eq $type} {
-            lappend found [lrange $shape 1 4]
-        }
-    }
-    return $found
-}
-
-proc inside {inner outer {margin 0}} {
-    lassign $inner ix1 iy1 ix2 iy2
-    lassign $outer ox1 oy1 ox2 oy2
-    expr {$ix1 - $ox1 >= $margin && $iy1 - $oy1 >= $margin && $ox2 - $ix2 >= $margin && $oy2 - $iy2 >= $margin}
-}
-
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
-}
+source [file join [file dirname [file normalize [info script]]] plans.tcl]
 
 # layers that Magic paints as Metal1 or Metal2
 set metalTypes {
     metal1 {metal1 ndc pdc psc nsc pc via1}
     metal2 {metal2 via1}
-}
-
-proc touching {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
-    expr {$x >= 0 && $y >= 0 && $x + $y > 0}
-}
-
-# boxes joined into polygons
-proc groups {boxes} {
-    set found {}
-    foreach box $boxes {
-        set joined [list $box]
-        set rest {}
-        foreach group $found {
-            set hit 0
-            foreach other $group {
-                if {[touching $box $other]} {
-                    set hit 1
-                    break
-                }
-            }
-            if {$hit} {
-                lappend joined {*}$group
-            } else {
-                lappend rest $group
-            }
-        }
-        set found [linsert $rest end $joined]
-    }
-    return $found
-}
-
-proc union_area {boxes} {
-    set xs [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 0] [lindex $box 2]}]]]
-    set ys [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
-    set area 0
-    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
-        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
-            foreach box $boxes {
-                if {[inside [list $x1 $y1 $x2 $y2] $box]} {
-                    incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
-                    break
-                }
-            }
-        }
-    }
-    return $area
-}
-
-# distance between two boxes, Euclidean at corners
-proc gap {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
-    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
-    expr {sqrt($dx * $dx + $dy * $dy)}
 }
 
 # polygons of one metal under its area rule, and pairs closer than its space
@@ -135,17 +38,6 @@ proc metal_faults {plan metal area space} {
 
 proc metal_check {plan} {
     concat [metal_faults $plan metal1 M1.d M1.b] [metal_faults $plan metal2 Mn.d Mn.b]
-}
-
-proc on_grid {plan} {
-    foreach shape [dict get $plan shapes] {
-        foreach value [lrange $shape 1 4] {
-            if {$value % 5} {
-                return $shape
-            }
-        }
-    }
-    return ok
 }
 
 # box arithmetic

@@ -1,22 +1,6 @@
 # Dogbone devices of the MOS array, the row and the TSPC stage, under plain tclsh
 
-package require tcltest 2
-namespace import ::tcltest::*
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root hantile]
-package require hantile
-
-# helpers
-proc error_rule {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "HANTILE"} {
-        return "foreign error: $message"
-    }
-    return [lrange $code 2 3]
-}
+source [file join [file dirname [file normalize [info script]]] plans.tcl]
 
 proc shapes_of {plan args} {
     set found {}
@@ -28,33 +12,10 @@ proc shapes_of {plan args} {
     return $found
 }
 
-proc overlaps {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    expr {$ax1 < $bx2 && $bx1 < $ax2 && $ay1 < $by2 && $by1 < $ay2}
-}
-
-proc touching {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
-    expr {$x >= 0 && $y >= 0 && $x + $y > 0}
-}
-
 proc inside {inner outer} {
     lassign $inner ix1 iy1 ix2 iy2
     lassign $outer ox1 oy1 ox2 oy2
     expr {$ix1 >= $ox1 && $iy1 >= $oy1 && $ix2 <= $ox2 && $iy2 <= $oy2}
-}
-
-# distance between two boxes, Euclidean at corners
-proc gap {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
-    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
-    expr {sqrt($dx * $dx + $dy * $dy)}
 }
 
 proc least {values} {
@@ -62,23 +23,6 @@ proc least {values} {
         return none
     }
     format %g [tcl::mathfunc::min {*}$values]
-}
-
-proc union_area {boxes} {
-    set xs [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 0] [lindex $box 2]}]]]
-    set ys [lsort -integer -unique [concat {*}[lmap box $boxes {list [lindex $box 1] [lindex $box 3]}]]]
-    set area 0
-    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
-        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
-            foreach box $boxes {
-                if {[inside [list $x1 $y1 $x2 $y2] $box]} {
-                    incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
-                    break
-                }
-            }
-        }
-    }
-    return $area
 }
 
 # box wholly covered by the union of boxes
@@ -96,31 +40,6 @@ proc covered {box boxes} {
         }
     }
     expr {[llength $clipped] && [union_area $clipped] == ($x2 - $x1) * ($y2 - $y1)}
-}
-
-# boxes joined into polygons
-proc groups {boxes} {
-    set found {}
-    foreach box $boxes {
-        set joined [list $box]
-        set rest {}
-        foreach group $found {
-            set hit 0
-            foreach other $group {
-                if {[touching $box $other]} {
-                    set hit 1
-                    break
-                }
-            }
-            if {$hit} {
-                lappend joined {*}$group
-            } else {
-                lappend rest $group
-            }
-        }
-        set found [linsert $rest end $joined]
-    }
-    return $found
 }
 
 # layers that Magic paints as Metal1 or Metal2
@@ -155,17 +74,6 @@ proc metal_faults {plan metal area space} {
 
 proc metal_check {plan} {
     concat [metal_faults $plan metal1 M1.d M1.b] [metal_faults $plan metal2 Mn.d Mn.b]
-}
-
-proc on_grid {plan} {
-    foreach shape [dict get $plan shapes] {
-        foreach value [lrange $shape 1 4] {
-            if {$value % 5} {
-                return $shape
-            }
-        }
-    }
-    return ok
 }
 
 # Nearest diffusion taller than a gate's channel, left and right of the

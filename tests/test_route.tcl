@@ -1,84 +1,6 @@
 # Plans of hantile::route_plan, under plain tclsh
 
-package require tcltest 2
-namespace import ::tcltest::*
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root hantile]
-package require hantile
-
-# helpers
-proc error_rule {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "HANTILE"} {
-        return "foreign error: $message"
-    }
-    return [lrange $code 2 3]
-}
-
-proc error_message {script} {
-    catch {uplevel 1 $script} message
-    return $message
-}
-
-proc inside {inner outer {margin 0}} {
-    lassign $inner ix1 iy1 ix2 iy2
-    lassign $outer ox1 oy1 ox2 oy2
-    expr {$ix1 - $ox1 >= $margin && $iy1 - $oy1 >= $margin && $ox2 - $ix2 >= $margin && $oy2 - $iy2 >= $margin}
-}
-
-# sharing area or an edge, not only a corner
-proc touching {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-    set y [expr {min($ay2, $by2) - max($ay1, $by1)}]
-    expr {$x >= 0 && $y >= 0 && $x + $y > 0}
-}
-
-# distance between two boxes, Euclidean at corners, 0 when they meet
-proc gap {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    set dx [expr {max(0, $bx1 - $ax2, $ax1 - $bx2)}]
-    set dy [expr {max(0, $by1 - $ay2, $ay1 - $by2)}]
-    expr {sqrt($dx * $dx + $dy * $dy)}
-}
-
-# box wholly covered by the union of boxes
-proc covered {box boxes} {
-    lassign $box x1 y1 x2 y2
-    set xs [list $x1 $x2]
-    set ys [list $y1 $y2]
-    foreach other $boxes {
-        lassign $other ox1 oy1 ox2 oy2
-        foreach x [list $ox1 $ox2] {
-            if {$x > $x1 && $x < $x2} {lappend xs $x}
-        }
-        foreach y [list $oy1 $oy2] {
-            if {$y > $y1 && $y < $y2} {lappend ys $y}
-        }
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-        foreach bottom [lrange $ys 0 end-1] top [lrange $ys 1 end] {
-            set held 0
-            foreach other $boxes {
-                if {[inside [list $left $bottom $right $top] $other]} {
-                    set held 1
-                    break
-                }
-            }
-            if {!$held} {
-                return 0
-            }
-        }
-    }
-    return 1
-}
+source [file join [file dirname [file normalize [info script]]] plans.tcl]
 
 # the space between two boxes that do not meet, corner to corner where
 # they share no side
@@ -91,17 +13,6 @@ proc between {a b} {
     }
     lassign $box x1 x2 y1 y2
     return [list $x1 $y1 $x2 $y2]
-}
-
-proc on_grid {plan} {
-    foreach shape [dict get $plan shapes] {
-        foreach value [lrange $shape 1 4] {
-            if {$value % 5} {
-                return $shape
-            }
-        }
-    }
-    return ok
 }
 
 # Magic types by the conductor they belong to; diffusion is left out so
@@ -117,17 +28,6 @@ set spaces {metal1 180 metal2 210 metal3 210}
 # Cut space of each via kind. A via area holds its cut 5 nm inside, so
 # two areas may come 10 nm closer than their cuts.
 set cutSpaces {via1 220 via2 220}
-
-proc conductors_of {type} {
-    global carries
-    set found {}
-    dict for {layer types} $carries {
-        if {$type in $types} {
-            lappend found $layer
-        }
-    }
-    return $found
-}
 
 proc common {a b} {
     set found {}
@@ -183,18 +83,6 @@ proc nets {shapes} {
         lappend found [expr {[llength [lindex $layers $i]] ? [apply $root $parent $i] : -1}]
     }
     return $found
-}
-
-# net of a terminal: of the first shape on its layer that it touches
-proc net_of {shapes nets terminal} {
-    set box [lrange $terminal 1 4]
-    foreach shape $shapes net $nets {
-        if {$net >= 0 && [lindex $terminal 0] in [conductors_of [lindex $shape 0]]
-                && [touching $box [lrange $shape 1 4]]} {
-            return $net
-        }
-    }
-    return -1
 }
 
 # Faults of one route, from the plan before it and after it: the ends not

@@ -1,32 +1,6 @@
 # Plans of hantile::via_stack, under plain tclsh
 
-package require tcltest 2
-namespace import ::tcltest::*
-set root [file dirname [file dirname [file normalize [info script]]]]
-lappend auto_path [file join $root hantile]
-package require hantile
-
-# helpers
-proc error_rule {script} {
-    if {![catch {uplevel 1 $script} message options]} {
-        return "no error"
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "HANTILE"} {
-        return "foreign error: $message"
-    }
-    return [lrange $code 2 3]
-}
-
-proc shapes_of {plan type} {
-    set found {}
-    foreach shape [dict get $plan shapes] {
-        if {[lindex $shape 0] eq $type} {
-            lappend found [lrange $shape 1 4]
-        }
-    }
-    return $found
-}
+source [file join [file dirname [file normalize [info script]]] plans.tcl]
 
 proc types_of {plan} {
     lsort -unique [lmap shape [dict get $plan shapes] {lindex $shape 0}]
@@ -34,17 +8,6 @@ proc types_of {plan} {
 
 proc landing {plan metal} {
     lrange [dict get $plan terminals $metal] 1 4
-}
-
-proc on_grid {plan} {
-    foreach shape [dict get $plan shapes] {
-        foreach value [lrange $shape 1 4] {
-            if {$value % 5} {
-                return $shape
-            }
-        }
-    }
-    return ok
 }
 
 # least distance from a cut to the edges of a box around it

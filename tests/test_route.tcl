@@ -316,6 +316,19 @@ test route-order "the route does not depend on the order of its ends" -body {
     expr {[lsort [added $base net A ends {a b} track 1.69]] eq [lsort [added $base net A ends {b a} track 1.69]]}
 } -result 1
 
+# A Metal1 end under another net's Metal2 is reached by a stub that ends
+# over the other end. Its drop beside that end's drop on the track would
+# merge the two via2 areas, and Magic then writes no cut, so one moves.
+test route-close-drops "drops that meet over one end keep the via space" -body {
+    set near {metal2 0 0 250 2000}
+    set far {metal1 600 0 860 2000}
+    set plan [hand [list $near $far {metal2 540 0 2200 2000}] [dict create near $near far $far]]
+    set after [hantile::route_plan $plan net A ends {near far} track 1.0]
+    set cuts [lsearch -all -inline -index 0 [dict get $after shapes] via2]
+    list [llength $cuts] [expr {[gap [lrange [lindex $cuts 0] 1 4] [lrange [lindex $cuts 1] 1 4]] >= 220}] \
+        [routed $plan A ends {near far} track 1.0]
+} -result {2 1 {}}
+
 # three ends, the middle one given first or last
 set c {metal2 1500 0 1800 600}
 set triple [hand [list $a $b $c] [dict create a $a b $b c $c]]

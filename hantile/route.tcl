@@ -195,7 +195,7 @@ proc hantile::as_conductors {shapes} {
     return $found
 }
 
-# via stack and optional Metal1 stub from a terminal to a point
+# via stack from a terminal's metal up to the route's, at a point
 proc hantile::drop_shapes {from to x y} {
     if {$from eq $to} {
         return {}

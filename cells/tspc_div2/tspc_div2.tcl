@@ -9,11 +9,21 @@ proc tspc_div2::size {device key} {
 
 # one width, or one per gate where they differ
 proc tspc_div2::widths {args} {
+    foreach device $args {
+        if {[size $device nf] != 1} {
+            error "tspc_div2: $device must have one finger, as the stage columns draw single-finger devices"
+        }
+    }
     set values [lmap device $args {size $device w}]
     if {[llength [lsort -unique -real $values]] == 1} {
         return [lindex $values 0]
     }
     return $values
+}
+
+# the sizing gives total widths, the inverter column one finger's
+proc tspc_div2::finger {device} {
+    return [expr {[size $device w] / [size $device nf]}]
 }
 
 proc tspc_div2::lengths {args} {
@@ -24,7 +34,7 @@ proc tspc_div2::inverter {name p n} {
     if {[size $p l] != [size $n l]} {
         error "tspc_div2: $p and $n must share one gate length in an inverter column"
     }
-    return [list $name inverter [list wn [size $n w] wp [size $p w] l [size $n l] \
+    return [list $name inverter [list wn [finger $n] wp [finger $p] l [size $n l] \
         nfn [size $n nf] nfp [size $p nf]]]
 }
 

@@ -329,3 +329,39 @@ beside a rebuild of the patched layouts.
 No search was shortened and no corner dropped: the fmax, edge and mode rows
 stay at tt, ss_cold and ff_hot in CI (design review finding 14), and every
 other row runs at all seven corners.
+
+The whole CI run with the extracted divider: ``bash .ci/run`` in a fresh
+clone of main at commit 1f0b141, with a read-only copy of the shared
+folder beside it and an empty environment apart from PATH, PDK_ROOT and
+PYTHON_EXE, the whole run held to two cores (``taskset -c 0,1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - layouts, procedure tests, check tests, bench tests, own checks
+     - about 50 s
+     - 1560 test cases and check results in all
+   * - signoff lvs, pex
+     - 13 s each
+     - 38 cells
+   * - signoff drc
+     - 17 s
+     - 38 cells
+   * - signoff spec
+     - 380 s
+     - the primitive benches and every divider row, extracted
+   * - signoff faults
+     - 107 s
+     - six entries, with the patched layouts rebuilt and extracted
+   * - whole ``make test``
+     - 584 s
+     -
+   * - whole ``.ci/run``
+     - 585 s
+     - packages were already present
+
+CI takes under 10 minutes of the 60 on two cores, far inside the
+45 minutes past which searches would have to be cut, so nothing was cut.

@@ -93,9 +93,9 @@ divider's own schematic.
        shrink_clocked_nmos_duty; a miss is listed, never hidden by resizing.
      - The two [[fault]] entries. Their build renews the schematic and the
        layout, which draws the shrunk device as a dogbone, and both are
-       caught on the extracted cell (faults check of ``signoff run``). On
-       the schematic the shrunk device stopped the division at ss_hot and
-       ss_cold and pulled duty to 41.3 % or below at every corner.
+       caught on the extracted cell (faults check of ``signoff run`` at
+       commit 210d120): it does not divide 3 GHz at tt, ss_hot, ss_cold and
+       sf, and duty is 22.1 to 37.8 % at the other three corners.
    * - 7
      - Widening the dynamic-node devices to fix duty makes the precharged
        node sag at ff and 125 C in low-power mode, and fmin fails.

@@ -533,9 +533,11 @@ kit's minimum width, 0.15 um, in ``sizing.tcl``. Their build renews the
 schematic and the layout (``make schematics gds``), which draws the device
 as a dogbone in the second stage's NMOS stack, so the row is simulated on
 the extracted, shrunk cell. The faults check of the sign-off run above
-catches both entries. On the schematic, ``signoff sim`` of the divide bench
-on the patched sizing stopped the division at ss_hot and ss_cold and pulled
-duty to 41.3 % or below at every corner.
+catches both entries. In its fault runs the shrunk cell does not divide
+3 GHz at tt, ss_hot, ss_cold and sf, and where it divides (ff_hot, ff_cold,
+fs) duty is 22.1 to 37.8 %. On the schematic, ``signoff sim`` of the
+divide bench on the patched sizing had stopped the division at ss_hot and
+ss_cold only.
 
 open_body_tie_lvs, open_body_tie_lp and open_body_tie_bias apply one patch
 (``tests/faults/open_body_tie.patch``) that erases the ptap contacts of the

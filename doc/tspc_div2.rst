@@ -297,7 +297,11 @@ the rise in duty came from the wiring on Q, which the 0.6 um NMOS of
 out_inv2 pulls down, so out_inv2_n went to 0.75 um, which brings duty to
 49.3 to 51.9 % over the corners. The ck drop into the first stage still runs
 beside the Metal2 link of x inside that column (about 0.7 fF in the study),
-and moving it needs a change to the stage column.
+and moving it needs a change to the stage column. A second ck route that
+reaches the first stage's clock pad from above, beside clk2, instead of
+along a Metal3 branch from the low track, gave the same fmax at ss_cold
+within the search's 86 MHz step (``signoff sim`` of fmax), so it was not
+kept.
 
 Results after extraction
 ------------------------

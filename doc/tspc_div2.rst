@@ -391,7 +391,9 @@ this to be the wiring capacitance on the dynamic nodes, which holds their
 charge longer against the same leakage, but it was not run apart. The lower fmax at ss_cold leaves 22 % of margin
 at 3 GHz in the nominal mode and a factor of 2.1 at 0.5 GHz in the
 low-power mode. The supply steps of the crossings study have not been run
-on this layout.
+on this layout. The specification runs its mismatch samples at tt only. A
+``signoff sim`` of the divide bench at ss_cold on the same layout gave duty
+50.1 to 54.4 % over the 20 samples, so duty has the least margin there.
 
 The cross-checks on the same run agree with signoff: power integrated from
 the raw file 0.008 % from the bench's figure, duty from the crossing times

@@ -147,6 +147,15 @@ proc on_grid {plan} {
     return ok
 }
 
+# Magic types by the conductor they belong to; diffusion is left out so
+# that source and drain stay apart
+set carries {
+    metal1 {metal1 ndc pdc psc nsc pc via1}
+    metal2 {metal2 via1 via2}
+    metal3 {metal3 via2 via3}
+    poly   {poly pc}
+}
+
 proc conductors_of {type} {
     global carries
     set found {}
@@ -154,6 +163,62 @@ proc conductors_of {type} {
         if {$type in $types} {
             lappend found $layer
         }
+    }
+    return $found
+}
+
+proc common {a b} {
+    set found {}
+    foreach layer $a {
+        if {$layer in $b} {
+            lappend found $layer
+        }
+    }
+    return $found
+}
+
+# net index of every shape, -1 for shapes that conduct nothing
+proc nets {shapes} {
+    set count [llength $shapes]
+    set parent {}
+    set layers {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend parent $i
+        lappend layers [conductors_of [lindex $shapes $i 0]]
+    }
+    set root {{parent i} {
+        while {[lindex $parent $i] != $i} {
+            set i [lindex $parent $i]
+        }
+        return $i
+    }}
+    set order [lsort -integer -index 1 [lmap shape $shapes index [lsearch -all $shapes *] {list $index [lindex $shape 1]}]]
+    set order [lmap pair $order {lindex $pair 0}]
+    foreach i $order position [lsearch -all $order *] {
+        set mine [lindex $layers $i]
+        if {![llength $mine]} {
+            continue
+        }
+        set box [lrange [lindex $shapes $i] 1 4]
+        set right [lindex $box 2]
+        foreach j [lrange $order [expr {$position + 1}] end] {
+            set other [lrange [lindex $shapes $j] 1 4]
+            if {[lindex $other 0] > $right} {
+                break
+            }
+            if {![llength [common $mine [lindex $layers $j]]] || ![touching $box $other]} {
+                continue
+            }
+            set a [apply $root $parent $i]
+            set b [apply $root $parent $j]
+            if {$a != $b} {
+                lset parent $a $b
+            }
+        }
+    }
+    set found {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend found [expr {[llength [lindex $layers $i]] ? [apply $root $parent $i] : -1}]
     }
     return $found
 }

@@ -1,14 +1,18 @@
 * tspc_div2: divides, duty, power and clock-to-Q at one input frequency
-.param vdd=1.2 vfbb=0 fin=3e9 cload=10f edge=30p sine=0
-.csparam fin={fin}
+.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=3e9 cload=10f edge=30p sine=0
+.csparam fin={fin} edge={edge} vdd={vdd} vnb={vnb} vpb={vpb}
 
 Vdd vdd 0 {vdd}
-Vnb vnb 0 {vfbb}
-Vpb vpb 0 {vdd-vfbb}
+Vnb vnb 0 {vnb}
+Vpb vpb 0 {vpb}
+
 * full-swing clock: a pulse with linear edges, or with sine=1 a bare sine
+* The clock stops low after its rising edge at 40.25 periods, so that the last Q edge
+* belongs to that clock edge and clock-to-Q can be counted back from it.
 Vpulse pulse 0 pulse(0 1 {0.25/fin} {edge} {edge} {0.5/fin-edge} {1/fin})
 Vsine wave 0 sin(0.5 0.5 {fin})
-Bclk clk 0 v = {vdd} * ({sine} * v(wave) + (1 - {sine}) * v(pulse))
+Vrun run 0 pwl(0 1 {40.75/fin+edge} 1 {40.75/fin+2*edge} 0)
+Bclk clk 0 v = {vdd} * v(run) * ({sine} * v(wave) + (1 - {sine}) * v(pulse))
 
 Xdut clk q vdd 0 vnb vpb tspc_div2
 Cload q 0 {cload}
@@ -16,12 +20,19 @@ Cload q 0 {cload}
 .control
 set num_threads = 1
 set filetype=ascii
+
+* body-pin limits of the port table: VDD - VPB and VNB - VSS at most 0.4 V, VNB at most VPB
+if (vdd - vpb > 0.4 + 1e-6) | (vnb > 0.4 + 1e-6) | (vnb > vpb + 1e-6)
+  echo body pins: VDD $&vdd V, VNB $&vnb V, VPB $&vpb V lie outside the port limits, no run
+  quit
+end
+
 let period = 1 / fin
 let tstart = 8 * period
 let tstop = 40 * period
 let tmax = period / 200
-* one cycle past the window, so that a crossing on its edge can be measured
-let tsim = 41 * period
+* past the clock's stop, so that the last Q edge is in the run
+let tsim = 43 * period
 save v(clk) v(q) v(vdd) v(vnb) v(vpb) i(vdd) i(vnb) i(vpb)
 tran $&tmax $&tsim 0 $&tmax
 write divide.raw v(clk) v(q) v(vdd) v(vnb) v(vpb) i(vdd) i(vnb) i(vpb)
@@ -69,22 +80,41 @@ if rises >= 2
   let duty_pct = 100 * high / (last - first)
 end
 
-* power from VDD and both body pins over the judged window
+* mean current that each source delivers into the cell, and their power, over the judged window
 meas tran idd avg i(vdd) from=$&tstart to=$&tstop
 meas tran inb avg i(vnb) from=$&tstart to=$&tstop
 meas tran ipb avg i(vpb) from=$&tstart to=$&tstop
+let idd_avg_ua = -1e6 * idd
+let inb_avg_na = -1e9 * inb
+let ipb_avg_na = -1e9 * ipb
 let power_uw = -1e6 * (vsupply * idd + v(vnb)[0] * inb + v(vpb)[0] * ipb)
 
-* clock-to-Q within one input period: first judged Q rise after the last clock rise before it
+* clock-to-Q, Q rising, from the clock edge that caused it. Every clock edge toggles Q once
+* while the cell divides, so the Q edges are paired with the clock edges counted back from
+* the last of each, after the clock has stopped.
 let tcq_ps = 0
-if rises >= 1
+if divides = 1
   let c0 = v(clk)[0,n-2]
   let c1 = v(clk)[1,n-1]
   let clock_up = (c0 lt half) * (c1 ge half)
-  let clock_crossing = t0 + (half - c0) * (t1 - t0) / (c1 - c0 + 1 - clock_up)
-  let tcq_ps = 1e12 * (first - vecmax(clock_up * clock_crossing * (clock_crossing lt first)))
+  let q_edge = up + (v0 ge half) * (v1 lt half)
+  let clocks = floor(mean(clock_up) * (n - 1) + 0.5)
+  let edges = floor(mean(q_edge) * (n - 1) + 0.5)
+  meas tran last_clock when v(clk)=$&half rise=$&clocks
+  let q_final = vecmax(q_edge * crossing)
+  let tcq_last = q_final - last_clock
+  * the last Q rise and the clock edge paired with it
+  let shift = 0
+  if vecmax(up * crossing) < q_final
+    let shift = 1
+  end
+  meas tran q_rise when v(q)=$&half rise=last
+  let paired = clocks - shift
+  meas tran c_paired when v(clk)=$&half rise=$&paired
+  let tcq_ps = 1e12 * (q_rise - c_paired)
+  echo clock-to-Q: $&clocks clock rises, $&edges Q edges, the last Q edge $&tcq_last s after the last clock rise
 end
 
-print divides duty_pct power_uw tcq_ps
+print divides duty_pct power_uw idd_avg_ua inb_avg_na ipb_avg_na tcq_ps
 .endc
 .end

@@ -4,12 +4,31 @@ namespace eval hantile::pintable {
     variable directions {input output inout}
     variable uses {signal clock power ground bias}
 
+    # supply names, and the words of a terminal's name that put it on a rail
+    variable supplies {vss vdd vnb vpb}
+    variable rails {vss vdd vnb vpb sub body nbody pbody ring tap}
+
     # set by hantile/build.tcl for the cell being built
     variable file {}
 }
 
 proc hantile::pin_error {message} {
     return -code error -errorcode [list HANTILE PINS] $message
+}
+
+# words of a name, split at underscores, that are in a list
+proc hantile::name_words {name words} {
+    set found {}
+    foreach word [split [string tolower $name] _] {
+        if {$word in $words && $word ni $found} {
+            lappend found $word
+        }
+    }
+    return $found
+}
+
+proc hantile::rail_terminal {name} {
+    return [expr {[llength [name_words $name $pintable::rails]] > 0}]
 }
 
 # rows {name terminal direction use} of a table
@@ -22,6 +41,7 @@ proc hantile::read_pins {path} {
 
     set rows {}
     set names {}
+    set ports [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -45,6 +65,31 @@ proc hantile::read_pins {path} {
         if {$use ni $pintable::uses} {
             pin_error "$path:$number: use \"$use\" is not one of $pintable::uses"
         }
+        if {[dict exists $ports $terminal]} {
+            pin_error "$path:$number: port $name names terminal $terminal, which port [dict get $ports $terminal] names too"
+        }
+
+        # A port on a rail terminal takes power, ground or bias, and any
+        # other port signal or clock. A port named for a supply takes a rail
+        # use, on a terminal of that supply or of none (VSS on nbody).
+        set railUse [expr {$use in {power ground bias}}]
+        if {[rail_terminal $terminal] && !$railUse} {
+            pin_error "$path:$number: port $name on rail terminal $terminal has use $use, not power, ground or bias"
+        }
+        if {![rail_terminal $terminal] && $railUse} {
+            pin_error "$path:$number: port $name on signal terminal $terminal has use $use, not signal or clock"
+        }
+        foreach supply [name_words $name $pintable::supplies] {
+            if {!$railUse} {
+                pin_error "$path:$number: port $name is named for supply $supply and has use $use, not power, ground or bias"
+            }
+            foreach other [name_words $terminal $pintable::supplies] {
+                if {$other ne $supply} {
+                    pin_error "$path:$number: port $name is named for supply $supply and names terminal $terminal of supply $other"
+                }
+            }
+        }
+        dict set ports $terminal $name
         lappend names $name
         lappend rows [list $name $terminal $direction $use]
     }
@@ -97,6 +142,18 @@ proc hantile::place_pins {terminals {path {}}} {
         if {![dict exists $terminals $terminal]} {
             pin_error "$path: port $name names terminal \"$terminal\", which the cell does not have (has: [lsort [dict keys $terminals]])"
         }
+    }
+
+    # the same box under another terminal name is the same net
+    set placed [dict create]
+    foreach row $rows {
+        lassign $row name terminal
+        set box [dict get $terminals $terminal]
+        if {[dict exists $placed $box]} {
+            lassign [dict get $placed $box] otherName otherTerminal
+            pin_error "$path: port $name names terminal $terminal, the same box as terminal $otherTerminal of port $otherName"
+        }
+        dict set placed $box [list $name $terminal]
     }
     set index 1
     foreach row $rows {

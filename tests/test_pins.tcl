@@ -45,6 +45,22 @@ foreach {name file pattern} {
     } -result 1
 }
 
+# terminals named twice, and uses against nets
+foreach {name file pattern} {
+    terminal-twice   terminal_twice.pins  {*:3: port QB names terminal q, which port Q names too*}
+    rail-signal      rail_signal.pins     {*port VDD on rail terminal vdd has use signal*}
+    rail-clock       rail_clock.pins      {*port CLK on rail terminal vss has use clock*}
+    body-signal      body_signal.pins     {*port B on rail terminal body has use signal*}
+    signal-ground    signal_ground.pins   {*port VSS on signal terminal q has use ground*}
+    signal-bias      signal_bias.pins     {*port NB on signal terminal q has use bias*}
+    supply-signal    supply_signal.pins   {*port VDD is named for supply vdd and has use signal*}
+    supply-crossed   supply_crossed.pins  {*port VDD is named for supply vdd and names terminal vss of supply vss*}
+} {
+    test read-$name "$file is refused" -body {
+        string match $pattern [outcome {hantile::read_pins [case $file]}]
+    } -result 1
+}
+
 # reading a schematic
 test subckt-good "ports of the named .subckt" -body {
     hantile::subckt_ports [case good.spice] cellx
@@ -86,6 +102,18 @@ test match-fewer "one port fewer in the schematic disagrees" -body {
 test place-terminal "a port whose terminal the cell lacks fails" -body {
     set terminals [dict create clk {metal1 0 0 1 1} q {metal1 0 0 1 1} vdd {metal1 0 0 1 1}]
     string match {*port VSS names terminal "vss"*} [outcome {hantile::place_pins $terminals [case good.pins]}]
+} -result 1
+
+test place-terminal-twice "a terminal that two ports name fails before any label" -body {
+    set terminals [dict create clk {metal1 0 0 1 1} q {metal1 2 0 3 1}]
+    string match {*port QB names terminal q, which port Q names too*} \
+        [outcome {hantile::place_pins $terminals [case terminal_twice.pins]}]
+} -result 1
+
+test place-alias "two ports on terminals of one box fail" -body {
+    set terminals [dict create vnb {metal1 0 0 1 1} well_body {metal1 0 0 1 1} vpb {metal1 2 0 3 1}]
+    string match {*port VPB names terminal well_body, the same box as terminal vnb of port VNB*} \
+        [outcome {hantile::place_pins $terminals [case alias.pins]}]
 } -result 1
 
 test place-none "no table and no cell being built fails" -body {

@@ -114,6 +114,49 @@ proc hantile::conductors {plan} {
     return $found
 }
 
+# groups of the conductors that a terminal touches on its own layer
+proc hantile::groups_at {terminal conductors groups} {
+    set box [lrange $terminal 1 4]
+    set found {}
+    foreach shape $conductors group $groups {
+        lassign $shape metals other
+        if {[lindex $terminal 0] in $metals && [box_distance $box $other] <= 0} {
+            lappend found $group
+        }
+    }
+    return $found
+}
+
+# Net names of the conductor groups, as a dict from group to names. A
+# terminal names a supply by a word of its own name (vss in first_vss, vpb
+# in vpb_top), and an earlier route names its ends, so a group takes every
+# name of the terminals that touch it.
+proc hantile::group_nets {plan conductors groups} {
+    set named [dict create]
+    dict for {name terminal} [dict get $plan terminals] {
+        foreach supply [name_words $name $pintable::supplies] {
+            dict lappend named $name $supply
+        }
+    }
+    if {[dict exists $plan info nets]} {
+        dict for {net names} [dict get $plan info nets] {
+            foreach name $names {
+                dict lappend named $name $net
+            }
+        }
+    }
+    set found [dict create]
+    dict for {name nets} $named {
+        if {![dict exists $plan terminals $name]} {
+            continue
+        }
+        foreach group [groups_at [dict get $plan terminals $name] $conductors $groups] {
+            dict lappend found $group {*}$nets
+        }
+    }
+    return [dict map {group nets} $found {lsort -unique -nocase $nets}]
+}
+
 # The first shape of shapes that comes closer than its metal's space to a
 # conductor of another net, or to one of its own net without touching it,
 # which would leave a notch.
@@ -314,12 +357,50 @@ proc hantile::route_plan {plan args} {
     set groups [components $conductors]
     set own {}
     foreach terminal $terminals {
-        set box [lrange $terminal 1 4]
-        foreach shape $conductors group $groups {
-            lassign $shape metals other
-            if {[lindex $terminal 0] in $metals && [box_distance $box $other] <= 0} {
-                lappend own $group
+        lappend own {*}[groups_at $terminal $conductors $groups]
+    }
+
+    # ends on another net
+    set netsOf [group_nets $plan $conductors $groups]
+    set carried {}
+    foreach name $ends terminal $terminals {
+        foreach group [lsort -unique [groups_at $terminal $conductors $groups]] {
+            if {[dict exists $netsOf $group]} {
+                foreach other [dict get $netsOf $group] {
+                    lappend carried $name $other
+                }
             }
+        }
+    }
+    foreach {first firstNet} $carried {
+        foreach {second secondNet} $carried {
+            if {![string equal -nocase $firstNet $secondNet]} {
+                return -code error -errorcode [list HANTILE PARAM ends net] \
+                    "$caller: net $net names terminal $first of net $firstNet and terminal $second of net $secondNet"
+            }
+        }
+    }
+    foreach {name other} $carried {
+        if {![string equal -nocase $other $net]} {
+            return -code error -errorcode [list HANTILE PARAM ends net] \
+                "$caller: net $net names terminal $name, which is on net $other"
+        }
+    }
+
+    # An end on no net yet is told by its name, as in the pin tables, so
+    # that net vss cannot take an inverter's out.
+    set supply [expr {[string tolower $net] in $pintable::supplies}]
+    foreach name $ends {
+        if {[dict exists $carried $name]} {
+            continue
+        }
+        if {$supply && ![rail_terminal $name]} {
+            return -code error -errorcode [list HANTILE PARAM ends net] \
+                "$caller: net $net names terminal $name, a signal terminal on no net yet, which a supply must not join"
+        }
+        if {!$supply && [rail_terminal $name]} {
+            return -code error -errorcode [list HANTILE PARAM ends net] \
+                "$caller: net $net names terminal $name, a rail terminal on no net yet, which a signal net must not join"
         }
     }
     set groupOf [dict create]
@@ -342,13 +423,7 @@ proc hantile::route_plan {plan args} {
     set shapes {}
     foreach name $ends terminal $terminals {
         set boxes [list $terminal]
-        set box [lrange $terminal 1 4]
-        set mine {}
-        foreach shape $conductors group $groups {
-            if {[lindex $terminal 0] in [lindex $shape 0] && [box_distance $box [lindex $shape 1]] <= 0} {
-                lappend mine $group
-            }
-        }
+        set mine [groups_at $terminal $conductors $groups]
         foreach shape [dict get $plan shapes] {
             lassign $shape type
             if {$type ni {metal1 metal2} || [lsearch $route::levels $type] > [lsearch $route::levels $layer]} {
@@ -438,12 +513,24 @@ proc hantile::route_plan {plan args} {
     set hit [clash $routed $foreign [concat $ownShapes [as_conductors [lrange $shapes 0 end-[llength $routed]]]]]
     if {$hit ne {}} {
         lassign $hit metal box other
+        set whose "another net's or a notch of its own"
+        foreach shape $conductors group $groups {
+            if {[lindex $shape 1] eq $other && $group ni $own && [dict exists $netsOf $group]} {
+                set whose "on net [join [dict get $netsOf $group] { and }]"
+                break
+            }
+        }
         return -code error -errorcode [list HANTILE PARAM track clash] \
-            "$caller: net $net on track [um $track] um comes within the $metal space of [box_um $other], another net's or a notch of its own (at [box_um $box])"
+            "$caller: net $net on track [um $track] um comes within the $metal space of [box_um $other], $whose (at [box_um $box])"
     }
 
     dict lappend plan shapes {*}$shapes
     dict set plan info routes $net [list layer $layer track $track drops $drops]
+    set named {}
+    if {[dict exists $plan info nets $net]} {
+        set named [dict get $plan info nets $net]
+    }
+    dict set plan info nets $net [lsort -unique [concat $named $ends]]
     dict set plan bbox [plan_bbox $plan]
     return $plan
 }

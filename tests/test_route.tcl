@@ -361,6 +361,92 @@ test route-info "the route is kept in the plan's info" -body {
     dict get $after info routes A
 } -result {layer metal3 track 1690 drops {{150 1000} {3150 1000}}}
 
+# Nets that the ends carry: a supply word in a terminal's name, or the
+# net of an earlier route. Every end stands apart, on Metal2.
+proc post {x} {
+    return [list metal2 $x 0 [expr {$x + 300}] 1000]
+}
+set posts {vdd 0 vss 3000 vnb 6000 first_vss 9000 a 12000 b 15000 c 18000 body 21000}
+set named [hand [lmap {name x} $posts {post $x}] [dict map {name x} $posts {post $x}]]
+
+foreach {name net ends} {
+    vdd-vss    vss {vss vdd}
+    vss-vdd    vdd {vss vdd}
+    vnb-vss    vss {vnb vss}
+    vss-vnb    vnb {vnb vss}
+    signal-vss A   {a vss}
+    vss-signal vss {vss a}
+    prefixed   vdd {vdd first_vss}
+    two-others x   {vss vdd}
+    signal-body A  {a body}
+} {
+    test route-net-$name "net $net on ends $ends is refused" -body {
+        error_rule [list hantile::route_plan $named net $net ends $ends track 1.69]
+    } -result {ends net}
+}
+
+test route-net-message "the refusal names the route's net and the end's" -body {
+    string match "*net vss *terminal vdd*net vdd*" [error_message {hantile::route_plan $named net vss ends {vss vdd} track 1.69}]
+} -result 1
+
+test route-net-message-ends "ends of two other nets are both named" -body {
+    string match "*net x *terminal vss *net vss *terminal vdd *net vdd*" \
+        [error_message {hantile::route_plan $named net x ends {vss vdd} track 1.69}]
+} -result 1
+
+test route-net-routed "an end routed as one net is refused on a supply" -body {
+    set after [hantile::route_plan $named net A ends {a b} track 1.69]
+    list [error_rule [list hantile::route_plan $after net vss ends {vss b} track 2.5]] \
+        [string match "*net vss *terminal b*net A*" [error_message {hantile::route_plan $after net vss ends {vss b} track 2.5}]]
+} -result {{ends net} 1}
+
+test route-net-routed-signal "an end routed as one signal is refused on another" -body {
+    set after [hantile::route_plan $named net A ends {a b} track 1.69]
+    error_rule [list hantile::route_plan $after net B ends {b c} track 2.5]
+} -result {ends net}
+
+foreach {name plan net ends} {
+    supply  named vss {vss first_vss}
+    case    named VSS {vss first_vss}
+    signal  named A   {a b}
+    body    named vss {vss body}
+} {
+    test route-net-own-$name "net $net on ends $ends is taken" -body {
+        routed [set $plan] $net ends $ends track 1.69
+    } -result {}
+}
+
+test route-net-extend "a routed net takes one more end" -body {
+    set after [hantile::route_plan $named net A ends {a b} track 1.69]
+    routed $after A ends {b c} track 2.5
+} -result {}
+
+# a segment that would meet another net's shape names that net
+test route-net-segment "a trunk that meets vdd's Metal3 names vdd" -body {
+    set strap {metal3 1000 1500 2000 2500}
+    set plan [hand [list $a $b $strap] [dict create a $a b $b vdd $strap]]
+    list [error_rule [list hantile::route_plan $plan net A ends {a b} track 1.69]] \
+        [string match "*net A *net vdd*" [error_message {hantile::route_plan $plan net A ends {a b} track 1.69}]]
+} -result {{track clash} 1}
+
+# The rails of a row of two inverters, as the test layout prim_row_1x
+# draws it
+set row [hantile::column_row_plan gap 0.6 columns {
+    {first  inverter {wn 0.5 wp 1.0}}
+    {second inverter {wn 1.0 wp 2.0}}
+}]
+foreach {name net ends} {
+    vdd-vss    vss {vss vdd}
+    vnb-vss    vss {vnb vss}
+    ring-vss   vss {well_body sub}
+    signal-vss mid {first_out vss}
+    vss-signal vss {vss first_out}
+} {
+    test route-row-$name "in a row, net $net on ends $ends is refused" -body {
+        error_rule [list hantile::route_plan $row net $net ends $ends track 0.6]
+    } -result {ends net}
+}
+
 # The divider's row and routes as its layout script makes them, each route
 # kept with the plan that it was given
 proc divider_routes {} {

@@ -75,7 +75,7 @@ In Magic, after the kit's magicrc:
 | `hantile::inverter`, `hantile::tspc_stage` | columns with the NMOS part below and the flipped PMOS part above, for the isolated well |
 | `hantile::isolated_column_plan` | a column with its isolated well, a P+ guard ring and the NMOS rail tied to the ring |
 | `hantile::column_row` | columns side by side at one rail pitch in one isolated p-well, with VSS, VDD, VNB and VPB straight through and a P+ guard ring |
-| `hantile::route_plan` | a net between named terminals on Metal3 or Metal2, refused where it would come within the metal's space of another net |
+| `hantile::route_plan` | a net between named terminals on Metal3 or Metal2, refused where it would come within the metal's space of another net or join an end already on another net (vdd on a route of vss), which it names |
 | `hantile::via_stack` | a via stack from one metal up to another (Metal1 to TopMetal2), its landing on each level a terminal |
 | `hantile::place_pins` | the cell's port labels from its pin table `cells/CELL/CELL.pins`, refused where two ports name one terminal or a use does not fit its terminal (a rail terminal takes power, ground or bias) |
 | `hantile::mim_array` | a common-centroid cap_cmim array, C1 in the centre, C2 around it, a ring of dummies |

@@ -1,9 +1,10 @@
 * tspc_div2: DC current of each body pin, clock held low and held high
-.param vdd=0.8 vfbb=0.4 cload=10f clock=0
+.param vdd=0.8 vfbb=0.4 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} cload=10f clock=0
+.csparam vdd={vdd} vnb={vnb} vpb={vpb}
 
 Vdd vdd 0 {vdd}
-Vnb vnb 0 {vfbb}
-Vpb vpb 0 {vdd-vfbb}
+Vnb vnb 0 {vnb}
+Vpb vpb 0 {vpb}
 Vclk clk 0 {clock * vdd}
 
 Xdut clk q vdd 0 vnb vpb tspc_div2
@@ -12,6 +13,13 @@ Cload q 0 {cload}
 .control
 set num_threads = 1
 set filetype = ascii
+
+* body-pin limits of the port table: VDD - VPB and VNB - VSS at most 0.4 V, VNB at most VPB
+if (vdd - vpb > 0.4 + 1e-6) | (vnb > 0.4 + 1e-6) | (vnb > vpb + 1e-6)
+  echo body pins: VDD $&vdd V VNB $&vnb V VPB $&vpb V are outside the port limits so nothing is run
+  quit
+end
+
 * bias_low.raw and bias_high.raw keep every node and source current of both points
 op
 write bias_low.raw all

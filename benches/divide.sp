@@ -23,7 +23,7 @@ set filetype=ascii
 
 * body-pin limits of the port table: VDD - VPB and VNB - VSS at most 0.4 V, VNB at most VPB
 if (vdd - vpb > 0.4 + 1e-6) | (vnb > 0.4 + 1e-6) | (vnb > vpb + 1e-6)
-  echo body pins: VDD $&vdd V, VNB $&vnb V, VPB $&vpb V lie outside the port limits, no run
+  echo body pins: VDD $&vdd V VNB $&vnb V VPB $&vpb V are outside the port limits so nothing is run
   quit
 end
 

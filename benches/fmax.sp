@@ -1,10 +1,10 @@
 * tspc_div2: highest dividing input frequency, bisection between flo and fhi
-.param vdd=1.2 vfbb=0 fin=1e9 cload=10f edge=30p flo=1e9 fhi=12e9
-.csparam flo={flo} fhi={fhi}
+.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=1e9 cload=10f edge=30p flo=1e9 fhi=12e9
+.csparam flo={flo} fhi={fhi} vdd={vdd} vnb={vnb} vpb={vpb}
 
 Vdd vdd 0 {vdd}
-Vnb vnb 0 {vfbb}
-Vpb vpb 0 {vdd-vfbb}
+Vnb vnb 0 {vnb}
+Vpb vpb 0 {vpb}
 Vclk clk 0 pulse(0 {vdd} {0.25/fin} {edge} {edge} {0.5/fin-edge} {1/fin})
 
 Xdut clk q vdd 0 vnb vpb tspc_div2
@@ -13,6 +13,13 @@ Cload q 0 {cload}
 .control
 set num_threads = 1
 set filetype = ascii
+
+* body-pin limits of the port table: VDD - VPB and VNB - VSS at most 0.4 V, VNB at most VPB
+if (vdd - vpb > 0.4 + 1e-6) | (vnb > 0.4 + 1e-6) | (vnb > vpb + 1e-6)
+  echo body pins: VDD $&vdd V VNB $&vnb V VPB $&vpb V are outside the port limits so nothing is run
+  quit
+end
+
 * run 0 is the bottom of the range, run 1 the top, then the bisection steps;
 * fmax_pass.raw and fmax_fail.raw keep the final bracket
 set lo = "$&flo"

@@ -1,14 +1,15 @@
 * tspc_div2: into low-power mode and back with the pins ramped in order, dividing after each change
-.param vdd=1.2 vfbb=0 vdd_lp=0.8 vfbb_lp=0.4 fin=0.5e9 cload=10f edge=30p ramp=10n
-.csparam fin={fin} ramp={ramp} vdd={vdd} vfbb={vfbb} vdd_lp={vdd_lp} vfbb_lp={vfbb_lp}
+.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)}
+.param vdd_lp=0.8 vfbb_lp=0.4 vnb_lp={vfbb_lp} vpb_lp={max(vfbb_lp, vdd_lp-vfbb_lp)}
+.param fin=0.5e9 cload=10f edge=30p ramp=10n
+.csparam fin={fin} ramp={ramp} vdd={vdd} vnb={vnb} vpb={vpb} vdd_lp={vdd_lp} vnb_lp={vnb_lp} vpb_lp={vpb_lp}
 * 40 cycles in each mode; the ramps start at t1 (down) and t2 (up)
 .param t1={40/fin} t2={80/fin+3*ramp}
 
 * down: VDD, then VPB, then VNB; up: VNB, then VPB, then VDD
 Vdd vdd 0 pwl(0 {vdd} {t1} {vdd} {t1+ramp} {vdd_lp} {t2+2*ramp} {vdd_lp} {t2+3*ramp} {vdd})
-Vpb vpb 0 pwl(0 {vdd-vfbb} {t1+ramp} {vdd-vfbb} {t1+2*ramp} {vdd_lp-vfbb_lp}
-+ {t2+ramp} {vdd_lp-vfbb_lp} {t2+2*ramp} {vdd-vfbb})
-Vnb vnb 0 pwl(0 {vfbb} {t1+2*ramp} {vfbb} {t1+3*ramp} {vfbb_lp} {t2} {vfbb_lp} {t2+ramp} {vfbb})
+Vpb vpb 0 pwl(0 {vpb} {t1+ramp} {vpb} {t1+2*ramp} {vpb_lp} {t2+ramp} {vpb_lp} {t2+2*ramp} {vpb})
+Vnb vnb 0 pwl(0 {vnb} {t1+2*ramp} {vnb} {t1+3*ramp} {vnb_lp} {t2} {vnb_lp} {t2+ramp} {vnb})
 
 * full-swing clock that follows VDD
 Vunit unit 0 pulse(0 1 {0.25/fin} {edge} {edge} {0.5/fin-edge} {1/fin})
@@ -19,6 +20,17 @@ Cload q 0 {cload}
 
 .control
 set num_threads = 1
+
+* body-pin limits of the port table in both modes: VDD - VPB and VNB - VSS at most 0.4 V, VNB at most VPB
+if (vdd - vpb > 0.4 + 1e-6) | (vnb > 0.4 + 1e-6) | (vnb > vpb + 1e-6)
+  echo body pins: VDD $&vdd V VNB $&vnb V VPB $&vpb V are outside the port limits so nothing is run
+  quit
+end
+if (vdd_lp - vpb_lp > 0.4 + 1e-6) | (vnb_lp > 0.4 + 1e-6) | (vnb_lp > vpb_lp + 1e-6)
+  echo body pins: VDD $&vdd_lp V VNB $&vnb_lp V VPB $&vpb_lp V are outside the port limits so nothing is run
+  quit
+end
+
 let period = 1 / fin
 let t1 = 40 * period
 let t2 = 80 * period + 3 * ramp

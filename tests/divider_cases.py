@@ -76,6 +76,35 @@ def write_raw(path, vectors, names=NAMES):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def retitle(source, target, title):
+    """A copy of a raw file under the title of another run, lower case as ngspice writes it."""
+    lines = Path(source).read_text().splitlines(keepends=True)
+    if lines and lines[0].startswith("Title:"):
+        lines[0] = f"Title: {title.lower()}\n"
+    Path(target).write_text("".join(lines))
+
+
+def corner_line(corner, vdd):
+    cap = f", cap {corner['cap']}" if "cap" in corner else ""
+    return f"* run at {corner['process']}, {vdd:g} V, {corner['temp']:g} C{cap}"
+
+
+def deck(corner, where, body=""):
+    """A run deck laid out as signoff writes it, for a corner entry of the limits and a place. The
+    models are under a placeholder folder."""
+    _, *pairs = where.split()
+    values = dict(pair.split("=") for pair in pairs)
+    vdd = values.pop("vdd", f"{corner['vdd']:g}")
+    settings = [f".param vdd={vdd}"] + [f".param {name}={value}" for name, value in values.items()]
+    lines = [corner_line(corner, float(vdd)),
+             f".lib models/cornerMOSlv.lib mos_{corner['process']}",
+             f".lib models/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+             f".temp {corner['temp']:g}"] + settings + [".include cells.spice"]
+    lines += [line for line in body.splitlines() if line.strip().lower() != ".end"]
+    lines += settings + [".end"]
+    return "\n".join(lines) + "\n"
+
+
 def main():
     short = NAMES[:4]
 

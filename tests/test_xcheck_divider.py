@@ -5,6 +5,7 @@ import contextlib
 import io
 import shutil
 import sys
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -26,32 +27,74 @@ NOMINAL = "cload=1e-14 fin=3000000000.0 vfbb=0.0"
 SEARCHES = {"fmax_nominal": "cload=1e-14 fhi=12000000000.0 flo=1000000000.0 vfbb=0.0",
             "fmax_lowpower": "cload=1e-14 fhi=6000000000.0 flo=200000000.0 vdd=0.8 vfbb=0.4"}
 MODES = {"fmax_nominal": "nominal", "fmax_lowpower": "lowpower"}
+LIMITS = CASES / "limits.toml"
+CORNERS = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+
+# the divide bench's own defaults and control block, which the deck check must pass over
+DIVIDE_BODY = """.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=3e9 cload=10f edge=30p sine=0
+.csparam fin={fin} edge={edge} vdd={vdd} vnb={vnb} vpb={vpb}
+Vdd vdd 0 {vdd}
+.control
+let tstart = 8 * period
+.endc
+.param signoff_spare0=0 signoff_spare1=0
+"""
 
 
-def run_folder(name, values="values.csv", divide=None, brackets=None, deck="fmax_run.sp"):
+def divide_deck(corner="tt", where=None):
+    return divider_cases.deck(CORNERS[corner], where or f"{corner} {NOMINAL}", DIVIDE_BODY)
+
+
+def divide_title(corner="tt"):
+    return divider_cases.corner_line(CORNERS[corner], CORNERS[corner]["vdd"])
+
+
+def put(path, text):
+    if text is not None:
+        path.write_text(text)
+
+
+def run_folder(name, values="values.csv", divide=None, brackets=None, deck="fmax_run.sp",
+               decks=None, moved=None):
     """A signoff run folder in build/test from the cases. divide maps a corner to its raw file,
-    brackets maps (row, corner) to its pass and fail raw files; None leaves a file out."""
+    brackets maps (row, corner) to its pass and fail raw files; None leaves a file out. Every raw
+    file takes the title of the deck beside it. decks maps a corner, or a (row, corner) of a search,
+    to the text of its run.sp, None for none. moved maps a corner or search to
+    another whose raw files are copied over its own at the end."""
     run = BUILD / name
     shutil.rmtree(run, ignore_errors=True)
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / values, run / "spec/values.csv")
-    divide = divide or {}
+    divide, brackets = divide or {}, brackets or {}
+    decks, moved = decks or {}, moved or {}
+    places, raws = {}, {}
+
     for corner in duty.CORNERS:
-        place = divider_raw.folder(run, "divide", f"{corner} {NOMINAL}")
+        where = f"{corner} {NOMINAL}"
+        place = places[corner] = divider_raw.folder(run, "divide", where)
         place.mkdir(parents=True)
+        put(place / "run.sp", decks.get(corner, divide_deck(corner)))
+        raws[corner] = ["divide.raw"]
         source = divide.get(corner, CASES / "divide.raw")
         if source:
-            shutil.copy(source, place / "divide.raw")
-    brackets = brackets or {}
+            divider_cases.retitle(source, place / "divide.raw", divide_title(corner))
+
+    body = (CASES / deck).read_text()
     for row, where in SEARCHES.items():
         for corner in edge_count.CORNERS:
-            place = divider_raw.folder(run, "fmax", f"{corner} {where}")
+            place = places[row, corner] = divider_raw.folder(run, "fmax", f"{corner} {where}")
             place.mkdir(parents=True)
-            shutil.copy(CASES / deck, place / "run.sp")
+            text = divider_cases.deck(CORNERS[corner], f"{corner} {where}", body)
+            put(place / "run.sp", decks.get((row, corner), text))
+            raws[row, corner] = ["fmax_pass.raw", "fmax_fail.raw"]
             default = (CASES / f"{MODES[row]}_pass.raw", CASES / f"{MODES[row]}_fail.raw")
-            for source, target in zip(brackets.get((row, corner), default), ("fmax_pass.raw", "fmax_fail.raw")):
+            for source, target in zip(brackets.get((row, corner), default), raws[row, corner]):
                 if source:
-                    shutil.copy(source, place / target)
+                    divider_cases.retitle(source, place / target, text.splitlines()[0])
+
+    for target, source in moved.items():
+        for name in raws[target]:
+            shutil.copy(places[source] / name, places[target] / name)
     return run
 
 
@@ -61,8 +104,8 @@ def written(name, vectors, names=divider_cases.NAMES):
     return BUILD / name
 
 
-def run_main(module, run):
-    sys.argv = [f"{module.__name__}.py", str(run)]
+def run_main(module, run, limits=LIMITS):
+    sys.argv = [f"{module.__name__}.py", str(run), "--limits", str(limits)]
     printed = io.StringIO()
     with contextlib.redirect_stdout(printed):
         status = module.main()
@@ -152,6 +195,131 @@ class Values(unittest.TestCase):
             with self.subTest(where=where), self.assertRaises(divider_raw.Failure):
                 divider_raw.parameters(where)
 
+
+class Decks(unittest.TestCase):
+    WHERE = f"tt {NOMINAL}"
+
+    def folder(self, name, deck=None, raw=CASES / "divide.raw", title=None):
+        """A divide folder holding a deck and a raw file under the deck's title or another."""
+        place = BUILD / "decks" / name
+        shutil.rmtree(place, ignore_errors=True)
+        place.mkdir(parents=True)
+        deck = divide_deck() if deck is None else deck
+        put(place / "run.sp", deck or None)
+        if raw:
+            divider_cases.retitle(raw, place / "divide.raw", title or (deck or "\n").splitlines()[0])
+        return place
+
+    def check(self, place, where=WHERE, limits=LIMITS):
+        return divider_raw.check_deck(place, where, limits, [place / "divide.raw"])
+
+    def test_corner(self):
+        self.assertEqual(divider_raw.corner(LIMITS, self.WHERE),
+                         {"name": "tt", "process": "tt", "temperature": 27.0, "supply": 1.2, "cap": None,
+                          "parameters": {"vdd": 1.2, "cload": 1e-14, "fin": 3e9, "vfbb": 0.0}})
+        found = divider_raw.corner(LIMITS, f"ss_cold {SEARCHES['fmax_lowpower']}")
+        self.assertEqual((found["process"], found["temperature"], found["supply"], found["cap"]), ("ss", -40.0, 0.8, "bcs"))
+
+    def test_corner_fails(self):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        tables = {"garbled": "[[corner]\nname = tt", "no_temp": 'corner = [{name = "tt", process = "tt", vdd = 1.2}]',
+                  "twice": (CASES / "limits.toml").read_text() + '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n',
+                  "text_vdd": 'corner = [{name = "tt", process = "tt", vdd = "1.2", temp = 27}]'}
+        for name, table in tables.items():
+            with self.subTest(name=name), self.assertRaises(divider_raw.Failure):
+                (BUILD / f"limits_{name}.toml").write_text(table)
+                divider_raw.corner(BUILD / f"limits_{name}.toml", self.WHERE)
+        for limits, where in ((CASES / "absent.toml", self.WHERE), (LIMITS, f"nokit_hot {NOMINAL}")):
+            with self.subTest(where=where), self.assertRaises(divider_raw.Failure):
+                divider_raw.corner(limits, where)
+
+    def test_reads_deck(self):
+        place = self.folder("reads", divide_deck("ss_hot"))
+        deck = divider_raw.read_deck(place / "run.sp")
+        self.assertEqual((deck["title"], deck["process"], deck["supply"], deck["temperature"], deck["cap"]),
+                         ("* run at ss, 1.2 V, 125 C, cap wcs", "ss", 1.2, 125.0, "wcs"))
+        self.assertEqual((deck["sections"], deck["temperatures"]), (["mos_ss"], [125.0]))
+        self.assertEqual(deck["parameters"], {name: [value, value] for name, value in
+                                              (("vdd", "1.2"), ("cload", "1e-14"), ("fin", "3000000000.0"), ("vfbb", "0.0"))})
+
+    def test_matches(self):
+        for corner in duty.CORNERS:
+            with self.subTest(corner=corner):
+                self.assertEqual(self.check(self.folder(corner, divide_deck(corner)), f"{corner} {NOMINAL}")["name"], corner)
+        where = f"ff_hot {SEARCHES['fmax_lowpower']}"
+        place = self.folder("lowpower", divider_cases.deck(CORNERS["ff_hot"], where))
+        self.assertEqual(self.check(place, where)["supply"], 0.8)
+
+    def test_raw_title_case_and_spaces(self):
+        place = self.folder("title", title="*  RUN at tt,  1.2 v, 27 c ")
+        self.assertEqual(self.check(place)["name"], "tt")
+
+    def test_bad_decks_fail(self):
+        deck = divide_deck()
+        cases = {"no_deck": "", "empty": "\n",
+                 "bench_title": deck.replace("* run at tt, 1.2 V, 27 C", "* tspc_div2: divides, duty, power"),
+                 "garbled_supply": deck.replace("1.2 V", "high V"),
+                 "no_unit": deck.replace("27 C", "27"),
+                 "garbled_temp": deck.replace(".temp 27", ".temp hot"),
+                 "bare_temp": deck.replace(".temp 27", ".temp"),
+                 "two_temps": deck.replace(".temp 27", ".temp 27\n.temp 27"),
+                 "no_temp": deck.replace(".temp 27\n", ""),
+                 "no_section": deck.replace(".lib models/cornerMOSlv.lib mos_tt\n", ""),
+                 "two_sections": deck.replace("mos_tt", "mos_tt\n.lib models/cornerMOSlv.lib mos_tt_mismatch"),
+                 "mismatch_section": deck.replace("mos_tt", "mos_tt_mismatch"),
+                 "no_vdd": deck.replace(".param vdd=1.2\n", ""),
+                 "garbled_vdd": deck.replace(".param vdd=1.2\n", ".param vdd={high}\n"),
+                 "no_fin": deck.replace(".param fin=3000000000.0\n", "")}
+        for name, text in cases.items():
+            with self.subTest(name=name), self.assertRaises(divider_raw.Failure):
+                self.check(self.folder(name, text, title=divide_title()))
+
+    def test_other_corner_both_orders(self):
+        pairs = (("tt", "sf"), ("sf", "tt"), ("ss_hot", "ss_cold"), ("ss_cold", "ss_hot"),
+                 ("ss_hot", "ff_hot"), ("ff_hot", "ss_hot"))
+        for deck, row in pairs:
+            with self.subTest(deck=deck, row=row):
+                self.assertEqual(self.check(self.folder(f"{deck}_{row}", divide_deck(deck)), f"{deck} {NOMINAL}")["name"], deck)
+                with self.assertRaisesRegex(divider_raw.Failure, "runs at"):
+                    self.check(self.folder(f"{deck}_{row}", divide_deck(deck)), f"{row} {NOMINAL}")
+
+    def test_one_setting_off(self):
+        deck = divide_deck()
+        cases = {"line_temp": ("27 C", "-40 C", "runs at"), "line_supply": ("1.2 V", "0.8 V", "runs at"),
+                 "line_cap": ("27 C", "27 C, cap wcs", "runs at"), "section": ("mos_tt", "mos_ss", "sections"),
+                 "temp": (".temp 27", ".temp 125", "temperatures"),
+                 "vdd_before": (".param vdd=1.2\n.param cload", ".param vdd=0.8\n.param cload", "sets vdd=0.8"),
+                 "vdd_after": (".param vfbb=0.0\n.end", ".param vfbb=0.0\n.param vdd=0.8\n.end", "sets vdd=0.8"),
+                 "fin": (".param fin=3000000000.0\n.param vfbb=0.0\n.include", ".param fin=2e9\n.param vfbb=0.0\n.include",
+                         "sets fin=2e9"),
+                 "vfbb": (".param vfbb=0.0\n.end", ".param vfbb=0.4\n.end", "sets vfbb=0.4")}
+        for name, (old, new, message) in cases.items():
+            with self.subTest(name=name):
+                self.assertIn(old, deck)
+                text = deck.replace(old, new)
+                with self.assertRaisesRegex(divider_raw.Failure, message):
+                    self.check(self.folder(name, text, title=text.splitlines()[0]))
+
+    def test_lowpower_supply_both_orders(self):
+        nominal, lowpower = (f"tt {SEARCHES['fmax_nominal']}", f"tt {SEARCHES['fmax_lowpower']}")
+        for deck, row in ((nominal, lowpower), (lowpower, nominal)):
+            with self.subTest(deck=deck):
+                place = self.folder("supply", divider_cases.deck(CORNERS["tt"], deck))
+                with self.assertRaisesRegex(divider_raw.Failure, "runs at tt, (1.2|0.8) V"):
+                    self.check(place, row)
+
+    def test_raw_of_another_run_fails(self):
+        for deck, raw in (("tt", "sf"), ("sf", "tt")):
+            with self.subTest(deck=deck, raw=raw):
+                place = self.folder(f"raw_{raw}", divide_deck(deck), title=divide_title(raw))
+                with self.assertRaisesRegex(divider_raw.Failure, "not from the deck beside it"):
+                    self.check(place, f"{deck} {NOMINAL}")
+        for raw in (CASES / "no_values.raw", CASES / "absent.raw"):
+            with self.subTest(raw=raw), self.assertRaises(divider_raw.Failure):
+                place = self.folder("no_title", raw=None)
+                if raw.exists():
+                    (place / "divide.raw").write_text("\n".join(raw.read_text().splitlines()[1:]) + "\n")
+                self.check(place)
 
 class Rule(unittest.TestCase):
     """The benches' rule on runs at 6.76 GHz with edges placed on purpose."""
@@ -275,6 +443,21 @@ class Power(unittest.TestCase):
                 self.assertEqual(status, 1, printed)
                 self.assertIn("power: 0 passed, 1 failed", printed)
 
+    def test_run_not_the_row(self):
+        deck = divide_deck()
+        cases = {"sf_raw": {"moved": {"tt": "sf"}},
+                 "sf_deck": {"decks": {"tt": divide_deck("sf")}},
+                 "no_deck": {"decks": {"tt": None}},
+                 "no_corner_line": {"decks": {"tt": deck.replace("* run at tt, 1.2 V, 27 C", "* tspc_div2 run")}},
+                 "garbled_temp": {"decks": {"tt": deck.replace(".temp 27", ".temp 27C(")}},
+                 "no_limits": {"limits": CASES / "absent.toml"}}
+        for name, options in cases.items():
+            with self.subTest(name=name):
+                limits = options.pop("limits", LIMITS)
+                status, printed = run_main(power, run_folder(f"power_{name}", **options), limits)
+                self.assertEqual(status, 1, printed)
+                self.assertIn("power: 0 passed, 1 failed", printed)
+
     def test_main_without_run(self):
         status, printed = run_main(power, CASES / "absent")
         self.assertEqual(status, 1)
@@ -358,6 +541,20 @@ class Duty(unittest.TestCase):
                 self.assertEqual(status, 1, printed)
                 self.assertIn(summary, printed)
 
+    def test_run_not_the_corner(self):
+        deck = divide_deck("ss_hot")
+        cases = {"sf_in_tt": {"moved": {"tt": "sf"}}, "tt_in_sf": {"moved": {"sf": "tt"}},
+                 "cold_in_hot": {"moved": {"ss_hot": "ss_cold"}}, "hot_in_cold": {"moved": {"ss_cold": "ss_hot"}},
+                 "ff_deck": {"decks": {"ss_hot": divide_deck("ff_hot")}},
+                 "no_deck": {"decks": {"fs": None}},
+                 "no_corner_line": {"decks": {"ss_hot": "\n".join(deck.splitlines()[1:])}},
+                 "garbled_temp": {"decks": {"ss_hot": deck.replace(".temp 125", ".temp 1z5")}}}
+        for name, options in cases.items():
+            with self.subTest(name=name):
+                status, printed = run_main(duty, run_folder(f"duty_{name}", **options))
+                self.assertEqual(status, 1, printed)
+                self.assertIn("duty: 0 passed, 1 failed", printed)
+
 
 class EdgeCount(unittest.TestCase):
     def verdicts(self, mode):
@@ -426,6 +623,23 @@ class EdgeCount(unittest.TestCase):
                 status, printed = run_main(edge_count, run_folder(f"edge_{name}", **options))
                 self.assertEqual(status, 1, printed)
                 self.assertIn(f"edge-count: {summary}", printed)
+
+    def test_run_not_the_search(self):
+        nominal, lowpower = ("fmax_nominal", "tt"), ("fmax_lowpower", "tt")
+        text = divider_cases.deck(CORNERS["tt"], f"tt {SEARCHES['fmax_nominal']}", (CASES / "fmax_run.sp").read_text())
+        cases = {"cold_in_tt": {"moved": {nominal: ("fmax_nominal", "ss_cold")}},
+                 "tt_in_cold": {"moved": {("fmax_nominal", "ss_cold"): nominal}},
+                 "lowpower_deck": {"decks": {nominal: text.replace(".param vdd=1.2", ".param vdd=0.8")}},
+                 "nominal_deck": {"decks": {lowpower: text.replace("fhi=12000000000.0", "fhi=6000000000.0")
+                                            .replace("flo=1000000000.0", "flo=200000000.0")}},
+                 "no_deck": {"decks": {lowpower: None}},
+                 "no_corner_line": {"decks": {nominal: "\n".join(text.splitlines()[1:])}},
+                 "garbled_temp": {"decks": {nominal: text.replace(".temp 27", ".temp twentyseven")}}}
+        for name, options in cases.items():
+            with self.subTest(name=name):
+                status, printed = run_main(edge_count, run_folder(f"edge_{name}", **options))
+                self.assertEqual(status, 1, printed)
+                self.assertIn("edge-count: 0 passed, 1 failed", printed)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 
 import csv
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +17,11 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 # The clock is an ideal pulse, so its interpolated crossings fall on a grid to rounding error.
 CLOCK_SPREAD = 1e-6
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUFFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+CORNER_LINE = re.compile(rf"\*\s*run at (\w+),\s*({NUMBER}) V,\s*({NUMBER}) C(?:,\s*cap (\w+))?\s*", re.I)
 
 
 class Failure(Exception):
@@ -208,3 +215,140 @@ def parameters(where):
         if not equals:
             raise Failure(f"cannot read the parameter \"{pair}\" of \"{where}\"")
     return corner, found
+
+
+# run decks and logs
+
+def spice_number(text, what):
+    match = re.fullmatch(rf"({NUMBER})(meg|[afpnumkgt])?[a-z]*", text.strip().lower())
+    if not match:
+        raise Failure(f"cannot read {what} \"{text}\"")
+    number = float(match.group(1)) * SUFFIX[match.group(2) or ""]
+    if not math.isfinite(number):
+        raise Failure(f"{what} is {number}")
+    return number
+
+
+def corner(limits, where):
+    """Process, temperature, supply and cap that a place runs at: those of the corner that it names,
+    with the place's own vdd where it gives one."""
+    name, found = parameters(where)
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise Failure(f"cannot read {limits} ({error})")
+    entries = table.get("corner", [])
+    match = [entry for entry in entries if isinstance(entry, dict) and entry.get("name") == name] \
+        if isinstance(entries, list) else []
+    if len(match) != 1:
+        raise Failure(f"{limits} has {len(match)} corners named {name}")
+    entry = match[0]
+    for key, kind in (("process", str), ("temp", (int, float)), ("vdd", (int, float)), ("cap", str)):
+        if key == "cap" and key not in entry:
+            continue
+        if not isinstance(entry.get(key), kind) or isinstance(entry.get(key), bool):
+            raise Failure(f"{limits}: corner {name} has no readable {key}")
+    return {"name": name, "process": entry["process"].lower(), "temperature": float(entry["temp"]),
+            "supply": found.get("vdd", float(entry["vdd"])), "cap": entry.get("cap", "").lower() or None,
+            "parameters": {"vdd": found.get("vdd", float(entry["vdd"]))} | found}
+
+
+def normalized(title):
+    return " ".join(title.lower().split())
+
+
+def read_deck(path):
+    """Corner line, cornerMOSlv.lib sections, temperatures and one-value .param lines of a run's deck,
+    outside its .control block."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"cannot read {path} ({error})")
+    first = lines[0].strip() if lines else ""
+    match = CORNER_LINE.fullmatch(first)
+    if not match:
+        raise Failure(f"{path} does not open with a corner line like \"* run at tt, 1.2 V, 27 C\": \"{first}\"")
+    deck = {"title": first, "process": match.group(1).lower(), "supply": float(match.group(2)),
+            "temperature": float(match.group(3)), "cap": (match.group(4) or "").lower() or None,
+            "sections": [], "temperatures": [], "parameters": {}}
+
+    # continuation lines join the line above
+    logical = []
+    for line in lines[1:]:
+        line = line.strip()
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            logical.append(line)
+
+    control = False
+    for line in logical:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword in (".control", ".endc"):
+            control = keyword == ".control"
+        elif control:
+            continue
+        elif keyword == ".lib" and len(fields) == 3 and fields[1].lower().endswith("cornermoslv.lib"):
+            deck["sections"].append(fields[2].lower())
+        elif keyword == ".temp":
+            if len(fields) != 2:
+                raise Failure(f"{path}: cannot read \"{line}\"")
+            deck["temperatures"].append(spice_number(fields[1], f"the temperature in {path}"))
+        elif keyword == ".param":
+            # signoff sets each parameter of the row on a line of its own
+            pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):])
+            if len(pairs) == 1:
+                name, value = pairs[0]
+                deck["parameters"].setdefault(name.lower(), []).append(value)
+    return deck
+
+
+def raw_title(path):
+    """The Title line of a raw file, which ngspice takes from the first line of the deck."""
+    try:
+        with Path(path).open() as file:
+            for line in file:
+                if line.startswith(("Variables:", "Values:")):
+                    break
+                if line.startswith("Title:"):
+                    return line[len("Title:"):].strip()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"cannot read {path} ({error})")
+    raise Failure(f"{path} has no Title line, so the run that wrote it is unknown")
+
+
+def described(run):
+    cap = f", cap {run['cap']}" if run["cap"] else ""
+    return f"{run['process']}, {run['supply']:g} V, {run['temperature']:g} C{cap}"
+
+
+def check_deck(folder, where, limits, raws):
+    """The row's corner, once run.sp in folder has been found to run it and every raw file to come
+    from that run."""
+    expected = corner(limits, where)
+    path = Path(folder) / "run.sp"
+    deck = read_deck(path)
+
+    if (deck["process"] != expected["process"] or deck["cap"] != expected["cap"]
+            or not math.isclose(deck["supply"], expected["supply"], rel_tol=1e-9)
+            or not math.isclose(deck["temperature"], expected["temperature"], rel_tol=1e-9, abs_tol=1e-9)):
+        raise Failure(f"{path} runs at {described(deck)}, not at {described(expected)} of \"{where}\"")
+    if deck["sections"] != [f"mos_{expected['process']}"]:
+        raise Failure(f"{path} takes the cornerMOSlv.lib sections {deck['sections']}, not mos_{expected['process']} alone")
+    if len(deck["temperatures"]) != 1 or not math.isclose(deck["temperatures"][0], expected["temperature"],
+                                                          rel_tol=1e-9, abs_tol=1e-9):
+        raise Failure(f"{path} sets the temperatures {deck['temperatures']}, not {expected['temperature']:g} C once")
+    for name, number in expected["parameters"].items():
+        values = deck["parameters"].get(name, [])
+        if not values:
+            raise Failure(f"{path} sets no {name} on a .param line of its own")
+        for value in values:
+            if not math.isclose(spice_number(value, f"{name} in {path}"), number, rel_tol=1e-9):
+                raise Failure(f"{path} sets {name}={value}, not {number:g} of \"{where}\"")
+
+    for raw in raws:
+        written = raw_title(raw)
+        if normalized(written) != normalized(deck["title"]):
+            raise Failure(f"{raw} comes from the run \"{written}\", not from the deck beside it, \"{deck['title']}\"")
+    return expected

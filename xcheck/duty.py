@@ -64,7 +64,7 @@ def worst(own, theirs):
     return corner, apart(own, theirs, corner)
 
 
-def check(run):
+def check(run, limits):
     values = Path(run) / "spec/values.csv"
     rows = divider_raw.read_values(values)
     places = divider_raw.wheres(rows, ROW)
@@ -75,7 +75,9 @@ def check(run):
     own, theirs, lines = {}, {}, []
     for corner, where in zip(CORNERS, expected):
         theirs[corner], netlist = divider_raw.value(rows, values, ROW, where, UNIT)
-        raw = divider_raw.folder(run, "divide", where) / "divide.raw"
+        place = divider_raw.folder(run, "divide", where)
+        raw = place / "divide.raw"
+        divider_raw.check_deck(place, where, limits, [raw])
         vectors = divider_raw.read_raw(raw, NEEDED)
         own[corner] = duty_pct(vectors, divider_raw.input_period(vectors))
         lines.append(f"duty {corner}: {own[corner]:.4f} % here, {theirs[corner]:.4f} % from signoff on the "
@@ -86,9 +88,10 @@ def check(run):
 def main():
     parser = argparse.ArgumentParser(description="tspc_div2 duty at 3 GHz against signoff's figures")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/hantile"), help="signoff's run folder")
+    parser.add_argument("--limits", default=str(ROOT / "signoff/hantile.limits.toml"), help="the corners")
     arguments = parser.parse_args()
     try:
-        lines, own, theirs = check(arguments.run)
+        lines, own, theirs = check(arguments.run, arguments.limits)
     except Failure as error:
         print(f"duty: FAIL, {error}")
         print("duty: 0 passed, 1 failed")

@@ -64,22 +64,23 @@ def compare(passing, failing, fmax_ghz, bracket_hz, tolerance=FREQUENCY_TOLERANC
     return problems
 
 
-def check_search(run, rows, values, row, where):
+def check_search(run, rows, values, row, where, limits):
     fmax_ghz, netlist = divider_raw.value(rows, values, row, where, UNIT)
     corner, parameters = divider_raw.parameters(where)
     if "flo" not in parameters or "fhi" not in parameters:
         raise Failure(f"\"{where}\" does not give the search range flo to fhi")
     place = divider_raw.folder(run, "fmax", where)
+    files = [place / "fmax_pass.raw", place / "fmax_fail.raw"]
+    divider_raw.check_deck(place, where, limits, files)
     bracket = (parameters["fhi"] - parameters["flo"]) / 2 ** steps(place / "run.sp")
-    passing = judge_file(place / "fmax_pass.raw")
-    failing = judge_file(place / "fmax_fail.raw")
+    passing, failing = (judge_file(path) for path in files)
     line = (f"edge-count {row} {corner}: fmax {fmax_ghz:.6g} GHz from signoff on the {netlist}; "
             f"fmax_pass.raw at {1e-9 * passing['frequency']:.6g} GHz ({describe(passing)}); "
             f"fmax_fail.raw at {1e-9 * failing['frequency']:.6g} GHz ({describe(failing)})")
     return line, compare(passing, failing, fmax_ghz, bracket)
 
 
-def check(run):
+def check(run, limits):
     values = Path(run) / "spec/values.csv"
     rows = divider_raw.read_values(values)
     results = []
@@ -89,16 +90,18 @@ def check(run):
         if corners != sorted(CORNERS):
             raise Failure(f"{values} holds {row} at the corners {corners}, not at {list(CORNERS)}")
         for where in places:
-            results.append((f"{row} {divider_raw.parameters(where)[0]}",) + check_search(run, rows, values, row, where))
+            results.append((f"{row} {divider_raw.parameters(where)[0]}",)
+                           + check_search(run, rows, values, row, where, limits))
     return results
 
 
 def main():
     parser = argparse.ArgumentParser(description="tspc_div2 fmax brackets judged again from their raw files")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/hantile"), help="signoff's run folder")
+    parser.add_argument("--limits", default=str(ROOT / "signoff/hantile.limits.toml"), help="the corners")
     arguments = parser.parse_args()
     try:
-        results = check(arguments.run)
+        results = check(arguments.run, arguments.limits)
     except Failure as error:
         print(f"edge-count: FAIL, {error}")
         print("edge-count: 0 passed, 1 failed")

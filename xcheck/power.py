@@ -51,11 +51,13 @@ def compare(own, theirs, tolerance=TOLERANCE):
     return []
 
 
-def check(run):
+def check(run, limits):
     values = Path(run) / "spec/values.csv"
     theirs, netlist = divider_raw.value(divider_raw.read_values(values), values, ROW, WHERE, UNIT)
     _, parameters = divider_raw.parameters(WHERE)
-    raw = divider_raw.folder(run, "divide", WHERE) / "divide.raw"
+    place = divider_raw.folder(run, "divide", WHERE)
+    raw = place / "divide.raw"
+    divider_raw.check_deck(place, WHERE, limits, [raw])
     vectors = divider_raw.read_raw(raw, NEEDED)
     period = divider_raw.input_period(vectors)
     if abs(1 / period - parameters["fin"]) > FREQUENCY_TOLERANCE * parameters["fin"]:
@@ -70,9 +72,10 @@ def check(run):
 def main():
     parser = argparse.ArgumentParser(description="tspc_div2 power at 3 GHz against signoff's figure")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/hantile"), help="signoff's run folder")
+    parser.add_argument("--limits", default=str(ROOT / "signoff/hantile.limits.toml"), help="the corners")
     arguments = parser.parse_args()
     try:
-        line, problems = check(arguments.run)
+        line, problems = check(arguments.run, arguments.limits)
     except Failure as error:
         print(f"power: FAIL, {error}")
         print("power: 0 passed, 1 failed")

@@ -19,13 +19,18 @@ FIRST = 4
 
 NAMES = ["time", "v(clk)", "v(q)", "v(vdd)", "v(vnb)", "v(vpb)", "i(vdd)", "i(vnb)", "i(vpb)"]
 
-# supply current, half of it again while the clock is high, and the body-pin currents
+# supply current, half of it again while the clock is high
 SUPPLY = 98.74e-6
-BODY = 2.5e-9
+
+# Body-pin currents into VNB and VPB, as at tt in nominal mode, each with a swing that follows the
+# clock and averages out over whole periods, as the junction charge does. The swing is far larger
+# than the mean, so the mean depends on the points that the window takes.
+BODY = {"vnb": 1.694e-9, "vpb": 3.689e-9}
+SWING = {"vnb": 2e-6, "vpb": -3e-6}
 
 
 def expected_power_uw(vdd=1.2, vfbb=0.0):
-    return 1e6 * (vdd * 1.25 * SUPPLY + vfbb * BODY + (vdd - vfbb) * BODY)
+    return 1e6 * (vdd * 1.25 * SUPPLY - vfbb * BODY["vnb"] - (vdd - vfbb) * BODY["vpb"])
 
 
 def divider(frequency, vdd=1.2, vfbb=0.0, duty=0.48347, multiple=2, tops=None, bottoms=None, extra=()):
@@ -59,7 +64,9 @@ def divider(frequency, vdd=1.2, vfbb=0.0, duty=0.48347, multiple=2, tops=None, b
     ones = np.ones_like(time)
     return {"time": time, "v(clk)": clk, "v(q)": q,
             "v(vdd)": vdd * ones, "v(vnb)": vfbb * ones, "v(vpb)": (vdd - vfbb) * ones,
-            "i(vdd)": -SUPPLY * (1 + 0.5 * clk / vdd), "i(vnb)": -BODY * ones, "i(vpb)": -BODY * ones}
+            "i(vdd)": -SUPPLY * (1 + 0.5 * clk / vdd),
+            "i(vnb)": BODY["vnb"] + SWING["vnb"] * (clk / vdd - 0.5),
+            "i(vpb)": BODY["vpb"] + SWING["vpb"] * (clk / vdd - 0.5)}
 
 
 def write_raw(path, vectors, names=NAMES):
@@ -102,6 +109,45 @@ def deck(corner, where, body=""):
              f".temp {corner['temp']:g}"] + settings + [".include cells.spice"]
     lines += [line for line in body.splitlines() if line.strip().lower() != ".end"]
     lines += settings + [".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_average(time, wave, start, stop):
+    """ngspice's meas avg, step by step: the trapezoid over the points from start to stop, over
+    their span, kept to seven digits as meas prints it."""
+    total = span = 0.0
+    previous = None
+    for point, value in zip(time, wave):
+        if point < start:
+            continue
+        if point > stop:
+            break
+        if previous:
+            total += 0.5 * (value + previous[1]) * (point - previous[0])
+            span += point - previous[0]
+        previous = (point, value)
+    return float(f"{total / span:e}")
+
+
+def figures(vectors, frequency):
+    """The divide bench's printed currents of a run."""
+    start, stop = 8 / frequency, 40 / frequency
+    found = {}
+    for name, figure, scale in (("vdd", "idd_avg_ua", 1e6), ("vnb", "inb_avg_na", 1e9), ("vpb", "ipb_avg_na", 1e9)):
+        found[figure] = -scale * bench_average(vectors["time"], vectors[f"i({name})"], start, stop)
+    return found
+
+
+def divide_log(title, printed):
+    """A run.log of the divide bench, printing each entry of printed as name = value, or a text
+    entry as it stands after the name."""
+    lines = ["", "Note: No compatibility mode selected!", "", "", f"Circuit: {title.lower()}", "",
+             "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "",
+             "idd                 =  -1.234567e-04 from=  2.666670e-09 to=  1.333417e-08",
+             "", "divides = 1.0000000000e+00", "duty_pct = 4.8347000000e+01", "power_uw = 1.4811300000e+02"]
+    lines += [f"{name} = {value:.10e}" if isinstance(value, float) else f"{name} {value}"
+              for name, value in printed.items()]
+    lines += ["tcq_ps = 2.5689000000e+02", "Note: Simulation executed from .control section"]
     return "\n".join(lines) + "\n"
 
 

@@ -49,24 +49,31 @@ def divide_title(corner="tt"):
     return divider_cases.corner_line(CORNERS[corner], CORNERS[corner]["vdd"])
 
 
+def divide_log(corner="tt", **changes):
+    """run.log of the case's divide run, with figures changed, given as text, or left out (None)."""
+    printed = divider_cases.figures(divider(3e9), 3e9) | changes
+    return divider_cases.divide_log(divide_title(corner), {name: value for name, value in printed.items()
+                                                           if value is not None})
+
+
 def put(path, text):
     if text is not None:
         path.write_text(text)
 
 
 def run_folder(name, values="values.csv", divide=None, brackets=None, deck="fmax_run.sp",
-               decks=None, moved=None):
+               decks=None, logs=None, moved=None):
     """A signoff run folder in build/test from the cases. divide maps a corner to its raw file,
     brackets maps (row, corner) to its pass and fail raw files; None leaves a file out. Every raw
-    file takes the title of the deck beside it. decks maps a corner, or a (row, corner) of a search,
-    to the text of its run.sp, None for none. moved maps a corner or search to
+    file takes the title of the deck beside it. decks and logs map a corner, or a (row, corner) of a
+    search, to the text of its run.sp or run.log, None for none. moved maps a corner or search to
     another whose raw files are copied over its own at the end."""
     run = BUILD / name
     shutil.rmtree(run, ignore_errors=True)
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / values, run / "spec/values.csv")
     divide, brackets = divide or {}, brackets or {}
-    decks, moved = decks or {}, moved or {}
+    decks, logs, moved = decks or {}, logs or {}, moved or {}
     places, raws = {}, {}
 
     for corner in duty.CORNERS:
@@ -74,6 +81,7 @@ def run_folder(name, values="values.csv", divide=None, brackets=None, deck="fmax
         place = places[corner] = divider_raw.folder(run, "divide", where)
         place.mkdir(parents=True)
         put(place / "run.sp", decks.get(corner, divide_deck(corner)))
+        put(place / "run.log", logs.get(corner, divide_log(corner)))
         raws[corner] = ["divide.raw"]
         source = divide.get(corner, CASES / "divide.raw")
         if source:
@@ -321,6 +329,32 @@ class Decks(unittest.TestCase):
                     (place / "divide.raw").write_text("\n".join(raw.read_text().splitlines()[1:]) + "\n")
                 self.check(place)
 
+class Logs(unittest.TestCase):
+    NAMES = [figure for figure, _ in power.FIGURES.values()]
+
+    def read(self, text, title=None):
+        BUILD.mkdir(parents=True, exist_ok=True)
+        (BUILD / "run.log").write_text(text)
+        return divider_raw.printed(BUILD / "run.log", self.NAMES, title or divide_title())
+
+    def test_reads(self):
+        self.assertEqual(self.read(divide_log()), divider_cases.figures(divider(3e9), 3e9))
+        self.assertEqual(self.read(divide_log(idd_avg_ua=133.1644), "*  RUN at tt, 1.2 v, 27 c")["idd_avg_ua"], 133.1644)
+
+    def test_bad_logs_fail(self):
+        cases = {"missing": divide_log(inb_avg_na=None), "all_missing": divide_log(idd_avg_ua=None, inb_avg_na=None, ipb_avg_na=None),
+                 "garbled": divide_log(ipb_avg_na="= 1.3x6e+02"), "empty": divide_log(idd_avg_ua="="),
+                 "nan": divide_log(idd_avg_ua=float("nan")), "inf": divide_log(inb_avg_na=float("inf")),
+                 "two_values": divide_log(idd_avg_ua="= 1.3e+02 1.4e+02"),
+                 "twice": divide_log() + "inb_avg_na = -1.4672760000e+01\n",
+                 "other_run": divide_log("sf"), "no_circuit": divide_log().replace("Circuit:", "Circuit was")}
+        for name, text in cases.items():
+            with self.subTest(name=name), self.assertRaises(divider_raw.Failure):
+                self.read(text)
+        with self.assertRaises(divider_raw.Failure):
+            divider_raw.printed(CASES / "absent.log", self.NAMES, divide_title())
+
+
 class Rule(unittest.TestCase):
     """The benches' rule on runs at 6.76 GHz with edges placed on purpose."""
     FREQUENCY = 6.7578125e9
@@ -415,6 +449,72 @@ class Power(unittest.TestCase):
         vectors["i(vdd)"] = -vectors["i(vdd)"]
         self.assertTrue(power.compare(power.power_uw(vectors, 1 / 3e9), 148.113))
 
+    def test_bench_mean(self):
+        # no interpolation at the ends: the points at 1, 2 and 3 over their span of 2
+        time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+        wave = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+        self.assertAlmostEqual(power.bench_mean(time, wave, 0.5, 3.5), 1.5)
+        self.assertAlmostEqual(power.bench_mean(time, wave, 1.0, 3.0), 1.5)
+        self.assertAlmostEqual(power.bench_mean(time, wave, 0.0, 4.0), 1.0)
+        with self.assertRaises(divider_raw.Failure):
+            power.bench_mean(time, wave, 1.5, 1.9)
+
+    def test_currents_of_case(self):
+        vectors = divider_raw.read_raw(CASES / "divide.raw", power.NEEDED)
+        own, printed = power.currents(vectors, 3e9), divider_cases.figures(divider(3e9), 3e9)
+        self.assertEqual(power.compare_currents(own, printed), [])
+        for figure, value in printed.items():
+            self.assertAlmostEqual(own[figure], value, delta=1e-6 * abs(value))
+
+        # the body-pin swing makes the mean depend on the points taken, as in the real runs
+        start, stop = divider_raw.START / 3e9, divider_raw.STOP / 3e9
+        interpolated = -1e9 * power.integral(vectors["time"], vectors["i(vnb)"], start, stop) / (stop - start)
+        self.assertGreater(abs(interpolated - printed["inb_avg_na"]), 1.0)
+
+    def test_current_tolerance(self):
+        printed = {"idd_avg_ua": 133.1644, "inb_avg_na": -1.694295, "ipb_avg_na": -3.68912}
+        for figure, value in printed.items():
+            for factor, count in ((1 + 0.99e-6, 0), (1 - 0.99e-6, 0), (1 + 1.01e-6, 1), (1 - 1.01e-6, 1)):
+                with self.subTest(figure=figure, factor=factor):
+                    self.assertEqual(len(power.compare_currents(printed | {figure: factor * value}, printed)), count)
+
+    def test_body_floor(self):
+        printed = {"idd_avg_ua": 133.1644, "inb_avg_na": 1e-4, "ipb_avg_na": -3.68912}
+        for step, count in ((0.99e-6, 0), (-0.99e-6, 0), (1.01e-6, 1), (-1.01e-6, 1)):
+            with self.subTest(step=step):
+                self.assertEqual(len(power.compare_currents(printed | {"inb_avg_na": 1e-4 + step}, printed)), count)
+        # no floor on VDD
+        self.assertEqual(len(power.compare_currents(printed | {"idd_avg_ua": 1e-4 + 0.5e-6},
+                                                    printed | {"idd_avg_ua": 1e-4})), 1)
+
+    def test_negated_or_swapped_both_orders(self):
+        printed = {"idd_avg_ua": 133.1644, "inb_avg_na": -1.694295, "ipb_avg_na": -3.68912}
+        wrong = {"idd negated": printed | {"idd_avg_ua": -133.1644},
+                 "inb negated": printed | {"inb_avg_na": 1.694295},
+                 "ipb negated": printed | {"ipb_avg_na": 3.68912},
+                 "swapped": printed | {"inb_avg_na": -3.68912, "ipb_avg_na": -1.694295}}
+        for name, currents in wrong.items():
+            with self.subTest(name=name):
+                expected = 2 if name == "swapped" else 1
+                self.assertEqual(len(power.compare_currents(currents, printed)), expected)
+                self.assertEqual(len(power.compare_currents(printed, currents)), expected)
+
+    def test_unseen_sign_or_swap(self):
+        printed = {"idd_avg_ua": 133.1644, "inb_avg_na": -1.694295, "ipb_avg_na": -3.68912}
+        for figure in ("inb_avg_na", "ipb_avg_na", "idd_avg_ua"):
+            with self.subTest(figure=figure):
+                problems = power.compare_currents(printed | {figure: 0.0}, printed | {figure: 0.0})
+                self.assertEqual(len(problems), 1)
+                self.assertIn("sign error", problems[0])
+        for first, second in ((-1.694295, -1.6942955), (-1.6942955, -1.694295)):
+            with self.subTest(first=first):
+                same = printed | {"inb_avg_na": first, "ipb_avg_na": second}
+                problems = power.compare_currents(same, same)
+                self.assertEqual(len(problems), 1)
+                self.assertIn("swapped", problems[0])
+        apart = printed | {"inb_avg_na": -1.694295, "ipb_avg_na": -1.694299}
+        self.assertEqual(power.compare_currents(apart, apart), [])
+
     def test_main_passes(self):
         status, printed = run_main(power, run_folder("power_good"))
         self.assertEqual(status, 0, printed)
@@ -443,6 +543,27 @@ class Power(unittest.TestCase):
                 self.assertEqual(status, 1, printed)
                 self.assertIn("power: 0 passed, 1 failed", printed)
 
+    def test_body_terms(self):
+        """A sign or a pin wrong in one term, in the raw file or in the printed figures."""
+        vectors = divider(3e9)
+        figures = divider_cases.figures(vectors, 3e9)
+        raws = {"vdd_negated": {"i(vdd)": -vectors["i(vdd)"]},
+                "vnb_negated": {"i(vnb)": -vectors["i(vnb)"]},
+                "vpb_negated": {"i(vpb)": -vectors["i(vpb)"]},
+                "swapped": {"i(vnb)": vectors["i(vpb)"], "i(vpb)": vectors["i(vnb)"]}}
+        logs = {"idd_negated": {"idd_avg_ua": -figures["idd_avg_ua"]},
+                "inb_negated": {"inb_avg_na": -figures["inb_avg_na"]},
+                "ipb_negated": {"ipb_avg_na": -figures["ipb_avg_na"]},
+                "figures_swapped": {"inb_avg_na": figures["ipb_avg_na"], "ipb_avg_na": figures["inb_avg_na"]}}
+        cases = {name: {"divide": {"tt": written(f"{name}.raw", vectors | changes)}} for name, changes in raws.items()}
+        cases |= {name: {"logs": {"tt": divide_log(**changes)}} for name, changes in logs.items()}
+        for name, options in cases.items():
+            with self.subTest(name=name):
+                status, printed = run_main(power, run_folder(f"power_{name}", **options))
+                self.assertEqual(status, 1, printed)
+                self.assertIn("power: 0 passed, 1 failed", printed)
+                self.assertRegex(printed, r"power: FAIL, (idd|inb|ipb)_avg_\w+ is ")
+
     def test_run_not_the_row(self):
         deck = divide_deck()
         cases = {"sf_raw": {"moved": {"tt": "sf"}},
@@ -450,6 +571,11 @@ class Power(unittest.TestCase):
                  "no_deck": {"decks": {"tt": None}},
                  "no_corner_line": {"decks": {"tt": deck.replace("* run at tt, 1.2 V, 27 C", "* tspc_div2 run")}},
                  "garbled_temp": {"decks": {"tt": deck.replace(".temp 27", ".temp 27C(")}},
+                 "no_log": {"logs": {"tt": None}},
+                 "sf_log": {"logs": {"tt": divide_log("sf")}},
+                 "missing_figure": {"logs": {"tt": divide_log(ipb_avg_na=None)}},
+                 "figure_twice": {"logs": {"tt": divide_log() + "idd_avg_ua = 1.2374540000e+02\n"}},
+                 "garbled_figure": {"logs": {"tt": divide_log(inb_avg_na="= -1.46e+O1")}},
                  "no_limits": {"limits": CASES / "absent.toml"}}
         for name, options in cases.items():
             with self.subTest(name=name):

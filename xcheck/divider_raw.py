@@ -352,3 +352,37 @@ def check_deck(folder, where, limits, raws):
         if normalized(written) != normalized(deck["title"]):
             raise Failure(f"{raw} comes from the run \"{written}\", not from the deck beside it, \"{deck['title']}\"")
     return expected
+
+
+def printed(log, names, title):
+    """Figures that the bench printed into its log as name = number, each once, from a log that
+    belongs to the run of the given title."""
+    try:
+        text = Path(log).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Failure(f"cannot read {log} ({error})")
+    circuits = re.findall(r"^Circuit:(.*)$", text, re.M)
+    if not circuits or any(normalized(circuit) != normalized(title) for circuit in circuits):
+        raise Failure(f"{log} is the log of {[circuit.strip() for circuit in circuits]}, not of \"{title}\"")
+
+    found = {}
+    pattern = re.compile(rf"\s*({'|'.join(map(re.escape, names))})\b(.*)")
+    for line in text.splitlines():
+        match = pattern.fullmatch(line)
+        if not match:
+            continue
+        name = match.group(1)
+        value = re.fullmatch(r"\s*=\s*(\S+)\s*", match.group(2))
+        try:
+            number = float(value.group(1)) if value else math.nan
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise Failure(f"{log}: cannot read {name} in \"{line.strip()}\"")
+        if name in found:
+            raise Failure(f"{log} prints {name} twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise Failure(f"{log} does not print {', '.join(missing)}")
+    return found

@@ -16,10 +16,24 @@ ROW, WHERE, UNIT = "power_3ghz", "tt cload=1e-14 fin=3000000000.0 vfbb=0.0", "uW
 SUPPLIES = ("vdd", "vnb", "vpb")
 NEEDED = ["v(clk)", "v(q)"] + [f"v({name})" for name in SUPPLIES] + [f"i({name})" for name in SUPPLIES]
 
-# The bench's average and this integral both take the trapezoid over the same points, so they
-# agree to the printed digits. A wrong window, a lost VDD term or a factor of 2 moves the figure by
-# far more. The body pins carry about 3 nW in nominal mode, so a bench that dropped them would pass.
+# The bench's average takes the points inside the window and this integral interpolates its ends,
+# so the two differ by a few hundredths of a percent. A wrong window, a lost VDD term or a factor
+# of 2 moves the figure by far more. The body pins carry about 3 nW of it in nominal mode, where VNB
+# is at 0 V, so their terms are held by the currents below and not by the power.
 TOLERANCE = 0.01
+
+# Mean current that each source delivers into the cell, as the bench prints it, and its scale.
+FIGURES = {"vdd": ("idd_avg_ua", 1e6), "vnb": ("inb_avg_na", 1e9), "vpb": ("ipb_avg_na", 1e9)}
+
+# Relative. ngspice's meas keeps seven significant digits, which the bench scales and prints, so a
+# figure is off its own mean by at most half a unit in the seventh digit, 5e-7 of itself. The 25
+# divide runs at tt on the schematic, mismatch samples included, agreed within 3.6e-7.
+CURRENT_TOLERANCE = 1e-6
+
+# In nA, for the body pins only, one unit in the seventh digit of a 1 nA figure, so that a figure
+# near zero is not held tighter than its digits. At tt on the schematic the body figures lie between
+# 1.2 pA and 7 nA, so a negated or swapped body term misses by far more.
+BODY_FLOOR = 1e-6
 
 # The run must be the 3 GHz one, whatever its folder is called.
 FREQUENCY_TOLERANCE = 1e-3
@@ -38,6 +52,53 @@ def power_uw(vectors, period):
     start, stop = divider_raw.START * period, divider_raw.STOP * period
     delivered = -sum(vectors[f"v({name})"] * vectors[f"i({name})"] for name in SUPPLIES)
     return 1e6 * integral(vectors["time"], delivered, start, stop) / (stop - start)
+
+
+def bench_mean(time, wave, start, stop):
+    """Mean as ngspice's meas avg takes it: the trapezoid over the points inside [start, stop],
+    over the time from the first of them to the last, with no interpolation at the ends."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise Failure(f"the raw file holds {np.count_nonzero(inside)} points from {start:.4g} to {stop:.4g} s")
+    points, values = time[inside], wave[inside]
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (points[-1] - points[0]))
+
+
+def currents(vectors, frequency):
+    """Mean current that each source delivers into the cell over the judged window, in the units
+    that the bench prints."""
+    # The window is counted from fin, as the bench counts it, so that the same points fall inside.
+    start, stop = divider_raw.START / frequency, divider_raw.STOP / frequency
+    return {figure: -scale * bench_mean(vectors["time"], vectors[f"i({name})"], start, stop)
+            for name, (figure, scale) in FIGURES.items()}
+
+
+def allowed(figure, printed):
+    floor = 0.0 if figure == FIGURES["vdd"][0] else BODY_FLOOR
+    return max(CURRENT_TOLERANCE * abs(printed), floor)
+
+
+def compare_currents(own, theirs):
+    """Problems of each source's mean current against the bench's figure, and of figures too close
+    to their negatives or to each other for a sign error or a swap of the body pins to show."""
+    problems = []
+    for figure, _ in FIGURES.values():
+        here, there = own[figure], theirs[figure]
+        limit = allowed(figure, there)
+        if not (math.isfinite(here) and math.isfinite(there)):
+            problems.append(f"{figure} is {here} here and {there} in run.log, not both finite")
+        elif abs(here - there) > limit:
+            problems.append(f"{figure} is {here:.7g} here against {there:.7g} in run.log, "
+                            f"{abs(here - there):.3g} apart, more than {limit:.3g}")
+        elif 2 * abs(there) <= limit:
+            problems.append(f"{figure} is {there:.7g} in run.log, within {limit:.3g} of its negative, "
+                            f"so a sign error in its term would go unseen")
+    body = [FIGURES[name][0] for name in ("vnb", "vpb")]
+    first, second = (theirs[figure] for figure in body)
+    if abs(first - second) <= max(allowed(figure, theirs[figure]) for figure in body):
+        problems.append(f"{body[0]} {first:.7g} and {body[1]} {second:.7g} in run.log are too close "
+                        f"for VNB and VPB swapped to show")
+    return problems
 
 
 def compare(own, theirs, tolerance=TOLERANCE):
@@ -62,11 +123,14 @@ def check(run, limits):
     period = divider_raw.input_period(vectors)
     if abs(1 / period - parameters["fin"]) > FREQUENCY_TOLERANCE * parameters["fin"]:
         raise Failure(f"{raw} was clocked at {1e-9 / period:.6g} GHz, not at fin of \"{WHERE}\"")
+    figures = divider_raw.printed(place / "run.log", [figure for figure, _ in FIGURES.values()],
+                                  divider_raw.raw_title(raw))
+
     own = power_uw(vectors, period)
     line = (f"power tt: {own:.3f} uW here over {divider_raw.STOP - divider_raw.START} input periods of "
             f"{1e12 * period:.3f} ps, {theirs:.3f} uW from signoff on the {netlist}, "
             f"{100 * abs(own - theirs) / theirs:.3f} % apart")
-    return line, compare(own, theirs)
+    return line, compare(own, theirs) + compare_currents(currents(vectors, parameters["fin"]), figures)
 
 
 def main():

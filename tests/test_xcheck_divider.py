@@ -329,6 +329,20 @@ class Decks(unittest.TestCase):
                     (place / "divide.raw").write_text("\n".join(raw.read_text().splitlines()[1:]) + "\n")
                 self.check(place)
 
+    def test_supply_of_raw(self):
+        vectors = divider(3e9)
+        self.assertIsNone(divider_raw.supply_problem(vectors, 1.2, "divide.raw"))
+        for supply, bad in ((1.2 * (1 + 0.99e-6), False), (1.2 * (1 - 0.99e-6), False),
+                            (1.2 * (1 + 1.01e-6), True), (1.2 * (1 - 1.01e-6), True), (0.8, True)):
+            with self.subTest(supply=supply):
+                self.assertEqual(divider_raw.supply_problem(vectors, supply, "divide.raw") is not None, bad)
+        self.assertIn("not at the row's supply of 1.2 V",
+                      divider_raw.supply_problem(divider(3e9, vdd=0.8, vfbb=0.4), 1.2, "divide.raw"))
+        stepped = divider(3e9)
+        stepped["v(vdd)"][-1] = 0.8
+        self.assertIn("0.8 to 1.2 V", divider_raw.supply_problem(stepped, 1.2, "divide.raw"))
+
+
 class Logs(unittest.TestCase):
     NAMES = [figure for figure, _ in power.FIGURES.values()]
 
@@ -576,6 +590,8 @@ class Power(unittest.TestCase):
                  "missing_figure": {"logs": {"tt": divide_log(ipb_avg_na=None)}},
                  "figure_twice": {"logs": {"tt": divide_log() + "idd_avg_ua = 1.2374540000e+02\n"}},
                  "garbled_figure": {"logs": {"tt": divide_log(inb_avg_na="= -1.46e+O1")}},
+                 "low_supply": {"divide": {"tt": written("power_low_supply.raw", divider(3e9) | {
+                     "v(vdd)": 0.8 * np.ones_like(divider(3e9)["time"])})}},
                  "no_limits": {"limits": CASES / "absent.toml"}}
         for name, options in cases.items():
             with self.subTest(name=name):
@@ -674,7 +690,9 @@ class Duty(unittest.TestCase):
                  "ff_deck": {"decks": {"ss_hot": divide_deck("ff_hot")}},
                  "no_deck": {"decks": {"fs": None}},
                  "no_corner_line": {"decks": {"ss_hot": "\n".join(deck.splitlines()[1:])}},
-                 "garbled_temp": {"decks": {"ss_hot": deck.replace(".temp 125", ".temp 1z5")}}}
+                 "garbled_temp": {"decks": {"ss_hot": deck.replace(".temp 125", ".temp 1z5")}},
+                 "low_supply": {"divide": {"ff_cold": written("duty_low_supply.raw", divider(3e9) | {
+                     "v(vdd)": 0.8 * np.ones_like(divider(3e9)["time"])})}}}
         for name, options in cases.items():
             with self.subTest(name=name):
                 status, printed = run_main(duty, run_folder(f"duty_{name}", **options))
@@ -749,6 +767,23 @@ class EdgeCount(unittest.TestCase):
                 status, printed = run_main(edge_count, run_folder(f"edge_{name}", **options))
                 self.assertEqual(status, 1, printed)
                 self.assertIn(f"edge-count: {summary}", printed)
+
+    def test_supply_both_orders(self):
+        """Brackets that divide and fail at the other mode's frequencies, judged at the other supply."""
+        short = divider_cases.NAMES[:4]
+        low = (written("lowpower_at_nominal_pass.raw", divider(6.7578125e9, vdd=0.8, vfbb=0.4), short),
+               written("lowpower_at_nominal_fail.raw", divider(6.84375e9, vdd=0.8, vfbb=0.4, multiple=4), short))
+        high = (written("nominal_at_lowpower_pass.raw", divider(2.828125e9), short),
+                written("nominal_at_lowpower_fail.raw", divider(2.8734375e9, tops={cycle: 1.05 for cycle in range(41)}), short))
+        for row, files, supply in (("fmax_nominal", low, "1.2"), ("fmax_lowpower", high, "0.8")):
+            with self.subTest(row=row):
+                self.assertEqual(edge_count.compare(*map(edge_count.judge_file, files),
+                                                    2.82812 if row == "fmax_lowpower" else 6.75782,
+                                                    (5.8e9 if row == "fmax_lowpower" else 11e9) / 128), [])
+                status, printed = run_main(edge_count, run_folder(f"edge_supply_{row}", brackets={(row, "ff_hot"): files}))
+                self.assertEqual(status, 1, printed)
+                self.assertIn("edge-count: 5 passed, 1 failed", printed)
+                self.assertEqual(printed.count(f"not at the row's supply of {supply} V"), 2)
 
     def test_run_not_the_search(self):
         nominal, lowpower = ("fmax_nominal", "tt"), ("fmax_lowpower", "tt")

@@ -18,6 +18,9 @@ COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # The clock is an ideal pulse, so its interpolated crossings fall on a grid to rounding error.
 CLOCK_SPREAD = 1e-6
 
+# Relative. VDD is an ideal source, so v(vdd) holds the row's supply to the raw file's digits.
+SUPPLY_TOLERANCE = 1e-6
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -352,6 +355,15 @@ def check_deck(folder, where, limits, raws):
         if normalized(written) != normalized(deck["title"]):
             raise Failure(f"{raw} comes from the run \"{written}\", not from the deck beside it, \"{deck['title']}\"")
     return expected
+
+
+def supply_problem(vectors, supply, path):
+    """Why v(vdd) in a raw file is not the row's supply, or None."""
+    low, high = float(vectors["v(vdd)"].min()), float(vectors["v(vdd)"].max())
+    if max(abs(low - supply), abs(high - supply)) > SUPPLY_TOLERANCE * supply:
+        shown = f"{low:.6g} V" if low == high else f"{low:.6g} to {high:.6g} V"
+        return f"{path} holds v(vdd) at {shown}, not at the row's supply of {supply:g} V"
+    return None
 
 
 def printed(log, names, title):

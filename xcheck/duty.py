@@ -77,8 +77,11 @@ def check(run, limits):
         theirs[corner], netlist = divider_raw.value(rows, values, ROW, where, UNIT)
         place = divider_raw.folder(run, "divide", where)
         raw = place / "divide.raw"
-        divider_raw.check_deck(place, where, limits, [raw])
+        row = divider_raw.check_deck(place, where, limits, [raw])
         vectors = divider_raw.read_raw(raw, NEEDED)
+        supply = divider_raw.supply_problem(vectors, row["supply"], raw)
+        if supply:
+            raise Failure(supply)
         own[corner] = duty_pct(vectors, divider_raw.input_period(vectors))
         lines.append(f"duty {corner}: {own[corner]:.4f} % here, {theirs[corner]:.4f} % from signoff on the "
                      f"{netlist}, {abs(own[corner] - theirs[corner]):.4f} points apart")

@@ -37,6 +37,8 @@ def judge_file(path):
     verdict = divider_raw.judge(vectors, period)
     verdict["frequency"] = 1 / period
     verdict["vdd"] = divider_raw.supply(vectors)
+    verdict["vectors"] = vectors
+    verdict["path"] = path
     return verdict
 
 
@@ -64,6 +66,12 @@ def compare(passing, failing, fmax_ghz, bracket_hz, tolerance=FREQUENCY_TOLERANC
     return problems
 
 
+def supply_problems(verdicts, supply):
+    """Raw files whose v(vdd) is not the supply of the row that they are judged for."""
+    found = (divider_raw.supply_problem(verdict["vectors"], supply, verdict["path"]) for verdict in verdicts)
+    return [problem for problem in found if problem]
+
+
 def check_search(run, rows, values, row, where, limits):
     fmax_ghz, netlist = divider_raw.value(rows, values, row, where, UNIT)
     corner, parameters = divider_raw.parameters(where)
@@ -71,13 +79,14 @@ def check_search(run, rows, values, row, where, limits):
         raise Failure(f"\"{where}\" does not give the search range flo to fhi")
     place = divider_raw.folder(run, "fmax", where)
     files = [place / "fmax_pass.raw", place / "fmax_fail.raw"]
-    divider_raw.check_deck(place, where, limits, files)
+    expected = divider_raw.check_deck(place, where, limits, files)
     bracket = (parameters["fhi"] - parameters["flo"]) / 2 ** steps(place / "run.sp")
     passing, failing = (judge_file(path) for path in files)
     line = (f"edge-count {row} {corner}: fmax {fmax_ghz:.6g} GHz from signoff on the {netlist}; "
             f"fmax_pass.raw at {1e-9 * passing['frequency']:.6g} GHz ({describe(passing)}); "
             f"fmax_fail.raw at {1e-9 * failing['frequency']:.6g} GHz ({describe(failing)})")
-    return line, compare(passing, failing, fmax_ghz, bracket)
+    problems = supply_problems((passing, failing), expected["supply"])
+    return line, problems + compare(passing, failing, fmax_ghz, bracket)
 
 
 def check(run, limits):

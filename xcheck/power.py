@@ -118,7 +118,7 @@ def check(run, limits):
     _, parameters = divider_raw.parameters(WHERE)
     place = divider_raw.folder(run, "divide", WHERE)
     raw = place / "divide.raw"
-    divider_raw.check_deck(place, WHERE, limits, [raw])
+    row = divider_raw.check_deck(place, WHERE, limits, [raw])
     vectors = divider_raw.read_raw(raw, NEEDED)
     period = divider_raw.input_period(vectors)
     if abs(1 / period - parameters["fin"]) > FREQUENCY_TOLERANCE * parameters["fin"]:
@@ -130,7 +130,9 @@ def check(run, limits):
     line = (f"power tt: {own:.3f} uW here over {divider_raw.STOP - divider_raw.START} input periods of "
             f"{1e12 * period:.3f} ps, {theirs:.3f} uW from signoff on the {netlist}, "
             f"{100 * abs(own - theirs) / theirs:.3f} % apart")
-    return line, compare(own, theirs) + compare_currents(currents(vectors, parameters["fin"]), figures)
+    problems = compare(own, theirs) + compare_currents(currents(vectors, parameters["fin"]), figures)
+    supply = divider_raw.supply_problem(vectors, row["supply"], raw)
+    return line, problems + ([supply] if supply else [])
 
 
 def main():

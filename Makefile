@@ -19,7 +19,7 @@ NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: all deps gds check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist check-pending probes xcheck datasheet signoff clean
+.PHONY: all deps gds check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings check-pending probes xcheck datasheet signoff crossings convergence clean
 .DELETE_ON_ERROR:
 
 all: deps gds netlists signoff xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
@@ -111,12 +111,30 @@ test-netlist:
 test-benches:
 	tclsh tests/test_benches.tcl
 
+test-convergence:
+	tclsh tests/test_convergence.tcl
+
+test-crossings:
+	tclsh tests/test_crossings.tcl
+
 test-rules:
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/test_rules.tcl
 
 # a plan: row must go once its item exists
 check-pending:
 	tclsh tools/pending.tcl
+
+# cases on the extracted divider at every corner, outside CI: the largest clock edge that divides
+# at 10 MHz, and fmin at 0.72 V in the low-power mode with the frequency list looking for a window
+crossings: gds
+	tclsh char/crossings.tcl run build/crossings $(shell nproc)
+
+# the slow benches' verdicts against half their maximum step, at the corner with the most
+# leakage, outside CI
+convergence: gds
+	tclsh char/convergence.tcl run fmin ff_hot build/convergence/fmin vdd=0.8 vfbb=0.4 cload=1e-14
+	tclsh char/convergence.tcl run edge ff_hot build/convergence/edge_ff_hot
+	tclsh char/convergence.tcl run edge ss_cold build/convergence/edge_ss_cold
 
 # schematic probes of the design review, run by hand
 probes:
@@ -143,7 +161,7 @@ signoff: gds netlists
 
 test: deps
 	$(MAKE) $(JOBS) gds netlists
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches test-convergence test-crossings
 	$(MAKE) check-rings check-latchup check-widemetal
 	signoff run signoff/hantile.toml
 	$(MAKE) check-pending

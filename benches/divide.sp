@@ -27,6 +27,12 @@ if (vdd - vpb > 0.4 + 1e-6) | (vnb > 0.4 + 1e-6) | (vnb > vpb + 1e-6)
   quit
 end
 
+* Below 100 MHz the dynamic nodes leak for long enough that the step must follow their charge,
+* about 1 fC, which the default chgtol of 10 fC never does.
+if fin < 100e6
+  option chgtol=1e-17
+end
+
 let period = 1 / fin
 let tstart = 8 * period
 let tstop = 40 * period

@@ -71,6 +71,7 @@ include checks/own.mk
 test-xcheck:
 	$(PYTHON_EXE) tests/test_xcheck.py
 	$(PYTHON_EXE) tests/test_xcheck_divider.py
+	$(PYTHON_EXE) tests/test_xcheck_tcq.py
 	$(PYTHON_EXE) tests/test_body_current.py
 
 # cross-checks read the last signoff run
@@ -81,6 +82,9 @@ xcheck:
 	@set -o pipefail; $(PYTHON_EXE) xcheck/power.py | tee build/xcheck/power.txt
 	@set -o pipefail; $(PYTHON_EXE) xcheck/duty.py | tee build/xcheck/duty.txt
 	@set -o pipefail; $(PYTHON_EXE) xcheck/edge_count.py | tee build/xcheck/edge_count.txt
+	@signoff sim signoff/hantile.toml tcq --corner tt --at fin=3e9 --at vfbb=0.0 --at cload=1e-14 --out build/xcheck/tcq -j 1 > build/xcheck/tcq_sim.txt \
+	  || { cat build/xcheck/tcq_sim.txt; exit 1; }
+	@set -o pipefail; $(PYTHON_EXE) xcheck/tcq.py | tee build/xcheck/tcq.txt
 	@set -o pipefail; $(PYTHON_EXE) xcheck/body_current.py --kit $(KIT) | tee build/xcheck/body_current.txt
 
 # the body-current cross-check on a bias run of its own at tt, as the open-tie fault runs it

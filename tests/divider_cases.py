@@ -1,5 +1,6 @@
 # Piecewise-linear tspc_div2 runs for the divider cross-check tests, and the raw files in tests/cases/xcheck/divider/
 
+import csv
 import sys
 from pathlib import Path
 
@@ -149,6 +150,46 @@ def divide_log(title, printed):
               for name, value in printed.items()]
     lines += ["tcq_ps = 2.5689000000e+02", "Note: Simulation executed from .control section"]
     return "\n".join(lines) + "\n"
+
+
+# The tcq bench's run: 32 input periods, clock edges 20 and 25 late by 1/16 of a period
+TCQ_LENGTH = 32
+LATE_EDGES = (20, 25)
+TCQ_RISE, TCQ_FALL = 256.89e-12, 241.3e-12
+
+
+def tcq_run(frequency=3e9, rise=TCQ_RISE, fall=TCQ_FALL, late_edges=LATE_EDGES, rises_on=0, shifts=None, vdd=1.2):
+    """Vectors of a tcq bench run. Q toggles at every rising clock edge, rising at the edges whose
+    index has the parity rises_on, rise or fall seconds after the clock crosses VDD/2. A late edge
+    takes its whole clock pulse with it, as the bench's gate does, and shifts moves the Q edge of a
+    clock edge by that many seconds more."""
+    period = 1 / frequency
+    late = period / 16
+    edge = Q_EDGE * period
+    shifts = shifts or {}
+
+    clock, q = [(0.0, 0.0)], [(0.0, 0.0 if rises_on == 0 else vdd)]
+    for cycle in range(TCQ_LENGTH):
+        start = (0.25 + cycle) * period + (late if cycle in late_edges else 0.0)
+        clock += [(start, 0.0), (start + EDGE, vdd), (start + period / 2, vdd), (start + period / 2 + EDGE, 0.0)]
+        rising = cycle % 2 == rises_on
+        middle = start + EDGE / 2 + (rise if rising else fall) + shifts.get(cycle, 0.0)
+        q += [(middle - edge / 2, 0.0 if rising else vdd), (middle + edge / 2, vdd if rising else 0.0)]
+    end = TCQ_LENGTH * period
+    clock = [(time, level) for time, level in clock if time < end]
+    q = [(time, level) for time, level in q if time < end]
+
+    time = np.unique(np.round(np.array([point for point, _ in clock + q] + [end]) * 1e16) / 1e16)
+    return {"time": time, "v(clk)": np.interp(time, *zip(*clock)), "v(q)": np.interp(time, *zip(*q)),
+            "v(vdd)": vdd * np.ones_like(time)}
+
+
+def write_values(path, rows):
+    """signoff's values.csv from (row, where, value, unit, netlist) rows, each value written as given."""
+    with Path(path).open("w", newline="") as file:
+        writer = csv.writer(file)
+        writer.writerow(["row", "where", "value", "unit", "netlist"])
+        writer.writerows(rows)
 
 
 def main():

@@ -1,5 +1,5 @@
 * tspc_div2: divides at 20 MHz with slow clock edges, rise and fall given as 10 to 90 % times
-.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=20e6 cload=10f rise=20n fall=20n stepdiv=200
+.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=20e6 cload=10f rise=20n fall=20n stepdiv=400
 .csparam fin={fin} rise={rise} fall={fall} vdd={vdd} vnb={vnb} vpb={vpb} stepdiv={stepdiv}
 
 Vdd vdd 0 {vdd}

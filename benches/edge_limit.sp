@@ -1,5 +1,5 @@
 * tspc_div2: largest equal rise and fall (10 to 90 %) that still divides, bisection on log edge time
-.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=10e6 cload=10f elo=1n ehi={0.4/fin} stepdiv=200
+.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=10e6 cload=10f elo=1n ehi={0.4/fin} stepdiv=400
 .param rise=1n fall={rise}
 .csparam fin={fin} elo={elo} ehi={ehi} vdd={vdd} vnb={vnb} vpb={vpb} stepdiv={stepdiv}
 

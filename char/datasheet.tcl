@@ -2,6 +2,7 @@
 # Datasheet pages from the last signoff run and its cross-checks
 #   tclsh char/datasheet.tcl ?SIGNOFF? ?OUTPUT? ?XCHECK? ?PAGE? ?CONFIGURATION? ?PICTURE?
 # PAGE is primitives (the default) or tspc_div2, and PICTURE the layout picture of tspc_div2.
+# SIGNOFF.stamp, which make writes around the run, names the commit that the page gives.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

@@ -4,8 +4,13 @@ package require csv
 package require json
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools toml.tcl]
 
+if {![info exists program]} {
+    set program datasheet
+}
+
 proc fail {message} {
-    puts stderr "datasheet: $message"
+    global program
+    puts stderr "$program: $message"
     exit 1
 }
 
@@ -17,20 +22,30 @@ proc finite {text} {
     return [expr {abs(double($text)) <= 1.7976931348623157e308}]
 }
 
-proc slurp {path} {
+proc slurp {path {translation auto}} {
     if {[catch {open $path} file]} {
         fail "cannot read $path"
     }
+    fconfigure $file -translation $translation
     set text [read $file]
     close $file
     return $text
 }
 
-proc commit {root} {
-    if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
-        fail "cannot name the commit: $hash"
+# a, b and c
+proc words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
     }
-    return [string trim $hash]
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# at most ten of a list of files
+proc some {files} {
+    if {[llength $files] <= 10} {
+        return [words $files]
+    }
+    return "[join [lrange $files 0 9] {, }] and [expr {[llength $files] - 10}] more"
 }
 
 proc write_page {output text} {
@@ -191,4 +206,168 @@ proc read_config {path root} {
         dict lappend config $table {*}$entries
     }
     return $config
+}
+
+# Files of the tree that a signoff run reads, or that build the layouts and netlists it reads.
+# The fault checks run make and the own checks, so those count as well.
+set run_sources {Makefile benches cells checks hantile signoff tests/faults xcheck}
+
+# the NUL-separated output of a git command
+proc git_list {root args} {
+    if {[catch {exec -ignorestderr git -C $root {*}$args} output]} {
+        fail "git $args: $output"
+    }
+    return [lsearch -all -inline -not -exact [split $output \0] {}]
+}
+
+# sha256 of files, named relative to folder, as a dict of file to sum
+proc sums {folder files} {
+    if {[llength $files] == 0} {
+        return {}
+    }
+    if {[catch {exec -ignorestderr sha256sum -- {*}[lmap file $files {file join $folder $file}]} output]} {
+        fail "cannot take the sha256 of $files: $output"
+    }
+    set lines [split $output \n]
+    if {[llength $lines] != [llength $files]} {
+        fail "sha256sum gave [llength $lines] sums for [llength $files] files"
+    }
+    set result [dict create]
+    foreach file $files line $lines {
+        if {![regexp {^([0-9a-f]{64}) } $line - sum]} {
+            fail "sha256sum printed \"$line\""
+        }
+        dict set result $file $sum
+    }
+    return $result
+}
+
+# the run's sources in the tree now: what git tracks, or would, under run_sources
+proc source_sums {root} {
+    global run_sources
+    set files {}
+    foreach file [git_list $root ls-files -z --cached --others --exclude-standard -- {*}$run_sources] {
+        if {[file isfile [file join $root $file]]} {
+            lappend files $file
+        }
+    }
+    return [sums $root [lsort -unique $files]]
+}
+
+# sources that differ from HEAD, staged, unstaged or untracked
+proc uncommitted {root} {
+    global run_sources
+    set files [git_list $root diff -z --name-only --no-renames HEAD -- {*}$run_sources]
+    lappend files {*}[git_list $root ls-files -z --others --exclude-standard -- {*}$run_sources]
+    return [lsort -unique $files]
+}
+
+# The stamp beside a run folder, which make writes around signoff run
+proc stamp_file {signoff} {
+    return "[string trimright $signoff /].stamp"
+}
+
+# a stamp as a dict: commit, report (sha256 of report.json), changed (files off the commit) and
+# inputs (file to sha256), each line read exactly once
+proc read_stamp {path {needed {commit report inputs}}} {
+    if {![file isfile $path]} {
+        fail "no stamp $path, so the commit of the run is unknown. make signoff writes it once signoff finishes"
+    }
+    set stamp [dict create commit {} report {} changed {} inputs {}]
+    set number 0
+    foreach line [split [string trimright [slurp $path lf] \n] \n] {
+        incr number
+        if {[regexp {^commit ([0-9a-f]{40})$} $line - commit] && [dict get $stamp commit] eq ""} {
+            dict set stamp commit $commit
+        } elseif {[regexp {^report ([0-9a-f]{64})$} $line - sum] && [dict get $stamp report] eq ""} {
+            dict set stamp report $sum
+        } elseif {[regexp {^changed (\S+)$} $line - file] && $file ni [dict get $stamp changed]} {
+            dict lappend stamp changed $file
+        } elseif {[regexp {^input ([0-9a-f]{64}) (\S+)$} $line - sum file] && ![dict exists $stamp inputs $file]} {
+            dict set stamp inputs $file $sum
+        } else {
+            fail "$path line $number \"$line\" cannot be read"
+        }
+    }
+    foreach key $needed {
+        if {[llength [dict get $stamp $key]] == 0} {
+            fail "$path has no [dict get {commit {commit line} report {report line} inputs {input lines}} $key]"
+        }
+    }
+    return $stamp
+}
+
+# The run that made the figures, as a dict: commit (short), report (its sha256), read (how many
+# files of the tree report.json lists) and changed (sources off the commit when it ran). The stamp
+# must name this report.json, the report's own list of what it read must agree with the stamp, and
+# the sources in the tree now must equal the stamp's.
+proc run_origin {signoff root report} {
+    set path [stamp_file $signoff]
+    set stamp [read_stamp $path]
+    set commit [dict get $stamp commit]
+    if {[catch {exec -ignorestderr git -C $root rev-parse --short --verify --quiet "$commit^{commit}"} short]} {
+        fail "$path names commit $commit, which this repository does not hold"
+    }
+
+    set sum [dict get [sums $signoff report.json] report.json]
+    if {$sum ne [dict get $stamp report]} {
+        fail "[file join $signoff report.json] is not the report that $path names, so make did not stamp this run"
+    }
+
+    # what the report says it read
+    if {![dict exists $report inputs] || [catch {dict size [dict get $report inputs]} count] || $count == 0} {
+        fail "report.json lists no inputs"
+    }
+    set inputs [dict get $stamp inputs]
+    set read 0
+    dict for {file said} [dict get $report inputs] {
+        if {[file pathtype $file] ne "relative" || [string match build/* $file]} {
+            continue
+        }
+        if {![dict exists $inputs $file]} {
+            fail "report.json lists $file as read, and $path does not hold it"
+        }
+        if {$said ne [dict get $inputs $file]} {
+            fail "report.json gives $file the sha256 $said, and $path [dict get $inputs $file]"
+        }
+        incr read
+    }
+    if {$read == 0} {
+        fail "report.json lists no file of the tree as read"
+    }
+
+    # the tree now
+    set now [source_sums $root]
+    set changed {}
+    foreach file [lsort -unique [concat [dict keys $inputs] [dict keys $now]]] {
+        if {![dict exists $inputs $file] || ![dict exists $now $file] || [dict get $inputs $file] ne [dict get $now $file]} {
+            lappend changed $file
+        }
+    }
+    if {[llength $changed] > 0} {
+        fail "$signoff is the run of commit $short, and the tree has changed since in: [some $changed]. Run make signoff again"
+    }
+    return [dict create commit $short report $sum read $read changed [dict get $stamp changed]]
+}
+
+# the run as the pages name it in their sentences
+proc made_by {origin} {
+    set text "`signoff run signoff/hantile.toml` at commit [dict get $origin commit]"
+    if {[llength [dict get $origin changed]] > 0} {
+        append text " with uncommitted changes"
+    }
+    return $text
+}
+
+# what the lead says of the run besides its commit
+proc origin_note {origin} {
+    set text "The run's report.json has the sha256 sum [string range [dict get $origin report] 0 11] and lists\
+        the [dict get $origin read] files of the tree that the run read, each equal to its file in the tree\
+        the page was made in."
+    set changed [dict get $origin changed]
+    if {[llength $changed] > 0} {
+        append text " The run was made with uncommitted changes in [some $changed], so it is not a run of\
+            commit [dict get $origin commit] alone."
+    }
+    return $text
 }

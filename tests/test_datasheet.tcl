@@ -8,6 +8,106 @@ set scratch [file join $root build test datasheet]
 file delete -force $scratch
 file mkdir $scratch
 
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc sha256 {path} {
+    return [lindex [exec sha256sum $path] 0]
+}
+
+# The stamp writer's list of the tree's sources, taken once. Every run under test gets a stamp
+# made of it, and its report.json a list of what it read, because both follow each edit of the
+# tree and so cannot be kept with the fixtures.
+set head [exec git -C $root rev-parse HEAD]
+set older [exec git -C $root rev-parse HEAD~1]
+set sources [dict create]
+if {[catch {exec tclsh [file join $root char stamp.tcl] start [file join $scratch tree] 2>@1} problem]} {
+    puts "stamp.tcl start failed, so every stamped run fails: $problem"
+} else {
+    foreach line [split [slurp [file join $scratch tree.start]] \n] {
+        if {[regexp {^input (\S+) (\S+)$} $line - sum file]} {
+            dict set sources $file $sum
+        }
+    }
+}
+set listed {benches/divide.sp cells/tspc_div2/tspc_div2.spice tests/faults/open_body_tie.patch}
+
+# report.json with an inputs list of the listed sources and one built file, as signoff writes it
+proc listing {signoff {inputs {}}} {
+    global sources listed
+    set path [file join $signoff report.json]
+    if {![file isfile $path]} {
+        return
+    }
+    if {$inputs eq ""} {
+        foreach file $listed {
+            dict set inputs $file [dict get $sources $file]
+        }
+        dict set inputs build/gds/tspc_div2.gds [string repeat 0 64]
+    }
+    set entries [lmap {file sum} $inputs {string cat "\"$file\": \"$sum\""}]
+    set text [slurp $path]
+    if {[regsub {^\s*\{} $text "\{\"inputs\": \{[join $entries {, }]\}, " text]} {
+        spit $path $text
+    }
+}
+
+# a stamp beside the run, of HEAD and the tree's sources unless told otherwise
+proc stamp {signoff args} {
+    global head sources
+    set options [dict merge [dict create commit $head changed {} inputs $sources] $args]
+    set report [file join $signoff report.json]
+    set text "commit [dict get $options commit]\n"
+    append text "report [expr {[file isfile $report] ? [sha256 $report] : [string repeat 0 64]}]\n"
+    foreach file [dict get $options changed] {
+        append text "changed $file\n"
+    }
+    dict for {file sum} [dict get $options inputs] {
+        append text "input $sum $file\n"
+    }
+    spit [string trimright $signoff /].stamp $text
+}
+
+# A run as make leaves it: a fixture is copied under scratch first, and a run that the test
+# stamped itself is left as it is.
+set stamping 1
+set runs 0
+proc ready {signoff} {
+    global scratch stamping runs
+    if {!$stamping || ![file isdirectory $signoff]} {
+        return $signoff
+    }
+    if {![string match $scratch/* $signoff]} {
+        set copy [file join $scratch run_[incr runs]]
+        file copy $signoff $copy
+        set signoff $copy
+    }
+    listing $signoff
+    stamp $signoff
+    return $signoff
+}
+
+# a script run on runs that it stamps itself
+proc as_is {script} {
+    global stamping
+    set stamping 0
+    try {
+        uplevel 1 $script
+    } finally {
+        set stamping 1
+    }
+}
+
 proc generate {signoff {xcheck {}}} {
     global root fixtures scratch
     if {$xcheck eq {}} {
@@ -15,7 +115,7 @@ proc generate {signoff {xcheck {}}} {
     }
     set output [file join $scratch out.md]
     file delete $output
-    set failed [catch {exec tclsh [file join $root char datasheet.tcl] $signoff $output $xcheck 2>@1} message]
+    set failed [catch {exec tclsh [file join $root char datasheet.tcl] [ready $signoff] $output $xcheck 2>@1} message]
     return [list $failed [file exists $output]]
 }
 
@@ -194,7 +294,7 @@ proc divide {{signoff {}} {xcheck {}} {config {}} {picture {}} {output {}}} {
             set $name $default
         }
     }
-    set command [list tclsh [file join $root char datasheet.tcl] $signoff $output $xcheck tspc_div2 $config]
+    set command [list tclsh [file join $root char datasheet.tcl] [ready $signoff] $output $xcheck tspc_div2 $config]
     if {$picture ne ""} {
         lappend command $picture
     }
@@ -858,6 +958,225 @@ test layout-picture-garbled "a layout picture that is no PNG gives no page" -bod
 test layout-mode-nan "a mode run of the extracted netlist that prints nan fails" -body {
     refused_layout {gives ivpb_peak_ua as nan} [layout_with mode_nan $mode_tt/run.log {^ivpb_peak_ua = .*$} {ivpb_peak_ua = nan}]
 } -result ok
+
+# the run that the page names: its stamp, its report and the tree
+set head_short [exec git -C $root rev-parse --short HEAD]
+set older_short [exec git -C $root rev-parse --short HEAD~1]
+
+# a copy of a fixture run whose report lists what it read, without a stamp
+proc fresh {name {from {}} {inputs {}}} {
+    global scratch fixtures
+    if {$from eq ""} {
+        set from [file join $fixtures good]
+    }
+    set folder [file join $scratch $name]
+    file delete -force $folder $folder.stamp $folder.start
+    file copy $from $folder
+    listing $folder $inputs
+    return $folder
+}
+
+# {failed written message} of the primitives page on a run as it is
+proc primitives {signoff} {
+    global root fixtures scratch
+    set output [file join $scratch out.md]
+    file delete $output
+    set failed [catch {exec tclsh [file join $root char datasheet.tcl] $signoff $output [file join $fixtures xcheck] 2>@1} message]
+    return [list $failed [file exists $output] [regsub {\nchild process exited abnormally$} $message {}]]
+}
+
+proc stamp_tool {args} {
+    global root said
+    set failed [catch {exec tclsh [file join $root char stamp.tcl] {*}$args 2>@1} said]
+    return $failed
+}
+
+test stamp-matching "a stamp that matches the tree gives a page naming its commit and report" -body {
+    set run [fresh matching]
+    stamp $run
+    lassign [primitives $run] failed written
+    list $failed $written [string match "*at commit $head_short (verdict OPEN). The run's report.json has the sha256 sum [string range [sha256 $run/report.json] 0 11] and lists the 3 files of the tree that the run read, each equal to its file in the tree the page was made in.*" [page]] \
+        [string match *uncommitted* [page]]
+} -result {0 1 1 0}
+
+test stamp-older "a run stamped with an older commit names that commit, not HEAD" -body {
+    set run [fresh older]
+    stamp $run commit $older
+    lassign [primitives $run] failed written
+    list $failed $written [string match "*at commit $older_short (verdict OPEN)*" [page]] [string match *$head_short* [page]]
+} -result {0 1 1 0}
+
+test div-stamp-older "every mention of the run on the tspc_div2 page names the older commit of its stamp" -body {
+    set run [fresh div_older $layout_run]
+    stamp $run commit $older
+    lassign [as_is {divide $run $layout_xcheck}] failed written
+    set text [slurp [file join $scratch out.md]]
+    list $failed $written [lsort -unique [regexp -all -inline {at commit [0-9a-f]+} $text]] [string match *$head_short* $text]
+} -result [list 0 1 [list "at commit $older_short"] 0]
+
+test stamp-changed-since "a run of another tree is refused, naming its commit and every source changed since" -body {
+    set run [fresh changed]
+    set inputs $sources
+    dict set inputs hantile/rules.tcl [string repeat 1 64]
+    dict unset inputs cells/prim_inv_1x/prim_inv_1x.tcl
+    dict set inputs cells/prim_gone/prim_gone.spice [string repeat 2 64]
+    stamp $run commit $older inputs $inputs
+    primitives $run
+} -result [list 1 0 "datasheet: [file join $scratch changed] is the run of commit $older_short, and the tree has changed since in: cells/prim_gone/prim_gone.spice, cells/prim_inv_1x/prim_inv_1x.tcl and hantile/rules.tcl. Run make signoff again"]
+
+test div-stamp-changed-since "the tspc_div2 page of a run of another tree is refused" -body {
+    set run [fresh div_changed $divider]
+    set inputs $sources
+    dict set inputs benches/edge.sp [string repeat 3 64]
+    stamp $run inputs $inputs
+    as_is {refused "is the run of commit $head_short, and the tree has changed since in: benches/edge.sp." $run}
+} -result ok
+
+test stamp-many-changed "a long list of changed sources is cut at ten" -body {
+    set run [fresh many_changed]
+    stamp $run inputs [dict map {file sum} $sources {expr {$file in $listed ? $sum : [string repeat 4 64]}}]
+    lassign [primitives $run] failed written message
+    list $failed $written [regexp {changed since in: (\S+, ){9}\S+ and [0-9]+ more\. Run make signoff again$} $message]
+} -result {1 0 1}
+
+test stamp-uncommitted "a run made with uncommitted sources says so where it names the run" -body {
+    set run [fresh uncommitted]
+    stamp $run changed {cells/prim_inv_1x/prim_inv_1x.spice benches/inv.sp}
+    lassign [primitives $run] failed written
+    list $failed $written [string match "*at commit $head_short with uncommitted changes (verdict OPEN)*" [page]] \
+        [string match "*The run was made with uncommitted changes in cells/prim_inv_1x/prim_inv_1x.spice and benches/inv.sp, so it is not a run of commit $head_short alone.*" [page]]
+} -result {0 1 1 1}
+
+test div-stamp-uncommitted "the tspc_div2 page names a run with uncommitted sources as such" -body {
+    set run [fresh div_uncommitted $layout_run]
+    stamp $run changed {cells/tspc_div2/sizing.tcl}
+    lassign [as_is {divide $run $layout_xcheck}] failed written
+    list $failed $written [llength [line_of "This is the area row of `signoff run signoff/hantile.toml` at commit $head_short with uncommitted changes\\.$"]] \
+        [llength [line_of {The run was made with uncommitted changes in cells/tspc_div2/sizing\.tcl, so}]]
+} -result {0 1 1 1}
+
+test stamp-missing "a run without a stamp gives no page" -body {
+    set run [fresh missing]
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "datasheet: no stamp $run.stamp, so the commit of the run is unknown*" $message]
+} -result {1 0 1}
+
+test div-stamp-missing "a tspc_div2 run without a stamp gives no page" -body {
+    as_is {refused {no stamp} [fresh div_missing $divider]}
+} -result ok
+
+# garbled stamps, each an edit of a good one
+foreach {name pattern replacement message} {
+    empty         {^(.|\n)*$}                       {}                    {has no commit line}
+    no-commit     {^commit .*\n}                    {}                    {has no commit line}
+    short-commit  {^commit ([0-9a-f]{7}).*$}        {commit \1}           {line 1 "commit}
+    commit-twice  {^(commit .*)$}                   "\\1\n\\1"            {line 2 "commit}
+    upper-commit  {^commit (.*)$}                   {commit \1X}          {line 1 "commit}
+    no-report     {^report .*\n}                    {}                    {has no report line}
+    short-report  {^report [0-9a-f](.*)$}           {report \1}           {line 2 "report}
+    no-inputs     {^input .*\n}                     {}                    {has no input lines}
+    input-no-sum  {^input \S+ (benches/divide\.sp)$} {input \1}           {"input benches/divide.sp" cannot be read}
+    input-twice   {^(input \S+ benches/divide\.sp)$} "\\1\n\\1"           {benches/divide.sp" cannot be read}
+    unknown-line  {^(report .*)$}                   "\\1\nverdict OPEN"   {line 3 "verdict OPEN" cannot be read}
+    carriage      {^(commit .*)$}                   "\\1\r"               {line 1 "commit}
+    changed-blank {^(report .*)$}                   "\\1\nchanged "       {line 3 "changed " cannot be read}
+} {
+    test stamp-garbled-$name "a stamp with $name gives no page" -body {
+        set run [fresh garbled_$name]
+        stamp $run
+        set text [slurp $run.stamp]
+        if {[regsub -all -line $pattern $text $replacement text] == 0} {
+            error "$pattern is not in the stamp"
+        }
+        spit $run.stamp $text
+        lassign [primitives $run] failed written said
+        list $failed $written [string match "datasheet: $run.stamp*$message*" $said]
+    } -result {1 0 1}
+}
+
+test stamp-unknown-commit "a stamp of a commit that the repository does not hold gives no page" -body {
+    set run [fresh unknown_commit]
+    stamp $run commit 0123456789abcdef0123456789abcdef01234567
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "*names commit 0123456789abcdef0123456789abcdef01234567, which this repository does not hold" $message]
+} -result {1 0 1}
+
+test stamp-other-report "a report.json that is not the one the stamp names gives no page" -body {
+    set run [fresh other_report]
+    stamp $run
+    edit [file join $run report.json] {"OPEN"} {"PASS"}
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "*report.json is not the report that $run.stamp names*" $message]
+} -result {1 0 1}
+
+test div-stamp-other-report "a tspc_div2 run replaced after its stamp gives no page" -body {
+    set run [fresh div_other_report $divider]
+    stamp $run
+    edit [file join $run report.json] {"verdict": "OPEN"} {"verdict": "FAIL"}
+    as_is {refused {is not the report that} $run}
+} -result ok
+
+test stamp-report-read-other "a report that read a source unlike the stamp's gives no page" -body {
+    set inputs [dict create benches/divide.sp [string repeat 5 64]]
+    set run [fresh read_other {} $inputs]
+    stamp $run
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "*report.json gives benches/divide.sp the sha256 [string repeat 5 64], and $run.stamp [dict get $sources benches/divide.sp]" $message]
+} -result {1 0 1}
+
+test stamp-report-unlisted "a report that read a file outside the stamp gives no page" -body {
+    set run [fresh unlisted {} [dict create benches/divide.sp [dict get $sources benches/divide.sp] doc/tspc_div2.rst [string repeat 6 64]]]
+    stamp $run
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "*report.json lists doc/tspc_div2.rst as read, and $run.stamp does not hold it" $message]
+} -result {1 0 1}
+
+test stamp-report-no-inputs "a report that lists no inputs gives no page" -body {
+    set run [file join $scratch no_inputs]
+    file delete -force $run
+    file copy [file join $fixtures good] $run
+    stamp $run
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "*report.json lists no inputs" $message]
+} -result {1 0 1}
+
+test stamp-report-built-only "a report that lists only built files gives no page" -body {
+    set run [fresh built_only {} [dict create build/gds/prim_inv_1x.gds [string repeat 7 64]]]
+    stamp $run
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "*report.json lists no file of the tree as read" $message]
+} -result {1 0 1}
+
+# the stamp writer
+test stamp-writer "stamp.tcl start and finish around a run give a stamp of HEAD and its report, which the page takes" -body {
+    set run [fresh written]
+    set started [list [stamp_tool start $run] [file exists $run.start] [file exists $run.stamp]]
+    set finished [list [stamp_tool finish $run] [file exists $run.start]]
+    set lines [split [slurp $run.stamp] \n]
+    lassign [primitives $run] failed written
+    list $started $finished [lindex $lines 0] [expr {[lindex $lines 1] eq "report [sha256 $run/report.json]"}] $failed $written
+} -result [list {0 1 0} {0 0} "commit $head" 1 0 1]
+
+test stamp-writer-clears "stamp.tcl start removes the old stamp, so a run that stops leaves none" -body {
+    set run [fresh cleared]
+    stamp $run
+    stamp_tool start $run
+    file delete [file join $run report.json]
+    list [file exists $run.stamp] [stamp_tool finish $run] [string match "stamp: $run holds no report.json, so signoff did not finish*" $said] \
+        [file exists $run.stamp] [lindex [primitives $run] 0]
+} -result {0 1 1 0 1}
+
+test stamp-writer-no-start "stamp.tcl finish without its start writes no stamp" -body {
+    set run [fresh unstarted]
+    list [stamp_tool finish $run] [file exists $run.stamp] [string match "stamp: no $run.start, which stamp.tcl start writes*" $said]
+} -result {1 0 1}
+
+test stamp-writer-garbled-start "stamp.tcl finish on a garbled start writes no stamp" -body {
+    set run [fresh garbled_start]
+    stamp_tool start $run
+    edit $run.start {^commit .*$} {commit HEAD}
+    list [stamp_tool finish $run] [file exists $run.stamp] [string match "stamp: $run.start line 1 \"commit HEAD\" cannot be read*" $said]
+} -result {1 0 1}
 
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)

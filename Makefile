@@ -6,6 +6,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL    := /bin/bash
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+STAMP    := tclsh char/stamp.tcl
 
 # a cell folder with a layout script
 CELLS := $(foreach dir,$(wildcard cells/*),$(if $(wildcard $(dir)/$(notdir $(dir)).tcl),$(notdir $(dir))))
@@ -138,14 +139,19 @@ datasheet: xcheck layout-png
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/primitives.md build/xcheck
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/tspc_div2.md build/xcheck tspc_div2
 
+# the stamp beside the run names its commit and sources for the datasheet pages
 signoff: gds netlists
+	$(STAMP) start build/signoff/hantile
 	signoff run signoff/hantile.toml
+	$(STAMP) finish build/signoff/hantile
 
 test: deps
 	$(MAKE) $(JOBS) gds netlists
 	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches
 	$(MAKE) check-rings check-latchup check-widemetal
+	$(STAMP) start build/signoff/hantile
 	signoff run signoff/hantile.toml
+	$(STAMP) finish build/signoff/hantile
 	$(MAKE) check-pending
 	$(MAKE) xcheck
 

@@ -57,6 +57,26 @@ test renew-datasheet-divider "make datasheet renews the committed tspc_div2 page
     regexp {char/datasheet\.tcl \S+ doc/datasheet/tspc_div2\.md \S+ tspc_div2} [dry datasheet]
 } -result 1
 
+# the line before and the line after signoff run
+proc around_signoff {output} {
+    set lines [split $output \n]
+    set at [lsearch -exact $lines "signoff run signoff/hantile.toml"]
+    if {$at < 0} {
+        error "no signoff run in make -n"
+    }
+    return [lrange $lines $at-1 $at+1]
+}
+
+set stamped {{tclsh char/stamp.tcl start build/signoff/hantile} {signoff run signoff/hantile.toml} {tclsh char/stamp.tcl finish build/signoff/hantile}}
+
+test signoff-stamp "make signoff stamps its run" -body {
+    around_signoff [dry signoff]
+} -result $stamped
+
+test test-stamp "make test stamps its signoff run" -body {
+    around_signoff [dry test]
+} -result $stamped
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

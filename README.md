@@ -52,7 +52,7 @@ under `build/` is committed. Other targets:
 | `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells`; `doc/checks.rst` says what it judges and what it does not |
 | `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients, and for the divider the 3 GHz power integrated from the raw file, duty from the crossing times, the bench's rule on both ends of every fmax bracket, and the body currents at 125 C against a hand calculation from the kit's junction parameters |
 | `make schematics` | renews the committed schematic of every cell that has a `netlist.tcl` generator from its `sizing.tcl` (`make netlists` writes them to `build/netlist/`, which signoff compares with the committed files) |
-| `make datasheet` | renews the committed `doc/datasheet/primitives.md`, `doc/datasheet/tspc_div2.md` and its layout picture from the last signoff run, the cross-checks and the built GDS (a plain `make` writes the pages to `build/datasheet/` only) |
+| `make datasheet` | renews the committed `doc/datasheet/primitives.md`, `doc/datasheet/tspc_div2.md` and its layout picture from the last signoff run, the cross-checks and the built GDS (a plain `make` writes the pages to `build/datasheet/` only). Each page names the commit that the run was made at, as `build/signoff/hantile.stamp` records it, says if the run had uncommitted sources, and gives the sha256 of its `report.json`. A run without a stamp, or one whose sources differ from the tree, gives no page and must be made again with `make signoff` |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
 | `make check-body-current` | the body-current cross-check on a bias run of its own at tt (`signoff sim`), as the open-tie fault runs it |
 | `make layout-png` | renews the layout picture of the divider's datasheet (`doc/datasheet/layout_png.py`, KLayout) |

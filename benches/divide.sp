@@ -98,7 +98,6 @@ let power_uw = -1e6 * (vsupply * idd + v(vnb)[0] * inb + v(vpb)[0] * ipb)
 * clock-to-Q, Q rising, from the clock edge that caused it. Every clock edge toggles Q once
 * while the cell divides, so the Q edges are paired with the clock edges counted back from
 * the last of each, after the clock has stopped.
-let tcq_ps = 0
 if divides = 1
   let c0 = v(clk)[0,n-2]
   let c1 = v(clk)[1,n-1]
@@ -118,9 +117,12 @@ if divides = 1
   let paired = clocks - shift
   meas tran c_paired when v(clk)=$&half rise=$&paired
   let tcq_ps = 1e12 * (q_rise - c_paired)
-  echo clock-to-Q: $&clocks clock rises, $&edges Q edges, the last Q edge $&tcq_last s after the last clock rise
+  echo clock-to-Q: $&clocks clock rises and $&edges Q edges, the last Q edge $&tcq_last s after the last clock rise
 end
 
-print divides duty_pct power_uw idd_avg_ua inb_avg_na ipb_avg_na tcq_ps
+print divides duty_pct power_uw idd_avg_ua inb_avg_na ipb_avg_na
+if divides = 1
+  print tcq_ps
+end
 .endc
 .end

@@ -127,6 +127,21 @@ test fmin-top-fails-stand-in "a divider that fails at 100 MHz gives no figure" -
     list [printed $output {fmin_mhz window_mhz}] [regexp {no division at the top of the range} $output]
 } -result {{0 0} 1}
 
+# divide: clock-to-Q from the clock edge that caused the Q edge
+
+foreach {name delay} {within 200e-12 past-one-period 400e-12 past-two-periods 700e-12} {
+    test tcq-$name "clock-to-Q follows a delay of [expr {$delay * 1e12}] ps at 3 GHz" -body {
+        set output [divider tcq-$name divide qdelay=$delay]
+        set tcq [figure $output tcq_ps]
+        list [figure $output divides] [expr {abs($tcq - 1e12 * $delay - 28.8) < 2}]
+    } -result {1.0 1}
+}
+
+test tcq-no-division "no clock-to-Q is printed when the cell does not divide" -body {
+    set output [divider tcq-none divide wlo=1e9 whi=4e9]
+    list [figure $output divides] [printed $output tcq_ps]
+} -result {0.0 0}
+
 # edge: the clock as applied
 
 test edge-triangle "a triangle clock is applied with 20 ns edges and judged" -body {
@@ -190,7 +205,7 @@ set past {
     vnb-vpb {vdd=0.7 vnb=0.35 vpb=0.349}
 }
 set figures {
-    divide {divides duty_pct power_uw tcq_ps}
+    divide {divides duty_pct power_uw idd_avg_ua inb_avg_na ipb_avg_na tcq_ps}
     fmin {fmin_mhz}
     fmax {fmax_ghz}
     bias {ivnb_na ivpb_na ibias_ua}

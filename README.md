@@ -50,7 +50,7 @@ under `build/` is committed. Other targets:
 | target | does |
 |---|---|
 | `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells`; `doc/checks.rst` says what it judges and what it does not |
-| `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients, and for the divider the 3 GHz power integrated from the raw file, duty from the crossing times, the bench's rule on both ends of every fmax bracket, and the body currents at 125 C against a hand calculation from the kit's junction parameters |
+| `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients, and for the divider the 3 GHz power and each supply's mean current integrated from the raw file, duty from the crossing times, the bench's rule on both ends of every fmax bracket, the body currents at 125 C against a hand calculation from the kit's junction parameters, and clock-to-Q against a second simulation (`benches/tcq.sp`) in which two clock edges come late. Each check reads the deck beside the raw file and fails when its corner, temperature or supply is not the row's |
 | `make schematics` | renews the committed schematic of every cell that has a `netlist.tcl` generator from its `sizing.tcl` (`make netlists` writes them to `build/netlist/`, which signoff compares with the committed files) |
 | `make datasheet` | renews the committed `doc/datasheet/primitives.md`, `doc/datasheet/tspc_div2.md` and its layout picture from the last signoff run, the cross-checks and the built GDS (a plain `make` writes the pages to `build/datasheet/` only). Each page names the commit that the run was made at, as `build/signoff/hantile.stamp` records it, says if the run had uncommitted sources, and gives the sha256 of its `report.json`. A run without a stamp, or one whose sources differ from the tree, gives no page and must be made again with `make signoff` |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
@@ -58,6 +58,8 @@ under `build/` is committed. Other targets:
 | `make layout-png` | renews the layout picture of the divider's datasheet (`doc/datasheet/layout_png.py`, KLayout) |
 | `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
+| `make crossings` | outside CI, on the extracted divider at every corner: the largest equal rise and fall that divide at 10 MHz (`benches/edge_limit.sp`, a top that still divides is a lower bound), and fmin in the low-power mode at 0.72 V with VNB and VPB at 0.4 V, whose frequency list looks for a window above the boundary (`char/crossings.tcl`) |
+| `make convergence` | outside CI: the fmin and edge benches at ff_hot with their own maximum step and with half of it, failing when any verdict changes (`char/convergence.tcl`); `doc/ci_budget.rst` records the run |
 
 In Magic, after the kit's magicrc:
 
@@ -101,6 +103,20 @@ the `_dog_` and `tspc2_n` cells hold the dogbone devices (0.15 and 0.22 um),
 so the narrow end of every accepted range goes through DRC, LVS and
 extraction.
 
+## Benches
+
+A deck with body pins takes the mode from `vfbb` and sets VNB and VPB from
+parameters of their own, `vnb` (by default `vfbb`) and `vpb` (by default
+the larger of `vnb` and `vdd - vnb`), so that a row can move either pin
+alone. A point outside the body-pin limits of the port table (VDD - VPB or
+VNB above 0.4 V, or VNB above VPB) is refused before any analysis, and the
+deck prints no figure. The slow benches (fmin, edge, edge_limit, and divide
+below 100 MHz) set `chgtol` to 1e-17, because the dynamic nodes hold about
+1 fC, and take `stepdiv`, the input period over the maximum step, which
+`make convergence` halves. `tests/test_benches.tcl` runs the decks under
+ngspice on a stand-in divider (`tests/cases/benches/stub_div2.spice`) that
+fails only where a test asks it to.
+
 ## Adding a cell
 
 A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script),
@@ -124,7 +140,7 @@ declare what it wrongly holds.
 |---|---|
 | `hantile/` | the primitive library; rule values in `hantile/rules.tcl` |
 | `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script); a block also has its device sizes and the generator that writes its schematic from them (`cells/tspc_div2/sizing.tcl`, `cells/tspc_div2/netlist.tcl`) |
-| `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge and mode benches |
+| `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge, mode and tcq benches, and the edge search `edge_limit.sp` of `make crossings` |
 | `checks/` | own geometric checks (KLayout Python) |
 | `xcheck/` | cross-checks (Python with numpy) |
 | `char/` | datasheet generator and the schematic probes of the design review |

@@ -102,15 +102,17 @@ if divides = 1
   let c0 = v(clk)[0,n-2]
   let c1 = v(clk)[1,n-1]
   let clock_up = (c0 lt half) * (c1 ge half)
-  let q_edge = up + (v0 ge half) * (v1 lt half)
+  let down = (v0 ge half) * (v1 lt half)
+  let falling_at = t0 + (half - v0) * (t1 - t0) / (v1 - v0 + (1 - down) * (1 + abs(v1 - v0)))
   let clocks = floor(mean(clock_up) * (n - 1) + 0.5)
-  let edges = floor(mean(q_edge) * (n - 1) + 0.5)
+  let edges = floor(mean(up + down) * (n - 1) + 0.5)
   meas tran last_clock when v(clk)=$&half rise=$&clocks
-  let q_final = vecmax(q_edge * crossing)
-  let tcq_last = q_final - last_clock
+  let last_rise = vecmax(up * crossing)
+  let last_fall = vecmax(down * falling_at)
+  let tcq_last = max(last_rise, last_fall) - last_clock
   * the last Q rise and the clock edge paired with it
   let shift = 0
-  if vecmax(up * crossing) < q_final
+  if last_rise < last_fall
     let shift = 1
   end
   meas tran q_rise when v(q)=$&half rise=last

@@ -365,3 +365,85 @@ PYTHON_EXE, the whole run held to two cores (``taskset -c 0,1``):
 
 CI takes under 10 minutes of the 60 on two cores, far inside the
 45 minutes past which searches would have to be cut, so nothing was cut.
+
+Time step of the slow benches
+-----------------------------
+
+Below 100 MHz a run spends most of its time with the clock flat, while the
+dynamic nodes of the second and third stage leak. Those nodes hold about
+1 fC, a tenth of ngspice's default chgtol of 10 fC, so the
+truncation-error control never limits the step on them and the step is
+set by the maximum step alone. At ff and 125 C in the low-power mode, the
+corner with the most leakage, the verdict of the fmin bench moved with
+that step.
+
+Run: standalone ngspice decks made from the fmin run of ``signoff run
+signoff/hantile.toml`` at commit 8c87c94, ff_hot, 0.8 V with 0.4 V bias,
+the bench's rule on 32 judged cycles (16 rises divide), one core each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Options
+     - 6.49 MHz
+     - 7.0 MHz
+     - 7.5 MHz
+     - Time a run
+   * - period / 200
+     - default
+     - 16 rises
+     - 16
+     - 16
+     - 4 to 5 s
+   * - period / 800
+     - default
+     - 16
+     - 16
+     - 16
+     - 10 to 11 s
+   * - period / 1600
+     - default
+     - 32
+     - 16
+     -
+     - 20 to 21 s
+   * - period / 3200
+     - default
+     - 48
+     - 32
+     - 16
+     - 34 to 41 s
+   * - period / 6400
+     - default
+     - 46
+     -
+     -
+     - 83 s
+   * - period / 200
+     - chgtol=1e-17
+     - 45
+     - 32
+     - 16
+     - 5 to 8 s
+   * - period / 400
+     - chgtol=1e-17
+     - 45
+     - 32
+     - 16
+     - 8 s
+
+With chgtol at 1e-17 the step of a 200th of the period gives the verdicts
+of the finest fixed steps for 1.1 to 1.9 times the time of a run with the
+default, where a 3200th of the period costs eight times as much. The fmin
+bench, the edge benches and the divide bench below 100 MHz set it.
+
+The edge benches need a finer step as well. Through ``signoff sim`` of the
+edge bench at ff_hot in the low-power mode, 10 MHz with equal 1 ns edges
+(benches of commit 92ed4ca), a 200th of the period gave 31 rises and a
+400th and an 800th gave 16, while 0.7, 0.85, 1.2, 1.5 and 2 ns all divided
+at a 200th. The edge and edge_limit benches take a 400th of the period.
+
+``make convergence`` runs each slow bench at ff_hot with its own maximum
+step and with half of it, and fails when any verdict of a run differs
+(``char/convergence.tcl``, ``stepdiv`` of the bench doubled).

@@ -106,7 +106,7 @@ divider's own schematic.
      - fmin_lowpower at ff_hot in signoff, 9.31 MHz on the schematic and
        6.49 MHz on the extracted layout, with s1_clock_p and s3_pullup_p at
        0.25 um (doc/tspc_div2.rst). The supply crossings are still open:
-       ``plan:study:crossings``.
+       ``plan:study:crossings_limits``.
    * - 8
      - At the divider's rate the filter switch's R_on C1 exceeds the phase
        (-64 % corner error), and switch parasitics add about 3 fF to C1.
@@ -145,12 +145,12 @@ divider's own schematic.
        two prim_inv_1x inverters gave 16. The divider will take an input
        buffer, and its port table the largest edge time found at every
        corner in both modes.
-     - The edge bench on the divider's schematic divides at its top, a
-       20 ns edge at 20 MHz, at tt, ss_cold and ff_hot in both modes, and
-       the rows sine_100mhz_nominal and sine_100mhz_lowpower divide a bare
-       100 MHz sine at all seven corners (``signoff run``, doc/tspc_div2.rst).
-       The edge rows give no figure: ``plan:miss:edge_nominal``,
-       ``plan:miss:edge_lowpower``.
+     - The six edge rows (row 36) hold the extracted divider at 20 MHz to
+       a triangle clock with 20 ns edges and to each one-sided 20 ns edge,
+       at all seven corners in both modes, and the rows
+       sine_100mhz_nominal and sine_100mhz_lowpower divide a bare 100 MHz
+       sine at all seven corners (``signoff run``, doc/tspc_div2.rst).
+       ``make crossings`` searches the largest edge at 10 MHz.
    * - 12
      - Changing mode in the wrong pin order (VPB lowered to 0.4 V before
        VDD leaves 1.2 V) forward-biases the PMOS sources by 0.8 V.
@@ -174,22 +174,24 @@ divider's own schematic.
      - The edge bench runs at 20 MHz, refuses rise plus fall above the
        period, and fails with no figure when the top of its range still
        divides. The port table gives only the edge time that was tested.
-     - The edge bench (``benches/edge.sp``): on the schematic its top
-       bound still divides at all three corners and it prints no figure,
-       as designed. ``tests/test_benches.tcl`` holds a range whose top does
-       not fit the period and one whose top divides, each of which must
-       give no figure.
+     - Replaced by row 36: the 20 MHz search ended at its top and its
+       slowest pulse fell in one time step. The search now runs in ``make
+       crossings`` (``benches/edge_limit.sp``) at 10 MHz, where 40 ns edges
+       fit, and ``tests/test_benches.tcl`` holds a top that does not fit,
+       a top that still divides (printed as a lower bound only) and a
+       bottom that fails.
    * - 14
      - fmax and edge in two modes at seven corners add 224 search runs,
        which with the rest passes the CI limit at 14 s a run.
      - high
-     - In CI the fmax, edge and mode rows run at tt, ss_cold and ff_hot,
-       each row giving that reason. ``make crossings`` runs all seven.
-     - The rows fmax_nominal, fmax_lowpower, edge_nominal,
-       edge_lowpower and mode run at three corners, and
-       ``doc/ci_budget.rst`` has the run counts and CI time of the
-       extracted divider. The seven-corner study is not built:
-       ``plan:study:crossings``.
+     - In CI the fmax and mode rows run at tt, ss_cold and ff_hot, each
+       row giving that reason. ``make crossings`` is to run all seven.
+     - The rows fmax_nominal, fmax_lowpower and mode run at three
+       corners, and ``doc/ci_budget.rst`` has the run counts and CI time of
+       the extracted divider. The edge rows of row 36 run at all seven, as
+       single runs. ``make crossings`` runs the edge search and fmin at
+       0.72 V at all seven; the rest of the seven-corner study is not
+       built: ``plan:study:crossings_limits``.
    * - 15
      - The input buffer took the 3 GHz power of the schematic probe from
        98.4 uW to 185.3 uW at tt, and each fF on a clock-rate node costs
@@ -311,3 +313,153 @@ closing line of each test runner is in CI's log.
      - Comments are mostly labels, files open with a short line, and
        documents cite the architecture by title and section.
      - Not tested, as the team's style is not checked in CI.
+
+Review of the divider
+---------------------
+
+After the divider was extracted and signed off, its own checks and
+cross-checks were given planted wrong inputs, and its benches were run at
+points that the rows do not reach. The last three rows are findings 16, 17
+and 20 of "Design review of the margin, speed-power and views changes".
+Each row has a case that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 30 33
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - ``xcheck/power.py`` took the raw file in the tt folder on trust: the
+       sf run's raw copied there passed.
+     - high
+     - Every divider cross-check reads ``run.sp`` beside the raw file (its
+       corner line, ``cornerMOSlv.lib`` section, ``.temp`` and ``.param``
+       lines) and the raw file's title, and fails unless both are the
+       row's corner, temperature and supply, read from
+       ``signoff/hantile.limits.toml``.
+     - ``tests/test_xcheck_divider.py``: the ``Decks`` cases,
+       ``test_run_not_the_row`` (power) and ``test_run_not_the_corner``
+       (duty, all seven corners).
+   * - 30
+     - The body-pin terms of the power cross-check could not fail: at
+       3 GHz they carry about 3 nW of 185 uW, so a negated or swapped
+       i(vnb) or i(vpb) passed, and at 0 V the VNB term carries no power
+       at all.
+     - medium
+     - The divide bench prints each source's mean current
+       (``idd_avg_ua``, ``inb_avg_na``, ``ipb_avg_na``), and the
+       cross-check compares each with its own integral of the raw file,
+       to 1e-6 of the figure with a floor of 1e-6 nA, beside the 1 % total.
+     - ``test_negated_or_swapped_both_orders``,
+       ``test_unseen_sign_or_swap`` and ``test_body_terms`` in
+       ``tests/test_xcheck_divider.py``.
+   * - 31
+     - ``xcheck/edge_count.py`` never compared v(vdd) with the run's
+       supply, so a low-power raw file judged as a nominal row passed.
+     - medium
+     - Both bracket files are held to the row's supply, from the place or
+       the corner, and to the deck's ``.param vdd``.
+     - ``test_supply_both_orders`` and ``test_run_not_the_search``.
+   * - 32
+     - ``hantile::route_plan`` joined any two nets: vss routed onto vdd,
+       or vnb onto vss, was painted.
+     - high
+     - The router refuses ends on two nets, and an end on another net
+       than the route's, naming both. A net comes from the supply words in
+       a terminal's name or from an earlier route's ends.
+     - ``tests/test_route.tcl``, the ``route-net-*`` and ``route-row-*``
+       cases (vdd to vss, vnb to vss, a signal to a supply, both orders).
+   * - 33
+     - ``hantile::read_pins`` and ``hantile::place_pins`` took a terminal
+       listed twice and never held a pin's use to its net.
+     - medium
+     - A terminal may be named once. A port on a rail terminal (a word of
+       its name is vss, vdd, vnb, vpb, sub, body, nbody, pbody, ring or
+       tap) takes power, ground or bias, any other a signal or clock, and
+       a port named for a supply takes a rail use.
+     - ``tests/test_pins.tcl``, the ``read-*`` use cases,
+       ``place-terminal-twice`` and ``place-alias``.
+   * - 34
+     - The datasheet stamped the page with HEAD, whatever run sat in
+       ``build/``.
+     - medium
+     - ``make signoff`` and ``make test`` write a stamp beside the run with
+       its commit and the sums of its sources (``char/stamp.tcl``). The
+       page names that commit and the report's sha256, and is refused when
+       the tree's sources differ from the stamp.
+     - ``tests/test_datasheet.tcl``, the ``stamp-*`` cases, and
+       ``tests/test_make.tcl`` (``signoff-stamp``, ``test-stamp``).
+   * - 35
+     - The fmin bisection assumed one boundary. A window above it, such as
+       the extra Q pulse at 20 MHz that a probe found at 0.72 V with 0.45 V
+       bias at ff and 125 C, was never seen.
+     - high
+     - After the bisection the bench runs the list 1.5, 2, 3, 5, 7, 10,
+       15, 20, 30, 50 and 70 MHz above its result. A failure there is
+       printed as ``window_mhz``, and fmin becomes the list frequency
+       above the highest failure.
+     - ``tests/test_benches.tcl``, the ``fmin-*`` cases on a stand-in
+       divider with a window (at 15 and 20 MHz, two windows in both
+       orders, just below the top). Within the body-pin limits, 0.72 V with
+       VNB and VPB at 0.4 V, ``make crossings`` finds no window at any
+       corner (doc/tspc_div2.rst).
+   * - 36
+     - Finding 16. The edge bench's slowest clock fell in one time step,
+       so every run at the top of its search tested a slow rise only, and
+       the datasheet's "every edge tested, up to 20 ns" described a
+       waveform that was never applied.
+     - high
+     - The clock is a PWL source. The bench measures the applied 10 to
+       90 % rise and fall and prints no verdict when either is 1 % off its
+       nominal. Six rows hold the divider at 20 MHz to a triangle clock
+       with 20 ns edges, and to a 20 ns rise with a 24 ps fall and the
+       reverse, at every corner in both modes. The search moved to ``make
+       crossings``.
+     - The six edge rows in signoff, and ``edge-zero-width`` in
+       ``tests/test_benches.tcl``, which applies
+       ``tests/cases/benches/edge_zero_width.patch`` (the old pulse
+       source) to a copy of the bench and must see its fall rejected.
+   * - 37
+     - Clock-to-Q wrapped past one input period: it was read from the
+       last clock rise before the Q rise, so a 363 ps delay read 30 ps.
+     - medium
+     - The clock stops after its rise at 40.25 periods, and Q edges are
+       paired with clock rises counted back from the last of each. A
+       second simulation (``benches/tcq.sp``) makes clock edges 20 and 25
+       late by a sixteenth of a period, and ``xcheck/tcq.py`` measures the
+       delay of the Q edges that moved, within 5 ps of the bench.
+     - ``tcq-*`` in ``tests/test_benches.tcl`` (a stand-in whose delay is
+       200, 400 and 700 ps at 3 GHz), ``tests/test_xcheck_tcq.py`` (a
+       wrapped figure, one from the falling clock edge, and rise and fall
+       delays in both orders), and ``make xcheck``.
+   * - 38
+     - Finding 17. The benches set VPB to VDD - vfbb, so a low-power
+       point off the nominal supply left the body-pin limits: at 0.72 V
+       VNB sat 80 mV above VPB.
+     - medium
+     - Every deck with body pins takes ``vnb`` and ``vpb`` as parameters,
+       by default vfbb and the larger of VNB and VDD - VNB, and refuses a
+       point outside the three limits before any analysis, printing no
+       figure.
+     - ``limits-*`` in ``tests/test_benches.tcl``: every divider bench and
+       the inverter and three stage benches, each just past each limit
+       (by 1 mV), the mode bench in both of its modes, and the low-power
+       point on all three limits, which runs.
+   * - 39
+     - Finding 20. fmin moved with the time step: at ff and 125 C in the
+       low-power mode a step of a 200th of the period accepted 6.49 MHz,
+       where a 1600th gave 32 and a 3200th 48 rises in 32 cycles.
+     - medium
+     - The dynamic nodes hold about 1 fC, a tenth of ngspice's default
+       chgtol, so the truncation-error control never acted on their
+       leakage. The slow benches set chgtol to 1e-17. The edge benches
+       also take a 400th of the period, because one edge search point
+       changed with half of a 200th. ``make convergence`` runs fmin and
+       edge at ff_hot with their own step and with half of it.
+     - The row ``nodivide_6p49mhz_lowpower`` (must not divide at ff_hot),
+       ``make convergence`` (doc/ci_budget.rst) and
+       ``tests/test_convergence.tcl``.

@@ -28,7 +28,7 @@ Ports
      - Function
    * - CLK
      - input
-     - clock, full swing; see Clock edges for the edge times tested
+     - clock, full swing; divides with 20 ns edges (10 to 90 %) at 20 MHz and 40 ns edges at 10 MHz, the longest tested, see Clock edges
    * - Q
      - output
      - divided clock, buffered
@@ -56,6 +56,13 @@ before VDD. In the other order the PMOS sources are forward-biased by up to
 0.8 V, which is several decades more current than the 0.4 V of the
 low-power mode and can trigger latch-up.
 
+The benches take VNB and VPB as parameters of their own (``vnb``, ``vpb``)
+and refuse a point outside these limits before any analysis, printing no
+figure. Off the nominal supply the low-power mode runs with VNB at 0.4 V and
+VPB at the larger of VNB and VDD - 0.4 V, which is what a bias source that
+tracks the supply within the limits gives. At 0.72 V both pins sit at
+0.4 V.
+
 The mode bench (``benches/mode.sp``) runs the cell at 0.5 GHz, lowers VDD,
 then VPB, then raises VNB, each over 10 ns, and goes back in the reverse
 order. It judges 32 cycles in each mode after 8 cycles of settling, and
@@ -68,15 +75,25 @@ Clock edges
 A slow clock edge leaves the clocked NMOS and PMOS devices conducting
 together, and the loop of three stages may then toggle Q on every edge.
 The input buffer turns a slow edge into a sharp one. The edge bench
-(``benches/edge.sp``) searches the largest 10 to 90 % edge time that still
-divides at 20 MHz, between 0.1 and 20 ns, where 20 ns is the largest edge
-for which rise plus fall fits the period. The bench refuses a range whose
-top does not fit and prints no figure when the top of its range still
-divides. On the schematic the cell divides at 20 ns at tt, ss_cold and
-ff_hot in both modes, so the search gives no limit and the port table
-states only what was tested: every edge up to 20 ns at 20 MHz. A bare
-full-swing 100 MHz sine on CLK divides at all seven corners in both modes
-(rows sine_100mhz_nominal and sine_100mhz_lowpower).
+(``benches/edge.sp``) holds the cell at 20 MHz to three clock shapes from a
+PWL source: a triangle whose rise and fall each take half the period
+(20 ns from 10 to 90 %), a 20 ns rise with a 24 ps fall, and a 24 ps rise
+with a 20 ns fall. It measures the 10 to 90 % rise and fall of v(clk) as
+applied, and judges the division only when both lie within 1 % of their
+nominal. The earlier bench drew its clock with ngspice's pulse source,
+whose width came out at zero when rise plus fall filled the period, so its
+slowest clock fell in one time step and only a slow rise was ever tested
+(design review row 36).
+
+The six rows edge_triangle, edge_slowrise and edge_slowfall, each in both
+modes, hold the extracted cell at all seven corners. The search for the
+largest edge runs outside CI in ``make crossings`` (``benches/edge_limit.sp``)
+at 10 MHz, where equal edges up to 40 ns fit, with the same clock and the
+same check of the applied edges. At commit 4c897af the cell divides with
+40 ns edges at every corner in both modes, the top of the search, so 40 ns
+at 10 MHz is a lower bound and not a limit. A bare full-swing 100 MHz sine on CLK
+divides at all seven corners in both modes (rows sine_100mhz_nominal and
+sine_100mhz_lowpower).
 
 Circuit and sizing
 ------------------
@@ -306,10 +323,12 @@ kept.
 Results after extraction
 ------------------------
 
-Run: ``signoff run signoff/hantile.toml`` at commit 210d120, 2026-12-25,
-verdict OPEN (only the expected miss of open_body_tie_lp is open). Searches
-run at tt, ss_cold and ff_hot only (design review finding 14). The
-schematic column is the run at commit 2be6720, before the last sizing step.
+Run: ``make signoff`` (``signoff run signoff/hantile.toml``) at commit
+4c897af, 2026-12-25, verdict OPEN (only the expected miss of
+open_body_tie_lp is open), and ``make xcheck`` on that run. The fmax and
+mode searches run at tt, ss_cold and ff_hot only (design review finding
+14). The schematic column is the run at commit 2be6720, before the last
+sizing step and before the benches of design review rows 35 to 39.
 ``doc/datasheet/tspc_div2.md`` gives every corner.
 
 .. list-table::
@@ -339,7 +358,7 @@ schematic column is the run at commit 2be6720, before the last sizing step.
      - at most 20 MHz
      - 9.31 MHz at ff_hot
      - 1 MHz
-     - 6.49 MHz at ff_hot
+     - 7.23 MHz at ff_hot
    * - duty_3ghz
      - 45 to 55 %
      - 49.73 to 51.72 %
@@ -365,6 +384,21 @@ schematic column is the run at commit 2be6720, before the last sizing step.
      - 49.16 to 51.54 %
      - 48.45 to 51.66 %
      -
+   * - edge_triangle, edge_slowrise, edge_slowfall, both modes
+     - divides
+     - not run
+     - divides
+     - divides at all seven
+   * - nodivide_6p49mhz_lowpower
+     - does not divide
+     - not run
+     - ff_hot only
+     - 45 rises in 32 cycles at ff_hot
+   * - sine_100mhz_nominal, sine_100mhz_lowpower
+     - divides
+     - divides at all seven
+     - divides
+     - divides at all seven
    * - lowpower_2ghz (stretch)
      - divides
      - fails at ss_cold
@@ -380,28 +414,60 @@ schematic column is the run at commit 2be6720, before the last sizing step.
      - 5.04, 1.51 GHz at ss_cold
      - 4.44, 1.97 GHz
      - 3.66, 1.06 GHz at ss_cold
+   * - tcq_3ghz (stretch)
+     -
+     - not run
+     - 290.8 ps
+     - 363.4 ps at ss_hot, 233.3 ps at ff_cold
    * - mode
      -
      - divides at three corners
      - divides
      - divides at tt, ss_cold, ff_hot
 
-fmin in the low-power mode fell from 9.31 to 6.49 MHz at ff_hot. We take
-this to be the wiring capacitance on the dynamic nodes, which holds their
-charge longer against the same leakage, but it was not run apart. The lower fmax at ss_cold leaves 22 % of margin
-at 3 GHz in the nominal mode and a factor of 2.1 at 0.5 GHz in the
-low-power mode. The supply steps of the crossings study have not been run
-on this layout. The specification runs its mismatch samples at tt only. A
-``signoff sim`` of the divide bench at ss_cold on the same layout gave duty
+fmin in the low-power mode is 7.23 MHz at ff_hot. The earlier figure,
+6.49 MHz, came from a step too coarse for the leaking dynamic nodes: at
+6.49 MHz the cell toggles Q on most clock edges (45 rises in 32 cycles),
+which the row nodivide_6p49mhz_lowpower now holds. The slow benches follow
+the node charge with ngspice's chgtol at 1e-17, and their verdicts do not
+change with half the maximum step (``doc/ci_budget.rst``). The boundary at
+ss_hot moved from 1 to 1.49 MHz for the same reason.
+
+fmin is no longer the bisection's result alone. The bench runs a fixed
+list of frequencies from that result up to 100 MHz, because a window of
+extra output pulses can open above the boundary, and reports the list
+frequency above the highest failing one. No window opens in any row of
+this run. ``make crossings`` at commit 4c897af also ran the low-power mode
+at 0.72 V with both body pins at 0.4 V at every corner: fmin is 1 MHz at
+six corners and 3.28 MHz at ff_hot, and the list finds no window. The
+window that a probe found at 20 MHz lay at 0.45 V of bias, outside the
+body-pin limits.
+
+Clock-to-Q is measured from the clock edge that caused the Q edge. The
+clock stops after 40 cycles, and the Q edges are paired with the clock
+rises counted back from the last of each. At ss_hot the delay, 363.4 ps,
+is longer than the 333.3 ps input period, and the earlier reading, from
+the last clock rise before the Q rise, gave 30.0 ps there. A second
+simulation with two late clock edges (``benches/tcq.sp``) gives 292.1 ps
+at tt against the bench's 290.8 ps (``make xcheck``).
+
+The lower fmax at ss_cold leaves 22 % of margin at 3 GHz in the nominal
+mode and a factor of 2.1 at 0.5 GHz in the low-power mode. The supply
+steps of the crossings study have not been run on this layout. The
+specification runs its mismatch samples at tt only. A ``signoff sim`` of
+the divide bench at ss_cold on the same layout (commit 210d120) gave duty
 50.1 to 54.4 % over the 20 samples, so duty has the least margin there.
 
 The cross-checks on the same run agree with signoff: power integrated from
-the raw file 0.008 % from the bench's figure, duty from the crossing times
-within 0.0002 points at all seven corners, both ends of each fmax bracket
-judged as the bench judges them, and the body currents at 125 C within
-0.08 % of the hand calculation per pin and with sign. The body current is
-a lower bound, because R and C extraction holds no well junctions or
-parasitic bipolars.
+the raw file 0.008 % from the bench's figure, each supply's mean current
+within 1e-6 of its printed figure, duty from the crossing times within
+0.0002 points at all seven corners, both ends of each fmax bracket judged
+as the bench judges them, clock-to-Q within 1.3 ps of the second
+simulation, and the body currents at 125 C within 0.08 % of the hand
+calculation per pin and with sign. Each cross-check first holds the deck
+beside its raw file to the row's corner, temperature and supply. The body
+current is a lower bound, because R and C extraction holds no well
+junctions or parasitic bipolars.
 
 Results on the schematic
 ------------------------

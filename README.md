@@ -140,7 +140,7 @@ declare what it wrongly holds.
 |---|---|
 | `hantile/` | the primitive library; rule values in `hantile/rules.tcl` |
 | `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script); a block also has its device sizes and the generator that writes its schematic from them (`cells/tspc_div2/sizing.tcl`, `cells/tspc_div2/netlist.tcl`) |
-| `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge, mode and tcq benches, and the edge search `edge_limit.sp` of `make crossings` |
+| `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge, mode and tcq benches, and `edge_limit.sp`, the edge search of make crossings |
 | `checks/` | own geometric checks (KLayout Python) |
 | `xcheck/` | cross-checks (Python with numpy) |
 | `char/` | datasheet generator and the schematic probes of the design review |

@@ -180,32 +180,82 @@ proc deck_parameter {path name} {
     return $found
 }
 
-# An edge run that printed no figure. The only accepted reason is that the top of the search
-# still divided, and the page then states that top as tested: {top_s fin_hz}.
-proc edge_top {name corner} {
+# A figure that a log prints as "name = value", or nothing when the log does not print it
+proc printed {path log figure} {
+    set found [regexp -all -inline -line "^$figure\\s*=\\s*(\\S+)\\s*\$" $log]
+    if {[llength $found] > 2} {
+        fail "$path prints $figure [expr {[llength $found] / 2}] times, not once"
+    }
+    if {[llength $found] == 0} {
+        return {}
+    }
+    set value [lindex $found 1]
+    if {![finite $value]} {
+        fail "$path gives $figure as $value"
+    }
+    return $value
+}
+
+# An edge run as a dict: divides (empty where the bench judged nothing), the applied rise_ns
+# and fall_ns, and the deck's rise, fall and fin. The bench judges only a clock whose measured
+# edges are within 1 % of the deck's, and says so when they are not.
+proc edge_run {name corner} {
+    global run
     set folder [run_folder edge $corner [field $name at]]
     set path [file join $folder run.log]
     set log [slurp $path]
     if {[regexp -line -nocase {^.*\merror\M.*$} $log line]} {
         fail "$path reports \"$line\""
     }
-    if {[regexp -line {^edge_ns\s*=} $log]} {
-        fail "$path prints edge_ns, while values.csv has no $name at $corner"
+    set result [dict create]
+    foreach figure {divides rise_ns fall_ns} {
+        dict set result $figure [printed $path $log $figure]
     }
-    set reasons [regexp -all -inline -line {^edge: .*$} $log]
-    if {[llength $reasons] != 1} {
-        fail "$path printed no figure and [llength $reasons] reasons"
+    foreach figure {rise_ns fall_ns} {
+        if {[dict get $result $figure] eq ""} {
+            fail "$path does not print $figure, so the applied edge is unknown"
+        }
+        if {[dict get $result $figure] <= 0} {
+            fail "$path gives $figure as [dict get $result $figure]"
+        }
     }
-    set reason [lindex $reasons 0]
-    if {![regexp {^edge: the top of the range,? (\S+) s,? still divides$} $reason - top] || ![finite $top] || $top <= 0} {
-        fail "$name at $corner printed no figure, because \"$reason\""
+    set deck [file join $folder run.sp]
+    foreach key {rise fall fin} {
+        dict set result $key [deck_parameter $deck $key]
     }
-    return [list $top [deck_parameter [file join $folder run.sp] fin]]
+
+    set divides [dict get $result divides]
+    set off [regexp -line {^edge: the applied edges are off} $log]
+    set stored [expr {[dict exists $run values $name $corner] ? [dict get $run values $name $corner] : ""}]
+    if {$divides eq ""} {
+        if {!$off} {
+            fail "$path prints no divides and does not say that the applied edges are off"
+        }
+        if {$stored ne ""} {
+            fail "$path prints no divides, values.csv gives $name at $corner as $stored"
+        }
+        return $result
+    }
+    if {$off} {
+        fail "$path prints divides and says that the applied edges are off"
+    }
+    if {$divides != 0 && $divides != 1} {
+        fail "$path gives divides as $divides, neither 0 nor 1"
+    }
+    if {$stored eq "" || $stored != $divides} {
+        fail "$path gives divides as $divides, values.csv $name at $corner as [expr {$stored eq "" ? "nothing" : $stored}]"
+    }
+    foreach {figure key} {rise_ns rise fall_ns fall} {
+        set wanted [expr {[dict get $result $key] * 1e9}]
+        if {abs([dict get $result $figure] - $wanted) > 0.01 * $wanted} {
+            fail "$path judged an applied $figure of [dict get $result $figure], off the deck's $key of [dict get $result $key] s"
+        }
+    }
+    return $result
 }
 
-proc tested {top} {
-    lassign $top edge frequency
-    return "divides with every edge tested, up to [format %g [expr {$edge * 1e9}]] ns at [format %g [expr {$frequency / 1e6}]] MHz"
+proc ns {seconds} {
+    return [format %.4g [expr {$seconds * 1e9}]]
 }
 
 # The cell's rows must share one netlist. Signoff picks it by whether the cell has a layout,
@@ -279,8 +329,19 @@ proc area_of {name} {
 set area_row {}
 set area {}
 
-# one table row a spec row, one cell a corner
+# edge runs, read before the results so that a run that judged nothing shows there
+set edge_rows [rows_of edge]
+if {[llength $edge_rows] == 0} {
+    fail "the configuration has no edge row"
+}
 set edges [dict create]
+foreach name $edge_rows {
+    foreach corner [runs $name] {
+        dict set edges $name $corner [edge_run $name $corner]
+    }
+}
+
+# one table row a spec row, one cell a corner
 set misses [dict create]
 set lines [dict create]
 foreach name [concat $binding $stretch] {
@@ -364,10 +425,9 @@ foreach name [concat $binding $stretch] {
                 if {[outside $name $value]} {
                     dict lappend misses $name "$name at $corner"
                 }
-            } elseif {[bench $name] eq "edge"} {
-                set top [edge_top $name $corner]
-                dict set edges $name $corner $top
-                lappend cells "divides up to [format %g [expr {[lindex $top 0] * 1e9}]]"
+            } elseif {[bench $name] eq "edge" && [dict get $edges $name $corner divides] eq ""} {
+                lappend cells "not judged"
+                dict lappend misses $name "$name at $corner (not judged, because the applied edges were off)"
             } else {
                 fail "values.csv has no $name at $corner"
             }
@@ -434,11 +494,14 @@ proc results {names {intro ""}} {
     return $text
 }
 
-# clock edge: a figure where the search found a limit, otherwise the top that was tested
-set edge_rows [rows_of edge]
-if {[llength $edge_rows] == 0} {
-    fail "the configuration has no edge row"
+# clock edge: one cell a run, with the edges that the bench measured on the applied clock
+proc verdict {divides} {
+    if {$divides eq ""} {
+        return "not judged"
+    }
+    return [expr {$divides == 1 ? "divides" : "does not divide"}]
 }
+
 set edge_corners {}
 foreach corner $corners {
     foreach name $edge_rows {
@@ -447,36 +510,117 @@ foreach corner $corners {
         }
     }
 }
+set frequencies {}
+set shapes [dict create]
 set edge_table "| row | [join $edge_corners { | }] |\n|---|[string repeat ---| [llength $edge_corners]]\n"
-set smallest {}
-set tops {}
 foreach name $edge_rows {
     set cells {}
     foreach corner $edge_corners {
         if {$corner ni [runs $name]} {
             lappend cells "not run"
-        } elseif {[dict exists $run values $name $corner]} {
-            set value [dict get $run values $name $corner]
-            lappend cells "[fmt $value] ns"
-            if {$smallest eq "" || $value < [lindex $smallest 0]} {
-                set smallest [list $value $name $corner]
-            }
-        } else {
-            set top [dict get $edges $name $corner]
-            lappend cells [tested $top]
-            dict set tops $top 1
+            continue
         }
+        set edge [dict get $edges $name $corner]
+        set shape [list [dict get $edge rise] [dict get $edge fall]]
+        if {[dict exists $shapes $name] && [dict get $shapes $name] ne $shape} {
+            fail "the edge runs of $name set the rise and fall [dict get $shapes $name] and $shape"
+        }
+        dict set shapes $name $shape
+        lappend frequencies [dict get $edge fin]
+        lappend cells "[verdict [dict get $edge divides]], [fmt [dict get $edge rise_ns]] / [fmt [dict get $edge fall_ns]]"
     }
     append edge_table "| $name | [join $cells { | }] |\n"
 }
-set clock "clock, full swing, 10 to 90 % edge time up to the limit under Clock edge"
-if {$smallest ne ""} {
-    lassign $smallest value name corner
-    append clock ", at most [fmt $value] ns (the smallest limit measured, $name at $corner)"
-} elseif {[dict size $tops] == 1} {
-    append clock ". It [tested [lindex [dict keys $tops] 0]]"
-} else {
-    append clock ". It divides with every edge tested, up to the top of each search"
+set frequencies [lsort -unique -real $frequencies]
+if {[llength $frequencies] != 1} {
+    fail "the edge runs clock at [words $frequencies] Hz, not at one frequency"
+}
+set clock_mhz [format %g [expr {[lindex $frequencies 0] / 1e6}]]
+
+# the rows' mode from their body bias, as the bench takes it
+proc mode_of {name} {
+    set at [field $name at]
+    if {[dict exists $at vfbb] && [dict get $at vfbb] != 0} {
+        return low-power
+    }
+    return nominal
+}
+
+# Edge shapes in words. A slow rise and a slow fall of the same time, each with the same fast
+# other edge, read as one phrase.
+proc shape_words {shapes} {
+    set phrases {}
+    set done {}
+    foreach shape $shapes {
+        lassign $shape rise fall
+        if {$shape in $done} {
+            continue
+        }
+        if {$rise == $fall} {
+            lappend phrases "a [ns $rise] ns rise and fall"
+        } elseif {[list $fall $rise] in $shapes} {
+            set slow [expr {max($rise, $fall)}]
+            set fast [expr {min($rise, $fall)}]
+            lappend phrases "a [ns $slow] ns rise or fall alone (the other edge [ns $fast] ns)"
+            lappend done [list $fall $rise]
+        } else {
+            lappend phrases "a [ns $rise] ns rise and a [ns $fall] ns fall"
+        }
+        lappend done $shape
+    }
+    return [words [lmap phrase $phrases {string cat "with " $phrase}]]
+}
+
+# The CLK function: the shapes that divided wherever they ran, by the modes and corners they
+# cover, then each row that did not divide somewhere.
+set covered [dict create]
+set failures {}
+foreach name $edge_rows {
+    set missed {}
+    set unjudged {}
+    foreach corner [runs $name] {
+        set divides [dict get $edges $name $corner divides]
+        if {$divides eq ""} {
+            lappend unjudged $corner
+        } elseif {$divides != 1} {
+            lappend missed $corner
+        }
+    }
+    set shape [dict get $shapes $name]
+    if {[llength $missed] == 0 && [llength $unjudged] == 0} {
+        dict lappend covered $shape $name
+        continue
+    }
+    set parts {}
+    if {[llength $missed]} {
+        lappend parts "does not divide at [words $missed]"
+    }
+    if {[llength $unjudged]} {
+        lappend parts "is not judged at [words $unjudged] (the applied edges were off)"
+    }
+    set rest [expr {[llength [runs $name]] - [llength $missed] - [llength $unjudged]}]
+    if {$rest > 0} {
+        lappend parts "divides at the other [expr {$rest == 1 ? "corner" : "corners"}]"
+    }
+    lappend failures "In [mode_of $name] mode [shape_words [list $shape]] ($name), it [words $parts]."
+}
+set scopes [dict create]
+dict for {shape names} $covered {
+    set modes [lsort -unique [lmap name $names {mode_of $name}]]
+    set where $corners
+    foreach name $names {
+        set where [lmap corner $where {expr {$corner in [runs $name] ? $corner : [continue]}}]
+    }
+    set modes [expr {[llength $modes] == 2 ? "in both modes" : "in [lindex $modes 0] mode"}]
+    set where [expr {$where eq $corners ? "at every corner" : "at [words $where]"}]
+    dict lappend scopes "$where $modes" $shape
+}
+set clock "clock, full swing, edge times from 10 to 90 %."
+dict for {scope group} $scopes {
+    append clock " Divides at $clock_mhz MHz [shape_words $group], $scope."
+}
+if {[llength $failures]} {
+    append clock " [join $failures { }]"
 }
 
 # mode changes, from the printed lines of each mode run
@@ -579,7 +723,7 @@ proc agree {path name corner printed form netlist} {
     }
 }
 
-foreach name {power_3ghz duty_3ghz} {
+foreach name {power_3ghz duty_3ghz tcq_3ghz} {
     if {![dict exists $specs $name]} {
         fail "the configuration has no row $name"
     }
@@ -642,6 +786,40 @@ foreach corner $corners {
     }
 }
 append duty "\nThe largest difference is $worst_apart points ($worst_corner), against a tolerance of $tolerance points.\n"
+
+# clock to Q at every corner it runs
+set tcq_corners [runs tcq_3ghz]
+set tcq_at [field tcq_3ghz at]
+foreach key {fin cload} {
+    if {![dict exists $tcq_at $key] || ![finite [dict get $tcq_at $key]]} {
+        fail "the row tcq_3ghz sets no $key"
+    }
+}
+set delays {}
+foreach corner $corners {
+    if {$corner ni $tcq_corners} {
+        lappend delays "not run"
+    } else {
+        lappend delays [fmt [dict get $run values tcq_3ghz $corner]]
+    }
+}
+set tcq "The delay from a CLK rising edge to the Q rising edge that it causes, at [format %g [expr {[dict get $tcq_at fin] / 1e9}]] GHz\
+    in [mode_of tcq_3ghz] mode into [format %g [expr {[dict get $tcq_at cload] * 1e15}]] fF, is the row tcq_3ghz of $made:\n\n"
+append tcq "| | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
+append tcq "| Q rising (ps) | [join $delays { | }] |\n"
+
+set path [file join $xcheck tcq.txt]
+lassign [xcheck_lines tcq.txt tcq [list tcq "^tcq (\\w+): Q rising $number ps and falling $number ps after the late clock edges that caused them, $number ps from signoff on the (schematic|layout)\$"]] found count
+if {[llength $found] != 1 || $count != 1} {
+    fail "$path holds [llength $found] clock-to-Q figures and $count passes, not one"
+}
+lassign [lindex $found 0] - corner rising falling theirs checked
+numbers $path $rising $falling $theirs
+agree $path tcq_3ghz $corner $theirs %.2f $checked
+set tcq_check "`xcheck/tcq.py` ran the 3 GHz testbench at $corner a second time with two clock edges\
+    a sixteenth of a period late, and took the Q edges that moved with them. Q rose $rising ps and fell\
+    $falling ps after the late clock edges that caused them, against $theirs ps from signoff in $made.\
+    The rising delays must agree within 5 ps.\n"
 
 # fmax brackets
 set path [file join $xcheck edge_count.txt]
@@ -773,6 +951,19 @@ if {$area eq ""} {
         $area_row row of $made.\n"
 }
 
+# divides rows that state where the cell must not divide
+proc negatives {} {
+    global specs
+    set text {}
+    foreach name [dict keys $specs] {
+        if {[string match *.divides [field $name figure]] && [field $name max] ne "" && [field $name max] < 1} {
+            append text " The row $name has the limit [limit $name], because it states a case in which\
+                the cell must not divide."
+        }
+    }
+    return $text
+}
+
 # page
 if {$netlist eq "layout"} {
     set simulated "Every figure on this page was simulated on the netlist that Magic extracted from the layout,\
@@ -788,7 +979,7 @@ append text "`$cell` divides its clock by two with a true single-phase clock (TS
     `char/datasheet.tcl` from $made (verdict [dict get $report verdict]) and the cross-checks of that run.\
     [origin_note $origin]\n\n"
 
-append text "## Ports\n\nThe edge limit of CLK is taken from $made, as shown under Clock edge.\n\n"
+append text "## Ports\n\nCLK is stated for the clock edges applied in $made, which are listed under Clock edge.\n\n"
 append text "| port | direction | function |\n|---|---|---|\n"
 append text "| CLK | input | $clock |\n"
 append text "| Q | output | divided clock, buffered |\n"
@@ -799,9 +990,14 @@ append text "| VPB | bias | PMOS bodies and the isolation ring (NWell), VDD nomi
 
 append text "### Clock edge\n\n"
 append text "A slow clock edge leaves the clocked NMOS and PMOS devices conducting together, which the input\
-    buffer avoids. The edge bench searches the largest 10 to 90 % edge time at which the cell still\
-    divides, and prints no figure when the top of its range still divides. In that case the table\
-    gives the top that was tested. From $made:\n\n$edge_table\n"
+    buffer avoids. The edge testbench clocks the cell at $clock_mhz MHz with linear rise and fall ramps of each\
+    row's 10 to 90 % times, measures both edges on the applied clock, and judges the division only when\
+    they are within 1 % of the row's. Each cell gives the verdict and the measured rise / fall in ns,\
+    from $made:\n\n$edge_table\n"
+append text "The largest edge at which the cell still divides is searched by `make crossings`, outside the\
+    sign-off run.\n\n"
+
+append text "### Clock to Q\n\n$tcq\n"
 
 append text "### Bias order\n\n"
 append text "The body pins are junctions. At every moment, power-up and mode changes included, VDD - VPB and\
@@ -818,11 +1014,12 @@ append text "Each value is the row's figure at one corner. A divides figure is 1
     divides the input by two and 0 where it does not, as the testbench judges it. The fmin search covers\
     1 to 100 MHz, so an fmin of 1 means that the cell still divides at 1 MHz. Monte Carlo rows give\
     the range over their mismatch samples. The area is the bounding box including the guard ring,\
-    which does not depend on the corner.\n\n"
+    which does not depend on the corner.[negatives]\n\n"
 append text "### Binding rows\n\n[results $binding]\n"
 append text "### Stretch rows\n\n[results $stretch {These rows are measured and printed and gate nothing. }]\n"
 
 append text "## Cross-checks\n\nThe cross-checks come from `make xcheck`, which reads the same run.\n\n"
-append text "### Power\n\n$power\n### Duty\n\n$duty\n### fmax brackets\n\n$bracket\n### Body current\n\n$body"
+append text "### Power\n\n$power\n### Duty\n\n$duty\n### Clock to Q\n\n$tcq_check\n### fmax brackets\n\n$bracket\n"
+append text "### Body current\n\n$body"
 
 write_page $output $text

@@ -283,7 +283,8 @@ test missing-xcheck "a missing cross-check gives no page" -body {
 set divider [file join $fixtures divider]
 set divider_xcheck [file join $fixtures divider_xcheck]
 set divider_config [file join $root tests cases datasheet tspc_div2.toml]
-set edge_tt [file join spec edge tt_cload_1e-14_vfbb_0.0]
+set edge_tt [file join spec edge tt_cload_1e-14_fall_2e-08_rise_2e-08_vfbb_0.0]
+set edge_slowfall_cold [file join spec edge ss_cold_cload_1e-14_fall_2e-08_rise_2.4e-11_vdd_0.8_vfbb_0.4]
 set mode_tt [file join spec mode tt_cload_1e-14_vfbb_0.0]
 
 # {failed written message} of the tspc_div2 page
@@ -376,16 +377,38 @@ test div-lead "the lead names the netlist and the run" -body {
         [llength [line_of {from `signoff run signoff/hantile.toml` at commit [0-9a-f]+ \(verdict OPEN\)}]]
 } -result {1 1}
 
-test div-clock "CLK states the top of the edge search as tested" -body {
+test div-clock "CLK states the edges that every corner divided with in both modes" -body {
     divide
     line_of {^\| CLK \| input \| .*$}
-} -result {{| CLK | input | clock, full swing, 10 to 90 % edge time up to the limit under Clock edge. It divides with every edge tested, up to 20 ns at 20 MHz |}}
+} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. |}}
 
-test div-edge-table "every mode and corner of the edge search says what was tested" -body {
+test div-clock-no-search "the page states no searched edge limit and points to make crossings once" -body {
     divide
-    list [line_of {^\| edge_nominal \|( divides with every edge tested, up to 20 ns at 20 MHz \|){3}$}] \
-        [llength [line_of {^\| edge_lowpower \|( divides with every edge tested, up to 20 ns at 20 MHz \|){3}$}]]
-} -result {{{| edge_nominal | divides with every edge tested, up to 20 ns at 20 MHz | divides with every edge tested, up to 20 ns at 20 MHz | divides with every edge tested, up to 20 ns at 20 MHz |}} 1}
+    list [llength [line_of {up to 20 ns|every edge tested|top of the range}]] [llength [line_of {`make crossings`}]]
+} -result {0 1}
+
+test div-edge-table "every edge row and corner gives the verdict with the applied rise and fall" -body {
+    divide
+    list [line_of {^\| edge_triangle_nominal \| divides,.*$}] [line_of {^\| edge_slowfall_lowpower \| divides,.*$}] \
+        [llength [line_of {^\| edge_\w+ \|( divides, [0-9.]+ / [0-9.]+ \|){7}$}]]
+} -result {{{| edge_triangle_nominal | divides, 20 / 20 | divides, 20 / 20 | divides, 20 / 20 | divides, 20 / 20 | divides, 20 / 20 | divides, 20 / 20 | divides, 20 / 20 |}} {{| edge_slowfall_lowpower | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 |}} 6}
+
+test div-tcq "clock-to-Q stands at every corner, with its cross-check" -body {
+    divide
+    list [line_of {^\| Q rising \(ps\) \|.*$}] [llength [line_of {^`xcheck/tcq\.py` ran the 3 GHz testbench at tt .* Q rose [0-9.]+ ps and fell [0-9.]+ ps .* against 290\.84 ps from signoff in }]]
+} -result {{{| Q rising (ps) | 290.8 | 363.4 | 332.5 | 254.7 | 233.3 | 292.2 | 289.9 |}} 1}
+
+test div-nodivide "a divides row with the limit at most 0 is shown with it, and 0 meets it" -body {
+    divide
+    list [line_of {^\| nodivide_6p49mhz_lowpower \|.*$}] [llength [line_of {The row nodivide_6p49mhz_lowpower has the limit at most 0, because it states a case in which the cell must not divide\.}]] \
+        [lindex [line_of {^(Outside the limit|Every value).*$}] 0]
+} -result {{{| nodivide_6p49mhz_lowpower | low-power mode at ff and 125 C does not divide 6.49 MHz, below its fmin | at most 0 |  | schematic | not run | not run | not run | 0 | not run | not run | not run |}} 1 {Every value that has a limit meets it.}}
+
+test div-nodivide-divides "the case that must not divide is named when it divides" -body {
+    set run [run_with nodivide_divides spec/values.csv {^(nodivide_6p49mhz_lowpower,ff_hot [^,]*),0\.0,} {\1,1.0,}]
+    lassign [divide $run] failed written
+    list $failed $written [lindex [line_of {^(Outside the limit|Every value).*$}] 0]
+} -result {0 1 {Outside the limit: nodivide_6p49mhz_lowpower at ff_hot.}}
 
 test div-mode "the mode runs give their division and peak body currents" -body {
     divide
@@ -399,8 +422,8 @@ test div-rows "binding rows give every corner, a Monte Carlo range and the missi
 
 test div-stretch "searches run at three corners and say so" -body {
     divide
-    list [line_of {^\| fmax_lowpower \| highest.*$}] [line_of {^\| edge_nominal \| largest.*$}] [line_of {^- fmax_nominal.*$}]
-} -result {{{| fmax_lowpower | highest dividing input frequency, low-power mode | none | GHz | schematic | 2.737 | not run | 1.514 | 4.052 | not run | not run | not run |}} {{| edge_nominal | largest 10 to 90 % clock edge time that still divides at 20 MHz, nominal mode | none | ns | schematic | divides up to 20 | not run | divides up to 20 | divides up to 20 | not run | not run | not run |}} {{- fmax_nominal, fmax_lowpower, edge_nominal and edge_lowpower at tt, ss_cold and ff_hot only, with the reason "a search of nine runs; CI takes the typical corner and both extremes, and make crossings takes every corner".}}}
+    list [line_of {^\| fmax_lowpower \| highest.*$}] [line_of {^\| tcq_3ghz \|.*$}] [line_of {^- fmax_nominal.*$}]
+} -result {{{| fmax_lowpower | highest dividing input frequency, low-power mode | none | GHz | schematic | 2.737 | not run | 1.514 | 4.052 | not run | not run | not run |}} {{| tcq_3ghz | CLK rising to Q rising, from the clock edge that caused it, nominal mode, 3 GHz, 10 fF | none | ps | schematic | 290.8 | 363.4 | 332.5 | 254.7 | 233.3 | 292.2 | 289.9 |}} {{- fmax_nominal and fmax_lowpower at tt, ss_cold and ff_hot only, with the reason "a search of nine runs; CI takes the typical corner and both extremes, and make crossings takes every corner".}}}
 
 test div-misses "a stretch row outside its limit is named, and the binding rows meet theirs" -body {
     divide
@@ -432,8 +455,9 @@ test div-project-config "the project's configuration reads, with every row of ts
     close $handle
     lsort [split [exec tclsh $path $root] \n]
 } -result [lsort {nominal_3ghz lowpower_500mhz fmin_nominal fmin_lowpower duty_3ghz power_3ghz area nominal_3ghz_mc
-    duty_3ghz_mc lowpower_2ghz bias_current_125c fmax_nominal fmax_lowpower edge_nominal edge_lowpower mode
-    sine_100mhz_nominal sine_100mhz_lowpower}]
+    duty_3ghz_mc lowpower_2ghz bias_current_125c fmax_nominal fmax_lowpower tcq_3ghz edge_triangle_nominal
+    edge_triangle_lowpower edge_slowrise_nominal edge_slowrise_lowpower edge_slowfall_nominal edge_slowfall_lowpower
+    mode nodivide_6p49mhz_lowpower sine_100mhz_nominal sine_100mhz_lowpower}]
 
 test div-unknown-page "an unknown page fails" -body {
     set failed [catch {exec tclsh [file join $root char datasheet.tcl] $divider [file join $scratch out.md] $divider_xcheck sc_lpf 2>@1} message]
@@ -444,15 +468,16 @@ test div-unknown-page "an unknown page fails" -body {
 foreach {name folder file pattern} {
     report       run    report.json                             {cannot read}
     values       run    spec/values.csv                         {cannot read}
-    edge_log     run    spec/edge/ss_cold_cload_1e-14_vdd_0.8_vfbb_0.4/run.log {cannot read}
-    edge_deck    run    spec/edge/ff_hot_cload_1e-14_vfbb_0.0/run.sp {cannot read}
-    edge_run     run    spec/edge/tt_cload_1e-14_vfbb_0.0       {holds 0 runs at tt}
+    edge_log     run    spec/edge/ss_cold_cload_1e-14_fall_2e-08_rise_2.4e-11_vdd_0.8_vfbb_0.4/run.log {cannot read}
+    edge_deck    run    spec/edge/ff_hot_cload_1e-14_fall_2.4e-11_rise_2e-08_vfbb_0.0/run.sp {cannot read}
+    edge_run     run    spec/edge/tt_cload_1e-14_fall_2e-08_rise_2e-08_vfbb_0.0 {holds 0 runs at tt}
     mode_log     run    spec/mode/ss_cold_cload_1e-14_vfbb_0.0/run.log {cannot read}
     mode_netlist run    spec/mode/tt_cload_1e-14_vfbb_0.0/cells.spice {cannot read}
     power        xcheck power.txt                               {cannot read}
     duty         xcheck duty.txt                                {cannot read}
     edge_count   xcheck edge_count.txt                          {cannot read}
     body_current xcheck body_current.txt                        {cannot read}
+    tcq          xcheck tcq.txt                                 {cannot read}
 } {
     test div-missing-$name "a run without $file gives no page" -body {
         set from [expr {$folder eq "run" ? $divider : $divider_xcheck}]
@@ -496,7 +521,7 @@ test div-peak-twice "a mode run that prints a figure twice fails" -body {
     refused {prints divides_nominal 2 times} [run_with peak_twice $mode_tt/run.log {^(divides_nominal = .*)$} "\\1\n\\1"]
 } -result ok
 
-foreach file {power duty edge_count body_current} {
+foreach file {power duty edge_count body_current tcq} {
     test div-no-summary-$file "$file.txt without its summary fails" -body {
         refused {does not end in a passing summary} {} [xcheck_with no_summary_$file $file.txt {^[-a-z]+: [0-9]+ passed, 0 failed$} {}]
     } -result ok
@@ -547,47 +572,83 @@ test div-xcheck-nan "a cross-check line with nan fails" -body {
     refused {cannot read "power tt: nan uW} {} [xcheck_with nan power.txt {^power tt: [0-9.]+ uW} {power tt: nan uW}]
 } -result ok
 
-test div-edge-garbled "an edge top that is no number fails" -body {
-    refused {printed no figure, because} [run_with edge_garbled $edge_tt/run.log {2E-08 s still} {2E-0x s still}]
+test div-edge-garbled "an applied rise that is no number fails" -body {
+    refused {gives rise_ns as 2.0x} [run_with edge_garbled $edge_tt/run.log {^rise_ns = .*$} {rise_ns = 2.0x}]
 } -result ok
 
 test div-config-garbled "a configuration line that cannot be read fails" -body {
     refused {cannot read} {} {} [config_with garbled tspc_div2.toml {^(stretch = true)$} {\1 yes}]
 } -result ok
 
-# edge runs without a figure for another reason
-foreach {name reason message} {
-    bottom   {edge: no division at the bottom of the range 1E-10 s} {because "edge: no division at the bottom}
-    range    {edge: rise plus fall of 3E-08 s each exceeds the period} {because "edge: rise plus fall}
-    silent   {}                                                   {printed no figure and 0 reasons}
-    twice    "edge: the top of the range 2E-08 s still divides\nedge: the top of the range 2E-08 s still divides" {printed no figure and 2 reasons}
-    error    "edge: the top of the range 2E-08 s still divides\nError: no such vector edge_ns" {reports "Error: no such vector}
-    printed  "edge: the top of the range 2E-08 s still divides\nedge_ns = 1.2e+01" {prints edge_ns}
-} {
-    test div-edge-$name "an edge run without a figure, $name, fails" -body {
-        refused $message [run_with edge_$name $edge_tt/run.log {^edge: the top of the range .*$} $reason]
+# edge runs against values.csv and their own deck
+test div-edge-disagrees "an edge run whose divides disagrees with values.csv fails" -body {
+    refused {gives divides as 0.0000000000e+00, values.csv edge_triangle_nominal at tt as 1.0} \
+        [run_with edge_disagrees $edge_tt/run.log {^divides = .*$} {divides = 0.0000000000e+00}]
+} -result ok
+
+foreach figure {rise_ns fall_ns} {
+    test div-edge-no-$figure "an edge run that does not print $figure fails" -body {
+        refused "does not print $figure" [run_with edge_no_$figure $edge_tt/run.log "^$figure = .*\n" {}]
     } -result ok
 }
 
-# edge figures, the smallest picked in both orders
-foreach {name tt cold hot corner} {ascending 5.2 8.5 12.5 tt descending 12.5 8.5 5.2 ff_hot} {
-    test div-edge-limit-$name "a measured edge limit stands in CLK, the smallest of $tt, $cold, $hot" -body {
-        set lines {}
-        foreach {where value} [list tt $tt ss_cold $cold ff_hot $hot] {
-            lappend lines "edge_nominal,$where cload=1e-14 vfbb=0.0,$value,ns,schematic"
-        }
-        set run [run_with edge_limit_$name spec/values.csv {^(mode,tt .*)$} "[join $lines \n]\n\\1"]
-        lassign [divide $run] failed written
-        list $failed $written [line_of {^\| CLK \|.*$}] [line_of {^\| edge_nominal \| [0-9].*$}]
-    } -result [list 0 1 [list "| CLK | input | clock, full swing, 10 to 90 % edge time up to the limit under Clock edge, at most 5.2 ns (the smallest limit measured, edge_nominal at $corner) |"] \
-        [list "| edge_nominal | $tt ns | $cold ns | $hot ns |"]]
+foreach {name pattern replacement message} {
+    silent   {^divides = .*\n}   {}                                       {prints no divides and does not say}
+    twice    {^(divides = .*)$}  "\\1\n\\1"                              {prints divides 2 times}
+    error    {^(divides = .*)$}  "Error: no such vector applied_rise\n\\1" {reports "Error: no such vector}
+    both     {^(divides = .*)$}  "edge: the applied edges are off the nominal rise of 2e-08 s and fall of 2e-08 s\n\\1" {says that the applied edges are off}
+    half     {^divides = .*$}    {divides = 5.0000000000e-01}             {neither 0 nor 1}
+    off      {^rise_ns = .*$}    {rise_ns = 2.0300000000e+01}             {judged an applied rise_ns of 2.0300000000e+01, off the deck's rise of 2e-08 s}
+} {
+    test div-edge-$name "an edge run with $name divides or edges fails" -body {
+        refused $message [run_with edge_$name $edge_tt/run.log $pattern $replacement]
+    } -result ok
 }
 
-test div-edge-mixed "an edge figure at one corner, the top tested at the others" -body {
-    set run [run_with edge_mixed spec/values.csv {^(mode,tt .*)$} "edge_lowpower,ss_cold cload=1e-14 vdd=0.8 vfbb=0.4,3.1,ns,schematic\n\\1"]
+test div-edge-frequency "edge runs at two clock frequencies fail" -body {
+    refused {not at one frequency} [run_with edge_frequency $edge_tt/run.sp {fin=20e6} {fin=25e6}]
+} -result ok
+
+test div-edge-missing-value "an edge run that divides while values.csv lacks it fails" -body {
+    refused {values.csv edge_triangle_nominal at tt as nothing} [run_with edge_missing_value spec/values.csv {^edge_triangle_nominal,tt .*\n} {}]
+} -result ok
+
+# An edge row that failed at one corner: the table, the CLK function and the results say where.
+test div-edge-fails-once "an edge row that does not divide at one corner is stated as failing there" -body {
+    run_with edge_fails_once spec/values.csv {^(edge_slowfall_lowpower,ss_cold [^,]*),1\.0,} {\1,0.0,}
+    set run [copied [file join $scratch edge_fails_once] edge_fails_once_log $edge_slowfall_cold/run.log {^divides = .*$} {divides = 0.0000000000e+00}]
     lassign [divide $run] failed written
-    list $failed $written [line_of {^\| edge_lowpower \| divides.*$}]
-} -result {0 1 {{| edge_lowpower | divides with every edge tested, up to 20 ns at 20 MHz | 3.1 ns | divides with every edge tested, up to 20 ns at 20 MHz |}}}
+    list $failed $written [line_of {^\| CLK \|.*$}] [line_of {^\| edge_slowfall_lowpower \| divides,.*$}] \
+        [lindex [line_of {^(Outside the limit|Every value).*$}] 0]
+} -result {0 1 {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise and a 0.024 ns fall, at every corner in both modes. Divides at 20 MHz with a 0.024 ns rise and a 20 ns fall, at every corner in nominal mode. In low-power mode with a 0.024 ns rise and a 20 ns fall (edge_slowfall_lowpower), it does not divide at ss_cold and divides at the other corners. |}} {{| edge_slowfall_lowpower | divides, 0.024 / 20 | divides, 0.024 / 20 | does not divide, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 |}} {Outside the limit: edge_slowfall_lowpower at ss_cold.}}
+
+test div-edge-off "an edge run whose applied edges were off judges nothing, and the page says so" -body {
+    run_with edge_off spec/values.csv {^edge_slowfall_lowpower,ss_cold .*\n} {}
+    set run [copied [file join $scratch edge_off] edge_off_log $edge_slowfall_cold/run.log {^divides = .*$} \
+        {edge: the applied edges are off the nominal rise of 2.4e-11 s and fall of 2e-08 s}]
+    lassign [divide $run] failed written
+    list $failed $written [regexp {\(edge_slowfall_lowpower\), it is not judged at ss_cold \(the applied edges were off\) and divides at the other corners\. \|$} [lindex [line_of {^\| CLK \|.*$}] 0]] \
+        [lindex [split [lindex [line_of {^\| edge_slowfall_lowpower \| divides.*$}] 0] |] 4] \
+        [lindex [line_of {^Outside the limit.*$}] 0]
+} -result {0 1 1 { not judged, 0.024 / 20 } {Outside the limit: edge_slowfall_lowpower at ss_cold (not judged, because the applied edges were off).}}
+
+test div-edge-off-stored "an edge run that judged nothing while values.csv holds a verdict fails" -body {
+    refused {prints no divides, values.csv gives edge_triangle_nominal at tt as 1.0} \
+        [run_with edge_off_stored $edge_tt/run.log {^divides = .*$} {edge: the applied edges are off the nominal rise of 2e-08 s and fall of 2e-08 s}]
+} -result ok
+
+# clock to Q
+test div-stale-tcq "a clock-to-Q cross-check of another run fails" -body {
+    refused {quotes tcq_3ghz at tt as 291.00} {} [xcheck_with stale_tcq tcq.txt {290\.84 ps from signoff} {291.00 ps from signoff}]
+} -result ok
+
+test div-tcq-twice "a clock-to-Q cross-check with two figures fails" -body {
+    refused {holds 2 clock-to-Q figures} {} [xcheck_with tcq_twice tcq.txt {^(tcq tt: .*)$} "\\1\n\\1"]
+} -result ok
+
+test div-tcq-missing-row "a configuration without tcq_3ghz fails" -body {
+    refused {has no row tcq_3ghz} {} {} [config_with no_tcq tspc_div2.toml {^cell = "tspc_div2"\n(unit = "ps")$} "cell = \"prim_inv_1x\"\n\\1"]
+} -result ok
 
 # Monte Carlo range in both orders
 test div-samples-reversed "the sample range does not depend on the order of the samples" -body {
@@ -654,7 +715,7 @@ test div-layout "rows from the extracted netlist say so, with the area from its 
     close $handle
     set lines {}
     foreach line [split [string trim $text] \n] {
-        if {[regexp {^(nominal|lowpower|fmin|duty|power|fmax|mode|sine|bias|edge)} $line]} {
+        if {[regexp {^(nominal|lowpower|fmin|duty|power|fmax|mode|sine|bias|edge|tcq|nodivide)} $line]} {
             regsub {,schematic$} $line {,layout} line
         }
         lappend lines $line
@@ -673,7 +734,7 @@ test div-layout "rows from the extracted netlist say so, with the area from its 
     puts -nonewline $handle $text
     close $handle
     set xcheck [copied $divider_xcheck layout_xcheck]
-    foreach file {power.txt duty.txt edge_count.txt body_current.txt} {
+    foreach file {power.txt duty.txt edge_count.txt body_current.txt tcq.txt} {
         set path [file join $xcheck $file]
         set handle [open $path]
         set text [read $handle]
@@ -686,7 +747,7 @@ test div-layout "rows from the extracted netlist say so, with the area from its 
     lassign [divide $run $xcheck] failed written message
     list $failed $written [llength [line_of {simulated on the netlist that Magic extracted from the layout}]] \
         [line_of {^\| area \|.*$}] [llength [line_of {^\| \w+ \| .* \| extracted \|}]]
-} -result {0 1 1 {{| area | cell area including its guard ring | at most 400 | um2 | layout | 352.5 |  |  |  |  |  |  |}} 17}
+} -result {0 1 1 {{| area | cell area including its guard ring | at most 400 | um2 | layout | 352.5 |  |  |  |  |  |  |}} 23}
 
 test div-mixed-netlist "rows of the cell on both netlists fail" -body {
     refused {on 2 netlists} [run_with mixed spec/values.csv {^(duty_3ghz,.*),schematic$} {\1,layout}]
@@ -840,13 +901,24 @@ test layout-tables-name-run "the paragraph before every table names the run" -bo
         }
     }
     list $tables $unnamed
-} -result {8 {}}
+} -result {9 {}}
 
 test layout-xcheck "the cross-checks of the extracted run stand on the page" -body {
     extracted
     list [llength [line_of {190\.835 uW over 32 input periods of 333\.333 ps, against 190\.822 uW from signoff, 0\.007 % apart}]] \
         [line_of {^\| high \| VPB \|.*$}]
 } -result {1 {{| high | VPB | 58.3173 | 58.2709 | 12.9874 | 45.2835 | 0.080 |}}}
+
+test layout-tcq "the extracted run gives clock-to-Q at every corner and its cross-check" -body {
+    extracted
+    list [line_of {^\| Q rising \(ps\) \|.*$}] \
+        [llength [line_of {Q rose 292\.11 ps and fell 290\.35 ps after the late clock edges that caused them, against 290\.84 ps from signoff in }]]
+} -result {{{| Q rising (ps) | 290.8 | 363.4 | 332.5 | 254.7 | 233.3 | 292.2 | 289.9 |}} 1}
+
+test layout-clock "the extracted run's CLK states every edge shape at every corner in both modes" -body {
+    extracted
+    line_of {^\| CLK \|.*$}
+} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. |}}
 
 test schematic-no-picture "the schematic run shows no layout" -body {
     divide
@@ -928,12 +1000,12 @@ test layout-no-area-row "a configuration without an area row fails" -body {
 
 # netlists: the cell's rows share one, so a mix is refused
 test layout-binding-schematic "a binding row on the schematic while the others are on the layout fails" -body {
-    refused_layout {on 2 netlists, not one: duty_3ghz on the schematic and the other 15 rows on the layout} \
+    refused_layout {on 2 netlists, not one: duty_3ghz on the schematic and the other 23 rows on the layout} \
         [layout_with binding_schematic spec/values.csv {^(duty_3ghz,.*),layout$} {\1,schematic}]
 } -result ok
 
 test layout-area-alone "the area on the layout while every other row is on the schematic fails" -body {
-    refused_layout {on 2 netlists, not one: area on the layout and the other 15 rows on the schematic} \
+    refused_layout {on 2 netlists, not one: area on the layout and the other 23 rows on the schematic} \
         [layout_with area_alone spec/values.csv {^((?!area,).*),layout$} {\1,schematic}]
 } -result ok
 

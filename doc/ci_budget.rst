@@ -447,3 +447,39 @@ at a 200th. The edge and edge_limit benches take a 400th of the period.
 ``make convergence`` runs each slow bench at ff_hot with its own maximum
 step and with half of it, and fails when any verdict of a run differs
 (``char/convergence.tcl``, ``stepdiv`` of the bench doubled).
+
+Run: ``make convergence`` at commit 4c897af, one core a run, while
+``make crossings`` shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Places
+     - Verdicts
+     - Own step
+     - Half the step
+   * - fmin, ff_hot, low-power
+     - 1 search
+     - 15, all the same
+     - 72.9 s (a 200th)
+     - 113.4 s
+   * - edge, ff_hot, both modes
+     - 6 runs
+     - 6, all the same
+     - 54.3 s (a 400th)
+     - 98.5 s
+   * - edge, ss_cold, both modes
+     - 6 runs
+     - 6, all the same
+     - 50.6 s (a 400th)
+     - 75.9 s
+
+The edge search of ``make crossings`` was run the same way by hand
+(``tclsh char/convergence.tcl run edge_limit ff_hot OUT fin=10e6
+cload=1e-14 vdd=0.8 vfbb=0.4``, benches of commit 7fed8aa): both of its
+verdicts, at 1 ns and at the 40 ns top, stayed the same with half of a
+400th of the period, 14.4 s against 25.6 s.
+
+The whole sign-off run with these benches took 4 min 52 s on the
+session's eight cores (``make signoff`` at commit 8a1aff7, spec 251 s).

@@ -324,7 +324,7 @@ Results after extraction
 ------------------------
 
 Run: ``make signoff`` (``signoff run signoff/hantile.toml``) at commit
-4c897af, 2026-12-25, verdict OPEN (only the expected miss of
+8a1aff7, 2026-12-25, verdict OPEN (only the expected miss of
 open_body_tie_lp is open), and ``make xcheck`` on that run. The fmax and
 mode searches run at tt, ss_cold and ff_hot only (design review finding
 14). The schematic column is the run at commit 2be6720, before the last

@@ -483,3 +483,33 @@ verdicts, at 1 ns and at the 40 ns top, stayed the same with half of a
 
 The whole sign-off run with these benches took 4 min 52 s on the
 session's eight cores (``make signoff`` at commit 8a1aff7, spec 251 s).
+
+The whole CI run with these benches: ``bash .ci/run`` in a fresh clone of
+main at commit 360905f, with a read-only copy of the shared folder beside
+it, an empty environment apart from PATH, PDK_ROOT and PYTHON_EXE, and the
+whole run held to two cores (``taskset -c 0,1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Note
+   * - signoff lvs, pex
+     - 15 s each
+     - 40 cells
+   * - signoff drc
+     - 21 s
+     - 40 cells
+   * - signoff spec
+     - 876 s
+     - 19 binding items; the fmin list, the 42 edge runs and chgtol
+       account for most of the rise from 380 s
+   * - signoff faults
+     - 126 s
+     - six entries
+   * - whole ``make test``
+     - 1128 s
+     - 1777 test cases and check results, 0 failed
+
+CI takes about 19 of its 60 minutes on two cores. Nothing was cut.

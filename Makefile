@@ -135,11 +135,12 @@ crossings: gds
 	tclsh char/crossings.tcl run build/crossings $(shell nproc)
 
 # the slow benches' verdicts against half their maximum step, at the corner with the most
-# leakage, outside CI
+# leakage and at ss_cold for the edges, outside CI
 convergence: gds
 	tclsh char/convergence.tcl run fmin ff_hot build/convergence/fmin vdd=0.8 vfbb=0.4 cload=1e-14
 	tclsh char/convergence.tcl run edge ff_hot build/convergence/edge_ff_hot
 	tclsh char/convergence.tcl run edge ss_cold build/convergence/edge_ss_cold
+	tclsh char/convergence.tcl run edge_limit ff_hot build/convergence/edge_limit fin=10e6 cload=1e-14 vdd=0.8 vfbb=0.4
 
 # schematic probes of the design review, run by hand
 probes:

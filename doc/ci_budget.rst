@@ -475,9 +475,10 @@ Run: ``make convergence`` at commit 4c897af, one core a run, while
      - 50.6 s (a 400th)
      - 75.9 s
 
-The edge search of ``make crossings`` was run the same way by hand
-(``tclsh char/convergence.tcl run edge_limit ff_hot OUT fin=10e6
-cload=1e-14 vdd=0.8 vfbb=0.4``, benches of commit 7fed8aa): both of its
+The edge search of ``make crossings`` was run the same way (``tclsh
+char/convergence.tcl run edge_limit ff_hot OUT fin=10e6 cload=1e-14
+vdd=0.8 vfbb=0.4``, benches of commit 7fed8aa), which ``make
+convergence`` now also runs: both of its
 verdicts, at 1 ns and at the 40 ns top, stayed the same with half of a
 400th of the period, 14.4 s against 25.6 s.
 

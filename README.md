@@ -59,7 +59,7 @@ under `build/` is committed. Other targets:
 | `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
 | `make crossings` | outside CI, on the extracted divider at every corner: the largest equal rise and fall that divide at 10 MHz (`benches/edge_limit.sp`, a top that still divides is a lower bound), and fmin in the low-power mode at 0.72 V with VNB and VPB at 0.4 V, whose frequency list looks for a window above the boundary (`char/crossings.tcl`) |
-| `make convergence` | outside CI: the fmin and edge benches at ff_hot with their own maximum step and with half of it, failing when any verdict changes (`char/convergence.tcl`); `doc/ci_budget.rst` records the run |
+| `make convergence` | outside CI: the fmin, edge and edge_limit benches at ff_hot (edge also at ss_cold) with their own maximum step and with half of it, failing when any verdict changes (`char/convergence.tcl`); `doc/ci_budget.rst` records the run |
 
 In Magic, after the kit's magicrc:
 

@@ -1,9 +1,4 @@
 # Time-step convergence of a bench: every verdict must stay the same when the maximum step is halved
-#
-#   tclsh char/convergence.tcl run BENCH CORNER OUT [NAME=VALUE ...]
-#       runs BENCH through signoff sim at its own stepdiv and at twice that, then compares
-#   tclsh char/convergence.tcl compare COARSE FINE
-#       compares two signoff sim run folders of one bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 

@@ -1,16 +1,10 @@
 # Cases of make crossings on the extracted divider, at every corner
-#
-#   tclsh char/crossings.tcl run OUT JOBS      runs every case into OUT, then judges it
-#   tclsh char/crossings.tcl judge OUT LIMITS  judges the runs already in OUT
-#
-# edge_nominal, edge_lowpower: the largest equal rise and fall that divide at 10 MHz, where
-#   edges up to 40 ns fit; a top that still divides is a lower bound
-# fmin_072: fmin of the low-power mode at 0.72 V, VNB and VPB at 0.4 V, with the frequency
-#   list looking for a window above the boundary; held to the limit of fmin_lowpower
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools toml.tcl]
 
+# The edge search runs at 10 MHz, where equal edges up to 40 ns fit. fmin at 0.72 V has both
+# body pins at 0.4 V and is held to the limit of fmin_lowpower, its list looking for a window.
 set cases {
     edge_nominal {edge_limit {fin=10e6 cload=1e-14 vfbb=0.0}}
     edge_lowpower {edge_limit {fin=10e6 cload=1e-14 vdd=0.8 vfbb=0.4}}

@@ -91,9 +91,9 @@ largest edge runs outside CI in ``make crossings`` (``benches/edge_limit.sp``)
 at 10 MHz, where equal edges up to 40 ns fit, with the same clock and the
 same check of the applied edges. At commit 4c897af the cell divides with
 40 ns edges at every corner in both modes, the top of the search, so 40 ns
-at 10 MHz is a lower bound and not a limit. A bare full-swing 100 MHz sine on CLK
-divides at all seven corners in both modes (rows sine_100mhz_nominal and
-sine_100mhz_lowpower).
+at 10 MHz is a lower bound and not a limit. A bare full-swing 100 MHz sine
+on CLK divides at all seven corners in both modes (rows sine_100mhz_nominal
+and sine_100mhz_lowpower).
 
 Circuit and sizing
 ------------------

@@ -13,6 +13,12 @@ CELLS := $(foreach dir,$(wildcard cells/*),$(if $(wildcard $(dir)/$(notdir $(dir
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
 
+# the sign-off run, its stamp, and what it reads: the files that git holds or would hold under
+# these folders, as char/stamp.tcl takes them
+SIGNOFF_RUN    := build/signoff/hantile
+SIGNED         := $(SIGNOFF_RUN).stamp
+SIGNOFF_INPUTS := $(wildcard $(shell git ls-files --cached --others --exclude-standard -- Makefile benches cells checks hantile signoff tests/faults xcheck 2>/dev/null))
+
 # schematics written by a generator from the cell's sizing.tcl
 GENERATED := $(patsubst cells/%/netlist.tcl,%,$(wildcard cells/*/netlist.tcl))
 NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
@@ -20,28 +26,35 @@ NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: all deps gds check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings check-pending probes xcheck datasheet signoff crossings convergence clean
+.PHONY: FORCE all deps gds check-cells signoff-part verdict test-cells test-verdict check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings check-pending probes xcheck datasheet signoff crossings convergence clean
 .DELETE_ON_ERROR:
 
-all: deps gds netlists signoff xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
+all: deps gds netlists xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
+	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
 
 deps:
 	@sh tools/deps.sh
 
 gds: $(GDS)
 
-# one Magic run per cell folder; make -j runs them side by side
+# One Magic run per cell folder, and make -j runs them side by side. hantile/build.tcl writes
+# CELL.gds.d beside the GDS with every file of the tree that the script read (the cell's Tcl, its
+# pin table, any sizing, hantile/). A GDS without its .d is built again.
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.tcl $(LIB)
+build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.pins $(LIB) $(MAGICRC) build/gds/%.gds.d
 	@mkdir -p build/gds build/log
 	@echo "magic $*"
 	@CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
 	  || { cat build/log/$*.gds.log; exit 1; }
 
-netlists: $(NETLISTS)
+$(GDS:=.d):
+-include $(wildcard $(GDS:=.d))
 
-# a block's layout also reads its sizing
-build/gds/tspc_div2.gds: cells/tspc_div2/sizing.tcl
+# a folder under cells/ that sign-off or the ring check would skip
+check-cells:
+	tclsh tools/cells.tcl
+
+netlists: $(NETLISTS)
 
 build/netlist/%.spice: cells/%/netlist.tcl cells/%/sizing.tcl
 	@mkdir -p build/netlist
@@ -75,8 +88,10 @@ test-xcheck:
 	$(PYTHON_EXE) tests/test_xcheck_tcq.py
 	$(PYTHON_EXE) tests/test_body_current.py
 
-# cross-checks read the last signoff run
-xcheck:
+# cross-checks read the stamped signoff run, which make runs first when it is missing or older
+# than what it reads
+xcheck: $(SIGNED)
+	@$(STAMP) check $(SIGNOFF_RUN)
 	@mkdir -p build/xcheck
 	@set -o pipefail; $(PYTHON_EXE) xcheck/inv_delay.py | tee build/xcheck/inv_delay.txt
 	@set -o pipefail; $(PYTHON_EXE) xcheck/mim_unit.py | tee build/xcheck/mim_unit.txt
@@ -92,6 +107,12 @@ xcheck:
 check-body-current: gds
 	signoff sim signoff/hantile.toml bias --corner tt --out build/body_current -j 1
 	$(PYTHON_EXE) xcheck/body_current.py --kit $(KIT) --signoff build/body_current
+
+test-cells:
+	tclsh tests/test_cells.tcl
+
+test-verdict:
+	tclsh tests/test_verdict.tcl
 
 test-datasheet:
 	tclsh tests/test_datasheet.tcl
@@ -127,6 +148,7 @@ test-rules:
 
 # a plan: row must go once its item exists
 check-pending:
+	@$(STAMP) check $(SIGNOFF_RUN)
 	tclsh tools/pending.tcl
 
 # cases on the extracted divider at every corner, outside CI: the largest clock edge that divides
@@ -162,21 +184,43 @@ datasheet: xcheck layout-png
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/primitives.md build/xcheck
 	tclsh char/datasheet.tcl build/signoff/hantile doc/datasheet/tspc_div2.md build/xcheck tspc_div2
 
-# the stamp beside the run names its commit and sources for the datasheet pages
-signoff: gds netlists
-	$(STAMP) start build/signoff/hantile
+# The stamp beside the run names its commit and sources for the datasheet pages. A report.json
+# newer than the stamp comes from a signoff run that make did not stamp, so the run is made again.
+define run_signoff
+	tclsh tools/cells.tcl
+	$(STAMP) start $(SIGNOFF_RUN)
 	signoff run signoff/hantile.toml
-	$(STAMP) finish build/signoff/hantile
+	$(STAMP) finish $(SIGNOFF_RUN)
+endef
+
+$(SIGNED): $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(wildcard $(SIGNOFF_RUN)/report.json)
+	$(run_signoff)
+
+# make signoff runs it whether or not the stamp is up to date
+ifneq ($(filter signoff,$(MAKECMDGOALS)),)
+$(SIGNED): FORCE
+endif
+FORCE:
+
+signoff: $(SIGNED)
+	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
+
+# some checks or groups of signoff, written to build/signoff/part so that the stamped run stays
+signoff-part: gds netlists
+	@test -n "$(ONLY)" || { echo "signoff-part: name the checks or groups, as in make signoff-part ONLY=drc,lvs"; exit 1; }
+	signoff run signoff/hantile.toml --only $(ONLY) --out build/signoff/part
+
+verdict:
+	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
 
 test: deps
 	$(MAKE) $(JOBS) gds netlists
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches test-convergence test-crossings
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches test-convergence test-crossings test-cells test-verdict
 	$(MAKE) check-rings check-latchup check-widemetal
-	$(STAMP) start build/signoff/hantile
-	signoff run signoff/hantile.toml
-	$(STAMP) finish build/signoff/hantile
+	$(run_signoff)
 	$(MAKE) check-pending
 	$(MAKE) xcheck
+	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

@@ -2,14 +2,15 @@
 # The stamp of a signoff run, which names the commit and sources that the datasheet pages come from
 #   tclsh char/stamp.tcl start RUN    before signoff run
 #   tclsh char/stamp.tcl finish RUN   after it, once it has written RUN/report.json
+#   tclsh char/stamp.tcl check RUN    before reading the run: the stamp names RUN/report.json
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set program stamp
 source [file join $here readers.tcl]
 
-if {$argc != 2 || [lindex $argv 0] ni {start finish}} {
-    fail "usage: stamp.tcl start|finish RUN"
+if {$argc != 2 || [lindex $argv 0] ni {start finish check}} {
+    fail "usage: stamp.tcl start|finish|check RUN"
 }
 lassign $argv step run
 set stamp [stamp_file $run]
@@ -38,6 +39,18 @@ if {$step eq "start"} {
         append text "input $sum $file\n"
     }
     put $started $text
+    exit 0
+}
+
+# A signoff run --only without --out empties the stamped run's folder and writes its partial report there.
+if {$step eq "check"} {
+    set taken [read_stamp $stamp {commit report}]
+    if {![file isfile [file join $run report.json]]} {
+        fail "$run holds no report.json, so the stamped run is gone. make signoff runs it again"
+    }
+    if {[dict get [sums $run report.json] report.json] ne [dict get $taken report]} {
+        fail "[file join $run report.json] is not the report that $stamp names, so another signoff run wrote it. make signoff runs the whole sign-off again, and make signoff-part ONLY=... runs a part into build/signoff/part"
+    }
     exit 0
 }
 

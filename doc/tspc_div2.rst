@@ -3,14 +3,13 @@ TSPC divide-by-2
 
 ``tspc_div2`` divides its clock by two. The core is the nine-transistor
 TSPC flip-flop of "Low Power Frequency Divider Using Forward Body Bias
-Technique" (section Pembahagi Frekuensi TSPC CMOS-FBB, the FBB TSPC
-divider) with its third-stage output Q-bar fed back to its data input. Two
-inverters buffer the clock into the core and two more buffer Q-bar out to
-Q. The body terminals are pins, so the same cell runs in a nominal mode at
-1.2 V and in a low-power mode at 0.8 V with 0.4 V of forward body bias.
-The NMOS devices sit in one isolated p-well over nBuLay, and the NWell
-that holds the PMOS devices forms the isolation ring, so the ring is on
-VPB.
+Technique" (section CMOS-FBB TSPC Frequency Divider) with its
+third-stage output Q-bar fed back to its data input. Two inverters buffer the
+clock into the core and two more buffer Q-bar out to Q. The body
+terminals are pins, so the same cell runs in a nominal mode at 1.2 V and
+in a low-power mode at 0.8 V with 0.4 V of forward body bias. The NMOS
+devices sit in one isolated p-well over nBuLay, and the NWell that holds
+the PMOS devices forms the isolation ring, so the ring is on VPB.
 
 The layout (``cells/tspc_div2/tspc_div2.tcl``) is drawn from the hantile
 primitives and reads the same sizes as the schematic. Signoff extracts it

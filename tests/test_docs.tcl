@@ -26,6 +26,8 @@ foreach {case result message} {
     no_rows        1 {docs: README.md's Layout section has no folder rows}
     no_table       1 {docs: design_review.rst holds no table}
     missing_review 1 {docs: cannot read doc/design_review.rst}
+    foreign_title  1 {docs: doc/results.rst line 4 cites "Keputusan", a Malay title; cite it in translation as "Results"}
+    translated_title 0 {docs: 1 passed, 0 failed}
 } {
     test docs-$case "$case gives exit $result with its reason" -body {
         outcome $case

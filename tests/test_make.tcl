@@ -77,6 +77,165 @@ test test-stamp "make test stamps its signoff run" -body {
     around_signoff [dry test]
 } -result $stamped
 
+# what the last line of a dry run is
+proc last_line {output} {
+    return [lindex [lsearch -all -inline -not -exact [split $output \n] {}] end]
+}
+
+test all-verdict "make ends with the verdict and the pending count" -body {
+    last_line [dry all]
+} -result {tclsh char/verdict.tcl build/signoff/hantile}
+
+test test-verdict "make test ends with the verdict and the pending count" -body {
+    last_line [dry test]
+} -result {tclsh char/verdict.tcl build/signoff/hantile}
+
+test signoff-verdict "make signoff ends with the verdict and the pending count" -body {
+    last_line [dry signoff]
+} -result {tclsh char/verdict.tcl build/signoff/hantile}
+
+test signoff-part "a part of signoff is written beside the stamped run" -body {
+    set output [dry signoff-part ONLY=drc,lvs]
+    list [regexp -line {^signoff run signoff/hantile.toml --only drc,lvs --out build/signoff/part$} $output] \
+        [regexp {stamp\.tcl} $output]
+} -result {1 0}
+
+# A small tree of the project in a scratch folder: the Makefile, hantile/, two cells, the
+# configuration and the scripts around signoff run. git init lets the Makefile list what signoff reads.
+set scratch [makeDirectory make_tree]
+set tree [file join $scratch tree]
+file delete -force $tree
+file mkdir $tree/cells $tree/checks $tree/tools
+foreach path {Makefile .gitignore hantile char signoff benches checks/checks.mk checks/own.mk tools/cells.tcl tools/config.tcl
+        tools/toml.tcl cells/prim_inv_1x cells/tspc_div2} {
+    file copy [file join $root $path] [file join $tree $path]
+}
+exec git -C $tree init -q
+
+# make in the tree: exit status and output
+proc in_tree {args} {
+    global tree env
+    set saved [array get env MAKEFLAGS]
+    unset -nocomplain env(MAKEFLAGS) env(MAKELEVEL) env(MFLAGS)
+    set failed [catch {exec make -C $tree --no-print-directory {*}$args 2>@1} output]
+    array set env $saved
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $failed $output]
+}
+
+# the index of the first line that matches, or -1
+proc first {output pattern} {
+    return [lsearch -regexp [split $output \n] $pattern]
+}
+
+test fresh-all-order "make -j8 all on a fresh tree runs signoff once, before the cross-checks" -body {
+    lassign [in_tree -n -j8 all] status output
+    set runs [llength [lsearch -all -exact [split $output \n] "signoff run signoff/hantile.toml"]]
+    list $status $runs [expr {[first $output {^signoff run }] < [first $output {xcheck/inv_delay\.py}]}]
+} -result {0 1 1}
+
+test fresh-xcheck "make xcheck on a fresh tree runs signoff first" -body {
+    lassign [in_tree -n xcheck] status output
+    list $status [expr {[first $output {^signoff run }] >= 0}] \
+        [expr {[first $output {^signoff run }] < [first $output {xcheck/inv_delay\.py}]}]
+} -result {0 1 1}
+
+# the layouts and netlists of the tree, built once
+test tree-builds "the scratch tree builds its layouts and netlist" -body {
+    lassign [in_tree -j2 build/gds/prim_inv_1x.gds build/gds/tspc_div2.gds build/netlist/tspc_div2.spice] status output
+    expr {$status ? $output : 0}
+} -result 0
+
+# Every source an hour back, the dependency files, the builds, then the run and its stamp after
+# them, so that the tree is up to date.
+set now [clock seconds]
+proc settle {} {
+    global tree now
+    foreach path [exec find $tree -path $tree/.git -prune -o -type f -print] {
+        file mtime $path [expr {$now - 3600}]
+    }
+    foreach path [glob -nocomplain $tree/build/gds/*.d] {
+        file mtime $path [expr {$now - 1800}]
+    }
+    foreach path [glob -nocomplain $tree/build/gds/*.gds $tree/build/netlist/*.spice] {
+        file mtime $path [expr {$now - 1200}]
+    }
+    file mkdir $tree/build/signoff/hantile
+    set file [open $tree/build/signoff/hantile/report.json w]
+    puts $file {{"verdict": "OPEN", "figures": {}}}
+    close $file
+    file mtime $tree/build/signoff/hantile/report.json [expr {$now - 600}]
+    close [open $tree/build/signoff/hantile.stamp w]
+    file mtime $tree/build/signoff/hantile.stamp [expr {$now - 300}]
+}
+
+# whether make would build the cell's GDS again once path is newer than it
+proc rebuilds {cell path} {
+    global tree now
+    settle
+    if {$path ne {}} {
+        file mtime [file join $tree $path] $now
+    }
+    lindex [in_tree -q build/gds/$cell.gds] 0
+}
+
+foreach {name cell path result} {
+    settled       tspc_div2   {}                              0
+    script        tspc_div2   cells/tspc_div2/tspc_div2.tcl   1
+    pins          tspc_div2   cells/tspc_div2/tspc_div2.pins  1
+    sizing        tspc_div2   cells/tspc_div2/sizing.tcl      1
+    library       tspc_div2   hantile/column.tcl              1
+    rules         tspc_div2   hantile/rules.tcl               1
+    build         tspc_div2   hantile/build.tcl               1
+    schematic     tspc_div2   cells/tspc_div2/tspc_div2.spice 0
+    inv-pins      prim_inv_1x cells/prim_inv_1x/prim_inv_1x.pins 1
+    inv-other     prim_inv_1x cells/tspc_div2/sizing.tcl      0
+} {
+    test gds-depends-$name "the GDS of $cell after an edit of [expr {$path eq {} ? {nothing} : $path}]" -body {
+        rebuilds $cell $path
+    } -result $result
+}
+
+test gds-depends-file "a GDS without its dependency file is built again" -body {
+    settle
+    file rename $tree/build/gds/tspc_div2.gds.d $tree/tspc_div2.gds.d
+    set status [lindex [in_tree -q build/gds/tspc_div2.gds] 0]
+    file rename $tree/tspc_div2.gds.d $tree/build/gds/tspc_div2.gds.d
+    set status
+} -result 1
+
+test stamp-current "a stamped run newer than its sources is not run again for the cross-checks" -body {
+    settle
+    lassign [in_tree -n xcheck] status output
+    list $status [first $output {^signoff run }]
+} -result {0 -1}
+
+test stamp-source "a run older than a bench is run again for the cross-checks" -body {
+    settle
+    file mtime $tree/benches/divide.sp $now
+    lassign [in_tree -n xcheck] status output
+    list $status [expr {[first $output {^signoff run }] >= 0}]
+} -result {0 1}
+
+test stamp-replaced "a report.json newer than the stamp, from a run that make did not stamp, is run again" -body {
+    settle
+    file mtime $tree/build/signoff/hantile/report.json $now
+    lassign [in_tree -n xcheck] status output
+    list $status [expr {[first $output {^signoff run }] >= 0}]
+} -result {0 1}
+
+test signoff-forced "make signoff runs signoff while the stamp is current" -body {
+    settle
+    lassign [in_tree -n signoff] status output
+    list $status [expr {[first $output {^signoff run }] >= 0}]
+} -result {0 1}
+
+test signoff-part-named "make signoff-part without ONLY stops with what to give" -body {
+    settle
+    lassign [in_tree signoff-part] status output
+    list $status [regexp -line {^signoff-part: name the checks or groups, as in make signoff-part ONLY=drc,lvs$} $output]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Stale references in the README's folder table and the design review table
+# Stale references in the README's folder table and the design review table, and foreign titles
 
 set root [expr {$argc ? [lindex $argv 0] : [file dirname [file dirname [file normalize [info script]]]]}]
 
@@ -72,6 +72,51 @@ proc review_problems {review pending} {
     return $problems
 }
 
+# Section titles of "Low Power Frequency Divider Using Forward Body Bias Technique", which is written
+# in Malay, with the translations to cite them by. A longer title comes before the titles it holds.
+set foreign {
+    {Pembahagi Frekuensi TSPC CMOS-FBB} {CMOS-FBB TSPC Frequency Divider}
+    {CMOS-Pincang Badan ke Depan}       {Forward Body Biased CMOS}
+    {Pembahagi Frekuensi}               {Frequency Divider}
+    Pengenalan                          Introduction
+    Metodologi                          Methodology
+    Keputusan                           Results
+    Kesimpulan                          Conclusion
+    Jadual                              Table
+    Rajah                               Figure
+}
+
+# a foreign title in the README or a document under doc/, once a line
+proc foreign_problems {root foreign} {
+    set problems {}
+    set paths [list README.md]
+    set queue [list doc]
+    while {[llength $queue]} {
+        set queue [lassign $queue folder]
+        foreach path [lsort [glob -nocomplain -directory [file join $root $folder] *]] {
+            set name [file join $folder [file tail $path]]
+            if {[file isdirectory $path]} {
+                lappend queue $name
+            } elseif {[file extension $path] in {.rst .md}} {
+                lappend paths $name
+            }
+        }
+    }
+    foreach path $paths {
+        set number 0
+        foreach line [split [slurp [file join $root $path]] \n] {
+            incr number
+            foreach {title translation} $foreign {
+                if {[regexp "\\m[string map {- \\-} $title]\\M" $line]} {
+                    lappend problems "$path line $number cites \"$title\", a Malay title; cite it in translation as \"$translation\""
+                    break
+                }
+            }
+        }
+    }
+    return $problems
+}
+
 set problems {}
 foreach path {README.md doc/design_review.rst signoff/pending} {
     if {![file readable [file join $root $path]]} {
@@ -82,6 +127,7 @@ if {![llength $problems]} {
     lappend problems {*}[layout_problems $root [slurp [file join $root README.md]]]
     lappend problems {*}[review_problems [slurp [file join $root doc design_review.rst]] \
         [slurp [file join $root signoff pending]]]
+    lappend problems {*}[foreign_problems $root $foreign]
 }
 foreach problem $problems {
     puts "docs: $problem"

@@ -1,83 +1,6 @@
 # Fails while a plan: row of signoff/pending names something that is built
 
-source [file join [file dirname [file normalize [info script]]] toml.tcl]
-
-# whole file or an error naming it
-proc slurp {root path} {
-    if {[catch {
-        set file [open [file join $root $path]]
-        try {
-            set text [read $file]
-        } finally {
-            close $file
-        }
-    } message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "POSIX"} {
-            set message [lindex $code end]
-        }
-        error "cannot read $path ($message)"
-    }
-    return $text
-}
-
-# signoff/hantile.toml and the files it includes, as one list of tables
-proc configuration {root} {
-    set tables {}
-    set queue [list signoff/hantile.toml]
-    set done {}
-    while {[llength $queue]} {
-        set queue [lassign $queue path]
-        if {$path in $done} {
-            continue
-        }
-        lappend done $path
-        set text [slurp $root $path]
-        if {[catch {toml::parse $text} parsed]} {
-            error "$path $parsed"
-        }
-        set include [lindex $parsed 0 2]
-        if {[llength $parsed] == 1 && ![dict size $include]} {
-            error "$path is empty"
-        }
-        if {[dict exists $include include]} {
-            lassign [dict get $include include] type value
-            set names [expr {$type eq "array" ? $value : [list [list $type $value]]}]
-            foreach name $names {
-                lassign $name type value
-                if {$type ne "string" || [string match {*[*$]*} $value]} {
-                    error "$path includes $value, which cannot be followed"
-                }
-                lappend queue $value
-            }
-        }
-        lappend tables {*}$parsed
-    }
-    if {[llength $done] < 2} {
-        error "signoff/hantile.toml includes no limits file"
-    }
-    return $tables
-}
-
-# string values of one key in the [[kind]] entries, in order
-proc entries {tables kind key} {
-    set found {}
-    foreach table $tables {
-        lassign $table header type values
-        if {$header ne $kind || $type ne "array"} {
-            continue
-        }
-        if {![dict exists $values $key]} {
-            error "a \[\[$kind\]\] entry has no $key"
-        }
-        lassign [dict get $values $key] type value
-        if {$type ne "string"} {
-            error "a \[\[$kind\]\] entry has a $key that is no string"
-        }
-        lappend found $value
-    }
-    return $found
-}
+source [file join [file dirname [file normalize [info script]]] config.tcl]
 
 # targets of Makefile and the files it includes
 proc make_targets {root} {
@@ -350,22 +273,8 @@ proc built {root tables kind name} {
             if {[file exists [file join $root cells $name]]} {
                 return "cells/$name exists"
             }
-            foreach table $tables {
-                lassign $table header type values
-                if {$header eq "library" && [dict exists $values cells]} {
-                    lassign [dict get $values cells] type cells
-                    if {$type ne "array"} {
-                        error "\[library\] cells is no array"
-                    }
-                    foreach cell $cells {
-                        if {[lindex $cell 0] ne "string"} {
-                            error "\[library\] cells holds [lindex $cell 1], which is no string"
-                        }
-                        if {[lindex $cell 1] eq $name} {
-                            return "\[library\] cells names $name"
-                        }
-                    }
-                }
+            if {$name in [library_cells $tables]} {
+                return "\[library\] cells names $name"
             }
             if {$name in [entries $tables cell name]} {
                 return "a \[\[cell\]\] entry is named $name"

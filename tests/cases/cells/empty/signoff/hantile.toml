@@ -1,0 +1,7 @@
+include = "signoff/hantile.limits.toml"
+
+[library]
+cells = ["inv"]
+
+[[cell]]
+name = "tap"

@@ -1,0 +1,2 @@
+kind = "cells"
+kit = "ihp-sg13g2"

@@ -1,0 +1,7 @@
+Findings
+========
+
+.. list-table::
+
+   * - 1
+     - Not built: ``plan:cell:foo``.

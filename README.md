@@ -42,10 +42,30 @@ kind fails.
     make          # checks the tools, builds every layout, runs signoff and the cross-checks, writes build/datasheet/
     make test     # builds from source, runs the tests and own checks, the whole signoff run, then the cross-checks
 
+Both end with three lines: the run and its commit, the number of open rows in
+`signoff/pending`, and the verdict (`SIGNOFF OPEN`, for example), printed by
+`char/verdict.tcl` from the stamped run's `report.json`.
+
 `make gds` writes `build/gds/CELL.gds` for every folder under `cells/` that holds a layout script, one
-Magic run per cell, so `make -j` builds them side by side. `make test` builds
+Magic run per cell, so `make -j` builds them side by side. Each build also
+writes `build/gds/CELL.gds.d`, which lists every file of the tree that the
+layout script read (its Tcl, its pin table, any sizing file, `hantile/`), so
+an edit of any of them builds that GDS again. `make test` builds
 them with the caller's `-j`, or one job a core when none is given. Nothing
-under `build/` is committed. Other targets:
+under `build/` is committed.
+
+A sign-off run is written to `build/signoff/hantile/`, and make stamps it
+with `build/signoff/hantile.stamp` once it has finished. The cross-checks,
+`make check-pending` and the datasheet pages read only a stamped run. make
+runs signoff again first when the stamp is missing or older than a layout,
+a netlist or any file under `benches/`, `cells/`, `checks/`, `hantile/`,
+`signoff/`, `tests/faults/` or `xcheck/`, so `make -j8` gives what `make`
+gives. `make signoff` runs it in any case. To run one part, use
+`make signoff-part ONLY=drc,lvs`, which writes to `build/signoff/part/`. A
+bare `signoff run signoff/hantile.toml --only ...` empties
+`build/signoff/hantile/` and puts its partial report there. The next `make`
+then runs the whole sign-off again, and the cross-checks stop with an error
+until it has. Other targets:
 
 | target | does |
 |---|---|
@@ -57,6 +77,9 @@ under `build/` is committed. Other targets:
 | `make check-body-current` | the body-current cross-check on a bias run of its own at tt (`signoff sim`), as the open-tie fault runs it |
 | `make layout-png` | renews the layout picture of the divider's datasheet (`doc/datasheet/layout_png.py`, KLayout) |
 | `make check-pending` | fails while a `plan:` row of `signoff/pending` names something built (`tools/pending.tcl`) |
+| `make check-cells` | fails while a folder under `cells/` lacks its layout script, schematic or pin table, or is missing from `signoff/hantile.toml` or `checks/rings.cells`, or while either names a cell without a folder (`tools/cells.tcl`); every sign-off run from make starts with it |
+| `make signoff-part ONLY=...` | some checks or groups of signoff (`signoff run --only`), written to `build/signoff/part/` so that the stamped run stays |
+| `make verdict` | prints the stamped run's verdict and the number of open rows again |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
 | `make crossings` | outside CI, on the extracted divider at every corner: the largest equal rise and fall that divide at 10 MHz (`benches/edge_limit.sp`, a top that still divides is a lower bound), and fmin in the low-power mode at 0.72 V with VNB and VPB at 0.4 V, whose frequency list looks for a window above the boundary (`char/crossings.tcl`) |
 | `make convergence` | outside CI: the fmin, edge and edge_limit benches at ff_hot (edge also at ss_cold) with their own maximum step and with half of it, failing when any verdict changes (`char/convergence.tcl`); `doc/ci_budget.rst` records the run |
@@ -125,12 +148,14 @@ A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script),
 `.subckt` line. The layout script ends with `hantile::place_pins`, which
 labels each terminal of the table, and `tests/test_pins.tcl` holds every
 table to its schematic. `make gds` picks up every folder that holds its `CELL.tcl`,
-but two lists name the cell by hand. `checks/rings.cells` needs a line
-`CELL COUNT`, where COUNT is the number of isolated p-wells that the cell is
-designed to hold (0 for none). Without it `make check-rings` fails and prints
-the line to add. The cell must also be added to the `cells` list under
-`[library]` in `signoff/hantile.toml`, or sign-off runs no DRC, LVS or
-extraction on it. Take the well count from the design, not from the check's
+but two lists name the cell by hand. The cell goes into the `cells` list under
+`[library]` in `signoff/hantile.toml`, or gets a `[[cell]]` entry of its own
+there when it needs settings such as its parasitics, and
+`checks/rings.cells` needs a line `CELL COUNT`, where COUNT is the number of
+isolated p-wells that the cell is designed to hold (0 for none).
+`make check-cells`, which runs before every sign-off run from make and in
+`make test`, fails and names the list while a folder is missing from either.
+Take the well count from the design, not from the check's
 output, because a layout that has lost a well or its ring would otherwise
 declare what it wrongly holds.
 
@@ -143,11 +168,11 @@ declare what it wrongly holds.
 | `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge, mode and tcq benches, and `edge_limit.sp`, the edge search of make crossings |
 | `checks/` | own geometric checks (KLayout Python) |
 | `xcheck/` | cross-checks (Python with numpy) |
-| `char/` | datasheet generator and the schematic probes of the design review |
+| `char/` | datasheet generator, the stamp and verdict of a signoff run, the crossings and convergence scripts, and the schematic probes of the design review |
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
 | `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output) |
 | `doc/` | design notes, `design_review.rst`, the CI budget |
-| `tools/` | set-up scripts, the pending-list check and the document check |
+| `tools/` | set-up scripts, the pending-list check, the cell-folder check and the document check |
 
 Every tool above comes with the machine image of the `chip` kind, not from a
 package. `tools/deps.sh`, which `make` and `.ci/run` call first, installs the Debian packages that it needs (tcl, tcllib,

@@ -1,7 +1,13 @@
 # Helpers shared by the hantile procedures
 
+# public procedures
 namespace eval hantile {
-    namespace export mos_array mos_plan iso_well iso_well_plan draw pin shift
+    namespace export \
+        mos_array mos_plan mos_row mos_row_plan iso_well iso_well_plan \
+        guard_ring guard_ring_plan inverter inverter_plan tspc_stage tspc_stage_plan \
+        isolated_column_plan column_row column_row_plan route_plan via_stack via_stack_plan \
+        place_pins joined_terminals mim_array mim_array_plan switch switch_plan \
+        tap_strip tap_plan draw shift um box_um centre rule
 }
 
 # error code {HANTILE PARAM name rule}

@@ -1,9 +1,10 @@
 # MOS finger array
 
 namespace eval hantile::mos {
+    # w is the width of one finger, so the SPICE instance carries w = nf * w
+    # and ng = nf (dummies are not in it)
+    variable required {type w}
     variable defaults [dict create \
-        type    nmos \
-        w       1.0  \
         l       0.13 \
         nf      1    \
         dummies 0    \
@@ -61,7 +62,7 @@ proc hantile::activ_boxes {edges widths heights right} {
 
 proc hantile::mos_plan {args} {
     set caller hantile::mos_array
-    set p [params $caller $mos::defaults $args]
+    set p [params $caller $mos::defaults $args $mos::required]
 
     # parameters
     set type [device_type $caller [dict get $p type]]

@@ -31,19 +31,25 @@ proc hantile::as_caller {caller names script} {
     return -code error -errorcode [lreplace $code 2 2 $outer] $message
 }
 
-# key-value arguments over defaults
-proc hantile::params {caller defaults arguments} {
+# key-value arguments over defaults; a required key has no default
+proc hantile::params {caller defaults arguments {required {}}} {
     if {[llength $arguments] % 2} {
         return -code error -errorcode [list HANTILE PARAM arguments syntax] \
             "$caller: parameters must come as key value pairs, got \"$arguments\""
     }
     set merged $defaults
     foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
+        if {![dict exists $defaults $key] && $key ni $required} {
             return -code error -errorcode [list HANTILE PARAM $key unknown] \
-                "$caller: unknown parameter \"$key\" (known: [dict keys $defaults])"
+                "$caller: unknown parameter \"$key\" (known: [concat $required [dict keys $defaults]])"
         }
         dict set merged $key $value
+    }
+    foreach key $required {
+        if {![dict exists $merged $key]} {
+            return -code error -errorcode [list HANTILE PARAM $key missing] \
+                "$caller: $key is required"
+        }
     }
     return $merged
 }

@@ -28,10 +28,12 @@ set empty [apply {{} { fresh; extent }}]
 
 # no partial cell after an error
 foreach {name script} {
-    mos-gate-length  {hantile::mos_array l 0.125}
-    mos-width        {hantile::mos_array w 0.145 nf 4 taps {bottom top}}
-    mos-garbled      {hantile::mos_array nf x}
-    mos-dummies      {hantile::mos_array nf 3 dummies 1}
+    mos-gate-length  {hantile::mos_array type nmos w 1.0 l 0.125}
+    mos-width        {hantile::mos_array type nmos w 0.145 nf 4 taps {bottom top}}
+    mos-garbled      {hantile::mos_array type nmos w 1.0 nf x}
+    mos-dummies      {hantile::mos_array type nmos w 1.0 nf 3 dummies 1}
+    mos-no-type      {hantile::mos_array w 1.0 nf 2}
+    mos-no-width     {hantile::mos_array type pmos nf 2}
     iso-ring         {hantile::iso_well box {0 0 2 2} ring 0.615}
     iso-enclosure    {hantile::iso_well box {0 0 2 2} ring 0.80 space 0.435}
     iso-pnp          {hantile::iso_well box {0 0 2 2} extend {{3.85 0 6.13 4}}}
@@ -123,7 +125,7 @@ test drawn-column-row "a row of two unequal inverters paints its bbox" -body {
 
 test drawn-pin "a pin is a port label on its terminal's layer" -body {
     fresh
-    set result [hantile::mos_array]
+    set result [hantile::mos_array type nmos w 1.0]
     hantile::pin G [dict get $result terminals gate] 1
     select top cell
     set found [port G index]

@@ -118,29 +118,29 @@ test mos-pmos-nwell "a PMOS NWell encloses P+ by NW.c" -body {
 } -result {}
 
 test mos-nmos-no-nwell "an NMOS draws no NWell" -body {
-    llength [shapes_of [hantile::mos_plan type nmos taps {bottom top}] nwell]
+    llength [shapes_of [hantile::mos_plan type nmos w 1.0 taps {bottom top}] nwell]
 } -result 0
 
 test mos-taps "a body terminal for each chosen side" -body {
-    set plan [hantile::mos_plan type nmos taps {left bottom}]
+    set plan [hantile::mos_plan type nmos w 1.0 taps {left bottom}]
     lsort [lsearch -all -inline [dict keys [dict get $plan terminals]] body*]
 } -result {body body_bottom body_left}
 
 test mos-taps-kind "NMOS taps are psd, PMOS taps nsd" -body {
-    list [llength [shapes_of [hantile::mos_plan type nmos taps {top right}] psd]] \
-         [llength [shapes_of [hantile::mos_plan type pmos taps {top right}] nsd]]
+    list [llength [shapes_of [hantile::mos_plan type nmos w 1.0 taps {top right}] psd]] \
+         [llength [shapes_of [hantile::mos_plan type pmos w 1.0 taps {top right}] nsd]]
 } -result {2 2}
 
 test mos-no-taps "no taps, no body terminal" -body {
-    dict exists [dict get [hantile::mos_plan] terminals] body
+    dict exists [dict get [hantile::mos_plan type nmos w 1.0] terminals] body
 } -result 0
 
 test mos-origin "origin puts the bbox corner there" -body {
-    lrange [dict get [hantile::mos_plan nf 2 taps bottom origin {3.5 -2}] bbox] 0 1
+    lrange [dict get [hantile::mos_plan type nmos w 1.0 nf 2 taps bottom origin {3.5 -2}] bbox] 0 1
 } -result {3500 -2000}
 
 test mos-shift "shift moves shapes and terminals alike" -body {
-    set plan [hantile::mos_plan nf 2]
+    set plan [hantile::mos_plan type nmos w 1.0 nf 2]
     set moved [hantile::shift $plan 100 -50]
     lassign [dict get $plan terminals gate] - x1 y1
     lassign [dict get $moved terminals gate] - mx1 my1
@@ -148,7 +148,7 @@ test mos-shift "shift moves shapes and terminals alike" -body {
 } -result {100 -50}
 
 test mos-dummies-shorted "dummy gates reach the source bar, not the gate bar" -body {
-    set plan [hantile::mos_plan nf 2 dummies 1]
+    set plan [hantile::mos_plan type nmos w 1.0 nf 2 dummies 1]
     set source [lrange [dict get $plan terminals source] 1 4]
     set gate [lrange [dict get $plan terminals gate] 1 4]
     set onSource 0
@@ -161,7 +161,7 @@ test mos-dummies-shorted "dummy gates reach the source bar, not the gate bar" -b
 } -result {2 2}
 
 test mos-result-um "result gives um" -body {
-    dict get [hantile::result [hantile::mos_plan origin {0 0}]] bbox
+    dict get [hantile::result [hantile::mos_plan type nmos w 1.0 origin {0 0}]] bbox
 } -result {0.000 0.000 0.810 1.860}
 
 # MOS array limits, each just past its rule
@@ -185,7 +185,7 @@ foreach {name arguments rule} {
     origin-off    {origin {0.001 0}}    {origin grid}
 } {
     test mos-limit-$name "$arguments stops with its rule" -body {
-        error_rule [list hantile::mos_plan {*}$arguments]
+        error_rule [list hantile::mos_plan type nmos w 1.0 {*}$arguments]
     } -result $rule
 }
 
@@ -195,12 +195,27 @@ foreach {name arguments} {
     dummies-even {nf 2 dummies 1}
 } {
     test mos-limit-$name "$arguments is within the rules" -body {
-        error_rule [list hantile::mos_plan {*}$arguments]
+        error_rule [list hantile::mos_plan type nmos w 1.0 {*}$arguments]
     } -result {no error}
 }
 
+# type and w have no default
+foreach {name arguments rule} {
+    type-missing  {w 1.0 nf 2}          {type missing}
+    w-missing     {type pmos nf 2}      {w missing}
+    both-missing  {}                    {type missing}
+} {
+    test mos-required-$name "mos_plan $arguments stops on the missing parameter" -body {
+        error_rule [list hantile::mos_plan {*}$arguments]
+    } -result $rule
+}
+
+test mos-required-message "the message names the missing parameter" -body {
+    error_message {hantile::mos_plan type nmos l 0.13}
+} -result {hantile::mos_array: w is required}
+
 test mos-error-names "the message names the parameter and the rule" -body {
-    catch {hantile::mos_plan l 0.12} message
+    catch {hantile::mos_plan type nmos w 1.0 l 0.12} message
     list [string match "*l = 0.12*" $message] [string match "*Gat.a*" $message]
 } -result {1 1}
 
@@ -222,7 +237,7 @@ foreach {name arguments} {
 
 foreach {w width} {0.35 300 0.355 290} {
     test mos-drain-strip-$w "a drain strip of a $w um finger is widened only below M1.d" -body {
-        set plan [hantile::mos_plan w $w nf 1]
+        set plan [hantile::mos_plan type nmos w $w nf 1]
         set drain [lrange [dict get $plan terminals drain] 1 4]
         set strips {}
         foreach box [shapes_of $plan metal1] {
@@ -233,14 +248,14 @@ foreach {w width} {0.35 300 0.355 290} {
 }
 
 test mos-gate-bar "a single gate's bar is long enough for M1.d" -body {
-    set gate [lrange [dict get [hantile::mos_plan w 0.30 nf 1] terminals gate] 1 4]
+    set gate [lrange [dict get [hantile::mos_plan type nmos w 0.30 nf 1] terminals gate] 1 4]
     expr {[hantile::width $gate] * [hantile::height $gate] >= [hantile::rule_area M1.d]}
 } -result 1
 
 # a via1 tie on the middle of the source bar, as the columns draw it
 foreach w {0.30 0.37 0.375 1.0} {
     test mos-source-tie-$w "a tie on the source bar of a $w um device keeps Mn.b from the drain bar" -body {
-        set plan [hantile::mos_plan w $w nf 2]
+        set plan [hantile::mos_plan type nmos w $w nf 2]
         lassign [hantile::centre [lrange [dict get $plan terminals source] 1 4]] x y
         dict lappend plan shapes {*}[hantile::m2_link [list [list $x $y] [list $x [expr {$y - 2000}]]]]
         metal_faults $plan metal2 Mn.d Mn.b
@@ -396,18 +411,18 @@ test tap-default-kind "a tap is a ptap unless asked" -body {
 
 # plan transforms
 test flip-twice "flipping twice gives the plan back" -body {
-    set plan [hantile::mos_plan nf 2 taps bottom]
+    set plan [hantile::mos_plan type nmos w 1.0 nf 2 taps bottom]
     expr {[hantile::flip [hantile::flip $plan]] eq $plan}
 } -result 1
 
 test flip-mirror "flip mirrors about y = 0" -body {
-    set plan [hantile::mos_plan]
+    set plan [hantile::mos_plan type nmos w 1.0]
     lassign [dict get $plan bbox] x1 y1 x2 y2
     expr {[dict get [hantile::flip $plan] bbox] eq [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]}
 } -result 1
 
 test merge-prefix "merged terminals carry their prefix" -body {
-    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan] b_ [hantile::tap_plan kind p box {0 0 1 0.3}]] terminals]]
+    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan type nmos w 1.0] b_ [hantile::tap_plan kind p box {0 0 1 0.3}]] terminals]]
 } -result {a_drain a_gate a_source b_tap}
 
 test m2-link "a link is one Metal2 piece a leg and a via at each end" -body {

@@ -200,8 +200,8 @@ foreach {name arguments expected} {
 }
 
 test mos-dogbone-edge "0.295 um is a dogbone, 0.30 um is one Activ" -body {
-    list [llength [shapes_of [hantile::mos_plan w 0.295] ndiff]] [steps [hantile::mos_plan w 0.295]] \
-        [llength [shapes_of [hantile::mos_plan w 0.30] ndiff]] [steps [hantile::mos_plan w 0.30]]
+    list [llength [shapes_of [hantile::mos_plan type nmos w 0.295] ndiff]] [steps [hantile::mos_plan type nmos w 0.295]] \
+        [llength [shapes_of [hantile::mos_plan type nmos w 0.30] ndiff]] [steps [hantile::mos_plan type nmos w 0.30]]
 } -result {3 {{70 70}} 1 {{none none}}}
 
 test mos-narrow-active "a dogbone's active box holds its widened diffusion" -body {
@@ -220,7 +220,7 @@ foreach {name arguments rule} {
     w-zero       {w 0}              {w Act.a}
 } {
     test mos-limit-$name "$arguments stops with its rule" -body {
-        error_rule [list hantile::mos_plan {*}$arguments]
+        error_rule [list hantile::mos_plan type nmos {*}$arguments]
     } -result $rule
 }
 
@@ -229,12 +229,12 @@ foreach {name arguments} {
     w-least-pmos {type pmos w 0.15 nf 3 taps bottom}
 } {
     test mos-limit-$name "$arguments is within the rules" -body {
-        error_rule [list hantile::mos_plan {*}$arguments]
+        error_rule [list hantile::mos_plan type nmos {*}$arguments]
     } -result {no error}
 }
 
 test mos-error-names "a too narrow width names w and Act.a" -body {
-    catch {hantile::mos_plan w 0.145} message
+    catch {hantile::mos_plan type nmos w 0.145} message
     list [string match "hantile::mos_array: w = 0.145 *" $message] [string match "*(Act.a)" $message]
 } -result {1 1}
 

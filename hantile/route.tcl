@@ -349,7 +349,7 @@ proc hantile::route_plan {plan args} {
     set track [length $caller track [dict get $p track]]
     set reach [length $caller reach [dict get $p reach]]
     if {$reach < 0} {
-        fail $caller reach grid "= [dict get $p reach] um is negative"
+        fail $caller reach range "= [dict get $p reach] um is negative"
     }
 
     # the net's own conductors: those joined to its ends

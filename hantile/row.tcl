@@ -38,7 +38,7 @@ proc hantile::mos_row_plan {args} {
     set ls [lmap value $lengths {gate_length $caller l $value}]
     set widths [dict get $p w]
     if {![string is list $widths]} {
-        fail $caller w grid "= \"$widths\" is not a width or a list of widths"
+        fail $caller w syntax "= \"$widths\" is not a width or a list of widths"
     }
     if {[llength $widths] <= 1} {
         set widths [lrepeat [llength $gates] [lindex $widths 0]]

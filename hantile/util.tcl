@@ -57,7 +57,7 @@ proc hantile::params {caller defaults arguments {required {}}} {
 # length in um to nm, on grid
 proc hantile::length {caller param value} {
     if {![string is double -strict $value]} {
-        fail $caller $param grid "= \"$value\" is not a number in um"
+        fail $caller $param number "= \"$value\" is not a number in um"
     }
     set nm [expr {$value * 1000.0}]
     set step [rule grid]
@@ -135,7 +135,7 @@ proc hantile::sides {caller param value} {
 # box in um to nm
 proc hantile::box_param {caller param value} {
     if {[llength $value] != 4} {
-        fail $caller $param grid "= \"$value\" is not a box of four coordinates"
+        fail $caller $param syntax "= \"$value\" is not a box of four coordinates"
     }
     set nm {}
     foreach coordinate $value {
@@ -143,7 +143,7 @@ proc hantile::box_param {caller param value} {
     }
     lassign $nm x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
-        fail $caller $param grid "= \"$value\" is empty or inverted"
+        fail $caller $param order "= \"$value\" is empty or inverted"
     }
     return $nm
 }
@@ -316,7 +316,7 @@ proc hantile::centre {box} {
 # bbox corner to an origin in um
 proc hantile::place {caller plan origin} {
     if {[llength $origin] != 2} {
-        fail $caller origin grid "= \"$origin\" is not a point {x y}"
+        fail $caller origin syntax "= \"$origin\" is not a point {x y}"
     }
     lassign $origin x y
     set x [length $caller origin $x]

@@ -97,7 +97,7 @@ proc hantile::via_stack_plan {args} {
     }
     set at [dict get $p at]
     if {[catch {llength $at} length] || $length != 2} {
-        fail $caller at grid "= \"$at\" is not a point {x y}"
+        fail $caller at syntax "= \"$at\" is not a point {x y}"
     }
     set x [length $caller at [lindex $at 0]]
     set y [length $caller at [lindex $at 1]]

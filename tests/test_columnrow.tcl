@@ -20,10 +20,10 @@ foreach {name arguments rule} [list \
     gap-extra        [list columns $two gap {0.21 0.21}]         {gap count} \
     gap-fewer        [list columns $four gap {0.21 0.21}]        {gap count} \
     gap-empty        [list columns $two gap {}]                  {gap count} \
-    gap-garbled      [list columns $two gap x]                   {gap grid} \
+    gap-garbled      [list columns $two gap x]                   {gap number} \
     gap-off-grid     [list columns $two gap 0.2125]              {gap grid} \
     overhang-short   [list columns $two overhang 0.495]          {overhang Mn.b} \
-    overhang-garbled [list columns $two overhang x]              {overhang grid} \
+    overhang-garbled [list columns $two overhang x]              {overhang number} \
     unknown          [list columns $two spacing 0.3]             {spacing unknown} \
     odd              [list columns]                              {arguments syntax} \
     inverter-wn      {columns {{a inverter {wn 0.145}}}}         {wn Act.a} \

@@ -170,8 +170,8 @@ foreach {name arguments rule} {
     w-narrow      {w 0.145}             {w Act.a}
     w-offgrid     {w 1.002}             {w grid}
     l-offgrid     {l 0.1325}            {l grid}
-    w-garbled     {w abc}               {w grid}
-    w-empty       {w {}}                {w grid}
+    w-garbled     {w abc}               {w number}
+    w-empty       {w {}}                {w number}
     type-wrong    {type nfet}           {type device}
     nf-zero       {nf 0}                {nf count}
     nf-fraction   {nf 1.5}              {nf count}
@@ -181,7 +181,7 @@ foreach {name arguments rule} {
     taps-unknown  {taps middle}         {taps sides}
     unknown-key   {width 1.0}           {width unknown}
     odd-count     {w}                   {arguments syntax}
-    origin-short  {origin {1}}          {origin grid}
+    origin-short  {origin {1}}          {origin syntax}
     origin-off    {origin {0.001 0}}    {origin grid}
 } {
     test mos-limit-$name "$arguments stops with its rule" -body {
@@ -334,9 +334,9 @@ test iso-extend "an extension gets NWell and nBuLay" -body {
 # isolated well limits
 foreach {name arguments rule} {
     box-missing      {}                                  {box missing}
-    box-garbled      {box {0 0 1}}                       {box grid}
-    box-inverted     {box {1 1 0 0}}                     {box grid}
-    box-words        {box {a b c d}}                     {box grid}
+    box-garbled      {box {0 0 1}}                       {box syntax}
+    box-inverted     {box {1 1 0 0}}                     {box order}
+    box-words        {box {a b c d}}                     {box number}
     ring-narrow      {box {0 0 1 1} ring 0.615}          {ring nmosi.d}
     ring-no-tap      {box {0 0 1 1} ring 0.775}          {ring NW.e}
     ring-enclosure   {box {0 0 1 1} ring 0.80 space 0.435} {ring nmosi.b}
@@ -375,8 +375,8 @@ foreach {name arguments rule} {
     implant-wide  {kind p box {0 0 0.63 0.3}}    {box pSD.k}
     implant-high  {kind p box {0 0 0.3 0.63}}    {box pSD.k}
     kind          {kind x box {0 0 2 0.3}}       {kind device}
-    garbled       {kind p box {0 0 2}}           {box grid}
-    words         {kind p box {a b c d}}         {box grid}
+    garbled       {kind p box {0 0 2}}           {box syntax}
+    words         {kind p box {a b c d}}         {box number}
     missing       {kind p}                       {box missing}
     positional    {p {0 0 2 0.3}}                {p unknown}
     odd-count     {kind}                         {arguments syntax}
@@ -553,7 +553,7 @@ foreach {name arguments rule} {
     width      {kind p box {0 0 1 1} width 0.295}   {width Cnt.c}
     kind       {kind x box {0 0 1 1}}               {kind device}
     box        {kind p}                             {box missing}
-    box-words  {kind p box {a b c d}}               {box grid}
+    box-words  {kind p box {a b c d}}               {box number}
 } {
     test guard-limit-$name "$arguments stops with its rule" -body {
         error_rule [list hantile::guard_ring_plan {*}$arguments]
@@ -648,7 +648,7 @@ foreach {name arguments} {
 foreach {name arguments rule} {
     wn-narrow   {wn 0.145}          {wn Act.a}
     wp-narrow   {wp 0.145}          {wp Act.a}
-    wn-garbled  {wn abc}            {wn grid}
+    wn-garbled  {wn abc}            {wn number}
     nfn-zero    {nfn 0}             {nfn count}
     nfp-garbled {nfp x}             {nfp count}
     l-short     {l 0.125}           {l Gat.a}
@@ -668,7 +668,7 @@ foreach {name arguments rule} {
     ln-first    {stage 2 ln {0.125 0.13}}          {ln Gat.a}
     ln-count    {stage 2 ln {0.13 0.13 0.13}}      {ln count}
     lp-count    {stage 3 lp {0.13 0.13}}           {lp count}
-    wp-garbled  {stage 1 wp {}}                    {wp grid}
+    wp-garbled  {stage 1 wp {}}                    {wp number}
 } {
     test stage-limit-$name "stage $arguments stops with its rule" -body {
         error_rule [list hantile::tspc_stage_plan {*}$arguments]
@@ -685,6 +685,21 @@ foreach {script expected} {
         catch $script message
         string match $expected $message
     } -result 1
+}
+
+# a width that is not a number, under the parameter that was given
+foreach {script expected} {
+    {hantile::mos_plan type nmos w abc}       {hantile::mos_array: w = "abc" is not a number in um (number)}
+    {hantile::inverter_plan wn abc}           {hantile::inverter: wn = "abc" is not a number in um (number)}
+    {hantile::inverter_plan wp abc}           {hantile::inverter: wp = "abc" is not a number in um (number)}
+    {hantile::tspc_stage_plan stage 2 wn abc} {hantile::tspc_stage: wn = "abc" is not a number in um (number)}
+    {hantile::tspc_stage_plan stage 1 wp abc} {hantile::tspc_stage: wp = "abc" is not a number in um (number)}
+    {hantile::switch_plan kind tg wn abc}     {hantile::switch: wn = "abc" is not a number in um (number)}
+    {hantile::switch_plan kind tg wp abc}     {hantile::switch: wp = "abc" is not a number in um (number)}
+} {
+    test width-number-[lindex $script 0]-[lindex $script end-1] "$script names its parameter and the number tag" -body {
+        error_message $script
+    } -result $expected
 }
 
 test stage-wrong "stage 4 does not exist" -body {
@@ -783,7 +798,7 @@ foreach {name arguments size c2} {
 
 foreach {name arguments rule} {
     unit-small   {unit 1.895}            {unit TV2.c}
-    unit-words   {unit four}             {unit grid}
+    unit-words   {unit four}             {unit number}
     gap-small    {gap 1.635}             {gap TM1.b}
     gap-strips   {unit 1.9 gap 1.995}    {gap TM2.b}
     strap-thin   {strap 0.195}           {strap Mn.a}
@@ -837,7 +852,7 @@ foreach {name arguments rule} {
     fingers-n    {kind n nfn 0}          {nfn count}
     fingers-p    {kind tg nfp 1.5}       {nfp count}
     length       {kind tg l 0.125}       {l Gat.a}
-    garbled      {kind tg wp x}          {wp grid}
+    garbled      {kind tg wp x}          {wp number}
 } {
     test switch-limit-$name "$arguments stops with its rule" -body {
         error_rule [list hantile::switch_plan {*}$arguments]

@@ -214,9 +214,9 @@ foreach {name arguments rule} {
     w-past       {w 0.145}          {w Act.a}
     w-past-nf2   {w 0.145 nf 2 dummies 1} {w Act.a}
     w-offgrid    {w 0.152}          {w grid}
-    w-garbled    {w abc}            {w grid}
-    w-empty      {w {}}             {w grid}
-    w-list       {w {0.15 0.30}}    {w grid}
+    w-garbled    {w abc}            {w number}
+    w-empty      {w {}}             {w number}
+    w-list       {w {0.15 0.30}}    {w number}
     w-zero       {w 0}              {w Act.a}
 } {
     test mos-limit-$name "$arguments stops with its rule" -body {
@@ -304,9 +304,9 @@ foreach {name arguments rule} {
     w-past-first  {w {0.145 1.0} gates {a b} nodes {x y z}} {w Act.a}
     w-long        {w {1.0 0.15 0.15} gates {a b} nodes {x y z}} {w count}
     w-short       {w {1.0 0.15} gates {a b c} nodes {x y z u}} {w count}
-    w-garbled     {w {1.0 abc} gates {a b} nodes {x y z}}   {w grid}
-    w-brace       {w "\{1.0" gates {a b} nodes {x y z}}    {w grid}
-    w-empty       {w {}}                                    {w grid}
+    w-garbled     {w {1.0 abc} gates {a b} nodes {x y z}}   {w number}
+    w-brace       {w "\{1.0" gates {a b} nodes {x y z}}    {w syntax}
+    w-empty       {w {}}                                    {w number}
     w-offgrid     {w {1.0 0.152} gates {a b} nodes {x y z}} {w grid}
 } {
     test row-limit-$name "$arguments stops with its rule" -body {
@@ -387,8 +387,8 @@ foreach {name arguments rule} {
     wp-past     {stage 1 wp {0.145 1.0}}       {wp Act.a}
     wn-long     {stage 2 wn {1.0 0.15 0.15}}   {wn count}
     wp-long     {stage 2 wp {1.0 0.6}}         {wp count}
-    wn-garbled  {stage 2 wn {1.0 x}}           {wn grid}
-    wp-brace    {stage 3 wp "\{0.5"}           {wp grid}
+    wn-garbled  {stage 2 wn {1.0 x}}           {wn number}
+    wp-brace    {stage 3 wp "\{0.5"}           {wp syntax}
 } {
     test stage-limit-$name "stage $arguments stops with its rule" -body {
         error_rule [list hantile::tspc_stage_plan {*}$arguments]

@@ -175,9 +175,10 @@ foreach {name plan arguments rule} [list \
     layer-metal1   $base  {net A ends {a b} layer metal1 track 1.0} {layer route} \
     layer-empty    $base  {net A ends {a b} layer {} track 1.0}   {layer route} \
     track-missing  $base  {net A ends {a b}}                      {track missing} \
-    track-garbled  $base  {net A ends {a b} track x}              {track grid} \
+    track-garbled  $base  {net A ends {a b} track x}              {track number} \
     track-off-grid $base  {net A ends {a b} track 1.6925}         {track grid} \
-    reach-garbled  $base  {net A ends {a b} track 1.0 reach x}    {reach grid} \
+    reach-garbled  $base  {net A ends {a b} track 1.0 reach x}    {reach number} \
+    reach-negative $base  {net A ends {a b} track 1.0 reach -0.01} {reach range} \
     unknown        $base  {net A ends {a b} track 1.0 width 0.3}  {width unknown} \
     odd            $base  {net A ends {a b} track}                {arguments syntax} \
 ] {

@@ -286,9 +286,9 @@ foreach {name arguments result} {
     at-grid         {at {0.005 -0.005}}           {no error}
     at-off-grid     {at {0.0025 0}}               {at grid}
     at-off-grid-y   {at {0 1.0025}}               {at grid}
-    at-one          {at 1.0}                      {at grid}
-    at-garbled      {at "\{1 2"}                  {at grid}
-    at-text         {at {x 0}}                    {at grid}
+    at-one          {at 1.0}                      {at syntax}
+    at-garbled      {at "\{1 2"}                  {at syntax}
+    at-text         {at {x 0}}                    {at number}
     cuts-one        {cuts {1 1}}                  {no error}
     cuts-zero       {cuts {0 1}}                  {cuts count}
     cuts-zero-rows  {cuts {1 0}}                  {cuts count}

@@ -65,6 +65,7 @@ test-magic:
 	  grep -E '^(====|draw: )' build/test/draw.log; \
 	  grep -q '^draw: [0-9]* passed, 0 failed' build/test/draw.log && [ $$status -eq 0 ] \
 	  || { cat build/test/draw.log; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/test_example.tcl
 
 include checks/checks.mk
 include checks/own.mk

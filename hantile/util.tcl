@@ -363,9 +363,17 @@ proc hantile::by_layer {a b} {
     return [expr {[dict get $order [lindex $a 0]] - [dict get $order [lindex $b 0]]}]
 }
 
+# Magic's pushbox complains in a new cell that has no box yet
+proc hantile::push_box {} {
+    if {![box exists]} {
+        box values 0 0 0 0
+    }
+    pushbox
+}
+
 # painting
 proc hantile::draw {plan} {
-    pushbox
+    push_box
     foreach shape [lsort -command hantile::by_layer [dict get $plan shapes]] {
         lassign $shape type x1 y1 x2 y2
         box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
@@ -388,7 +396,7 @@ proc hantile::pins {result pairs {first 1}} {
 # one port label
 proc hantile::pin {name terminal {index {}}} {
     lassign $terminal type x1 y1 x2 y2
-    pushbox
+    push_box
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $type
     if {$index ne {}} {

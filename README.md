@@ -63,10 +63,13 @@ under `build/` is committed. Other targets:
 
 In Magic, after the kit's magicrc:
 
+    cellname create demo
+    load demo
     lappend auto_path /path/to/hantile/hantile
     package require hantile
     set nmos [hantile::mos_array type nmos w 1.0 l 0.13 nf 2 taps bottom]
     hantile::iso_well box [dict get $nmos bbox]
+    gds write demo
 
 | procedure | draws |
 |---|---|

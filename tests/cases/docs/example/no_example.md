@@ -1,0 +1,5 @@
+# Hantile
+
+In Magic, load the package and call its procedures.
+
+    make gds

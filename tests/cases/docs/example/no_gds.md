@@ -1,0 +1,9 @@
+# Hantile
+
+In Magic, after the kit's magicrc:
+
+    cellname create demo
+    load demo
+    lappend auto_path /path/to/hantile/hantile
+    package require hantile
+    hantile::mos_array type nmos w 1.0

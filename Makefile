@@ -109,6 +109,7 @@ test-make:
 
 test-docs:
 	tclsh tests/test_docs.tcl
+	tclsh tests/test_reference.tcl
 
 test-netlist:
 	tclsh tests/test_netlist.tcl

@@ -1,0 +1,2 @@
+# a cell
+set device [hantile::draw $plan]

@@ -1,0 +1,3 @@
+# a cell
+set space [hantile::rule Act.b]
+hantile::draw $plan

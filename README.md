@@ -71,40 +71,416 @@ In Magic, after the kit's magicrc:
     hantile::iso_well box [dict get $nmos bbox]
     gds write demo
 
-| procedure | draws |
+The example draws a two-finger NMOS in an isolated p-well into the cell
+`demo` and writes `demo.gds` to the current folder. `make test-magic` runs it
+as written, with the path filled in.
+
+## Reference
+
+Every drawing procedure takes its parameters as key value pairs in any order,
+paints into the edit cell and returns a dict of three keys. `bbox` is the
+extent as `{x1 y1 x2 y2}` in um, `terminals` maps each terminal name to a box
+`{layer x1 y1 x2 y2}` in um on a Magic layer, so callers connect by name, and
+`info` holds values of the procedure's own. A parameter that is left out takes
+its default. Lengths are in um and must lie on the 0.005 um drawing grid
+(grid). The `_plan` form of a procedure takes the same parameters and returns
+the same geometry in nm without painting, as a plan: a dict of `shapes`
+(`{layer x1 y1 x2 y2}`), `terminals`, `info` and `bbox`. The tests under plain
+tclsh use the plans, and `hantile::draw` paints one.
+
+A parameter outside its range stops the procedure before anything is painted.
+The message names the procedure, the parameter and, in parentheses, the rule
+of "SG13G2 Layout Rules" or one of the tags below, and the Tcl error code is
+`HANTILE PARAM parameter tag`. For example, `hantile::mos_array type nmos w 0.145`
+stops with `hantile::mos_array: w = 0.145 um is below the 0.15 um minimum
+Activ width (Act.a)`, and `w abc` with `hantile::mos_array: w = "abc" is not
+a number in um (number)`. The inverter, the TSPC stages and the switches
+report an error in one of their devices under their own parameter, so
+`hantile::inverter wp 0.145` stops with `hantile::inverter: wp = 0.145 um is
+below the 0.15 um minimum Activ width (Act.a)`.
+
+| tag | the parameter |
 |---|---|
-| `hantile::mos_array` | sg13_lv_nmos or sg13_lv_pmos fingers with shared source and drain, a gate bar, optional shorted dummies and body tap strips; below 0.30 um a dogbone device, its contacted Activ widened 0.07 um (Gat.d) from the poly |
-| `hantile::mos_row` | single-finger devices in series on one Activ, each gate with its own pad and width, for stacks |
-| `hantile::iso_well` | the isolated p-well with its ptap ring, the NWell ring with its ntaps, nBuLay under the ring and any NWell extension |
-| `hantile::guard_ring` | a closed P+ ring on the substrate, or a closed ntap ring in its own NWell |
-| `hantile::inverter`, `hantile::tspc_stage` | columns with the NMOS part below and the flipped PMOS part above, for the isolated well |
-| `hantile::isolated_column_plan` | a column with its isolated well, a P+ guard ring and the NMOS rail tied to the ring |
-| `hantile::column_row` | columns side by side at one rail pitch in one isolated p-well, with VSS, VDD, VNB and VPB straight through and a P+ guard ring |
-| `hantile::route_plan` | a net between named terminals on Metal3 or Metal2, refused where it would come within the metal's space of another net or join an end already on another net (vdd on a route of vss), which it names |
-| `hantile::via_stack` | a via stack from one metal up to another (Metal1 to TopMetal2), its landing on each level a terminal |
-| `hantile::place_pins` | the cell's port labels from its pin table `cells/CELL/CELL.pins`, refused where two ports name one terminal or a use does not fit its terminal (a rail terminal takes power, ground or bias) |
-| `hantile::mim_array` | a common-centroid cap_cmim array, C1 in the centre, C2 around it, a ring of dummies |
-| `hantile::switch` | an NMOS switch or a transmission gate |
-| `hantile::tap_strip` | a lone contacted tap, called like the others: `hantile::tap_strip kind p box {x1 y1 x2 y2}` |
+| `grid` | is a length off the 0.005 um grid |
+| `number` | is not a number |
+| `syntax` | is not a box, point or list of the expected form, or the parameters do not come in pairs (`arguments`) |
+| `order` | is an empty or inverted box, or a via stack's `to` is not above `from` |
+| `range` | is a reach below 0 |
+| `count` | is a count, or a number of list entries, out of range |
+| `missing` | is required and was left out |
+| `unknown` | is not a parameter of the procedure |
+| `device`, `sides`, `layer`, `route`, `kind`, `name` | is not one of the accepted words, sides, layers or kinds, or repeats a column name |
+| `dummies`, `column` | is an odd `nf` with dummies, or a `space` that the column sets |
+| `terminal`, `net`, `reach`, `clash` | makes a route name a missing terminal, join two nets, find no drop, or come too close to another net |
 
-Each procedure returns its bounding box and named terminal boxes (gate,
-source, drain, body, ring) in um, so callers connect by name. The `_plan`
-form of each procedure (`hantile::mos_plan`, `hantile::iso_well_plan`, and so on)
-gives the same geometry in nm without painting, which is what the tests under
-plain tclsh use. A parameter outside the rules stops with an error naming the
-parameter and the rule before anything is painted.
+### `hantile::mos_array`
 
-The inverter, the TSPC stages and the switches report an error in one of
-their devices under their own parameter, so `hantile::inverter wp 0.145`
-stops with `hantile::inverter: wp = 0.145 um is below the 0.15 um minimum
-Activ width (Act.a)`. A lone tap must hold at least 0.122 um2 of Activ
-(Act.d), and a ptap at least 0.25 um2 of pSD (pSD.k), which is 0.30 by
-0.635 um for a narrow one. The `_min` test cells hold each procedure at the
-narrow end of contacted widths (0.30 um fingers, 0.13 um and odd gate
-lengths, one finger, two fingers with dummies, the smallest lone ptap), and
-the `_dog_` and `tspc2_n` cells hold the dogbone devices (0.15 and 0.22 um),
-so the narrow end of every accepted range goes through DRC, LVS and
-extraction.
+Draws an sg13_lv_nmos or sg13_lv_pmos device of `nf` fingers on one Activ,
+with sources and drains alternating. A Metal1 gate bar above the channel ties
+every gate, a Metal1 bar below the Activ joins the sources and a Metal2 bar
+across the middle joins the drains. Shorted dummies can be added at both ends
+and body tap strips on any side, ptaps for an NMOS and ntaps for a PMOS. A
+PMOS gets its NWell 0.31 um (NW.c) around its P+. Below 0.30 um the device is
+a dogbone: the channel is `w` wide, and the Activ under each contact is
+widened to 0.30 um, 0.07 um (Gat.d) away from the poly.
+`hantile::mos_plan` is the plan form.
+
+`w` is the width of one finger. The SPICE instance carries the total width,
+`nf` times `w`, with `ng` equal to `nf`, and leaves the dummies out. For
+example `cells/prim_nmos_4x` draws `type nmos w 2.0 l 0.13 nf 4 dummies 1`,
+and its schematic holds `sg13_lv_nmos w=8u l=0.13u ng=4`.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `type` | | required | `nmos`, `pmos` | device, sg13_lv_nmos or sg13_lv_pmos |
+| `w` | um | required | 0.15 um (Act.a) and up | channel width of one finger |
+| `l` | um | `0.13` | 0.13 um (Gat.a) and up | gate length |
+| `nf` | | `1` | 1 and up, even with dummies | fingers |
+| `dummies` | | `0` | 0 or 1 | 1 adds a dummy gate at each end, tied to the source bar |
+| `taps` | | none | distinct sides among `bottom top left right` | sides with a body tap strip |
+| `origin` | um | none | `{x y}` | lower left corner of the bbox (without it, the Activ's lower left corner is at 0 0) |
+
+| terminal | layer | is |
+|---|---|---|
+| `gate` | metal1 | gate bar |
+| `source` | metal1 | source bar |
+| `drain` | metal2 | drain bar |
+| `body` | metal1 | tap strip of the first side in `taps` |
+| `body_SIDE` | metal1 | tap strip of each side in `taps` |
+| `well` | nwell | NWell of a PMOS |
+
+### `hantile::mos_row`
+
+Draws single-finger devices in series on one Activ, for stacks. Each gate
+has its own poly contact and Metal1 pad above the channel, and its own length
+and width. Each diffusion has a Metal1 strip and is as tall as the wider of
+its two gates, and at least 0.30 um, so that a narrower gate steps down to its
+channel 0.07 um (Gat.d) from the poly. The strips of the `rail` node are
+joined by a Metal1 bar below the row. Unlike `hantile::mos_array`, `type` and
+`w` have defaults here. `hantile::mos_row_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `type` | | `nmos` | `nmos`, `pmos` | device |
+| `w` | um | `1.0` | one width, or one for each gate, each 0.15 um (Act.a) and up | channel widths |
+| `l` | um | `0.13` | one length, or one for each gate, each 0.13 um (Gat.a) and up | gate lengths |
+| `gates` | | `g` | one name or more | gate names from left to right |
+| `nodes` | | `s d` | one name more than `gates` | diffusion names from left to right |
+| `rail` | | none | one of `nodes` | node whose strips join on a bar below the row |
+| `origin` | um | none | `{x y}` | as for `hantile::mos_array` |
+
+| terminal | layer | is |
+|---|---|---|
+| `GATE` | metal1 | pad of each gate name, the first where a name repeats |
+| `NODE` | metal1 | strip of each node name, the first where a name repeats, or the rail bar |
+| `NODE_INDEX` | metal1 | strip of the diffusion at INDEX in `nodes`, counted from 0 |
+| `well` | nwell | NWell of a PMOS |
+
+### `hantile::iso_well`
+
+Draws an isolated p-well around a box that the caller fills: the p-well with
+a ptap ring on its body net, an NWell ring with ntap strips around it, and
+nBuLay under the ring. Each box in `extend` adds NWell over nBuLay joined to
+the ring, where PMOS devices sit beside the p-well. An extension must be wider
+than 2.28 um (pnp.band) both ways, because Magic reads P+ in a narrower NWell
+over nBuLay from GDS as a pnpMPA. `hantile::iso_well_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `box` | um | required | `{x1 y1 x2 y2}`, not empty | area that the p-well holds |
+| `clearance` | um | `0.25` | 0.21 um (Act.b) and up | from the box to the ptap ring |
+| `space` | um | `0.40` | 0.39 um (nmosi.c) and up | from the ptap ring to the NWell ring, or from the box on a side without ptaps |
+| `ring` | um | `0.90` | 0.78 um and up, so that it holds a 0.30 um ntap with 0.24 um (NW.e) on both sides, and at least 1.24 um (nmosi.b) less `space` | width of the NWell ring |
+| `ring_taps` | | `bottom top left right` | distinct sides, at least one | sides of the ring with an ntap strip |
+| `ptap_sides` | | `bottom top left right` | distinct sides, `bottom` among them | sides of the p-well with a ptap strip |
+| `extend` | um | none | boxes wider than 2.28 um (pnp.band) both ways, each touching the ring | NWell extensions |
+
+| terminal | layer | is |
+|---|---|---|
+| `body` | metal1 | bottom ptap strip, the p-well's body |
+| `body_SIDE` | metal1 | ptap strip of each side in `ptap_sides` |
+| `ring` | metal1 | ntap strip of the first side in `ring_taps` |
+| `ring_SIDE` | metal1 | ntap strip of each side in `ring_taps` |
+| `well` | pwell | the p-well |
+
+### `hantile::guard_ring`
+
+Draws a closed ring of taps around a box: P+ on the substrate (kind `p`), or
+N+ in an NWell ring of its own (kind `n`), which encloses the taps by 0.24 um
+(NW.e) on both sides. The default `space` keeps 0.50 um (NBL.f) from an
+nBuLay inside a P+ ring, and 0.31 um (NW.d) between an N+ ring's NWell and N+
+inside. `hantile::guard_ring_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `kind` | | `p` | `p`, `n` | ptap or ntap ring |
+| `box` | um | required | `{x1 y1 x2 y2}`, not empty | area that the ring surrounds |
+| `space` | um | 0.50 for `p`, 0.55 for `n` | 0.21 um (Act.b) and up for `p`, 0.55 um and up for `n` | from the box to the ring |
+| `width` | um | `0.30` | 0.30 um and up, the narrowest Activ that holds a contact (Cnt.a and Cnt.c) | ring width |
+
+| terminal | layer | is |
+|---|---|---|
+| `ring` | metal1 | bottom side of the ring |
+| `ring_SIDE` | metal1 | each side of the ring |
+
+### `hantile::inverter`
+
+Draws an inverter as a column: the NMOS device at the bottom and the PMOS
+device above it, flipped, so that the source bars face outwards. The gates are
+tied on Metal1 and the drains on Metal2. The PMOS Activ sits 0.71 um above the
+NMOS part, the isolated well's `space` and 0.31 um (NW.c), or higher with
+`ptop`. The column has no body ties, which `hantile::isolated_column_plan` or
+`hantile::column_row` add. `hantile::inverter_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `wn` | um | `1.0` | 0.15 um (Act.a) and up | NMOS finger width |
+| `wp` | um | `2.0` | 0.15 um (Act.a) and up | PMOS finger width |
+| `l` | um | `0.13` | 0.13 um (Gat.a) and up | gate length of both devices |
+| `nfn` | | `1` | 1 and up | NMOS fingers |
+| `nfp` | | `1` | 1 and up | PMOS fingers |
+| `ptop` | um | none | not below the lowest place (nmosi.c) | top of the PMOS Activ, which `hantile::column_row` sets so that its columns share their rails |
+
+| terminal | layer | is |
+|---|---|---|
+| `in` | metal1 | gate link |
+| `out` | metal2 | drain link |
+| `vss` | metal1 | NMOS source bar |
+| `vdd` | metal1 | PMOS source bar |
+
+### `hantile::tspc_stage`
+
+Draws one of the three stages of a TSPC flip-flop as a column, built like the
+inverter from two `hantile::mos_row` rows, the NMOS row on its `vss` rail and
+the flipped PMOS row on its `vdd` rail. The gate that both rows share is tied
+on Metal1, and the outputs on Metal2. The rows hold, from the output outwards:
+
+| stage | PMOS gates | PMOS nodes | NMOS gates | NMOS nodes |
+|---|---|---|---|---|
+| 1 | clk, in | out, a, vdd | in | out, vss |
+| 2 | clk | out, vdd | in, clk | out, b, vss |
+| 3 | in | out, vdd | clk, in | out, c, vss |
+
+`hantile::tspc_stage_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `stage` | | `1` | 1, 2 or 3 | stage |
+| `wn` | um | `1.0` | one width, or one for each NMOS gate, each 0.15 um (Act.a) and up | NMOS widths |
+| `wp` | um | `1.0` | one width, or one for each PMOS gate, each 0.15 um (Act.a) and up | PMOS widths |
+| `ln` | um | `0.13` | one length, or one for each NMOS gate, each 0.13 um (Gat.a) and up | NMOS gate lengths |
+| `lp` | um | `0.13` | one length, or one for each PMOS gate, each 0.13 um (Gat.a) and up | PMOS gate lengths |
+| `ptop` | um | none | as for `hantile::inverter` | top of the PMOS Activ |
+
+| terminal | layer | is |
+|---|---|---|
+| `in`, `clk` | metal1 | the shared gate's link, or the pad of the other gate |
+| `out` | metal1 | NMOS output strip |
+| `vss` | metal1 | NMOS rail bar |
+| `vdd` | metal1 | PMOS rail bar |
+
+### `hantile::isolated_column_plan`
+
+`hantile::isolated_column_plan column ?key value ...?` puts a column plan in
+an isolated p-well with ptaps and ntaps on the bottom, left and right and an
+NWell extension over the PMOS part, draws a P+ guard ring around it and ties
+the column's `vss` to the guard ring on Metal2, as the substrate is VSS. It
+returns a plan in nm and has no drawing form, so the caller paints it with
+`hantile::draw`.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `column` | | required | a plan of `hantile::inverter_plan` or `hantile::tspc_stage_plan` | the column |
+| `clearance` | um | `0.25` | as for `hantile::iso_well` | from the NMOS part to the ptap ring |
+| `ring` | um | `0.90` | as for `hantile::iso_well` | width of the NWell ring (`space` is the column's own and is refused) |
+
+| terminal | layer | is |
+|---|---|---|
+| the column's | | every terminal of the column |
+| `vnb` | metal1 | p-well body (bottom ptap strip) |
+| `vpb` | metal1 | NWell ring (bottom ntap strip) |
+| `sub` | metal1 | guard ring |
+| `well_NAME`, `guard_NAME` | | every terminal of the well and of the guard ring |
+
+### `hantile::column_row`
+
+Draws columns side by side in one isolated p-well. Every column's PMOS Activ
+ends at one height, VSS and VDD rails on Metal1 run straight through over
+every column's own, an ntap strip on VPB runs above the VDD rail, a P+ guard
+ring surrounds the well, and the VSS rail is tied to the guard ring at both
+ends on Metal2. `hantile::column_row_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `columns` | | required | one or more `{name kind parameters}`, names distinct | columns from left to right, of kind `inverter` or `stage`, with the parameters of `hantile::inverter` or `hantile::tspc_stage` except `ptop` |
+| `gap` | um | `0.21` | one space, or one between each two columns, each 0.21 um (Mn.b) and up | space between two columns, wells left out |
+| `overhang` | um | `0.50` | 0.50 um and up, a via landing and 0.21 um (Mn.b) | VSS rail past the end columns, for its ties |
+
+| terminal | layer | is |
+|---|---|---|
+| `NAME_TERMINAL` | | every terminal of each column, after its name |
+| `vss`, `vdd` | metal1 | rails |
+| `vnb` | metal1 | p-well body (bottom ptap strip) |
+| `vpb` | metal1 | NWell ring (bottom ntap strip) |
+| `vpb_top` | metal1 | ntap strip above the VDD rail |
+| `sub` | metal1 | guard ring |
+| `well_NAME`, `guard_NAME` | | every terminal of the well and of the guard ring |
+
+### `hantile::route_plan`
+
+`hantile::route_plan plan ?key value ...?` adds a net between named terminals
+of a plan: a trunk on Metal3 or Metal2 along a horizontal track, and a branch
+from it to a via stack on each end. A via stack lands anywhere on the end's
+own Metal1 or Metal2, or beside it on a short Metal1 stub. The route is
+refused where it would come within the metal's space of another net, or join
+an end that is already on another net (vdd on a route of vss). An end that is
+on no net yet is told by its name: a supply net (vss, vdd, vnb, vpb) joins
+only rail terminals, whose name holds one of the words vss, vdd, vnb, vpb,
+sub, body, nbody, pbody, ring or tap between underscores, and any other net
+only signal terminals. It returns the plan with the route, adds
+it to `info routes` and its ends to `info nets`, and has no drawing form.
+Errors name `hantile::route`.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `plan` | | required | a plan in nm | plan to route in |
+| `net` | | required | a name | net name |
+| `ends` | | required | two or more distinct terminals of the plan, at or below `layer` | terminals to join |
+| `layer` | | `metal3` | `metal2`, `metal3` | trunk layer |
+| `track` | um | required | | y of the trunk's centre line |
+| `reach` | um | `1.0` | 0 and up | longest Metal1 stub beside an end |
+
+### `hantile::via_stack`
+
+Draws a via stack from one metal up to another, centred on a point, with a
+landing on every level grown to its width and area rules. Via1 to Via4 take
+an array of cuts, TopVia1 and TopVia2 one cut. `hantile::via_stack_plan` is
+the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `from` | | `metal1` | `metal1` to `metal6` | lowest level |
+| `to` | | `metal7` | `metal2` to `metal7`, above `from` | top level (metal6 is TopMetal1, metal7 TopMetal2) |
+| `at` | um | `0 0` | `{x y}` | centre |
+| `cuts` | | `1 1` | `{columns rows}`, each 1 and up | cut array of Via1 to Via4 |
+
+| terminal | layer | is |
+|---|---|---|
+| `metalN` | metalN | landing on each level from `from` to `to` |
+
+### `hantile::mim_array`
+
+Draws a common-centroid cap_cmim array of 2 `rings` + 3 units a side: C1 the
+centre unit, C2 the `rings` rings around it and an outer ring of dummies.
+Every unit has its own Metal5 bottom plate, strapped to each neighbour, so
+that each unit sees the same surroundings and all bottom plates are one net.
+The TopMetal1 top plates are joined only within C1, C2 and the dummies. C1
+leaves upwards and C2 downwards on TopMetal2, each through a TopVia2.
+`hantile::mim_array_plan` is the plan form, and its `info` gives the unit
+counts `c1`, `c2` and `dummies`.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `unit` | um | `4.0` | 1.90 um and up, a 0.90 um TopVia2 (TV2.a) with 0.50 um (TV2.c) around it | side of a square unit |
+| `rings` | | `1` | 1 and up | rings of C2 units |
+| `gap` | um | `2.0` | 1.64 um (TM1.b) and up, and `unit` + `gap` at least 3.90 um, so the TopMetal2 ends of C1 and C2 keep 2.00 um (TM2.b) | space between units |
+| `strap` | um | `1.0` | 0.20 um (Mn.a) up to `unit` | width of the Metal5 straps |
+
+| terminal | layer | is |
+|---|---|---|
+| `c1` | metal7 | top end of the C1 strip |
+| `c2` | metal7 | bottom end of the C2 strip |
+| `bottom` | metal5 | bottom plate of the corner unit, one net with every bottom plate |
+| `dummy` | metal6 | top plate of the corner dummy |
+
+### `hantile::switch`
+
+Draws an NMOS switch (kind `n`) or a transmission gate (kind `tg`) from
+`hantile::mos_array` devices, each with a body tap strip below. In a
+transmission gate the PMOS sits above the NMOS, flipped, with the sources
+joined on Metal2 at the left and the drains at the right. An error of either
+device is reported under the switch's own parameter.
+`hantile::switch_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `kind` | | `n` | `n`, `tg` | NMOS switch or transmission gate |
+| `wn` | um | `1.0` | 0.15 um (Act.a) and up | NMOS finger width |
+| `wp` | um | `1.0` | 0.15 um (Act.a) and up | PMOS finger width, `tg` only |
+| `l` | um | `0.13` | 0.13 um (Gat.a) and up | gate length of both devices |
+| `nfn` | | `1` | 1 and up | NMOS fingers |
+| `nfp` | | `1` | 1 and up | PMOS fingers, `tg` only |
+
+| terminal | layer | is |
+|---|---|---|
+| `a` | metal1 for `n`, metal2 for `tg` | source side |
+| `b` | metal2 | drain side |
+| `gate` | metal1 | NMOS gate |
+| `gate_b` | metal1 | PMOS gate, `tg` only |
+| `nbody` | metal1 | NMOS body tap |
+| `pbody` | metal1 | PMOS body tap, `tg` only |
+
+### `hantile::tap_strip`
+
+Draws a lone contacted tap: P+ on the substrate or in a p-well (kind `p`), or
+N+ for an NWell (kind `n`). `hantile::tap_plan` is the plan form.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `kind` | | `p` | `p`, `n` | ptap or ntap |
+| `box` | um | required | at least 0.30 um across (Cnt.a and Cnt.c) and 0.122 um2 (Act.d). A ptap also needs 0.25 um2 (pSD.k) of pSD, which Magic draws 0.03 um (pSD.c1) past the Activ, so 0.30 by 0.635 um when narrow | the tap's Activ |
+
+| terminal | layer | is |
+|---|---|---|
+| `tap` | metal1 | the tap's Metal1 |
+
+### `hantile::place_pins`
+
+`hantile::place_pins terminals ?path?` labels the cell's ports from a pin
+table (name, terminal, direction, use, one port a line in the order of the
+`.subckt` line, as under Adding a cell). Each port becomes a label on its
+terminal's box and layer, numbered in table order from 1. Nothing is labelled
+when a row names a terminal that the dict lacks, two ports name one terminal
+box, or a use does not fit its terminal (a rail terminal takes power, ground
+or bias). Such an error has the code `HANTILE PINS`. It returns the table's rows.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `terminals` | | required | a dict of `{layer x1 y1 x2 y2}` boxes in um | terminals of the drawn cell, as a result's `terminals` or `hantile::joined_terminals` give them |
+| `path` | | `hantile::pintable::file` | a readable pin table | pin table. `hantile/build.tcl`, which `make gds` runs, sets `hantile::pintable::file` to `cells/CELL/CELL.pins` of the cell it builds, so outside a build the path must be given |
+
+### `hantile::joined_terminals`
+
+`hantile::joined_terminals ?prefix result ...?` joins the terminals of drawn
+results into one dict for `hantile::place_pins`, each name after its
+result's prefix. `hantile::joined_terminals {} $device ring_ $ring` gives
+`gate`, `source`, `drain`, `ring_ring`, `ring_ring_bottom` and so on.
+
+| parameter | unit | default | range | meaning |
+|---|---|---|---|---|
+| `prefix` | | | any text, or `{}` | put before each terminal name of the next result |
+| `result` | | | a drawn result | its terminals are taken |
+
+### Helpers
+
+The layout scripts also call these helpers. Their boxes and lengths are in nm, as in a plan.
+
+| call | returns |
+|---|---|
+| `hantile::draw plan` | the plan painted into the edit cell, and its result in um |
+| `hantile::shift plan dx dy` | the plan moved by dx and dy in nm |
+| `hantile::um nm` | a length in nm as um with three decimals |
+| `hantile::box_um box` | a box in nm as um |
+| `hantile::centre box` | the centre `{x y}` of a box in nm, rounded down to 5 nm |
+| `hantile::rule name` | a length rule of `hantile/rules.tcl` in nm |
+
+### Test cells
+
+The `_min` test cells hold each procedure at the narrow end of contacted
+widths (0.30 um fingers, 0.13 um and odd gate lengths, one finger, two
+fingers with dummies, the smallest lone ptap), and the `_dog_` and `tspc2_n`
+cells hold the dogbone devices (0.15 and 0.22 um), so the narrow end of every
+accepted range goes through DRC, LVS and extraction.
 
 ## Benches
 

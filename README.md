@@ -228,8 +228,8 @@ inside. `hantile::guard_ring_plan` is the plan form.
 Draws an inverter as a column: the NMOS device at the bottom and the PMOS
 device above it, flipped, so that the source bars face outwards. The gates are
 tied on Metal1 and the drains on Metal2. The PMOS Activ sits 0.71 um above the
-NMOS part, the isolated well's `space` and 0.31 um (NW.c), or higher with
-`ptop`. The column has no body ties, which `hantile::isolated_column_plan` or
+NMOS part, the isolated well's `space` of 0.40 um and 0.31 um (NW.c), or
+higher with `ptop`. The column has no body ties, which `hantile::isolated_column_plan` or
 `hantile::column_row` add. `hantile::inverter_plan` is the plan form.
 
 | parameter | unit | default | range | meaning |
@@ -337,9 +337,9 @@ an end that is already on another net (vdd on a route of vss). An end that is
 on no net yet is told by its name: a supply net (vss, vdd, vnb, vpb) joins
 only rail terminals, whose name holds one of the words vss, vdd, vnb, vpb,
 sub, body, nbody, pbody, ring or tap between underscores, and any other net
-only signal terminals. It returns the plan with the route, adds
-it to `info routes` and its ends to `info nets`, and has no drawing form.
-Errors name `hantile::route`.
+only signal terminals. It returns the plan with the route, adds it to
+`info routes` and its ends to `info nets`, and has no drawing form. Errors
+name `hantile::route`.
 
 | parameter | unit | default | range | meaning |
 |---|---|---|---|---|
@@ -442,7 +442,8 @@ table (name, terminal, direction, use, one port a line in the order of the
 terminal's box and layer, numbered in table order from 1. Nothing is labelled
 when a row names a terminal that the dict lacks, two ports name one terminal
 box, or a use does not fit its terminal (a rail terminal takes power, ground
-or bias). Such an error has the code `HANTILE PINS`. It returns the table's rows.
+or bias). Such an error has the code `HANTILE PINS`. It returns the table's
+rows.
 
 | parameter | unit | default | range | meaning |
 |---|---|---|---|---|
@@ -463,7 +464,8 @@ result's prefix. `hantile::joined_terminals {} $device ring_ $ring` gives
 
 ### Helpers
 
-The layout scripts also call these helpers. Their boxes and lengths are in nm, as in a plan.
+The layout scripts also call these helpers. Boxes and lengths are in nm, as
+in a plan.
 
 | call | returns |
 |---|---|

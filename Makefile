@@ -78,6 +78,7 @@ test-magic:
 	  grep -E '^(====|draw: )' build/test/draw.log; \
 	  grep -q '^draw: [0-9]* passed, 0 failed' build/test/draw.log && [ $$status -eq 0 ] \
 	  || { cat build/test/draw.log; exit 1; }
+	PDK_ROOT=$(PDK_ROOT) tclsh tests/test_example.tcl
 
 include checks/checks.mk
 include checks/own.mk
@@ -129,6 +130,7 @@ test-make:
 
 test-docs:
 	tclsh tests/test_docs.tcl
+	tclsh tests/test_reference.tcl
 
 test-netlist:
 	tclsh tests/test_netlist.tcl

@@ -1,7 +1,13 @@
 # Helpers shared by the hantile procedures
 
+# public procedures
 namespace eval hantile {
-    namespace export mos_array mos_plan iso_well iso_well_plan draw pin shift
+    namespace export \
+        mos_array mos_plan mos_row mos_row_plan iso_well iso_well_plan \
+        guard_ring guard_ring_plan inverter inverter_plan tspc_stage tspc_stage_plan \
+        isolated_column_plan column_row column_row_plan route_plan via_stack via_stack_plan \
+        place_pins joined_terminals mim_array mim_array_plan switch switch_plan \
+        tap_strip tap_plan draw shift um box_um centre rule
 }
 
 # error code {HANTILE PARAM name rule}
@@ -25,19 +31,25 @@ proc hantile::as_caller {caller names script} {
     return -code error -errorcode [lreplace $code 2 2 $outer] $message
 }
 
-# key-value arguments over defaults
-proc hantile::params {caller defaults arguments} {
+# key-value arguments over defaults; a required key has no default
+proc hantile::params {caller defaults arguments {required {}}} {
     if {[llength $arguments] % 2} {
         return -code error -errorcode [list HANTILE PARAM arguments syntax] \
             "$caller: parameters must come as key value pairs, got \"$arguments\""
     }
     set merged $defaults
     foreach {key value} $arguments {
-        if {![dict exists $defaults $key]} {
+        if {![dict exists $defaults $key] && $key ni $required} {
             return -code error -errorcode [list HANTILE PARAM $key unknown] \
-                "$caller: unknown parameter \"$key\" (known: [dict keys $defaults])"
+                "$caller: unknown parameter \"$key\" (known: [concat $required [dict keys $defaults]])"
         }
         dict set merged $key $value
+    }
+    foreach key $required {
+        if {![dict exists $merged $key]} {
+            return -code error -errorcode [list HANTILE PARAM $key missing] \
+                "$caller: $key is required"
+        }
     }
     return $merged
 }
@@ -45,7 +57,7 @@ proc hantile::params {caller defaults arguments} {
 # length in um to nm, on grid
 proc hantile::length {caller param value} {
     if {![string is double -strict $value]} {
-        fail $caller $param grid "= \"$value\" is not a number in um"
+        fail $caller $param number "= \"$value\" is not a number in um"
     }
     set nm [expr {$value * 1000.0}]
     set step [rule grid]
@@ -123,7 +135,7 @@ proc hantile::sides {caller param value} {
 # box in um to nm
 proc hantile::box_param {caller param value} {
     if {[llength $value] != 4} {
-        fail $caller $param grid "= \"$value\" is not a box of four coordinates"
+        fail $caller $param syntax "= \"$value\" is not a box of four coordinates"
     }
     set nm {}
     foreach coordinate $value {
@@ -131,7 +143,7 @@ proc hantile::box_param {caller param value} {
     }
     lassign $nm x1 y1 x2 y2
     if {$x2 <= $x1 || $y2 <= $y1} {
-        fail $caller $param grid "= \"$value\" is empty or inverted"
+        fail $caller $param order "= \"$value\" is empty or inverted"
     }
     return $nm
 }
@@ -304,7 +316,7 @@ proc hantile::centre {box} {
 # bbox corner to an origin in um
 proc hantile::place {caller plan origin} {
     if {[llength $origin] != 2} {
-        fail $caller origin grid "= \"$origin\" is not a point {x y}"
+        fail $caller origin syntax "= \"$origin\" is not a point {x y}"
     }
     lassign $origin x y
     set x [length $caller origin $x]
@@ -351,9 +363,17 @@ proc hantile::by_layer {a b} {
     return [expr {[dict get $order [lindex $a 0]] - [dict get $order [lindex $b 0]]}]
 }
 
+# Magic's pushbox complains in a new cell that has no box yet
+proc hantile::push_box {} {
+    if {![box exists]} {
+        box values 0 0 0 0
+    }
+    pushbox
+}
+
 # painting
 proc hantile::draw {plan} {
-    pushbox
+    push_box
     foreach shape [lsort -command hantile::by_layer [dict get $plan shapes]] {
         lassign $shape type x1 y1 x2 y2
         box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
@@ -376,7 +396,7 @@ proc hantile::pins {result pairs {first 1}} {
 # one port label
 proc hantile::pin {name terminal {index {}}} {
     lassign $terminal type x1 y1 x2 y2
-    pushbox
+    push_box
     box values ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $type
     if {$index ne {}} {

@@ -118,29 +118,29 @@ test mos-pmos-nwell "a PMOS NWell encloses P+ by NW.c" -body {
 } -result {}
 
 test mos-nmos-no-nwell "an NMOS draws no NWell" -body {
-    llength [shapes_of [hantile::mos_plan type nmos taps {bottom top}] nwell]
+    llength [shapes_of [hantile::mos_plan type nmos w 1.0 taps {bottom top}] nwell]
 } -result 0
 
 test mos-taps "a body terminal for each chosen side" -body {
-    set plan [hantile::mos_plan type nmos taps {left bottom}]
+    set plan [hantile::mos_plan type nmos w 1.0 taps {left bottom}]
     lsort [lsearch -all -inline [dict keys [dict get $plan terminals]] body*]
 } -result {body body_bottom body_left}
 
 test mos-taps-kind "NMOS taps are psd, PMOS taps nsd" -body {
-    list [llength [shapes_of [hantile::mos_plan type nmos taps {top right}] psd]] \
-         [llength [shapes_of [hantile::mos_plan type pmos taps {top right}] nsd]]
+    list [llength [shapes_of [hantile::mos_plan type nmos w 1.0 taps {top right}] psd]] \
+         [llength [shapes_of [hantile::mos_plan type pmos w 1.0 taps {top right}] nsd]]
 } -result {2 2}
 
 test mos-no-taps "no taps, no body terminal" -body {
-    dict exists [dict get [hantile::mos_plan] terminals] body
+    dict exists [dict get [hantile::mos_plan type nmos w 1.0] terminals] body
 } -result 0
 
 test mos-origin "origin puts the bbox corner there" -body {
-    lrange [dict get [hantile::mos_plan nf 2 taps bottom origin {3.5 -2}] bbox] 0 1
+    lrange [dict get [hantile::mos_plan type nmos w 1.0 nf 2 taps bottom origin {3.5 -2}] bbox] 0 1
 } -result {3500 -2000}
 
 test mos-shift "shift moves shapes and terminals alike" -body {
-    set plan [hantile::mos_plan nf 2]
+    set plan [hantile::mos_plan type nmos w 1.0 nf 2]
     set moved [hantile::shift $plan 100 -50]
     lassign [dict get $plan terminals gate] - x1 y1
     lassign [dict get $moved terminals gate] - mx1 my1
@@ -148,7 +148,7 @@ test mos-shift "shift moves shapes and terminals alike" -body {
 } -result {100 -50}
 
 test mos-dummies-shorted "dummy gates reach the source bar, not the gate bar" -body {
-    set plan [hantile::mos_plan nf 2 dummies 1]
+    set plan [hantile::mos_plan type nmos w 1.0 nf 2 dummies 1]
     set source [lrange [dict get $plan terminals source] 1 4]
     set gate [lrange [dict get $plan terminals gate] 1 4]
     set onSource 0
@@ -161,7 +161,7 @@ test mos-dummies-shorted "dummy gates reach the source bar, not the gate bar" -b
 } -result {2 2}
 
 test mos-result-um "result gives um" -body {
-    dict get [hantile::result [hantile::mos_plan origin {0 0}]] bbox
+    dict get [hantile::result [hantile::mos_plan type nmos w 1.0 origin {0 0}]] bbox
 } -result {0.000 0.000 0.810 1.860}
 
 # MOS array limits, each just past its rule
@@ -170,8 +170,8 @@ foreach {name arguments rule} {
     w-narrow      {w 0.145}             {w Act.a}
     w-offgrid     {w 1.002}             {w grid}
     l-offgrid     {l 0.1325}            {l grid}
-    w-garbled     {w abc}               {w grid}
-    w-empty       {w {}}                {w grid}
+    w-garbled     {w abc}               {w number}
+    w-empty       {w {}}                {w number}
     type-wrong    {type nfet}           {type device}
     nf-zero       {nf 0}                {nf count}
     nf-fraction   {nf 1.5}              {nf count}
@@ -181,11 +181,11 @@ foreach {name arguments rule} {
     taps-unknown  {taps middle}         {taps sides}
     unknown-key   {width 1.0}           {width unknown}
     odd-count     {w}                   {arguments syntax}
-    origin-short  {origin {1}}          {origin grid}
+    origin-short  {origin {1}}          {origin syntax}
     origin-off    {origin {0.001 0}}    {origin grid}
 } {
     test mos-limit-$name "$arguments stops with its rule" -body {
-        error_rule [list hantile::mos_plan {*}$arguments]
+        error_rule [list hantile::mos_plan type nmos w 1.0 {*}$arguments]
     } -result $rule
 }
 
@@ -195,12 +195,27 @@ foreach {name arguments} {
     dummies-even {nf 2 dummies 1}
 } {
     test mos-limit-$name "$arguments is within the rules" -body {
-        error_rule [list hantile::mos_plan {*}$arguments]
+        error_rule [list hantile::mos_plan type nmos w 1.0 {*}$arguments]
     } -result {no error}
 }
 
+# type and w have no default
+foreach {name arguments rule} {
+    type-missing  {w 1.0 nf 2}          {type missing}
+    w-missing     {type pmos nf 2}      {w missing}
+    both-missing  {}                    {type missing}
+} {
+    test mos-required-$name "mos_plan $arguments stops on the missing parameter" -body {
+        error_rule [list hantile::mos_plan {*}$arguments]
+    } -result $rule
+}
+
+test mos-required-message "the message names the missing parameter" -body {
+    error_message {hantile::mos_plan type nmos l 0.13}
+} -result {hantile::mos_array: w is required}
+
 test mos-error-names "the message names the parameter and the rule" -body {
-    catch {hantile::mos_plan l 0.12} message
+    catch {hantile::mos_plan type nmos w 1.0 l 0.12} message
     list [string match "*l = 0.12*" $message] [string match "*Gat.a*" $message]
 } -result {1 1}
 
@@ -222,7 +237,7 @@ foreach {name arguments} {
 
 foreach {w width} {0.35 300 0.355 290} {
     test mos-drain-strip-$w "a drain strip of a $w um finger is widened only below M1.d" -body {
-        set plan [hantile::mos_plan w $w nf 1]
+        set plan [hantile::mos_plan type nmos w $w nf 1]
         set drain [lrange [dict get $plan terminals drain] 1 4]
         set strips {}
         foreach box [shapes_of $plan metal1] {
@@ -233,14 +248,14 @@ foreach {w width} {0.35 300 0.355 290} {
 }
 
 test mos-gate-bar "a single gate's bar is long enough for M1.d" -body {
-    set gate [lrange [dict get [hantile::mos_plan w 0.30 nf 1] terminals gate] 1 4]
+    set gate [lrange [dict get [hantile::mos_plan type nmos w 0.30 nf 1] terminals gate] 1 4]
     expr {[hantile::width $gate] * [hantile::height $gate] >= [hantile::rule_area M1.d]}
 } -result 1
 
 # a via1 tie on the middle of the source bar, as the columns draw it
 foreach w {0.30 0.37 0.375 1.0} {
     test mos-source-tie-$w "a tie on the source bar of a $w um device keeps Mn.b from the drain bar" -body {
-        set plan [hantile::mos_plan w $w nf 2]
+        set plan [hantile::mos_plan type nmos w $w nf 2]
         lassign [hantile::centre [lrange [dict get $plan terminals source] 1 4]] x y
         dict lappend plan shapes {*}[hantile::m2_link [list [list $x $y] [list $x [expr {$y - 2000}]]]]
         metal_faults $plan metal2 Mn.d Mn.b
@@ -319,9 +334,9 @@ test iso-extend "an extension gets NWell and nBuLay" -body {
 # isolated well limits
 foreach {name arguments rule} {
     box-missing      {}                                  {box missing}
-    box-garbled      {box {0 0 1}}                       {box grid}
-    box-inverted     {box {1 1 0 0}}                     {box grid}
-    box-words        {box {a b c d}}                     {box grid}
+    box-garbled      {box {0 0 1}}                       {box syntax}
+    box-inverted     {box {1 1 0 0}}                     {box order}
+    box-words        {box {a b c d}}                     {box number}
     ring-narrow      {box {0 0 1 1} ring 0.615}          {ring nmosi.d}
     ring-no-tap      {box {0 0 1 1} ring 0.775}          {ring NW.e}
     ring-enclosure   {box {0 0 1 1} ring 0.80 space 0.435} {ring nmosi.b}
@@ -360,8 +375,8 @@ foreach {name arguments rule} {
     implant-wide  {kind p box {0 0 0.63 0.3}}    {box pSD.k}
     implant-high  {kind p box {0 0 0.3 0.63}}    {box pSD.k}
     kind          {kind x box {0 0 2 0.3}}       {kind device}
-    garbled       {kind p box {0 0 2}}           {box grid}
-    words         {kind p box {a b c d}}         {box grid}
+    garbled       {kind p box {0 0 2}}           {box syntax}
+    words         {kind p box {a b c d}}         {box number}
     missing       {kind p}                       {box missing}
     positional    {p {0 0 2 0.3}}                {p unknown}
     odd-count     {kind}                         {arguments syntax}
@@ -396,18 +411,18 @@ test tap-default-kind "a tap is a ptap unless asked" -body {
 
 # plan transforms
 test flip-twice "flipping twice gives the plan back" -body {
-    set plan [hantile::mos_plan nf 2 taps bottom]
+    set plan [hantile::mos_plan type nmos w 1.0 nf 2 taps bottom]
     expr {[hantile::flip [hantile::flip $plan]] eq $plan}
 } -result 1
 
 test flip-mirror "flip mirrors about y = 0" -body {
-    set plan [hantile::mos_plan]
+    set plan [hantile::mos_plan type nmos w 1.0]
     lassign [dict get $plan bbox] x1 y1 x2 y2
     expr {[dict get [hantile::flip $plan] bbox] eq [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]}
 } -result 1
 
 test merge-prefix "merged terminals carry their prefix" -body {
-    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan] b_ [hantile::tap_plan kind p box {0 0 1 0.3}]] terminals]]
+    lsort [dict keys [dict get [hantile::merge a_ [hantile::mos_plan type nmos w 1.0] b_ [hantile::tap_plan kind p box {0 0 1 0.3}]] terminals]]
 } -result {a_drain a_gate a_source b_tap}
 
 test m2-link "a link is one Metal2 piece a leg and a via at each end" -body {
@@ -538,7 +553,7 @@ foreach {name arguments rule} {
     width      {kind p box {0 0 1 1} width 0.295}   {width Cnt.c}
     kind       {kind x box {0 0 1 1}}               {kind device}
     box        {kind p}                             {box missing}
-    box-words  {kind p box {a b c d}}               {box grid}
+    box-words  {kind p box {a b c d}}               {box number}
 } {
     test guard-limit-$name "$arguments stops with its rule" -body {
         error_rule [list hantile::guard_ring_plan {*}$arguments]
@@ -633,7 +648,7 @@ foreach {name arguments} {
 foreach {name arguments rule} {
     wn-narrow   {wn 0.145}          {wn Act.a}
     wp-narrow   {wp 0.145}          {wp Act.a}
-    wn-garbled  {wn abc}            {wn grid}
+    wn-garbled  {wn abc}            {wn number}
     nfn-zero    {nfn 0}             {nfn count}
     nfp-garbled {nfp x}             {nfp count}
     l-short     {l 0.125}           {l Gat.a}
@@ -653,7 +668,7 @@ foreach {name arguments rule} {
     ln-first    {stage 2 ln {0.125 0.13}}          {ln Gat.a}
     ln-count    {stage 2 ln {0.13 0.13 0.13}}      {ln count}
     lp-count    {stage 3 lp {0.13 0.13}}           {lp count}
-    wp-garbled  {stage 1 wp {}}                    {wp grid}
+    wp-garbled  {stage 1 wp {}}                    {wp number}
 } {
     test stage-limit-$name "stage $arguments stops with its rule" -body {
         error_rule [list hantile::tspc_stage_plan {*}$arguments]
@@ -670,6 +685,21 @@ foreach {script expected} {
         catch $script message
         string match $expected $message
     } -result 1
+}
+
+# a width that is not a number, under the parameter that was given
+foreach {script expected} {
+    {hantile::mos_plan type nmos w abc}       {hantile::mos_array: w = "abc" is not a number in um (number)}
+    {hantile::inverter_plan wn abc}           {hantile::inverter: wn = "abc" is not a number in um (number)}
+    {hantile::inverter_plan wp abc}           {hantile::inverter: wp = "abc" is not a number in um (number)}
+    {hantile::tspc_stage_plan stage 2 wn abc} {hantile::tspc_stage: wn = "abc" is not a number in um (number)}
+    {hantile::tspc_stage_plan stage 1 wp abc} {hantile::tspc_stage: wp = "abc" is not a number in um (number)}
+    {hantile::switch_plan kind tg wn abc}     {hantile::switch: wn = "abc" is not a number in um (number)}
+    {hantile::switch_plan kind tg wp abc}     {hantile::switch: wp = "abc" is not a number in um (number)}
+} {
+    test width-number-[lindex $script 0]-[lindex $script end-1] "$script names its parameter and the number tag" -body {
+        error_message $script
+    } -result $expected
 }
 
 test stage-wrong "stage 4 does not exist" -body {
@@ -768,7 +798,7 @@ foreach {name arguments size c2} {
 
 foreach {name arguments rule} {
     unit-small   {unit 1.895}            {unit TV2.c}
-    unit-words   {unit four}             {unit grid}
+    unit-words   {unit four}             {unit number}
     gap-small    {gap 1.635}             {gap TM1.b}
     gap-strips   {unit 1.9 gap 1.995}    {gap TM2.b}
     strap-thin   {strap 0.195}           {strap Mn.a}
@@ -822,7 +852,7 @@ foreach {name arguments rule} {
     fingers-n    {kind n nfn 0}          {nfn count}
     fingers-p    {kind tg nfp 1.5}       {nfp count}
     length       {kind tg l 0.125}       {l Gat.a}
-    garbled      {kind tg wp x}          {wp grid}
+    garbled      {kind tg wp x}          {wp number}
 } {
     test switch-limit-$name "$arguments stops with its rule" -body {
         error_rule [list hantile::switch_plan {*}$arguments]

@@ -463,3 +463,127 @@ Each row has a case that fails without its fix.
      - The row ``nodivide_6p49mhz_lowpower`` (must not divide at ff_hot),
        ``make convergence`` (doc/ci_budget.rst) and
        ``tests/test_convergence.tcl``.
+
+Repairs for a new user
+----------------------
+
+The project was set up on a fresh machine and used as a new user would:
+both README commands, ``make -j6``, a new primitive cell, an edit of a pin
+table, a partial sign-off run and the README's own examples. Each row has
+a case that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 40
+     - A layout did not depend on its pin table. After an edit of
+       ``cells/tspc_div2/tspc_div2.pins``, make kept the old GDS and LVS
+       passed on it.
+     - high
+     - ``hantile/build.tcl`` notes every file of the tree that the Magic
+       run sources or opens for reading and writes it to
+       ``build/gds/CELL.gds.d`` before the GDS, which the Makefile
+       includes. A GDS also depends on its script, its pin table,
+       ``hantile/`` and the kit's magicrc by name, and is built again
+       when its ``.d`` is missing.
+     - ``gds-depends-*`` in ``tests/test_make.tcl``: a scratch tree with
+       two cells built by Magic, in which the script, pin table, sizing,
+       a library file, the rules and the build script are each made newer
+       than the GDS, and the schematic and another cell's sizing are not
+       allowed to rebuild it.
+   * - 41
+     - A folder under ``cells/`` that is missing from
+       ``signoff/hantile.toml`` was skipped by sign-off without a word.
+     - high
+     - ``tools/cells.tcl`` (``make check-cells``) fails while a folder
+       lacks its layout script, schematic or pin table, is missing from
+       the configuration or ``checks/rings.cells``, or while either names
+       a cell without a folder. Every sign-off run from make starts with
+       it. The README's section on adding a cell names both lists.
+     - ``tests/test_cells.tcl``: ten small trees (an unlisted folder, a
+       listed cell without a folder, a missing pin table, a missing or
+       stray or garbled ring line, a garbled or missing configuration, no
+       folder at all) and the project.
+   * - 42
+     - ``signoff run --only`` replaced ``build/signoff/hantile`` with a
+       partial report, after which ``make check-pending`` and the
+       cross-checks failed until a whole run.
+     - medium
+     - ``make signoff-part ONLY=...`` writes to ``build/signoff/part``. A
+       ``report.json`` newer than the stamp makes make run the whole
+       sign-off again, and ``char/stamp.tcl check`` stops the
+       cross-checks and the pending check on a report that the stamp does
+       not name, saying what to run.
+     - ``signoff-part``, ``signoff-part-named`` and ``stamp-replaced`` in
+       ``tests/test_make.tcl``, and ``stamp-check-*`` in
+       ``tests/test_verdict.tcl``.
+   * - 43
+     - ``make -j6`` failed on a fresh clone ("inv-delay: FAIL, no
+       netlist"), because ``all`` listed ``signoff`` and ``xcheck`` side
+       by side.
+     - medium
+     - The stamp is a file target whose prerequisites are the layouts,
+       the netlists and every file that signoff reads, and the
+       cross-checks depend on it, so make runs signoff first, once, and
+       only when the stamp is missing or older. ``make signoff`` runs it
+       in any case.
+     - ``fresh-all-order``, ``fresh-xcheck``, ``stamp-current``,
+       ``stamp-source`` and ``signoff-forced`` in ``tests/test_make.tcl``,
+       and ``make -j6`` on a fresh clone at 38427fd, which exited 0 after
+       one signoff run.
+   * - 44
+     - ``make`` and ``make test`` ended with a test log, so the verdict
+       had to be looked for.
+     - low
+     - Both end with ``char/verdict.tcl``: the stamped run and its commit,
+       the number of open rows in ``signoff/pending``, and the verdict
+       from the stamped ``report.json``.
+     - ``all-verdict``, ``test-verdict`` and ``signoff-verdict`` in
+       ``tests/test_make.tcl``, and ``tests/test_verdict.tcl`` (every
+       verdict, a replaced or garbled report, no stamp, a garbled or
+       missing pending list).
+   * - 45
+     - The README had no reference for the procedures of ``hantile/``.
+       ``hantile::mos_array`` drew an NMOS 1 um wide when ``type`` and
+       ``w`` were left out, and nothing said whether ``w`` is one
+       finger's width or the total.
+     - medium
+     - The README's Reference gives every exported procedure with its
+       parameters (unit, default, range with its rule), what it draws and
+       its terminals, and says that ``w`` is per finger while the SPICE
+       instance carries the total. ``type`` and ``w`` of
+       ``hantile::mos_array`` are required. The export list holds exactly
+       the public procedures.
+     - ``tests/test_reference.tcl``: the README against the defaults,
+       required keys and rule values in the code, thirteen small README
+       texts that each lack or misstate one thing, and every procedure
+       that the cells call against the export list. ``mos-required-*`` in
+       ``tests/test_hantile.tcl`` leave out ``type``, ``w`` or both.
+   * - 46
+     - The README's Magic example left the cell "(UNNAMED)" and wrote no
+       GDS. The path argument of ``place_pins`` was not documented. The
+       error for a width of "abc" was tagged (grid).
+     - low
+     - The example creates and loads the cell ``demo`` and writes
+       ``demo.gds``. The Reference gives ``place_pins``'s path and its
+       default. A length that is not a number is tagged (number), and a
+       malformed or inverted box (syntax) and (order).
+     - ``tests/test_example.tcl`` runs the README's example as written
+       under Magic and reads the cell names of its GDS. The ``number``
+       cases in ``tests/test_hantile.tcl`` give "abc" to ``w`` and to
+       the ``wn`` and ``wp`` of the inverter, the stages and the switch.
+   * - 47
+     - ``doc/tspc_div2.rst`` cited a section of the paper by its Malay
+       title.
+     - low
+     - The section is cited in translation. ``tools/doccheck.tcl`` holds
+       the paper's Malay section titles with their translations and fails
+       on any of them in the README or a document under ``doc/``.
+     - ``docs-foreign_title`` and ``docs-translated_title`` in
+       ``tests/test_docs.tcl``, and ``docs-project``.

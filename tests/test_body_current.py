@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-# Body-current cross-check on small inputs in tests/cases/xcheck/body_current/
+# Body-current cross-check on small inputs in tests/cases/xcheck/body_current/ and the installed kit
 
 import contextlib
 import io
 import math
+import os
+import re
 import shutil
 import sys
 import tempfile
@@ -17,9 +19,25 @@ FIXTURES = ROOT / "tests/fixtures/body_current"
 sys.path.insert(0, str(ROOT / "xcheck"))
 import body_current
 
-KIT = FIXTURES / "kit"
 LIMITS = CASES / "limits.toml"
 RUN = "spec/bias/tt_temp_125_vdd_0.8_vfbb_0.4"
+MODELS = Path("libs.tech/ngspice/models")
+KIT_FILES = ("cornerMOSlv.lib", "sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib")
+
+
+def stop(reason):
+    print(f"body-current-tests: {reason}", file=sys.stderr)
+    print("body-current-tests: 0 passed, 1 failed")
+    sys.exit(1)
+
+
+# the kit where it is installed, without which nothing here can run
+if not os.environ.get("PDK_ROOT"):
+    stop("PDK_ROOT is not set, so the kit's model files cannot be read")
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+absent = [name for name in KIT_FILES if not (KIT / MODELS / name).is_file()]
+if absent:
+    stop(f"{KIT / MODELS} lacks {', '.join(absent)}")
 
 # the good case's currents by hand (A), as ngspice signs them
 HAND = {("low", "VNB"): -5.7965e-9, ("low", "VPB"): 11.5766e-9,
@@ -28,6 +46,41 @@ HAND = {("low", "VNB"): -5.7965e-9, ("low", "VPB"): 11.5766e-9,
 
 def check(signoff, netlist=None, kit=KIT, corner="tt"):
     return body_current.check(Path(signoff), corner, Path(kit), LIMITS, netlist)
+
+
+# Altered kits: file, pattern and replacement, applied to a copy of the kit's MOS model files.
+# A card's span runs from its .model line up to the next one.
+CARD = r"^\.model {}\s(?:(?!^\.model).)*?"
+ALTERED = {
+    # the nmos card switched to the express junction model
+    "express": ("sg13g2_moslv_parm.lib", rf"({CARD.format('sg13g2_lv_nmos_psp')}\bswjunexp\s*=\s*)0\.0\b", r"\g<1>1.0"),
+    # the pmos card without csrhgat
+    "no_csrhgat": ("sg13g2_moslv_parm.lib", rf"({CARD.format('sg13g2_lv_pmos_psp')})\bcsrhgat\s*=\s*\S+", r"\1"),
+    # the nmos card removed
+    "no_nmos_card": ("sg13g2_moslv_parm.lib", CARD.format("sg13g2_lv_nmos_psp") + r"(?=^\.model)", ""),
+    # the ff section removed
+    "no_ff": ("cornerMOSlv.lib", r"^\.LIB mos_ff\s*$.*?^\.ENDL mos_ff\s*$\n", ""),
+}
+
+
+def altered_kit(folder, name, pattern, replacement):
+    """Copies of the kit's MOS model files in folder/ihp-sg13g2, with one substitution in the file name."""
+    kit = Path(folder) / "ihp-sg13g2"
+    (kit / MODELS).mkdir(parents=True)
+    for file in KIT_FILES:
+        shutil.copy(KIT / MODELS / file, kit / MODELS / file)
+    text, count = re.subn(pattern, replacement, (kit / MODELS / name).read_text(), count=1, flags=re.M | re.S)
+    # An edit that finds nothing would test the kit as it is, so it fails the test.
+    if count != 1:
+        raise AssertionError(f"{name} of the kit has no match for {pattern}")
+    (kit / MODELS / name).write_text(text)
+    return kit
+
+
+@contextlib.contextmanager
+def altered(variant):
+    with tempfile.TemporaryDirectory() as folder:
+        yield altered_kit(folder, *ALTERED[variant])
 
 
 class Run(unittest.TestCase):
@@ -52,6 +105,22 @@ class Run(unittest.TestCase):
         self.assertEqual(problems, [])
         self.assertEqual(len(lines), 6)
         self.assertIn("schematic netlist", lines[0])
+
+    def test_deck_as_signoff_writes_it(self):
+        # The fixture decks write $PDK_ROOT where signoff writes the kit's absolute path, and
+        # signoff's deck takes three more of the kit's libraries.
+        deck = self.run / "run.sp"
+        text = deck.read_text()
+        placeholder = ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n"
+        self.assertIn(placeholder, text)
+        libraries = "".join(f".lib {KIT / MODELS / name} {section}\n" for name, section in
+                            (("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+                             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ")))
+        deck.write_text(text.replace(placeholder, libraries))
+        self.assertEqual(self.problems(), [])
+        deck.write_text(text.replace(placeholder, libraries.split("\n", 1)[1]))
+        with self.assertRaisesRegex(body_current.Failure, "0 cornerMOSlv.lib sections"):
+            self.problems()
 
     def test_good_layout_netlist(self):
         self.replace("cells.spice", "netlists/layout.spice")
@@ -307,20 +376,38 @@ class Kit(unittest.TestCase):
 
     def test_corner_section(self):
         self.assertEqual(body_current.corner_parameters(KIT, "ss")["sg13g2_lv_pmos_cjorgat"], 1.08)
-        with self.assertRaises(body_current.Failure):
-            body_current.corner_parameters(KIT, "ff")
+        self.assertEqual(body_current.corner_parameters(KIT, "ff")["sg13g2_lv_pmos_cjorgat"], 0.92)
+        with altered("no_ff") as kit, self.assertRaisesRegex(body_current.Failure, "no section mos_ff"):
+            body_current.corner_parameters(kit, "ff")
 
     def test_missing_parameter(self):
-        with self.assertRaisesRegex(body_current.Failure, "has no csrhgat"):
-            body_current.model_card(FIXTURES / "kit_missing", "sg13g2_lv_pmos_psp", self.CORNER)
+        with altered("no_csrhgat") as kit:
+            self.assertEqual(body_current.model_card(kit, "sg13g2_lv_nmos_psp", self.CORNER)["csrhgat"], 6.682e-06)
+            with self.assertRaisesRegex(body_current.Failure, "sg13g2_lv_pmos_psp has no csrhgat"):
+                body_current.model_card(kit, "sg13g2_lv_pmos_psp", self.CORNER)
 
     def test_express_model_fails(self):
-        with self.assertRaisesRegex(body_current.Failure, "swjunexp"):
-            body_current.model_card(FIXTURES / "kit_express", "sg13g2_lv_nmos_psp", self.CORNER)
+        self.assertEqual(body_current.model_card(KIT, "sg13g2_lv_nmos_psp", self.CORNER)["swjunexp"], 0.0)
+        with altered("express") as kit, self.assertRaisesRegex(body_current.Failure, "swjunexp = 1"):
+            body_current.model_card(kit, "sg13g2_lv_nmos_psp", self.CORNER)
 
     def test_missing_model(self):
-        with self.assertRaises(body_current.Failure):
-            body_current.model_card(KIT, "sg13g2_lv_nmos_psp_rf", self.CORNER)
+        with altered("no_nmos_card") as kit:
+            body_current.model_card(kit, "sg13g2_lv_pmos_psp", self.CORNER)
+            with self.assertRaisesRegex(body_current.Failure, "has no model sg13g2_lv_nmos_psp"):
+                body_current.model_card(kit, "sg13g2_lv_nmos_psp", self.CORNER)
+            with self.assertRaisesRegex(body_current.Failure, "has no model sg13g2_lv_nmos_psp"):
+                check(FIXTURES / "good", kit=kit)
+
+    def test_edit_that_does_not_apply_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaisesRegex(AssertionError, "no match"):
+            altered_kit(folder, "sg13g2_moslv_parm.lib", r"^\.model nokit_psp\s", "")
+
+    def test_altered_copy_of_the_whole_run(self):
+        for variant, message in (("express", "swjunexp"), ("no_csrhgat", "no csrhgat")):
+            with self.subTest(variant=variant), altered(variant) as kit:
+                with self.assertRaisesRegex(body_current.Failure, message):
+                    check(FIXTURES / "good", kit=kit)
 
     def test_missing_kit(self):
         for call in (lambda: body_current.corner_parameters(FIXTURES / "nokit", "tt"),

@@ -1,5 +1,5 @@
 * body-current test run at tt, 0.8 V, 125 C
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .temp 125
 .include cells.spice
 .param vdd=0.8 vfbb=0.4 clock=0

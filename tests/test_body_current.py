@@ -106,6 +106,16 @@ class Run(unittest.TestCase):
         self.assertEqual(len(lines), 6)
         self.assertIn("schematic netlist", lines[0])
 
+    def test_printed_paths(self):
+        # a run inside the project relative to it, any other as given, and the kit from its own folder on
+        corner_file = "section mos_tt of ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib,"
+        for signoff, shown in ((FIXTURES / "good", f"tests/fixtures/body_current/good/{RUN}"),
+                               (self.folder / "good", str(self.run))):
+            with self.subTest(signoff=shown):
+                line = check(signoff)[0][0]
+                self.assertIn(f" on {shown}/cells.spice, {corner_file}", line)
+                self.assertNotIn(str(KIT), line)
+
     def test_deck_as_signoff_writes_it(self):
         # The fixture decks write $PDK_ROOT where signoff writes the kit's absolute path, and
         # signoff's deck takes three more of the kit's libraries.
@@ -242,6 +252,19 @@ class Run(unittest.TestCase):
                 with contextlib.redirect_stdout(output), unittest.mock.patch.object(sys, "argv", arguments):
                     self.assertEqual(body_current.main(), status)
                 self.assertTrue(output.getvalue().endswith(f"{1 - status} passed, {status} failed\n"))
+
+    def test_kit_from_pdk_root(self):
+        arguments = ["body_current.py", "--signoff", str(FIXTURES / "good"), "--limits", str(LIMITS)]
+        for root, status in ((str(KIT.parent), 0), (None, 1), ("", 1)):
+            environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+            if root is not None:
+                environment["PDK_ROOT"] = root
+            output = io.StringIO()
+            with self.subTest(root=root):
+                with contextlib.redirect_stdout(output), unittest.mock.patch.dict(os.environ, environment, clear=True), \
+                        unittest.mock.patch.object(sys, "argv", arguments):
+                    self.assertEqual(body_current.main(), status)
+                self.assertEqual("no --kit given and PDK_ROOT is not set" in output.getvalue(), status == 1)
 
 
 class OpenBodyTie(unittest.TestCase):

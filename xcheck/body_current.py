@@ -69,6 +69,14 @@ class Failure(Exception):
     pass
 
 
+def shown(path):
+    """A path inside the project relative to it, any other as given."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
 def read(path):
     try:
         return Path(path).read_text()
@@ -633,7 +641,8 @@ def check(signoff, corner, kit, limits, netlist=None):
     problems = list(hand.problems)
 
     value, measured = reported(signoff / "spec/values.csv", where)
-    lines = [f"body-current run: {CELL} at {where} on {netlist}, section {section} of {kit}, "
+    lines = [f"body-current run: {CELL} at {where} on {shown(netlist)}, section {section} of "
+             f"{Path(os.path.abspath(kit)).name}/libs.tech/ngspice/models/cornerMOSlv.lib, "
              f"{ROW} measured by signoff on the {measured} netlist"]
     own, found = {}, {}
     for level, (name, clock) in POINTS.items():
@@ -661,13 +670,19 @@ def main():
     parser = argparse.ArgumentParser(description="Body-pin currents of tspc_div2 by hand against signoff's bias run")
     parser.add_argument("--signoff", default=str(ROOT / "build/signoff/hantile"))
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--kit", default=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"))
+    parser.add_argument("--kit", help="the kit's folder, by default ihp-sg13g2 under $PDK_ROOT")
     parser.add_argument("--limits", default=str(ROOT / "signoff/hantile.limits.toml"))
     parser.add_argument("--netlist", help="the cell's netlist, by default the one that the run simulated")
     arguments = parser.parse_args()
     try:
-        lines, problems = check(Path(arguments.signoff), arguments.corner, Path(arguments.kit),
-                                Path(arguments.limits), arguments.netlist)
+        if arguments.kit:
+            kit = Path(arguments.kit)
+        elif os.environ.get("PDK_ROOT"):
+            kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        else:
+            raise Failure("no --kit given and PDK_ROOT is not set")
+        lines, problems = check(Path(arguments.signoff), arguments.corner, kit, Path(arguments.limits),
+                                arguments.netlist)
     except (Failure, ArithmeticError, ValueError) as error:
         print(f"body-current: FAIL, {error}")
         print("body-current: 0 passed, 1 failed")

@@ -8,10 +8,18 @@ set cases [file join $root tests cases rules]
 set work [file join $root build rules]
 file mkdir $work
 
-if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
-    set pdkRoot $::env(PDK_ROOT)
-} else {
-    set pdkRoot /opt/pdk
+# the kit where it is installed, without which nothing here can run
+proc pdk_root {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so the kit's rule tables cannot be read"
+    }
+    return $::env(PDK_ROOT)
+}
+
+if {[catch pdk_root pdkRoot]} {
+    puts stderr "rules-tests: $pdkRoot"
+    puts "rules-tests: 0 passed, 1 failed"
+    exit 1
 }
 
 # our name, kit key, unit, and the tables that hold the key when not both
@@ -407,6 +415,24 @@ foreach {case message} {
 test rules-case-nokit-root "a kit folder named nokit is refused" -body {
     load_error [kit_files [file join $pdkRoot nokit]]
 } -match glob -result "cannot read */nokit/libs.tech/*"
+
+test rules-no-pdk-root "without PDK_ROOT the kit is not looked for elsewhere" -setup {
+    set saved $::env(PDK_ROOT)
+} -body {
+    set found {}
+    foreach value {unset {} nokit} {
+        if {$value eq "unset"} {
+            unset ::env(PDK_ROOT)
+        } else {
+            set ::env(PDK_ROOT) $value
+        }
+        lappend found [catch pdk_root message] $message
+    }
+    set found
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -result [list 1 "PDK_ROOT is not set, so the kit's rule tables cannot be read" \
+               1 "PDK_ROOT is not set, so the kit's rule tables cannot be read" 0 nokit]
 
 foreach {case failed} {
     nokey_drc     M1.b

@@ -70,10 +70,10 @@ include checks/checks.mk
 include checks/own.mk
 
 test-xcheck:
-	$(PYTHON_EXE) tests/test_xcheck.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_xcheck.py
 	$(PYTHON_EXE) tests/test_xcheck_divider.py
 	$(PYTHON_EXE) tests/test_xcheck_tcq.py
-	$(PYTHON_EXE) tests/test_body_current.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_body_current.py
 
 # cross-checks read the last signoff run
 xcheck:

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-# Cross-checks on small inputs in tests/cases/xcheck/
+# Cross-checks on small inputs in tests/cases/xcheck/ and the installed kit
 
 import contextlib
 import io
+import os
+import re
+import shutil
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -15,7 +19,19 @@ sys.path.insert(0, str(ROOT / "xcheck"))
 import inv_delay
 import mim_unit
 
+MODELS = Path("libs.tech/ngspice/models")
 THEIRS = {"tphl": 60.0, "tplh": 50.0}
+
+
+def installed_kit():
+    """ihp-sg13g2 under PDK_ROOT, holding the two model files that mim_unit.py reads."""
+    if not os.environ.get("PDK_ROOT"):
+        raise AssertionError("PDK_ROOT is not set, so the kit's model files cannot be read")
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    for name in ("cornerCAP.lib", "capacitors_mod.lib"):
+        if not (kit / MODELS / name).is_file():
+            raise AssertionError(f"{kit / MODELS} lacks {name}")
+    return kit
 
 
 class Compare(unittest.TestCase):
@@ -144,11 +160,15 @@ class MimUnit(unittest.TestCase):
     VALUES = CASES / "mim_values"
     NETLISTS = CASES / "mim_netlists"
 
+    @classmethod
+    def setUpClass(cls):
+        cls.kit = installed_kit()
+
     def check(self, values):
-        return mim_unit.check(values, self.RUN, CASES / "kit", CASES / "cells")
+        return mim_unit.check(values, self.RUN, self.kit, CASES / "cells")
 
     def test_coefficients(self):
-        self.assertEqual(mim_unit.coefficients(CASES / "kit"), (1.5e-15, 40e-18))
+        self.assertEqual(mim_unit.coefficients(self.kit), (1.5e-15, 40e-18))
 
     def test_hand(self):
         self.assertAlmostEqual(mim_unit.hand_ff(1.5e-15, 40e-18, 4, 4), 24.64)
@@ -248,8 +268,18 @@ class MimUnit(unittest.TestCase):
     # kit and schematics
 
     def test_no_typical_section(self):
-        with self.assertRaises(mim_unit.Failure):
-            mim_unit.coefficients(CASES / "nokit")
+        # a copy of the kit's two files with the cap_typ section cut from cornerCAP.lib
+        with tempfile.TemporaryDirectory() as folder:
+            kit = Path(folder) / "ihp-sg13g2"
+            models = kit / MODELS
+            models.mkdir(parents=True)
+            shutil.copy(self.kit / MODELS / "capacitors_mod.lib", models)
+            text, count = re.subn(r"^\.LIB cap_typ\s*$.*?^\.ENDL cap_typ\s*$\n", "",
+                                  (self.kit / MODELS / "cornerCAP.lib").read_text(), count=1, flags=re.M | re.S)
+            self.assertEqual(count, 1, "the kit's cornerCAP.lib has no cap_typ section to cut")
+            (models / "cornerCAP.lib").write_text(text)
+            with self.assertRaisesRegex(mim_unit.Failure, "no cap_typ section"):
+                mim_unit.coefficients(kit)
 
     def test_missing_kit(self):
         with self.assertRaises(mim_unit.Failure):
@@ -262,7 +292,7 @@ class MimUnit(unittest.TestCase):
     # command line
 
     def run_main(self, signoff):
-        sys.argv = ["mim_unit.py", "--signoff", str(signoff), "--kit", str(CASES / "kit"), "--cells", str(CASES / "cells")]
+        sys.argv = ["mim_unit.py", "--signoff", str(signoff), "--kit", str(self.kit), "--cells", str(CASES / "cells")]
         printed = io.StringIO()
         with contextlib.redirect_stdout(printed):
             status = mim_unit.main()

@@ -74,6 +74,7 @@ test-xcheck:
 	$(PYTHON_EXE) tests/test_xcheck_divider.py
 	$(PYTHON_EXE) tests/test_xcheck_tcq.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_body_current.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_fixtures.py
 
 # cross-checks read the last signoff run
 xcheck:

@@ -84,10 +84,11 @@ include checks/checks.mk
 include checks/own.mk
 
 test-xcheck:
-	$(PYTHON_EXE) tests/test_xcheck.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_xcheck.py
 	$(PYTHON_EXE) tests/test_xcheck_divider.py
 	$(PYTHON_EXE) tests/test_xcheck_tcq.py
-	$(PYTHON_EXE) tests/test_body_current.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_body_current.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) tests/test_fixtures.py
 
 # cross-checks read the stamped signoff run, which make runs first when it is missing or older
 # than what it reads

@@ -587,3 +587,23 @@ a case that fails without its fix.
        on any of them in the README or a document under ``doc/``.
      - ``docs-foreign_title`` and ``docs-translated_title`` in
        ``tests/test_docs.tcl``, and ``docs-project``.
+   * - 48
+     - ``tests/fixtures/body_current/kit*`` held excerpts of the kit's
+       model files, and the run fixtures and decks carried absolute kit
+       paths, as did the first line of the body-current cross-check that
+       the datasheet fixtures copy. ``tests/cases/xcheck/kit`` and
+       ``nokit`` held the kit's MIM model line.
+     - medium
+     - The tests read the kit under ``PDK_ROOT`` and make each altered
+       kit (the express junction model, a parameter, a model card or a
+       corner section removed, the MIM capacitance cut) by one described
+       edit of a temporary copy, which fails when it matches nothing. The
+       decks name the kit as ``$PDK_ROOT``. ``xcheck/body_current.py``
+       prints the netlist relative to the project and the model file
+       relative to the kit. ``tests/test_rules.tcl`` fails without
+       ``PDK_ROOT`` where it read ``/opt/pdk``.
+     - ``tests/test_fixtures.py`` fails on a path of this machine or a
+       line of 40 characters or more from the kit's model files anywhere
+       under ``tests/fixtures`` or ``tests/cases``, with planted cases made
+       at test time. ``tests/test_body_current.py`` runs the check on the
+       four ``.lib`` lines that signoff writes.

@@ -118,5 +118,5 @@ class LayoutPng(unittest.TestCase):
 if __name__ == "__main__":
     result = unittest.main(exit=False, verbosity=1).result
     failed = len({getattr(test, "test_case", test).id() for test, _ in result.failures + result.errors})
-    print(f"layout_png: {result.testsRun - failed} passed, {failed} failed")
+    print(f"layout-png-tests: {result.testsRun - failed} passed, {failed} failed")
     sys.exit(1 if failed or not result.testsRun else 0)

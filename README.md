@@ -21,7 +21,7 @@ block is a switched-capacitor low-pass filter clocked by the divider.
 | KLayout 0.30 and `$PYTHON_EXE` | the kit's DRC deck, own geometric checks |
 | netgen | LVS, run by `signoff` |
 | tclsh 8.6 with tcltest | procedure tests and the Tcl tooling |
-| the ihp-sg13g2 kit under `$PDK_ROOT` | tech files, models, rule decks |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | tech files, models, rule decks, also read by the tests, which fail without `PDK_ROOT` |
 
 Only a run of `signoff run signoff/hantile.toml` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the
@@ -551,7 +551,7 @@ declare what it wrongly holds.
 | `xcheck/` | cross-checks (Python with numpy) |
 | `char/` | datasheet generator, the stamp and verdict of a signoff run, the crossings and convergence scripts, and the schematic probes of the design review |
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
-| `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output) |
+| `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output); neither holds a path of this machine or a line of the kit (`tests/test_fixtures.py`) |
 | `doc/` | design notes, `design_review.rst`, the CI budget |
 | `tools/` | set-up scripts, the pending-list check, the cell-folder check and the document check |
 

@@ -38,17 +38,16 @@ deps:
 gds: $(GDS)
 
 # One Magic run per cell folder, and make -j runs them side by side. hantile/build.tcl writes
-# CELL.gds.d beside the GDS with every file of the tree that the script read (the cell's Tcl, its
-# pin table, any sizing, hantile/). A GDS without its .d is built again.
+# build/gds/CELL.inputs beside the GDS, every file of the tree that the script read (the cell's
+# Tcl, its pin table, any sizing, hantile/), and those are the GDS's prerequisites as well. A GDS
+# without that list is built again.
 .SECONDEXPANSION:
-build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.pins $(LIB) $(MAGICRC) build/gds/%.gds.d
+build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.pins $(LIB) $(MAGICRC) \
+    $$(if $$(wildcard build/gds/$$*.inputs),$$(wildcard $$(strip $$(file <build/gds/$$*.inputs))),FORCE)
 	@mkdir -p build/gds build/log
 	@echo "magic $*"
 	@CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
 	  || { cat build/log/$*.gds.log; exit 1; }
-
-$(GDS:=.d):
--include $(wildcard $(GDS:=.d))
 
 # a folder under cells/ that sign-off or the ring check would skip
 check-cells:
@@ -196,12 +195,12 @@ define run_signoff
 	$(STAMP) finish $(SIGNOFF_RUN)
 endef
 
-$(SIGNED): $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(wildcard $(SIGNOFF_RUN)/report.json)
+build/signoff/hantile.stamp: $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(wildcard $(SIGNOFF_RUN)/report.json)
 	$(run_signoff)
 
 # make signoff runs it whether or not the stamp is up to date
 ifneq ($(filter signoff,$(MAKECMDGOALS)),)
-$(SIGNED): FORCE
+build/signoff/hantile.stamp: FORCE
 endif
 FORCE:
 

@@ -487,16 +487,18 @@ a case that fails without its fix.
        passed on it.
      - high
      - ``hantile/build.tcl`` notes every file of the tree that the Magic
-       run sources or opens for reading and writes it to
-       ``build/gds/CELL.gds.d`` before the GDS, which the Makefile
-       includes. A GDS also depends on its script, its pin table,
+       run sources or opens for reading and lists it in
+       ``build/gds/CELL.inputs``, which the GDS rule reads as further
+       prerequisites. A GDS also depends on its script, its pin table,
        ``hantile/`` and the kit's magicrc by name, and is built again
-       when its ``.d`` is missing.
+       when its list is missing. The list is no makefile fragment, so
+       ``tools/pending.tcl`` can still read every target of the Makefile.
      - ``gds-depends-*`` in ``tests/test_make.tcl``: a scratch tree with
        two cells built by Magic, in which the script, pin table, sizing,
        a library file, the rules and the build script are each made newer
        than the GDS, and the schematic and another cell's sizing are not
-       allowed to rebuild it.
+       allowed to rebuild it. ``make-readable`` runs the pending check's
+       reading of the Makefile.
    * - 41
      - A folder under ``cells/`` that is missing from
        ``signoff/hantile.toml`` was skipped by sign-off without a word.

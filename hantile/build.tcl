@@ -3,7 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root hantile]
 
-# files of the tree read while the cell is drawn, for make's dependency file
+# files of the tree read while the cell is drawn
 set readFiles {}
 
 proc note_read {root command operation} {
@@ -25,26 +25,15 @@ proc note_read {root command operation} {
     }
 }
 
-# The dependency file beside the GDS. It is written before the GDS, so that it is the older of the
-# two, because make builds a GDS again when its .d is missing or newer.
-proc write_depends {root target readFiles} {
-    set relative {}
-    foreach path $readFiles {
-        lappend relative [string range $path [string length $root/] end]
+# The list of what the script read, one path a line from the project's root, which the Makefile
+# takes as the GDS's prerequisites
+proc write_inputs {root path readFiles} {
+    set file [open $path.part w]
+    foreach name $readFiles {
+        puts $file [string range $name [string length $root/] end]
     }
-    set text "$target:"
-    foreach path $relative {
-        append text " \\\n  $path"
-    }
-    append text "\n"
-
-    # a deleted input must not stop make before it rebuilds
-    foreach path $relative {
-        append text "\n$path:\n"
-    }
-    set file [open $target.d.part w]
-    puts -nonewline $file $text
     close $file
+    file rename -force $path.part $path
 }
 
 proc build_cell {root cell out} {
@@ -68,10 +57,9 @@ proc build_cell {root cell out} {
 
     file mkdir $out
     set target [file join $out $cell.gds]
-    write_depends $root $target $readFiles
     gds write $target.part
-    file rename -force $target.d.part $target.d
     file rename -force $target.part $target
+    write_inputs $root [file join $out $cell.inputs] $readFiles
 }
 
 if {[catch {build_cell $root $env(CELL) $env(OUT)} problem]} {

@@ -146,7 +146,7 @@ test tree-builds "the scratch tree builds its layouts and netlist" -body {
     expr {$status ? $output : 0}
 } -result 0
 
-# Every source an hour back, the dependency files, the builds, then the run and its stamp after
+# Every source an hour back, the lists of inputs, the builds, then the run and its stamp after
 # them, so that the tree is up to date.
 set now [clock seconds]
 proc settle {} {
@@ -154,7 +154,7 @@ proc settle {} {
     foreach path [exec find $tree -path $tree/.git -prune -o -type f -print] {
         file mtime $path [expr {$now - 3600}]
     }
-    foreach path [glob -nocomplain $tree/build/gds/*.d] {
+    foreach path [glob -nocomplain $tree/build/gds/*.inputs] {
         file mtime $path [expr {$now - 1800}]
     }
     foreach path [glob -nocomplain $tree/build/gds/*.gds $tree/build/netlist/*.spice] {
@@ -196,13 +196,26 @@ foreach {name cell path result} {
     } -result $result
 }
 
-test gds-depends-file "a GDS without its dependency file is built again" -body {
+test gds-depends-list "a GDS without its list of inputs is built again" -body {
     settle
-    file rename $tree/build/gds/tspc_div2.gds.d $tree/tspc_div2.gds.d
+    file rename $tree/build/gds/tspc_div2.inputs $tree/tspc_div2.inputs
     set status [lindex [in_tree -q build/gds/tspc_div2.gds] 0]
-    file rename $tree/tspc_div2.gds.d $tree/build/gds/tspc_div2.gds.d
+    file rename $tree/tspc_div2.inputs $tree/build/gds/tspc_div2.inputs
     set status
 } -result 1
+
+test gds-depends-deleted "an input that is gone from the tree does not stop the build's check" -body {
+    settle
+    set file [open $tree/build/gds/prim_inv_1x.inputs a]
+    puts $file hantile/gone.tcl
+    close $file
+    lindex [in_tree -q build/gds/prim_inv_1x.gds] 0
+} -result 0
+
+test make-readable "tools/pending.tcl can read the project's Makefile" -body {
+    set failed [catch {exec tclsh [file join $root tools pending.tcl] $root 2>@1} output]
+    regexp -line {calls a function|made from a variable|cannot be followed} $output
+} -result 0
 
 test stamp-current "a stamped run newer than its sources is not run again for the cross-checks" -body {
     settle

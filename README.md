@@ -48,7 +48,7 @@ Both end with three lines: the run and its commit, the number of open rows in
 
 `make gds` writes `build/gds/CELL.gds` for every folder under `cells/` that holds a layout script, one
 Magic run per cell, so `make -j` builds them side by side. Each build also
-writes `build/gds/CELL.gds.d`, which lists every file of the tree that the
+writes `build/gds/CELL.inputs`, which lists every file of the tree that the
 layout script read (its Tcl, its pin table, any sizing file, `hantile/`), so
 an edit of any of them builds that GDS again. `make test` builds
 them with the caller's `-j`, or one job a core when none is given. Nothing

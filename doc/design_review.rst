@@ -537,8 +537,8 @@ a case that fails without its fix.
        in any case.
      - ``fresh-all-order``, ``fresh-xcheck``, ``stamp-current``,
        ``stamp-source`` and ``signoff-forced`` in ``tests/test_make.tcl``,
-       and ``make -j6`` on a fresh clone at 38427fd, which exited 0 after
-       one signoff run.
+       and ``make -j6`` on fresh clones at 38427fd and 9debe80, which
+       exited 0 after one signoff run (301 s at 9debe80).
    * - 44
      - ``make`` and ``make test`` ended with a test log, so the verdict
        had to be looked for.

@@ -13,11 +13,11 @@ CELLS := $(foreach dir,$(wildcard cells/*),$(if $(wildcard $(dir)/$(notdir $(dir
 GDS   := $(CELLS:%=build/gds/%.gds)
 LIB   := $(wildcard hantile/*.tcl)
 
-# the sign-off run, its stamp, and what it reads: the files that git holds or would hold under
-# these folders, as char/stamp.tcl takes them
+# the sign-off run, its stamp, what it reads as char/stamp.tcl takes it, and the closing lines
 SIGNOFF_RUN    := build/signoff/hantile
 SIGNED         := $(SIGNOFF_RUN).stamp
-SIGNOFF_INPUTS := $(wildcard $(shell git ls-files --cached --others --exclude-standard -- Makefile benches cells checks hantile signoff tests/faults xcheck 2>/dev/null))
+SIGNOFF_INPUTS := $(shell $(STAMP) sources 2>/dev/null)
+VERDICT        := tclsh char/verdict.tcl $(SIGNOFF_RUN)
 
 # schematics written by a generator from the cell's sizing.tcl
 GENERATED := $(patsubst cells/%/netlist.tcl,%,$(wildcard cells/*/netlist.tcl))
@@ -30,7 +30,7 @@ JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 .DELETE_ON_ERROR:
 
 all: deps gds netlists xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
-	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
+	@$(VERDICT)
 
 deps:
 	@sh tools/deps.sh
@@ -195,6 +195,8 @@ define run_signoff
 	$(STAMP) finish $(SIGNOFF_RUN)
 endef
 
+# The target is $(SIGNED) written out, because tools/pending.tcl reads the Makefile's targets
+# and refuses one made from a variable.
 build/signoff/hantile.stamp: $(GDS) $(NETLISTS) $(SIGNOFF_INPUTS) $(wildcard $(SIGNOFF_RUN)/report.json)
 	$(run_signoff)
 
@@ -205,7 +207,7 @@ endif
 FORCE:
 
 signoff: $(SIGNED)
-	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
+	@$(VERDICT)
 
 # some checks or groups of signoff, written to build/signoff/part so that the stamped run stays
 signoff-part: gds netlists
@@ -213,7 +215,7 @@ signoff-part: gds netlists
 	signoff run signoff/hantile.toml --only $(ONLY) --out build/signoff/part
 
 verdict:
-	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
+	@$(VERDICT)
 
 test: deps
 	$(MAKE) $(JOBS) gds netlists
@@ -222,7 +224,7 @@ test: deps
 	$(run_signoff)
 	$(MAKE) check-pending
 	$(MAKE) xcheck
-	@tclsh char/verdict.tcl $(SIGNOFF_RUN)
+	@$(VERDICT)
 
 clean:
 	rm -rf build

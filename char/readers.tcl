@@ -243,7 +243,7 @@ proc sums {folder files} {
 }
 
 # the run's sources in the tree now: what git tracks, or would, under run_sources
-proc source_sums {root} {
+proc source_files {root} {
     global run_sources
     set files {}
     foreach file [git_list $root ls-files -z --cached --others --exclude-standard -- {*}$run_sources] {
@@ -251,7 +251,16 @@ proc source_sums {root} {
             lappend files $file
         }
     }
-    return [sums $root [lsort -unique $files]]
+    return [lsort -unique $files]
+}
+
+proc source_sums {root} {
+    return [sums $root [source_files $root]]
+}
+
+# whether the stamp, read as a dict, names the report.json of the run folder
+proc stamp_names_report {run stamp} {
+    return [expr {[dict get [sums $run report.json] report.json] eq [dict get $stamp report]}]
 }
 
 # sources that differ from HEAD, staged, unstaged or untracked
@@ -309,8 +318,7 @@ proc run_origin {signoff root report} {
         fail "$path names commit $commit, which this repository does not hold"
     }
 
-    set sum [dict get [sums $signoff report.json] report.json]
-    if {$sum ne [dict get $stamp report]} {
+    if {![stamp_names_report $signoff $stamp]} {
         fail "[file join $signoff report.json] is not the report that $path names, so make did not stamp this run"
     }
 
@@ -347,7 +355,7 @@ proc run_origin {signoff root report} {
     if {[llength $changed] > 0} {
         fail "$signoff is the run of commit $short, and the tree has changed since in: [some $changed]. Run make signoff again"
     }
-    return [dict create commit $short report $sum read $read changed [dict get $stamp changed]]
+    return [dict create commit $short report [dict get $stamp report] read $read changed [dict get $stamp changed]]
 }
 
 # the run as the pages name it in their sentences

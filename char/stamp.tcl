@@ -3,14 +3,19 @@
 #   tclsh char/stamp.tcl start RUN    before signoff run
 #   tclsh char/stamp.tcl finish RUN   after it, once it has written RUN/report.json
 #   tclsh char/stamp.tcl check RUN    before reading the run: the stamp names RUN/report.json
+#   tclsh char/stamp.tcl sources      the files that start takes, one a line, for make
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set program stamp
 source [file join $here readers.tcl]
 
+if {$argc == 1 && [lindex $argv 0] eq "sources"} {
+    puts [join [source_files $root] \n]
+    exit 0
+}
 if {$argc != 2 || [lindex $argv 0] ni {start finish check}} {
-    fail "usage: stamp.tcl start|finish|check RUN"
+    fail "usage: stamp.tcl start|finish|check RUN, or stamp.tcl sources"
 }
 lassign $argv step run
 set stamp [stamp_file $run]
@@ -48,7 +53,7 @@ if {$step eq "check"} {
     if {![file isfile [file join $run report.json]]} {
         fail "$run holds no report.json, so the stamped run is gone. make signoff runs it again"
     }
-    if {[dict get [sums $run report.json] report.json] ne [dict get $taken report]} {
+    if {![stamp_names_report $run $taken]} {
         fail "[file join $run report.json] is not the report that $stamp names, so another signoff run wrote it. make signoff runs the whole sign-off again, and make signoff-part ONLY=... runs a part into build/signoff/part"
     }
     exit 0

@@ -17,7 +17,7 @@ set pending [expr {$argc == 2 ? [lindex $argv 1] : "signoff/pending"}]
 set stamp [stamp_file $run]
 set taken [read_stamp $stamp {commit report}]
 set report [read_report $run]
-if {[dict get [sums $run report.json] report.json] ne [dict get $taken report]} {
+if {![stamp_names_report $run $taken]} {
     fail "[file join $run report.json] is not the report that $stamp names, so its verdict is not the stamped run's"
 }
 set verdict [dict get $report verdict]

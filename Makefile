@@ -153,10 +153,26 @@ check-pending:
 	@$(STAMP) check $(SIGNOFF_RUN)
 	tclsh tools/pending.tcl
 
-# cases on the extracted divider at every corner, outside CI: the largest clock edge that divides
-# at 10 MHz, and fmin at 0.72 V in the low-power mode with the frequency list looking for a window
-crossings: gds
-	tclsh char/crossings.tcl run build/crossings $(shell nproc)
+# The divider's benches at every process, temperature and supply of the crossings, on three
+# extractions, outside CI. The signoff netlist is the one that signoff sim extracts, kept once
+# so that every run reads the same file.
+CROSSINGS_JOBS ?= $(shell nproc)
+CROSSINGS_NETLISTS := $(foreach style,signoff hrhc lrlc,build/crossings/netlist/tspc_div2_$(style).spice)
+
+crossings: gds $(CROSSINGS_NETLISTS)
+	set -o pipefail; tclsh char/crossings.tcl run build/crossings $(CROSSINGS_JOBS) | tee build/crossings/report.txt
+
+build/crossings/netlist/tspc_div2_signoff.spice: build/gds/tspc_div2.gds char/crossings.toml
+	@mkdir -p build/crossings/netlist build/log
+	signoff sim char/crossings.toml bias --corner tt --samples 0 -j 1 --out build/crossings/netlist/signoff \
+	  > build/log/crossings_signoff.log 2>&1 || { cat build/log/crossings_signoff.log; exit 1; }
+	cp build/crossings/netlist/signoff/netlists/tspc_div2.spice $@
+
+build/crossings/netlist/tspc_div2_%.spice: build/gds/tspc_div2.gds char/extract.tcl
+	@mkdir -p build/crossings/netlist build/log
+	CELL=tspc_div2 STYLE=$* OUT=build/crossings/netlist/$* $(MAGIC) char/extract.tcl \
+	  > build/log/extract_$*.log 2>&1 || { cat build/log/extract_$*.log; exit 1; }
+	cp build/crossings/netlist/$*/tspc_div2.spice $@
 
 # the slow benches' verdicts against half their maximum step, at the corner with the most
 # leakage and at ss_cold for the edges, outside CI

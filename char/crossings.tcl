@@ -1,15 +1,34 @@
-# Cases of make crossings on the extracted divider, at every corner
+# make crossings: the divider's benches on its extracted netlists at the crossings of process,
+# temperature, supply and extraction corner, and the judge of their figures against the limits file
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools toml.tcl]
 
-# The edge search runs at 10 MHz, where equal edges up to 40 ns fit. fmin at 0.72 V has both
-# body pins at 0.4 V and is held to the limit of fmin_lowpower, its list looking for a window.
-set cases {
-    edge_nominal {edge_limit {fin=10e6 cload=1e-14 vfbb=0.0}}
-    edge_lowpower {edge_limit {fin=10e6 cload=1e-14 vdd=0.8 vfbb=0.4}}
-    fmin_072 {fmin {cload=1e-14 vdd=0.72 vfbb=0.4}}
+# Crossed cases. Each takes its conditions and limits from rows of the limits file, and runs at
+# every process and temperature of its corners, at the row's supply and 10 % below and above. The
+# fmin cases run at the hottest temperature only, where the leakage is.
+set gridCases {
+    divide_nominal {bench divide rows {nominal_3ghz duty_3ghz power_3ghz} temperatures all}
+    divide_lowpower {bench divide rows {lowpower_500mhz} temperatures all}
+    divide_2ghz {bench divide rows {lowpower_2ghz} temperatures all}
+    fmin_nominal {bench fmin rows {fmin_nominal} temperatures hottest}
+    fmin_lowpower {bench fmin rows {fmin_lowpower} temperatures hottest}
 }
+
+# Cases at the named corners only, on signoff's netlist: own rows of signoff/hantile.toml, and the
+# edge search at 10 MHz, where equal edges up to 40 ns fit
+set cornerCases {
+    fmax_nominal {bench fmax row fmax_nominal figures fmax_ghz}
+    fmax_lowpower {bench fmax row fmax_lowpower figures fmax_ghz}
+    mode {bench mode row mode figures divides}
+    edge_nominal {bench edge_limit at {fin 10e6 cload 1e-14 vfbb 0.0} figures {edge_ns edge_lower_ns}}
+    edge_lowpower {bench edge_limit at {fin 10e6 cload 1e-14 vdd 0.8 vfbb 0.4} figures {edge_ns edge_lower_ns}}
+}
+
+# The netlist signoff is the one that signoff extracts, in the kit's nominal style; hrhc and lrlc
+# are the kit's high and low resistance and capacitance styles, extracted by char/extract.tcl
+set netlists {signoff hrhc lrlc}
+set supplySteps {0.9 1.0 1.1}
 
 proc fail {message} {
     puts "crossings: FAIL, $message"
@@ -25,36 +44,175 @@ proc slurp {path} {
     return $text
 }
 
-# corner names and the max of one row, from the limits file
-proc limits {path row} {
+proc parse_toml {path} {
     if {[catch {toml::parse [slurp $path]} tables]} {
         fail "cannot read $path: $tables"
     }
+    return $tables
+}
+
+proc plain {typed} {
+    lassign $typed type value
+    if {$type eq "array"} {
+        return [lmap item $value {lindex $item 1}]
+    }
+    if {$type eq "table"} {
+        set result {}
+        dict for {key item} $value {
+            dict set result $key [lindex $item 1]
+        }
+        return $result
+    }
+    return $value
+}
+
+# corners as {name process temp vdd}, and rows by name, each a dict of plain values
+proc read_limits {path} {
     set corners {}
-    set bound {}
-    foreach table $tables {
+    set rows {}
+    foreach table [parse_toml $path] {
         lassign $table header kind values
-        if {$header eq "corner" && [dict exists $values name]} {
-            lappend corners [lindex [dict get $values name] 1]
+        set entry {}
+        dict for {key typed} $values {
+            dict set entry $key [plain $typed]
         }
-        if {$header eq "spec" && [dict exists $values name] && [lindex [dict get $values name] 1] eq $row} {
-            if {![dict exists $values max]} {
-                fail "$path gives $row no max"
+        if {$header eq "corner"} {
+            foreach key {name process temp vdd} {
+                if {![dict exists $entry $key]} {
+                    fail "$path has a corner without $key"
+                }
             }
-            set bound [lindex [dict get $values max] 1]
+            lappend corners [list [dict get $entry name] [dict get $entry process] \
+                [dict get $entry temp] [dict get $entry vdd]]
+        } elseif {$header eq "spec"} {
+            if {![dict exists $entry name]} {
+                fail "$path has a row without a name"
+            }
+            dict set rows [dict get $entry name] $entry
         }
     }
-    if {![llength $corners] || $bound eq ""} {
-        fail "$path lacks its corners or the row $row"
+    if {![llength $corners]} {
+        fail "$path has no corner"
     }
-    return [list $corners $bound]
+    return [list $corners $rows]
+}
+
+proc processes {corners} {
+    set result {}
+    foreach corner $corners {
+        set process [lindex $corner 1]
+        if {$process ni $result} {
+            lappend result $process
+        }
+    }
+    return $result
+}
+
+proc temperatures {corners which} {
+    set result [lsort -real -unique [lmap corner $corners {lindex $corner 2}]]
+    if {$which eq "hottest"} {
+        return [list [lindex $result end]]
+    }
+    return $result
+}
+
+# the first corner of a process, which names it to signoff sim
+proc corner_of {corners process} {
+    foreach corner $corners {
+        if {[lindex $corner 1] eq $process} {
+            return [lindex $corner 0]
+        }
+    }
+    fail "no corner has the process $process"
+}
+
+proc volts {value} {
+    return [format %.4g $value]
+}
+
+# the conditions of a case's rows, which must agree
+proc case_conditions {rows name case} {
+    set conditions {}
+    set first ""
+    foreach row [dict get $case rows] {
+        if {![dict exists $rows $row]} {
+            fail "the limits file has no row $row, which $name judges"
+        }
+        set entry [dict get $rows $row]
+        lassign [split [dict get $entry figure] .] bench figure
+        if {$bench ne [dict get $case bench] || $figure eq ""} {
+            fail "row $row is a figure of [dict get $entry figure], not of the $name bench"
+        }
+        set at [expr {[dict exists $entry at] ? [dict get $entry at] : {}}]
+        if {$first eq ""} {
+            set first $row
+            set conditions $at
+        } elseif {[lsort -stride 2 $at] ne [lsort -stride 2 $conditions]} {
+            fail "rows $first and $row of $name differ in their conditions"
+        }
+    }
+    return $conditions
+}
+
+# Every point of every case, each {case netlist process temp vdd conditions bench corner}, the
+# conditions a flat list of name value pairs without vdd and temp
+proc points {corners rows ownRows} {
+    global gridCases cornerCases netlists supplySteps
+    set result {}
+    dict for {name case} $gridCases {
+        set conditions [case_conditions $rows $name $case]
+        set base [expr {[dict exists $conditions vdd] ? [dict get $conditions vdd] : [lindex $corners 0 3]}]
+        dict unset conditions vdd
+        foreach netlist $netlists {
+            foreach process [processes $corners] {
+                foreach temp [temperatures $corners [dict get $case temperatures]] {
+                    foreach step $supplySteps {
+                        lappend result [list $name $netlist $process $temp [volts [expr {$base * $step}]] \
+                            $conditions [dict get $case bench] [corner_of $corners $process]]
+                    }
+                }
+            }
+        }
+    }
+    dict for {name case} $cornerCases {
+        if {[dict exists $case row]} {
+            set row [dict get $case row]
+            if {![dict exists $ownRows $row] || ![dict exists $ownRows $row at]} {
+                fail "signoff/hantile.toml has no row $row with conditions, which $name runs"
+            }
+            set conditions [dict get $ownRows $row at]
+        } else {
+            set conditions [dict get $case at]
+        }
+        foreach corner $corners {
+            lassign $corner cornerName process temp vdd
+            set cornerConditions $conditions
+            if {[dict exists $conditions vdd]} {
+                set vdd [dict get $conditions vdd]
+                dict unset cornerConditions vdd
+            }
+            lappend result [list $name signoff $process $temp [volts $vdd] $cornerConditions \
+                [dict get $case bench] $cornerName]
+        }
+    }
+    return $result
+}
+
+proc point_name {point} {
+    lassign $point name netlist process temp vdd
+    return "$name $netlist $process [format %g $temp] C [volts $vdd] V"
+}
+
+proc point_folder {out point} {
+    lassign $point name netlist process temp vdd
+    return [file join $out runs $name $netlist ${process}_[format %g $temp]_[volts $vdd]]
 }
 
 # the figures printed in one run.log, as a dict
 proc printed {log} {
     set found {}
     foreach line [split [slurp $log] \n] {
-        if {[regexp {^([a-z_]+) = (\S+)$} $line -> name value]} {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 fail "$log: cannot read \"$line\""
             }
@@ -67,95 +225,324 @@ proc printed {log} {
     return $found
 }
 
-# one line a corner for each case, and the misses
-proc judge {out limits} {
-    global cases
-    lassign [limits $limits fmin_lowpower] corners bound
+# --- running
+
+proc command_of {root point folder} {
+    lassign $point name netlist process temp vdd conditions bench corner
+    set command [list signoff sim [file join $root char crossings.toml] $bench --corner $corner \
+        --samples 0 -j 1 --out $folder --at temp=$temp --at vdd=$vdd]
+    foreach {key value} $conditions {
+        lappend command --at $key=$value
+    }
+    lappend command -D extracted=[file join $root build crossings netlist tspc_div2_$netlist.spice]
+    return $command
+}
+
+proc finished {pipe point folder started} {
+    global running done total results output
+    append output($pipe) [read $pipe]
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set status [expr {[catch {close $pipe}] ? "signoff sim exited non-zero" : ""}]
+    set log [open [file join $folder sim.log] w]
+    puts -nonewline $log $output($pipe)
+    close $log
+    unset output($pipe)
+    incr running -1
+    incr done
+    set logs [glob -nocomplain -directory [file join $folder spec] -- */*/run.log]
+    set figures {}
+    if {[llength $logs] == 1} {
+        set figures [printed [lindex $logs 0]]
+    }
+    lappend results [list $point $figures]
+    set seconds [expr {([clock milliseconds] - $started) / 1000}]
+    set shown [join [lmap {key value} $figures {
+        if {$key ni {divides duty_pct power_uw fmin_mhz window_mhz fmax_ghz edge_ns edge_lower_ns}} continue
+        set _ "$key [format %.4g $value]"
+    }] ", "]
+    if {![llength $figures]} {
+        set shown "no figures ([llength $logs] run logs) $status"
+    }
+    puts "crossings: $done of $total, [point_name $point]: $shown ($seconds s)"
+    flush stdout
+    launch
+}
+
+proc launch {} {
+    global queue running jobs root out
+    while {$running < $jobs && [llength $queue]} {
+        set point [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        set folder [point_folder $out $point]
+        file delete -force $folder
+        file mkdir $folder
+        set pipe [open |[concat [command_of $root $point $folder] [list 2>@1]] r]
+        fconfigure $pipe -blocking 0
+        set ::output($pipe) ""
+        fileevent $pipe readable [list finished $pipe $point $folder [clock milliseconds]]
+        incr running
+    }
+    if {!$running && ![llength $queue]} {
+        set ::finishedAll 1
+    }
+}
+
+proc write_results {path results} {
+    set file [open $path.part w]
+    puts $file "# case\tnetlist\tprocess\ttemp\tvdd\tconditions\tfigure\tvalue"
+    foreach result [lsort -index 0 $results] {
+        lassign $result point figures
+        lassign $point name netlist process temp vdd conditions
+        if {![llength $figures]} {
+            puts $file [join [list $name $netlist $process $temp $vdd $conditions - -] \t]
+        }
+        foreach {figure value} $figures {
+            puts $file [join [list $name $netlist $process $temp $vdd $conditions $figure $value] \t]
+        }
+    }
+    close $file
+    file rename -force $path.part $path
+}
+
+# --- judging
+
+# the figures of a results file, by point name then figure, with each point's conditions
+proc read_results {path} {
+    set values {}
+    set lineNumber 0
+    foreach line [split [slurp $path] \n] {
+        incr lineNumber
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 8} {
+            fail "$path line $lineNumber: not eight tab-separated fields"
+        }
+        lassign $fields name netlist process temp vdd conditions figure value
+        if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
+            fail "$path line $lineNumber: cannot read the temperature or supply"
+        }
+        set key [point_name [list $name $netlist $process $temp $vdd]]
+        if {[catch {dict size $conditions}]} {
+            fail "$path line $lineNumber: cannot read the conditions"
+        }
+        dict set values $key conditions $conditions
+        if {$figure eq "-" && $value eq "-"} {
+            continue
+        }
+        if {![regexp {^[a-z_0-9]+$} $figure] || ![string is double -strict $value]} {
+            fail "$path line $lineNumber: cannot read \"$figure\" = \"$value\""
+        }
+        if {[dict exists $values $key figures $figure]} {
+            fail "$path line $lineNumber: $key has $figure twice"
+        }
+        dict set values $key figures $figure $value
+    }
+    return $values
+}
+
+# distance inside the row's limits, negative outside; the smaller side of a range
+proc margin {entry value} {
+    set margins {}
+    if {[dict exists $entry min]} {
+        lappend margins [expr {$value - [dict get $entry min]}]
+    }
+    if {[dict exists $entry max]} {
+        lappend margins [expr {[dict get $entry max] - $value}]
+    }
+    if {![llength $margins]} {
+        return ""
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+proc limit_text {entry} {
+    set unit [expr {[dict exists $entry unit] ? " [dict get $entry unit]" : ""}]
+    if {[dict exists $entry min] && [dict exists $entry max]} {
+        return "[dict get $entry min] to [dict get $entry max]$unit"
+    }
+    if {[dict exists $entry min]} {
+        return "at least [dict get $entry min]$unit"
+    }
+    return "at most [dict get $entry max]$unit"
+}
+
+# one line a row with its worst point, a line a miss, and the counts
+proc judge {resultsPath limitsPath ownPath} {
+    lassign [read_limits $limitsPath] corners rows
+    set ownRows [own_rows $ownPath]
+    set values [read_results $resultsPath]
+    global gridCases
     set lines {}
     set misses {}
-    dict for {name case} $cases {
-        lassign $case bench
-        set logs [glob -nocomplain -directory [file join $out $name spec $bench] -- */run.log]
-        foreach corner $corners {
-            set mine [lsearch -all -inline -glob $logs "*/spec/$bench/${corner}_*/run.log"]
-            if {[llength $mine] != 1} {
-                lappend misses "$name $corner: [llength $mine] runs, not one"
+    set stretchMisses {}
+    set judged 0
+    set expected [points $corners $rows $ownRows]
+    set names [lmap point $expected {point_name $point}]
+    foreach key [dict keys $values] {
+        if {$key ni $names} {
+            fail "$resultsPath holds $key, which is no point of the study"
+        }
+    }
+    set worst {}
+    foreach point $expected {
+        lassign $point name netlist process temp vdd conditions bench
+        set key [point_name $point]
+        if {![dict exists $values $key]} {
+            lappend misses "$key: not run"
+            continue
+        }
+        if {[lsort -stride 2 [dict get $values $key conditions]] ne [lsort -stride 2 $conditions]} {
+            lappend misses "$key: run at [dict get $values $key conditions], not at $conditions"
+            continue
+        }
+        set figures [expr {[dict exists $values $key figures] ? [dict get $values $key figures] : {}}]
+        if {![dict exists $gridCases $name]} {
+            lappend lines [measured $key $name $figures misses]
+            continue
+        }
+        foreach row [dict get $gridCases $name rows] {
+            set entry [dict get $rows $row]
+            if {[dict exists $entry corners]} {
+                set allowed [lmap corner $corners {
+                    if {[lindex $corner 0] ni [dict get $entry corners]} continue
+                    lindex $corner 1
+                }]
+                if {$process ni $allowed} {
+                    continue
+                }
+            }
+            set figure [lindex [split [dict get $entry figure] .] 1]
+            set stretch [expr {[dict exists $entry stretch] && [dict get $entry stretch]}]
+            if {![dict exists $figures $figure]} {
+                lappend misses "$row at $key: no $figure figure"
                 continue
             }
-            set figures [printed [lindex $mine 0]]
-            switch -- $bench {
-                edge_limit {
-                    if {[dict exists $figures edge_ns] && ![dict exists $figures edge_lower_ns]} {
-                        lappend lines "$name $corner: divides with edges up to [dict get $figures edge_ns] ns"
-                    } elseif {[dict exists $figures edge_lower_ns] && ![dict exists $figures edge_ns]} {
-                        lappend lines "$name $corner: divides at the top of the search,\
-                            [dict get $figures edge_lower_ns] ns, a lower bound"
-                    } else {
-                        lappend misses "$name $corner: no edge figure"
-                    }
+            set value [dict get $figures $figure]
+            incr judged
+            set room [margin $entry $value]
+            if {$room eq ""} {
+                fail "row $row has no limit"
+            }
+            if {![dict exists $worst $row] || $room < [lindex [dict get $worst $row] 1]} {
+                dict set worst $row [list $key $room $value]
+            }
+            set text "$row at $key: $figure $value, limit [limit_text $entry]"
+            if {$room < 0} {
+                if {$stretch} {
+                    lappend stretchMisses $text
+                } else {
+                    lappend misses $text
                 }
-                fmin {
-                    if {![dict exists $figures fmin_mhz]} {
-                        lappend misses "$name $corner: no fmin figure"
-                        continue
-                    }
-                    set fmin [dict get $figures fmin_mhz]
-                    if {[dict exists $figures window_mhz]} {
-                        lappend misses "$name $corner: fmin $fmin MHz, the list failing up to\
-                            [dict get $figures window_mhz] MHz above the bisection's result"
-                    } elseif {$fmin > $bound} {
-                        lappend misses "$name $corner: fmin $fmin MHz, above $bound MHz"
-                    } else {
-                        lappend lines "$name $corner: fmin $fmin MHz"
-                    }
-                }
+            }
+            if {$figure eq "fmin_mhz" && [dict exists $figures window_mhz]} {
+                lappend misses "$row at $key: fmin $value MHz, the list failing up to\
+                    [dict get $figures window_mhz] MHz above the bisection's result"
             }
         }
     }
-    return [list $lines $misses]
+    dict for {row found} $worst {
+        lassign $found key room value
+        set entry [dict get $rows $row]
+        set unit [expr {[dict exists $entry unit] ? " [dict get $entry unit]" : ""}]
+        lappend lines "worst $row: $value$unit at $key, margin [format %.4g $room]$unit\
+            (limit [limit_text $entry])"
+    }
+    return [list $lines $misses $stretchMisses [llength $expected] $judged]
 }
 
-proc simulate {out jobs corners} {
-    global root cases
-    dict for {name case} $cases {
-        lassign $case bench pairs
-        set options [list --corner [join $corners ,] --out [file join $out $name] -j $jobs]
-        foreach pair $pairs {
-            lappend options --at $pair
-        }
-        if {[catch {exec signoff sim [file join $root signoff hantile.toml] $bench {*}$options 2>@1} output]} {
-            fail "signoff sim $bench for $name failed: $output"
+# a figure of a case at the named corners, which has no limit
+proc measured {key name figures missesName} {
+    upvar 1 $missesName misses
+    global cornerCases
+    foreach figure [dict get $cornerCases $name figures] {
+        if {[dict exists $figures $figure]} {
+            set text "measured $key: $figure [dict get $figures $figure]"
+            if {$figure eq "edge_lower_ns"} {
+                append text ", the top of the search, a lower bound"
+            }
+            return $text
         }
     }
+    lappend misses "$key: no [join [dict get $cornerCases $name figures] { or }] figure"
+    return "measured $key: none"
 }
 
-lassign $argv command out third
+proc own_rows {path} {
+    set rows {}
+    foreach table [parse_toml $path] {
+        lassign $table header kind values
+        if {$header eq "spec" && [dict exists $values name]} {
+            set entry {}
+            dict for {key typed} $values {
+                dict set entry $key [plain $typed]
+            }
+            dict set rows [dict get $entry name] $entry
+        }
+    }
+    return $rows
+}
+
+proc report {resultsPath limitsPath ownPath} {
+    lassign [judge $resultsPath $limitsPath $ownPath] lines misses stretchMisses points judged
+    foreach line $lines {
+        puts $line
+    }
+    foreach miss $stretchMisses {
+        puts "stretch miss $miss"
+    }
+    foreach miss $misses {
+        puts "miss $miss"
+    }
+    puts "crossings: $points points, $judged figures judged against their rows,\
+        [llength $stretchMisses] stretch misses, [llength $misses] misses"
+    return [llength $misses]
+}
+
+set usage "usage: crossings.tcl run OUT JOBS | judge RESULTS LIMITS OWN"
+lassign $argv command
 switch -- $command {
     run {
-        if {[llength $argv] != 3 || ![string is integer -strict $third]} {
-            fail "usage: crossings.tcl run OUT JOBS"
+        if {[llength $argv] != 3 || ![string is integer -strict [lindex $argv 2]] || [lindex $argv 2] < 1} {
+            fail $usage
         }
-        set limits [file join $root signoff hantile.limits.toml]
-        file delete -force $out
-        simulate $out $third [lindex [limits $limits fmin_lowpower] 0]
+        lassign $argv -> out jobs
+        set limitsPath [file join $root signoff hantile.limits.toml]
+        set ownPath [file join $root signoff hantile.toml]
+        lassign [read_limits $limitsPath] corners rows
+        foreach netlist $netlists {
+            set path [file join $root build crossings netlist tspc_div2_$netlist.spice]
+            if {![file exists $path]} {
+                fail "$path is missing; make crossings extracts it first"
+            }
+        }
+        set queue [points $corners $rows [own_rows $ownPath]]
+
+        # the searches first, as they take longest
+        set queue [concat [lsearch -all -inline -not -regexp $queue {^divide}] \
+            [lsearch -all -inline -regexp $queue {^divide}]]
+        set total [llength $queue]
+        set running 0
+        set done 0
+        set results {}
+        file delete -force [file join $out runs]
+        launch
+        vwait finishedAll
+        write_results [file join $out results.tsv] $results
+        exit [expr {[report [file join $out results.tsv] $limitsPath $ownPath] > 0}]
     }
     judge {
-        if {[llength $argv] != 3} {
-            fail "usage: crossings.tcl judge OUT LIMITS"
+        if {[llength $argv] != 4} {
+            fail $usage
         }
-        set limits $third
+        lassign $argv -> results limitsPath ownPath
+        exit [expr {[report $results $limitsPath $ownPath] > 0}]
     }
     default {
-        fail "usage: crossings.tcl run OUT JOBS | judge OUT LIMITS"
+        fail $usage
     }
 }
-
-lassign [judge $out $limits] lines misses
-foreach line $lines {
-    puts $line
-}
-foreach miss $misses {
-    puts "crossings: FAIL, $miss"
-}
-puts "crossings: [llength $lines] passed, [llength $misses] failed"
-exit [expr {[llength $misses] > 0}]

@@ -26,7 +26,7 @@ NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: FORCE all deps gds check-cells signoff-part verdict test-cells test-verdict check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings check-pending probes xcheck datasheet signoff crossings convergence clean
+.PHONY: FORCE all deps gds check-cells signoff-part verdict test-cells test-verdict check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings check-pending probes xcheck datasheet signoff crossings crossings-tables convergence clean
 .DELETE_ON_ERROR:
 
 all: deps gds netlists xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
@@ -161,6 +161,10 @@ CROSSINGS_NETLISTS := $(foreach style,signoff hrhc lrlc,build/crossings/netlist/
 
 crossings: gds $(CROSSINGS_NETLISTS)
 	set -o pipefail; tclsh char/crossings.tcl run build/crossings $(CROSSINGS_JOBS) | tee build/crossings/report.txt
+
+# the datasheet's tables from the last make crossings, committed as short reports
+crossings-tables:
+	tclsh char/crossings.tcl tables build/crossings/results.tsv signoff/hantile.limits.toml signoff/hantile.toml doc/datasheet/data
 
 build/crossings/netlist/tspc_div2_signoff.spice: build/gds/tspc_div2.gds char/crossings.toml
 	@mkdir -p build/crossings/netlist build/log

@@ -290,8 +290,9 @@ proc launch {} {
     }
 }
 
-proc write_results {path results} {
+proc write_results {path results run} {
     set file [open $path.part w]
+    puts $file "# run: $run"
     puts $file "# case\tnetlist\tprocess\ttemp\tvdd\tconditions\tfigure\tvalue"
     foreach result [lsort -index 0 $results] {
         lassign $result point figures
@@ -313,8 +314,12 @@ proc write_results {path results} {
 proc read_results {path} {
     set values {}
     set lineNumber 0
+    set run ""
     foreach line [split [slurp $path] \n] {
         incr lineNumber
+        if {[regexp {^# run: (.+)$} $line -> run]} {
+            continue
+        }
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
@@ -342,7 +347,10 @@ proc read_results {path} {
         }
         dict set values $key figures $figure $value
     }
-    return $values
+    if {$run eq ""} {
+        fail "$path does not name its run"
+    }
+    return [list $run $values]
 }
 
 # distance inside the row's limits, negative outside; the smaller side of a range
@@ -375,7 +383,7 @@ proc limit_text {entry} {
 proc judge {resultsPath limitsPath ownPath} {
     lassign [read_limits $limitsPath] corners rows
     set ownRows [own_rows $ownPath]
-    set values [read_results $resultsPath]
+    lassign [read_results $resultsPath] run values
     global gridCases
     set lines {}
     set misses {}
@@ -445,14 +453,17 @@ proc judge {resultsPath limitsPath ownPath} {
             }
         }
     }
+    set table {}
     dict for {row found} $worst {
         lassign $found key room value
         set entry [dict get $rows $row]
         set unit [expr {[dict exists $entry unit] ? " [dict get $entry unit]" : ""}]
         lappend lines "worst $row: $value$unit at $key, margin [format %.4g $room]$unit\
             (limit [limit_text $entry])"
+        set rowMisses [llength [lsearch -all -glob [concat $misses $stretchMisses] "$row at *"]]
+        lappend table [list $row [limit_text $entry] $value $key [format %.4g $room] $rowMisses]
     }
-    return [list $lines $misses $stretchMisses [llength $expected] $judged]
+    return [list $lines $misses $stretchMisses [llength $expected] $judged $run $table $values]
 }
 
 # a figure of a case at the named corners, which has no limit
@@ -488,7 +499,8 @@ proc own_rows {path} {
 }
 
 proc report {resultsPath limitsPath ownPath} {
-    lassign [judge $resultsPath $limitsPath $ownPath] lines misses stretchMisses points judged
+    lassign [judge $resultsPath $limitsPath $ownPath] lines misses stretchMisses points judged run
+    puts "run: $run"
     foreach line $lines {
         puts $line
     }
@@ -503,7 +515,66 @@ proc report {resultsPath limitsPath ownPath} {
     return [llength $misses]
 }
 
-set usage "usage: crossings.tcl run OUT JOBS | judge RESULTS LIMITS OWN"
+# The datasheet's tables, each naming the run: the worst point of every row, the edge search
+# and the rows at the named corners
+proc write_table {path run columns rows} {
+    set file [open $path.part w]
+    puts $file "# from $run"
+    puts $file [join $columns \t]
+    foreach row $rows {
+        puts $file [join $row \t]
+    }
+    close $file
+    file rename -force $path.part $path
+}
+
+proc tables {resultsPath limitsPath ownPath dest} {
+    global cornerCases
+    lassign [judge $resultsPath $limitsPath $ownPath] lines misses stretchMisses points judged run table values
+    if {[llength $misses]} {
+        puts "crossings: tables written with [llength $misses] misses open"
+    }
+    file mkdir $dest
+    write_table [file join $dest crossings.tsv] $run {row limit worst_value worst_point margin misses} $table
+    set edges {}
+    set named {}
+    foreach key [dict keys $values] {
+        lassign $key name netlist process temp - vdd
+        if {![dict exists $cornerCases $name] || ![dict exists $values $key figures]} {
+            continue
+        }
+        set figures [dict get $values $key figures]
+        if {[string match edge_* $name]} {
+            set mode [string range $name 5 end]
+            if {[dict exists $figures edge_ns]} {
+                lappend edges [list $process $temp $mode [dict get $figures edge_ns] 0]
+            } elseif {[dict exists $figures edge_lower_ns]} {
+                lappend edges [list $process $temp $mode [dict get $figures edge_lower_ns] 1]
+            }
+        } else {
+            set figure [lindex [dict get $cornerCases $name figures] 0]
+            if {[dict exists $figures $figure]} {
+                lappend named [list $name $process $temp $vdd [dict get $figures $figure]]
+            }
+        }
+    }
+    write_table [file join $dest edge_limit.tsv] $run {process temp mode edge_ns lower_bound} $edges
+    write_table [file join $dest corners.tsv] $run {row process temp vdd value} $named
+    puts "crossings: tables of $run written to $dest"
+}
+
+# the commit of the tree, marked when files differ from it
+proc commit_of {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+        fail "cannot read the commit: $commit"
+    }
+    if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
+        fail "cannot read the tree's state: $changes"
+    }
+    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
+}
+
+set usage "usage: crossings.tcl run OUT JOBS | judge RESULTS LIMITS OWN | tables RESULTS LIMITS OWN DEST"
 lassign $argv command
 switch -- $command {
     run {
@@ -529,10 +600,12 @@ switch -- $command {
         set running 0
         set done 0
         set results {}
+        set run "make crossings at commit [commit_of $root]"
+        puts "crossings: $total runs, $run"
         file delete -force [file join $out runs]
         launch
         vwait finishedAll
-        write_results [file join $out results.tsv] $results
+        write_results [file join $out results.tsv] $results $run
         exit [expr {[report [file join $out results.tsv] $limitsPath $ownPath] > 0}]
     }
     judge {
@@ -541,6 +614,12 @@ switch -- $command {
         }
         lassign $argv -> results limitsPath ownPath
         exit [expr {[report $results $limitsPath $ownPath] > 0}]
+    }
+    tables {
+        if {[llength $argv] != 5} {
+            fail $usage
+        }
+        tables {*}[lrange $argv 1 end]
     }
     default {
         fail $usage

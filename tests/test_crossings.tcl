@@ -68,7 +68,7 @@ proc results {name {overrides {}} {extra {}}} {
             dict set points $key [list [lindex [dict get $points $key] 0] $figures]
         }
     }
-    set text "# case\tnetlist\tprocess\ttemp\tvdd\tconditions\tfigure\tvalue\n"
+    set text "# run: make crossings at commit 0000000\n# case\tnetlist\tprocess\ttemp\tvdd\tconditions\tfigure\tvalue\n"
     dict for {key point} $points {
         lassign $point conditions figures
         foreach {figure value} $figures {
@@ -253,6 +253,35 @@ test garbled-limits "a limits file that is no TOML fails" -body {
     lassign [judge [results garbled-limits] [file join $scratch garbled.toml]] status output
     list $status [regexp {crossings: FAIL, cannot read} $output]
 } -result {1 1}
+
+test no-run-line "a results file that does not name its run fails" -body {
+    set path [results no-run-line]
+    set text [read [set file [open $path]]]
+    close $file
+    spit $path [string map [list "# run: make crossings at commit 0000000\n" ""] $text]
+    lassign [judge $path] status output
+    list $status [regexp {does not name its run} $output]
+} -result {1 1}
+
+test tables "the tables name the run and hold each row's worst point" -body {
+    set dest [file join $scratch tables]
+    file delete -force $dest
+    set path [results tables {
+        {divide_nominal hrhc ss -40 1.08} {divides 1 duty_pct 54.2 power_uw 180}
+        {edge_nominal signoff ss -40 1.2} {edge_lower_ns 40}
+    }]
+    exec tclsh [file join $root char crossings.tcl] tables $path $limits $own $dest
+    set rows [read [set file [open [file join $dest crossings.tsv]]]]
+    close $file
+    set edges [read [set file [open [file join $dest edge_limit.tsv]]]]
+    close $file
+    set named [read [set file [open [file join $dest corners.tsv]]]]
+    close $file
+    list [regexp {^# from make crossings at commit 0000000\n} $rows] \
+        [regexp "duty_3ghz\t45 to 55 %\t54.2\tdivide_nominal hrhc ss -40 C 1.08 V\t0.8\t0" $rows] \
+        [regexp "ss\t-40\tnominal\t40\t1" $edges] [regexp "tt\t27\tlowpower\t40\t1" $edges] \
+        [regexp "fmax_lowpower\tss\t-40\t0.8\t1.9" $named]
+} -result {1 1 1 1 1}
 
 test usage "a run without its count of jobs fails" -body {
     list [catch {exec tclsh [file join $root char crossings.tcl] run [file join $scratch out]} output] \

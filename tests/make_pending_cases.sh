@@ -337,6 +337,28 @@ Extracted divider
 Run on the extracted divider.
 T
 
+# crossings tables, the header and then the rows on stdin
+crossings() {
+    { printf '# from make crossings at commit 0000000\nrow\tlimit\tworst_value\tworst_point\tmargin\tmisses\n'; cat; } \
+        | put "$1/doc/datasheet/data/crossings.tsv"
+}
+c=crossing_open; base $c; row $c 'plan:crossing:nominal_3ghz   divides by three at ss and -40 C at 1.08 V'
+printf 'nominal_3ghz\tat least 1\t0\tdivide_nominal signoff ss -40 C 1.08 V\t-1\t3\n' | crossings $c
+
+c=built_crossing; base $c; row $c 'plan:crossing:nominal_3ghz   divides by three at ss and -40 C at 1.08 V'
+printf 'nominal_3ghz\tat least 1\t1\tdivide_nominal signoff tt -40 C 1.08 V\t0\t0\n' | crossings $c
+
+c=crossing_no_table; base $c; row $c 'plan:crossing:nominal_3ghz   divides by three at ss and -40 C at 1.08 V'
+
+c=crossing_no_row; base $c; row $c 'plan:crossing:nominal_3ghz   divides by three at ss and -40 C at 1.08 V'
+printf 'duty_3ghz\t45 to 55 %%\t51.9\tdivide_nominal signoff ss -40 C 1.2 V\t3.1\t0\n' | crossings $c
+
+c=crossing_garbled; base $c; row $c 'plan:crossing:nominal_3ghz   divides by three at ss and -40 C at 1.08 V'
+printf 'nominal_3ghz\tat least 1\t0\tdivide_nominal signoff ss -40 C 1.08 V\t-1\tthree\n' | crossings $c
+
+c=crossing_twice; base $c; row $c 'plan:crossing:nominal_3ghz   divides by three at ss and -40 C at 1.08 V'
+printf 'nominal_3ghz\tat least 1\t0\tdivide_nominal signoff ss -40 C 1.08 V\t-1\t3\nnominal_3ghz\tat least 1\t0\tdivide_nominal hrhc ss -40 C 1.08 V\t-1\t3\n' | crossings $c
+
 # rows that cannot be judged
 c=unknown_stretch; base $c; row $c 'plan:stretch:no_such_row   the bench is not written yet'
 

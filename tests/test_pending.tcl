@@ -53,6 +53,14 @@ tree built_study 1 {plan:study:crossings is built \(make has a target crossings\
 tree built_datasheet 1 {plan:datasheet:tspc_div2 is built \(doc/datasheet/tspc_div2.md exists\)}
 tree built_budget 1 {plan:budget:extracted is built \(doc/ci_budget.rst has a section "Extracted divider"\)}
 
+# rows of make crossings
+tree crossing_open 0 {^pending: 1 passed, 0 failed$}
+tree built_crossing 1 {plan:crossing:nominal_3ghz is built \(doc/datasheet/data/crossings.tsv gives nominal_3ghz no miss\)}
+tree crossing_no_table 1 {plan:crossing:nominal_3ghz cannot be judged: cannot read doc/datasheet/data/crossings.tsv}
+tree crossing_no_row 1 {plan:crossing:nominal_3ghz cannot be judged: doc/datasheet/data/crossings.tsv has no row nominal_3ghz}
+tree crossing_garbled 1 {plan:crossing:nominal_3ghz cannot be judged: doc/datasheet/data/crossings.tsv cannot be read at}
+tree crossing_twice 1 {plan:crossing:nominal_3ghz cannot be judged: doc/datasheet/data/crossings.tsv gives the row nominal_3ghz twice}
+
 # rows that cannot be judged
 tree unknown_stretch 1 {plan:stretch:no_such_row cannot be judged: no \[\[spec\]\] row is named no_such_row}
 tree not_stretch 1 {plan:stretch:lpf_droop cannot be judged: the \[\[spec\]\] row lpf_droop is no stretch row}

@@ -248,6 +248,39 @@ proc met {root tables name} {
     return "the last signoff run met it, $spread within [join $limits { and }]"
 }
 
+# whether the crossings table gives the row NAME no miss
+proc crossing_met {root name} {
+    set path doc/datasheet/data/crossings.tsv
+    set lines [split [string trimright [slurp $root $path] \n] \n]
+    if {![string match "# from *" [lindex $lines 0]]} {
+        error "$path does not begin by naming its run"
+    }
+    set header [lindex $lines 1]
+    if {$header ne "row\tlimit\tworst_value\tworst_point\tmargin\tmisses"} {
+        error "$path has the header \"$header\", not its six columns"
+    }
+    set found {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != 6 || ![string is digit -strict [lindex $fields 5]]} {
+            error "$path cannot be read at \"$line\""
+        }
+        if {[lindex $fields 0] eq $name} {
+            if {$found ne {}} {
+                error "$path gives the row $name twice"
+            }
+            set found [lindex $fields 5]
+        }
+    }
+    if {$found eq {}} {
+        error "$path has no row $name"
+    }
+    if {$found == 0} {
+        return "$path gives $name no miss"
+    }
+    return {}
+}
+
 # What shows each kind of row built, or an error when it cannot be told
 #   cell       a folder cells/NAME, or NAME in [library] cells or a [[cell]] entry
 #   bench      a deck benches/NAME.sp, or a [[bench]] entry named NAME
@@ -264,6 +297,8 @@ proc met {root tables name} {
 #   study      a make target NAME
 #   datasheet  a page doc/datasheet/NAME.md
 #   budget     a section of doc/ci_budget.rst with the word NAME in its title
+#   crossing   no miss of the limits file's row NAME in the last make crossings,
+#              as the committed doc/datasheet/data/crossings.tsv gives it
 # The configuration is signoff/hantile.toml with the files it includes, and
 # make targets are read from Makefile with the files it includes.
 # A kind missing here is refused.
@@ -348,6 +383,9 @@ proc built {root tables kind name} {
                 }
             }
             return {}
+        }
+        crossing {
+            return [crossing_met $root $name]
         }
         default {
             error "no rule tells when a row of kind $kind is built"

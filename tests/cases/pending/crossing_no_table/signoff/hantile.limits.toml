@@ -1,0 +1,8 @@
+kind = "analog"
+
+[[spec]]
+name = "lpf_droop"
+figure = "lpf_hold.droop_mv"
+cell = "sc_lpf"
+max = 1
+stretch = true

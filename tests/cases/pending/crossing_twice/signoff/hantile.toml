@@ -1,0 +1,4 @@
+include = "signoff/hantile.limits.toml"
+
+[library]
+cells = ["prim_inv_1x"]

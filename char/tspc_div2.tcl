@@ -964,6 +964,10 @@ proc negatives {} {
     return $text
 }
 
+source [file join [file dirname [info script]] tspc_div2_study.tcl]
+append clock " The search of `make crossings` at 10 MHz divided with equal edges of $edge_words at every\
+    named corner in both modes."
+
 # page
 if {$netlist eq "layout"} {
     set simulated "Every figure on this page was simulated on the netlist that Magic extracted from the layout,\
@@ -995,7 +999,7 @@ append text "A slow clock edge leaves the clocked NMOS and PMOS devices conducti
     they are within 1 % of the row's. Each cell gives the verdict and the measured rise / fall in ns,\
     from $made:\n\n$edge_table\n"
 append text "The largest edge at which the cell still divides is searched by `make crossings`, outside the\
-    sign-off run.\n\n"
+    sign-off run, and given under Crossings.\n\n"
 
 append text "### Clock to Q\n\n$tcq\n"
 
@@ -1016,8 +1020,10 @@ append text "Each value is the row's figure at one corner. A divides figure is 1
     the range over their mismatch samples. The area is the bounding box including the guard ring,\
     which does not depend on the corner.[negatives]\n\n"
 append text "### Binding rows\n\n[results $binding]\n"
+append text "The corner with the least room in each binding row that has a limit, from $made:\n\n[worst_corners]\n"
 append text "### Stretch rows\n\n[results $stretch {These rows are measured and printed and gate nothing. }]\n"
 
+append text $study
 append text "## Cross-checks\n\nThe cross-checks come from `make xcheck`, which reads the same run.\n\n"
 append text "### Power\n\n$power\n### Duty\n\n$duty\n### Clock to Q\n\n$tcq_check\n### fmax brackets\n\n$bracket\n"
 append text "### Body current\n\n$body"

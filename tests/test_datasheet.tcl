@@ -287,18 +287,48 @@ set edge_tt [file join spec edge tt_cload_1e-14_fall_2e-08_rise_2e-08_vfbb_0.0]
 set edge_slowfall_cold [file join spec edge ss_cold_cload_1e-14_fall_2e-08_rise_2.4e-11_vdd_0.8_vfbb_0.4]
 set mode_tt [file join spec mode tt_cload_1e-14_vfbb_0.0]
 
+# The study's tables of tests/cases/datasheet/data in a folder of their own, with a file that
+# starts as a PNG for each plot beside it, and a regsub on each line of one table
+set plots {edge_limit fmax_vdd fmax_bias power_fin duty_load body_current}
+proc study_data {name {file {}} {pattern {}} {replacement {}}} {
+    global root scratch plots
+    set folder [file join $scratch study_$name]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $root tests cases datasheet data] [file join $folder data]
+    foreach plot $plots {
+        set handle [open [file join $folder tspc_div2_$plot.png] wb]
+        puts -nonewline $handle "\x89PNG\r\n\x1a\n"
+        close $handle
+    }
+    if {$file ne ""} {
+        set path [file join $folder data $file]
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        if {[regsub -all -line $pattern $text $replacement text] == 0} {
+            error "$pattern is not in $file"
+        }
+        set handle [open $path w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    return [file join $folder data]
+}
+
 # {failed written message} of the tspc_div2 page
-proc divide {{signoff {}} {xcheck {}} {config {}} {picture {}} {output {}}} {
+proc divide {{signoff {}} {xcheck {}} {config {}} {picture {}} {output {}} {data {}}} {
     global root scratch divider divider_xcheck divider_config
-    foreach {name default} [list signoff $divider xcheck $divider_xcheck config $divider_config output [file join $scratch out.md]] {
+    foreach {name default} [list signoff $divider xcheck $divider_xcheck config $divider_config output [file join $scratch out.md] \
+            picture [file join $root doc datasheet tspc_div2_layout.png]] {
         if {[set $name] eq ""} {
             set $name $default
         }
     }
-    set command [list tclsh [file join $root char datasheet.tcl] [ready $signoff] $output $xcheck tspc_div2 $config]
-    if {$picture ne ""} {
-        lappend command $picture
+    if {$data eq ""} {
+        set data [study_data good]
     }
+    set command [list tclsh [file join $root char datasheet.tcl] [ready $signoff] $output $xcheck tspc_div2 $config $picture $data]
     file delete $output
     set failed [catch {exec {*}$command 2>@1} message]
     return [list $failed [file exists $output] $message]
@@ -380,11 +410,121 @@ test div-lead "the lead names the netlist and the run" -body {
 test div-clock "CLK states the edges that every corner divided with in both modes" -body {
     divide
     line_of {^\| CLK \| input \| .*$}
-} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. |}}
+} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. |}}
 
-test div-clock-no-search "the page states no searched edge limit and points to make crossings once" -body {
+# the study's sections from the tables of make crossings and make characterise
+proc study_refused {pattern data} {
+    lassign [divide {} {} {} {} {} $data] failed written message
+    if {$failed && !$written && [string match "datasheet: *$pattern*" $message]} {
+        return ok
+    }
+    return [list $failed $written $message]
+}
+
+test study-sections "the page gives the crossings, the sweeps, the paper and what is not measured" -body {
     divide
-    list [llength [line_of {up to 20 ns|every edge tested|top of the range}]] [llength [line_of {`make crossings`}]]
+    list [llength [line_of {^## (Crossings|Characterisation|Against the paper|Not measured)$}]] \
+        [llength [line_of {^\| `nominal_3ghz` \| at least 1 \| 0 \| divide_nominal signoff ss -40 C 1.08 V \| -1 \| 3 \|$}]] \
+        [llength [line_of {^\| `lowpower_2ghz` \(stretch\) \|}]] \
+        [llength [line_of {^The binding rows miss at 3 points, which signoff/pending lists\.$}]] \
+        [llength [line_of {charges only 0\.022 fF at that rate}]] \
+        [llength [line_of {^!\[(edge_limit|fmax_vdd|fmax_bias|power_fin|duty_load|body_current)\]\(.*\.png\)$}]]
+} -result {4 1 1 1 1 6}
+
+test study-named-corners "the rows at the named corners give one line a process and temperature" -body {
+    divide
+    line_of {^\| (tt, 27|ss, -40) C \|.*$}
+} -result {{| tt, 27 C | 4.438 | 1.967 | divides |} {| ss, -40 C | 3.664 | 1.061 | divides |}}
+
+test study-edge-smallest-first "CLK states the smallest edge, listed first" -body {
+    divide {} {} {} {} {} [study_data smallest_first edge_limit.tsv {^tt\t27\tnominal\t40\t1$} "tt\t27\tnominal\t30\t0"]
+    llength [line_of {equal edges of 30 ns at every named corner}]
+} -result 1
+
+test study-edge-smallest-last "CLK states the smallest edge, listed last" -body {
+    divide {} {} {} {} {} [study_data smallest_last edge_limit.tsv {^ss\t-40\tlowpower\t40\t1$} "ss\t-40\tlowpower\t30\t0"]
+    llength [line_of {equal edges of 30 ns at every named corner}]
+} -result 1
+
+test study-edge-lower-bound "a smallest edge that is a lower bound is stated as one" -body {
+    divide {} {} {} {} {} [study_data lower edge_limit.tsv {^ss\t-40\tnominal\t32\.5\t0$} "ss\t-40\tnominal\t40\t1"]
+    llength [line_of {equal edges of at least 40 ns at every named corner}]
+} -result 1
+
+test study-worst-corner "the worst corner of a binding row is the one with the least room" -body {
+    divide
+    lindex [line_of {^\| `duty_3ghz` \|.*$}] 0
+} -result {| `duty_3ghz` | 45 to 55 | ss_cold | 51.72 % | 3.282 % |}
+
+test study-worst-first "the worst corner, at the first corner" -body {
+    divide [run_with worst_first spec/values.csv {^(fmin_lowpower,tt [^,]*),1\.0,} {\1,19.5,}]
+    line_of {^\| `fmin_lowpower` \|.*$}
+} -result {{| `fmin_lowpower` | at most 20 | tt | 19.5 MHz | 0.5 MHz |}}
+
+test study-worst-last "the worst corner, at the last corner" -body {
+    divide [run_with worst_last spec/values.csv {^(fmin_lowpower,fs [^,]*),1\.0,} {\1,19.5,}]
+    line_of {^\| `fmin_lowpower` \|.*$}
+} -result {{| `fmin_lowpower` | at most 20 | fs | 19.5 MHz | 0.5 MHz |}}
+
+test study-no-table "a missing table gives no page" -body {
+    set data [study_data no_table]
+    file delete [file join $data crossings.tsv]
+    study_refused {cannot read} $data
+} -result ok
+
+test study-no-run "a table that does not name its run gives no page" -body {
+    study_refused {does not begin by naming its run} [study_data no_run fmax_vdd.tsv {^# from .*\n} {}]
+} -result ok
+
+test study-garbled "a row with a field missing gives no page" -body {
+    study_refused {cannot read "tt} [study_data garbled power_fin.tsv {^tt\t1\t2$} "tt\t1"]
+} -result ok
+
+test study-empty-field "a row with an empty field gives no page" -body {
+    study_refused {cannot read} [study_data empty_field duty_load.tsv {^tt\t1\t2$} "tt\t\t2"]
+} -result ok
+
+test study-no-rows "a table with a header and no row gives no page" -body {
+    study_refused {holds no row} [study_data no_rows body_current.tsv {^(tt|ss_cold)\t.*\n} {}]
+} -result ok
+
+test study-other-run "an edge table from another run than the crossings table gives no page" -body {
+    study_refused {comes from make crossings at commit 1111111} [study_data other_run edge_limit.tsv {^# from .*$} {# from make crossings at commit 1111111}]
+} -result ok
+
+test study-unknown-row "a crossings row that is no row of the cell gives no page" -body {
+    study_refused {gives no_such_row, which is no row of tspc_div2} [study_data unknown_row crossings.tsv {^duty_3ghz\t} "no_such_row\t"]
+} -result ok
+
+test study-no-column "a crossings table without its misses column gives no page" -body {
+    study_refused {has no column misses} [study_data no_column crossings.tsv {\tmisses$} "\tfaults"]
+} -result ok
+
+test study-garbled-edge "an edge that is no number gives no page" -body {
+    study_refused {cannot read "ss -40 nominal many 0"} [study_data edge_word edge_limit.tsv {^ss\t-40\tnominal\t32\.5\t0$} "ss\t-40\tnominal\tmany\t0"]
+} -result ok
+
+test study-no-plot "a missing plot gives no page" -body {
+    set data [study_data no_plot]
+    file delete [file join $data .. tspc_div2_duty_load.png]
+    study_refused {cannot read the plot} $data
+} -result ok
+
+test study-not-png "a plot that is no PNG gives no page" -body {
+    set data [study_data not_png]
+    set handle [open [file join $data .. tspc_div2_fmax_bias.png] w]
+    puts $handle "plot"
+    close $handle
+    study_refused {is not a PNG picture} $data
+} -result ok
+
+test study-no-mode "a named corner without its mode run gives no page" -body {
+    study_refused {has no mode at ss, -40 C} [study_data no_mode corners.tsv {^mode\tss\t.*\n} {}]
+} -result ok
+
+test div-clock-no-search "the page states the edge limit of the crossings' search only, the smallest of its corners" -body {
+    divide
+    list [llength [line_of {up to 20 ns|every edge tested|top of the range}]] [llength [line_of {equal edges of 32.5 ns at every named corner}]]
 } -result {0 1}
 
 test div-edge-table "every edge row and corner gives the verdict with the applied rise and fall" -body {
@@ -620,14 +760,14 @@ test div-edge-fails-once "an edge row that does not divide at one corner is stat
     lassign [divide $run] failed written
     list $failed $written [line_of {^\| CLK \|.*$}] [line_of {^\| edge_slowfall_lowpower \| divides,.*$}] \
         [lindex [line_of {^(Outside the limit|Every value).*$}] 0]
-} -result {0 1 {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise and a 0.024 ns fall, at every corner in both modes. Divides at 20 MHz with a 0.024 ns rise and a 20 ns fall, at every corner in nominal mode. In low-power mode with a 0.024 ns rise and a 20 ns fall (edge_slowfall_lowpower), it does not divide at ss_cold and divides at the other corners. |}} {{| edge_slowfall_lowpower | divides, 0.024 / 20 | divides, 0.024 / 20 | does not divide, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 |}} {Outside the limit: edge_slowfall_lowpower at ss_cold.}}
+} -result {0 1 {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise and a 0.024 ns fall, at every corner in both modes. Divides at 20 MHz with a 0.024 ns rise and a 20 ns fall, at every corner in nominal mode. In low-power mode with a 0.024 ns rise and a 20 ns fall (edge_slowfall_lowpower), it does not divide at ss_cold and divides at the other corners. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. |}} {{| edge_slowfall_lowpower | divides, 0.024 / 20 | divides, 0.024 / 20 | does not divide, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 |}} {Outside the limit: edge_slowfall_lowpower at ss_cold.}}
 
 test div-edge-off "an edge run whose applied edges were off judges nothing, and the page says so" -body {
     run_with edge_off spec/values.csv {^edge_slowfall_lowpower,ss_cold .*\n} {}
     set run [copied [file join $scratch edge_off] edge_off_log $edge_slowfall_cold/run.log {^divides = .*$} \
         {edge: the applied edges are off the nominal rise of 2.4e-11 s and fall of 2e-08 s}]
     lassign [divide $run] failed written
-    list $failed $written [regexp {\(edge_slowfall_lowpower\), it is not judged at ss_cold \(the applied edges were off\) and divides at the other corners\. \|$} [lindex [line_of {^\| CLK \|.*$}] 0]] \
+    list $failed $written [regexp {\(edge_slowfall_lowpower\), it is not judged at ss_cold \(the applied edges were off\) and divides at the other corners\. The search} [lindex [line_of {^\| CLK \|.*$}] 0]] \
         [lindex [split [lindex [line_of {^\| edge_slowfall_lowpower \| divides.*$}] 0] |] 4] \
         [lindex [line_of {^Outside the limit.*$}] 0]
 } -result {0 1 1 { not judged, 0.024 / 20 } {Outside the limit: edge_slowfall_lowpower at ss_cold (not judged, because the applied edges were off).}}
@@ -896,12 +1036,12 @@ test layout-tables-name-run "the paragraph before every table names the run" -bo
     set unnamed {}
     foreach index [lsearch -all -regexp $pieces {^\|}] {
         incr tables
-        if {![regexp $made [lindex $pieces [expr {$index - 1}]]]} {
+        if {![regexp "$made|From make (crossings|characterise) at commit" [lindex $pieces [expr {$index - 1}]]]} {
             lappend unnamed [lindex [split [lindex $pieces $index] \n] 0]
         }
     }
     list $tables $unnamed
-} -result {9 {}}
+} -result {19 {}}
 
 test layout-xcheck "the cross-checks of the extracted run stand on the page" -body {
     extracted
@@ -918,11 +1058,11 @@ test layout-tcq "the extracted run gives clock-to-Q at every corner and its cros
 test layout-clock "the extracted run's CLK states every edge shape at every corner in both modes" -body {
     extracted
     line_of {^\| CLK \|.*$}
-} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. |}}
+} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. |}}
 
 test schematic-no-picture "the schematic run shows no layout" -body {
     divide
-    list [llength [line_of {^!\[}]] [line_of {^The run simulated the cell before it had a layout.*$}]
+    list [llength [line_of {^!\[layout}]] [line_of {^The run simulated the cell before it had a layout.*$}]
 } -result {0 {{The run simulated the cell before it had a layout, so there is no layout to show.}}}
 
 test schematic-lower-bound "the schematic run names the schematic as the reason for the lower bound" -body {
@@ -1083,8 +1223,8 @@ test div-stamp-older "every mention of the run on the tspc_div2 page names the o
     stamp $run commit $older
     lassign [as_is {divide $run $layout_xcheck}] failed written
     set text [slurp [file join $scratch out.md]]
-    list $failed $written [lsort -unique [regexp -all -inline {at commit [0-9a-f]+} $text]] [string match *$head_short* $text]
-} -result [list 0 1 [list "at commit $older_short"] 0]
+    list $failed $written [lsort -unique [regexp -all -inline {toml` at commit [0-9a-f]+} $text]] [string match *$head_short* $text]
+} -result [list 0 1 [list "toml` at commit $older_short"] 0]
 
 test stamp-changed-since "a run of another tree is refused, naming its commit and every source changed since" -body {
     set run [fresh changed]

@@ -92,7 +92,7 @@ proc judge {path {limitsPath {}}} {
 
 test good "every point gives its figures" -body {
     lassign [judge [results good]] status output
-    list $status [regexp {(?n)crossings: 154 points, 198 figures judged against their rows, 0 stretch misses, 0 misses$} $output] \
+    list $status [regexp {(?n)crossings: 154 points, 198 figures judged against their rows, 0 fmin windows, 0 stretch misses, 0 misses$} $output] \
         [regexp {measured edge_lowpower signoff ss -40 C 0.8 V: edge_lower_ns 40, the top of the search, a lower bound} $output] \
         [regexp {measured fmax_nominal signoff tt 27 C 1.2 V: fmax_ghz 4.4} $output]
 } -result {0 1 1 1}
@@ -124,9 +124,15 @@ test fmin-past-limit "fmin just above its limit is a miss" -body {
     list $status [regexp {miss fmin_lowpower at fmin_lowpower lrlc ss 27 C 0.72 V: fmin_mhz 20.01, limit at most 20 MHz} $output]
 } -result {1 1}
 
-test fmin-window "a window above the bisection's result is a miss" -body {
-    lassign [judge [results window {{fmin_nominal signoff tt 27 1.08} {fmin_mhz 2 window_mhz 5}}]] status output
-    list $status [regexp {fmin 2 MHz, the list failing up to 5 MHz} $output]
+test fmin-window "a window below fmin is reported, and the row judged on fmin" -body {
+    lassign [judge [results window {{fmin_nominal signoff tt 27 1.08} {fmin_mhz 7 window_mhz 5}}]] status output
+    list $status [regexp {window fmin_nominal at fmin_nominal signoff tt 27 C 1.08 V: fails at 5 MHz, above the bisection's boundary, and divides from fmin 7 MHz up} $output] \
+        [regexp {(?n)1 fmin windows, 0 stretch misses, 0 misses$} $output]
+} -result {0 1 1}
+
+test fmin-window-past "a window that puts fmin past its limit is a miss" -body {
+    lassign [judge [results window-past {{fmin_lowpower hrhc ss 27 0.8} {fmin_mhz 30 window_mhz 20}}]] status output
+    list $status [regexp {miss fmin_lowpower at fmin_lowpower hrhc ss 27 C 0.8 V: fmin_mhz 30} $output]
 } -result {1 1}
 
 test power-past-limit "power just above its limit at the typical process is a miss" -body {

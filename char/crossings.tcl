@@ -432,15 +432,16 @@ proc judge {resultsPath limitsPath ownPath} {
                 continue
             }
             set value [dict get $figures $figure]
+            set shown [format %.6g $value]
             incr judged
             set room [margin $entry $value]
             if {$room eq ""} {
                 fail "row $row has no limit"
             }
             if {![dict exists $worst $row] || $room < [lindex [dict get $worst $row] 1]} {
-                dict set worst $row [list $key $room $value]
+                dict set worst $row [list $key $room $shown]
             }
-            set text "$row at $key: $figure $value, limit [limit_text $entry]"
+            set text "$row at $key: $figure $shown, limit [limit_text $entry]"
             if {$room < 0} {
                 if {$stretch} {
                     lappend stretchMisses $text
@@ -451,8 +452,8 @@ proc judge {resultsPath limitsPath ownPath} {
             # The bench puts fmin above a failing window of its list, so the row is judged on that
             # figure and the window is reported beside it.
             if {$figure eq "fmin_mhz" && [dict exists $figures window_mhz]} {
-                lappend windows "$row at $key: fails at [dict get $figures window_mhz] MHz, above the\
-                    bisection's boundary, and divides from fmin $value MHz up"
+                lappend windows "$row at $key: fails at [format %.4g [dict get $figures window_mhz]] MHz, above the\
+                    bisection's boundary, and divides from fmin $shown MHz up"
             }
         }
     }
@@ -475,7 +476,7 @@ proc measured {key name figures missesName} {
     global cornerCases
     foreach figure [dict get $cornerCases $name figures] {
         if {[dict exists $figures $figure]} {
-            set text "measured $key: $figure [dict get $figures $figure]"
+            set text "measured $key: $figure [format %.4g [dict get $figures $figure]]"
             if {$figure eq "edge_lower_ns"} {
                 append text ", the top of the search, a lower bound"
             }
@@ -553,14 +554,14 @@ proc tables {resultsPath limitsPath ownPath dest} {
         if {[string match edge_* $name]} {
             set mode [string range $name 5 end]
             if {[dict exists $figures edge_ns]} {
-                lappend edges [list $process $temp $mode [dict get $figures edge_ns] 0]
+                lappend edges [list $process $temp $mode [format %.4g [dict get $figures edge_ns]] 0]
             } elseif {[dict exists $figures edge_lower_ns]} {
-                lappend edges [list $process $temp $mode [dict get $figures edge_lower_ns] 1]
+                lappend edges [list $process $temp $mode [format %.4g [dict get $figures edge_lower_ns]] 1]
             }
         } else {
             set figure [lindex [dict get $cornerCases $name figures] 0]
             if {[dict exists $figures $figure]} {
-                lappend named [list $name $process $temp $vdd [dict get $figures $figure]]
+                lappend named [list $name $process $temp $vdd [format %.4g [dict get $figures $figure]]]
             }
         }
     }

@@ -452,8 +452,8 @@ at tt against the bench's 290.8 ps (``make xcheck``).
 
 The lower fmax at ss_cold leaves 22 % of margin at 3 GHz in the nominal
 mode and a factor of 2.1 at 0.5 GHz in the low-power mode. The supply
-steps of the crossings study have not been run on this layout. The
-specification runs its mismatch samples at tt only. A ``signoff sim`` of
+steps of the crossings take most of that margin at the ss process (see
+Crossings below). The specification runs its mismatch samples at tt only. A ``signoff sim`` of
 the divide bench at ss_cold on the same layout (commit 210d120) gave duty
 50.1 to 54.4 % over the 20 samples, so duty has the least margin there.
 
@@ -467,6 +467,118 @@ calculation per pin and with sign. Each cross-check first holds the deck
 beside its raw file to the row's corner, temperature and supply. The body
 current is a lower bound, because R and C extraction holds no well
 junctions or parasitic bipolars.
+
+Crossings
+---------
+
+Run: ``make crossings`` at commit c8d3387, 2026-12-25, five jobs on the
+session's 8-core machine, 530 runs in 33 minutes, judged by
+``char/crossings.tcl`` against ``signoff/hantile.limits.toml``. The
+divide bench ran at 3 GHz in the nominal mode and at 0.5 and 2 GHz in the
+low-power mode, at every process of cornerMOSlv.lib at -40, 27 and 125 C,
+at the mode's supply and 10 % below and above (1.08, 1.2 and 1.32 V, or
+0.72, 0.8 and 0.88 V with VNB at 0.4 V and VPB at the larger of 0.4 V and
+VDD - 0.4 V). fmin ran at 125 C only. Each point ran on three netlists:
+the one that signoff extracts, and two that ``char/extract.tcl`` extracts
+with Magic in the kit's high (hrhc) and low (lrlc) resistance and
+capacitance styles. signoff extracts in the nominal style only, and its
+corners' cap setting selects the MIM model, which the divider does not
+use, so the extraction corners are our own
+(``plan:study:extraction_corners``). Our own extraction in the nominal
+style gave a clock-to-Q 7 % shorter than signoff's at ss, -40 C and
+1.08 V (329 against 354 ps), so the hrhc column is not the slowest
+netlist everywhere, and every row is judged on all three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst point (process, temperature, supply, netlist)
+     - Figure there
+     - Margin
+     - Misses
+   * - nominal_3ghz
+     - ss, -40 C, 1.08 V, signoff's
+     - does not divide
+     -
+     - 6 of 135
+   * - duty_3ghz
+     - ss, 125 C, 1.08 V, signoff's
+     - 36.79 %
+     - -8.21 points
+     - 7 of 135
+   * - power_3ghz (tt only)
+     - tt, -40 C, 1.32 V, signoff's
+     - 229.9 uW
+     - 20.1 uW
+     - 0 of 27
+   * - lowpower_500mhz
+     - divides at every point
+     -
+     -
+     - 0 of 135
+   * - fmin_nominal
+     - 1 MHz at every point
+     -
+     - 19 MHz
+     - 0 of 45
+   * - fmin_lowpower
+     - sf, 125 C, 0.8 V, signoff's
+     - 10 MHz
+     - 10 MHz
+     - 0 of 45
+   * - lowpower_2ghz (stretch)
+     - tt, -40 C, 0.72 V, the first of the points that miss
+     - does not divide
+     -
+     - 65 of 135
+
+Every miss of a binding row lies at 1.08 V. At ss the cell does not
+divide 3 GHz at any of the three temperatures, on signoff's netlist and on
+the hrhc extraction, and its duty there (36.8 to 41.1 %) is that of a
+wrong count. On the lrlc extraction it still divides at ss, with duty
+44.96 % at 125 C. At sf and -40 C it divides with duty 56.13 %. At 1.2 V
+the same run put the nominal fmax at ss at 3.49 GHz (125 C) and 3.66 GHz
+(-40 C), so a supply 10 % low takes the 20 % of margin that ss has at
+1.2 V. The misses are listed in ``signoff/pending`` as
+``plan:crossing:nominal_3ghz`` and ``plan:crossing:duty_3ghz``. Mending
+them needs a faster core or a stronger clock buffer at ss, which costs
+power at tt, where power_3ghz had 64 uW of room at 1.2 V and 20 uW at
+1.32 V and -40 C.
+
+The low-power mode divides 0.5 GHz at every point, down to 0.72 V at ss
+and -40 C. The fmax, mode and edge searches ran at all seven named corners
+on signoff's netlist: the nominal fmax is 3.49 GHz (ss_hot) to 5.64 GHz
+(ff_cold), the low-power fmax 1.06 GHz (ss_cold) to 3.28 GHz (ff_hot),
+the mode bench divides in both modes at all seven, and the edge search at
+10 MHz divided with equal rise and fall times of 40 ns, the top of the
+search, at every corner in both modes. So 40 ns is a lower bound on the
+edge limit.
+
+The fmin bench found six windows in the low-power mode at 125 C, each a
+list frequency that fails above a boundary that divides: at sf on
+signoff's netlist the cell divides at 3.9 to 5.6 MHz, fails at 7 MHz with
+25 rising edges of Q in 32 input cycles, and divides from 10 MHz up. The
+verdicts of that search do not change with half the maximum step
+(``make convergence``'s script at sf and 125 C, 110 s and 147 s on one
+core). The bench reports fmin above the window, 10 MHz, within the limit
+of 20 MHz, and the others lie at 2 to 10 MHz. Below the crossings, fmin at
+ff and 125 C in the low-power mode is 4.37 MHz at 0.55 V, 3.52 MHz at
+0.6 V, 1 MHz at 0.65 V and 2.55 MHz at 0.7 V (``signoff sim`` of fmin on
+signoff's netlist at 1b14b91), below its 7.23 MHz at 0.8 V, because VPB
+stays at 0.4 V and the PMOS bodies lose forward bias as the supply drops.
+
+Where the cell stops working, from these runs:
+
+- Nominal mode at 3 GHz: the ss process with VDD at 1.08 V, at every
+  temperature.
+- Duty at 3 GHz: sf and -40 C at 1.08 V (above 55 %), and ss at 1.08 V.
+- Low-power mode at 2 GHz (stretch): at 0.72 V at every process and
+  temperature except ff at 27 and 125 C; at 0.8 V at ss, and at tt, sf and
+  fs at -40 or 27 C on some of the netlists; at 0.88 V at ss at -40 and
+  27 C.
+- Low-power fmin at 125 C: no point reaches 20 MHz. The highest fmin is
+  10 MHz, above a window at 7 MHz, at sf and 0.8 V.
 
 Results on the schematic
 ------------------------

@@ -609,3 +609,63 @@ a case that fails without its fix.
        under ``tests/fixtures`` or ``tests/cases``, with planted cases made
        at test time. ``tests/test_body_current.py`` runs the check on the
        four ``.lib`` lines that signoff writes.
+
+Crossings and characterisation of the divider
+---------------------------------------------
+
+``make crossings`` ran the divider's rows outside CI at every process and
+temperature of cornerMOSlv.lib, at each mode's supply and 10 % below and
+above, on three extracted netlists (commit c8d3387, 530 runs). The rows
+below are what that run and the characterisation sweeps showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 49
+     - With VDD 10 % low (1.08 V) the cell does not divide 3 GHz at the ss
+       process at -40, 27 or 125 C, on signoff's netlist and on the hrhc
+       extraction, and duty leaves 45 to 55 % there and at sf and -40 C
+       (56.13 %). The 1.2 V corners of the specification leave 20 % of
+       margin at ss, which the low supply takes.
+     - high
+     - None in this change. Listed as ``plan:crossing:nominal_3ghz`` and
+       ``plan:crossing:duty_3ghz`` with their figures; the margins work on
+       the divider (divides at 1.08 V at every corner) takes them up, with
+       power_3ghz's 64 uW of room at tt as the budget.
+     - ``char/crossings.tcl`` judges every point against the limits file,
+       and ``tools/pending.tcl`` fails once the committed crossings table
+       gives either row no miss while its pending row stands
+       (``crossing_*`` cases of ``tests/test_pending.tcl``).
+   * - 50
+     - The fmin bench's list found windows in the low-power mode at 125 C:
+       at sf and 0.8 V the cell divides at 3.9 to 5.6 MHz, fails at 7 MHz
+       and divides from 10 MHz up. The earlier crossings judged such a
+       window as a miss although the bench already reports fmin above it.
+     - medium
+     - The row is judged on the bench's fmin, which lies above the
+       window (10 MHz, within 20 MHz), and the crossings report prints
+       every window beside it. The verdicts of that search do not change
+       with half the maximum step.
+     - ``fmin-window`` and ``fmin-window-past`` in
+       ``tests/test_crossings.tcl``; the convergence run at sf and 125 C
+       is named in ``doc/tspc_div2.rst``.
+   * - 51
+     - signoff extracts in the kit's nominal style only, and a corner's
+       ``cap`` selects the kit's MIM model, so every corner simulates the
+       same wiring. The crossing of extraction corners against transistor
+       corners could not be made with signoff's netlist alone.
+     - medium
+     - ``char/extract.tcl`` extracts the divider with Magic in the kit's
+       hrhc and lrlc styles (with ``pre_layout=0`` on every device, which
+       the kit's models need on an extracted netlist), and ``make
+       crossings`` runs every point on both beside signoff's netlist. The
+       item stays open as ``plan:study:extraction_corners`` (tool). Our
+       nominal-style extraction gave a clock-to-Q 7 % shorter than
+       signoff's, so all three netlists are judged.
+     - ``make crossings``; the netlists' paths are checked before any run.

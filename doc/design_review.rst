@@ -105,8 +105,9 @@ divider's own schematic.
        reruns fmin at low-power ff_hot.
      - fmin_lowpower at ff_hot in signoff, 9.31 MHz on the schematic and
        6.49 MHz on the extracted layout, with s1_clock_p and s3_pullup_p at
-       0.25 um (doc/tspc_div2.rst). The supply crossings are still open:
-       ``plan:study:crossings_limits``.
+       0.25 um (doc/tspc_div2.rst). The supply crossings at 125 C (make
+       crossings at c8d3387) put fmin_lowpower at 10 MHz at most, at sf
+       and 0.8 V (row 50).
    * - 8
      - At the divider's rate the filter switch's R_on C1 exceeds the phase
        (-64 % corner error), and switch parasitics add about 3 fF to C1.
@@ -189,9 +190,9 @@ divider's own schematic.
      - The rows fmax_nominal, fmax_lowpower and mode run at three
        corners, and ``doc/ci_budget.rst`` has the run counts and CI time of
        the extracted divider. The edge rows of row 36 run at all seven, as
-       single runs. ``make crossings`` runs the edge search and fmin at
-       0.72 V at all seven; the rest of the seven-corner study is not
-       built: ``plan:study:crossings_limits``.
+       single runs. ``make crossings`` runs fmax, mode and the edge
+       search at all seven, and the rows at every process, temperature
+       and supply step (rows 49 to 51).
    * - 15
      - The input buffer took the 3 GHz power of the schematic probe from
        98.4 uW to 185.3 uW at tt, and each fF on a clock-rate node costs

@@ -568,11 +568,17 @@ ff and 125 C in the low-power mode is 4.37 MHz at 0.55 V, 3.52 MHz at
 signoff's netlist at 1b14b91), below its 7.23 MHz at 0.8 V, because VPB
 stays at 0.4 V and the PMOS bodies lose forward bias as the supply drops.
 
-Where the cell stops working, from these runs:
+Where the cell stops working, from these runs and from ``signoff sim`` of
+the divide bench on signoff's netlist at 625106f, in steps of 20 mV:
 
 - Nominal mode at 3 GHz: the ss process with VDD at 1.08 V, at every
-  temperature.
-- Duty at 3 GHz: sf and -40 C at 1.08 V (above 55 %), and ss at 1.08 V.
+  temperature. At ss and -40 C the cell divides from 1.14 V up and fails
+  at 1.12 V; at ss and 27 or 125 C it divides from 1.12 V.
+- Duty at 3 GHz: ss at 1.12 V (42.7 % at 27 C, 39.4 % at 125 C), inside
+  the range from 1.14 V at every temperature (45.4 % at 125 C); sf and
+  -40 C at 1.08 V (56.13 %), 54.5 % at 1.10 V.
+- Low-power mode at 0.5 GHz: ss and -40 C below 0.72 V. It fails at
+  0.68 V and below.
 - Low-power mode at 2 GHz (stretch): at 0.72 V at every process and
   temperature except ff at 27 and 125 C; at 0.8 V at ss, and at tt, sf and
   fs at -40 or 27 C on some of the netlists; at 0.88 V at ss at -40 and

@@ -578,7 +578,11 @@ proc commit_of {root} {
     if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
         fail "cannot read the tree's state: $changes"
     }
-    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
+    # a short hash such as 58e7691 reads as a number in expr, so no expr here
+    if {$changes ne ""} {
+        append commit -dirty
+    }
+    return $commit
 }
 
 set usage "usage: crossings.tcl run OUT JOBS | judge RESULTS LIMITS OWN | tables RESULTS LIMITS OWN DEST"

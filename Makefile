@@ -26,7 +26,7 @@ NETLISTS  := $(GENERATED:%=build/netlist/%.spice)
 # the caller's -j, or one job a core
 JOBS := $(if $(filter -j% j%,$(MAKEFLAGS)),,-j$(shell nproc))
 
-.PHONY: FORCE all deps gds check-cells signoff-part verdict test-cells test-verdict check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings check-pending probes xcheck datasheet signoff crossings convergence clean
+.PHONY: FORCE all deps gds check-cells signoff-part verdict test-cells test-verdict check-body-current layout-png netlists schematics test test-tcl test-magic test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-benches test-netlist test-convergence test-crossings test-sweeps check-pending probes xcheck datasheet signoff crossings convergence characterise plots clean
 .DELETE_ON_ERROR:
 
 all: deps gds netlists xcheck build/datasheet/primitives.md build/datasheet/tspc_div2.md
@@ -145,6 +145,9 @@ test-convergence:
 test-crossings:
 	tclsh tests/test_crossings.tcl
 
+test-sweeps:
+	tclsh tests/test_sweeps.tcl
+
 test-rules:
 	PDK_ROOT=$(PDK_ROOT) tclsh tests/test_rules.tcl
 
@@ -157,6 +160,24 @@ check-pending:
 # at 10 MHz, and fmin at 0.72 V in the low-power mode with the frequency list looking for a window
 crossings: gds
 	tclsh char/crossings.tcl run build/crossings $(shell nproc)
+
+# Sweeps of the divider on the extracted netlist, outside CI, their tables committed under
+# doc/datasheet/data. Another long run may share the cores, so three jobs unless told.
+CHARACTERISE_JOBS ?= 3
+PLOTS := fmax_vdd fmax_bias power_fin duty_load body_current edge_limit
+
+characterise: gds
+	tclsh char/sweeps.tcl run build/characterise $(CHARACTERISE_JOBS)
+	tclsh char/sweeps.tcl tables build/characterise doc/datasheet/data
+
+# the datasheet's plots from the committed tables
+plots: $(PLOTS:%=doc/datasheet/tspc_div2_%.png)
+
+doc/datasheet/tspc_div2_%.png: doc/datasheet/data/%.tsv doc/datasheet/tspc_div2_%.gp
+	gnuplot -c doc/datasheet/tspc_div2_$*.gp $< $@
+
+doc/datasheet/data/%.tsv:
+	@echo "plots: $@ is missing; make characterise writes the sweeps' tables, make crossings edge_limit.tsv"; exit 1
 
 # the slow benches' verdicts against half their maximum step, at the corner with the most
 # leakage and at ss_cold for the edges, outside CI
@@ -219,7 +240,7 @@ verdict:
 
 test: deps
 	$(MAKE) $(JOBS) gds netlists
-	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches test-convergence test-crossings test-cells test-verdict
+	$(MAKE) test-tcl test-magic test-rings test-latchup test-widemetal test-xcheck test-datasheet test-probe test-pending test-make test-docs test-rules test-netlist test-benches test-convergence test-crossings test-sweeps test-cells test-verdict
 	$(MAKE) check-rings check-latchup check-widemetal
 	$(run_signoff)
 	$(MAKE) check-pending

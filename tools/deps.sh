@@ -20,6 +20,7 @@ command -v tclsh >/dev/null 2>&1 || packages="$packages tcl"
 command -v make >/dev/null 2>&1 || packages="$packages make"
 command -v rsync >/dev/null 2>&1 || packages="$packages rsync"
 command -v git >/dev/null 2>&1 || packages="$packages git"
+command -v gnuplot >/dev/null 2>&1 || packages="$packages gnuplot-nox"
 command -v tclsh >/dev/null 2>&1 && echo 'package require csv; package require json' | tclsh >/dev/null 2>&1 \
     || packages="$packages tcllib"
 if [ -n "$packages" ]; then

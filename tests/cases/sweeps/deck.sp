@@ -1,0 +1,11 @@
+* run at @PROCESS@, @VDD@ V, @TEMP@ C
+.lib models/cornerMOSlv.lib mos_@PROCESS@
+.option seed=1 
+.temp @TEMP@
+@PARAMS@
+.include cells.spice
+.param vdd=1.2 vfbb=0 vnb={vfbb} vpb={max(vfbb, vdd-vfbb)} fin=3e9 cload=10f edge=30p
+.control
+set num_threads = 1
+.endc
+.end

@@ -112,7 +112,16 @@ proc commit_of {root} {
     if {[catch {exec git -C $root status --porcelain --untracked-files=no} changes]} {
         fail "cannot read the tree's state: $changes"
     }
-    return [expr {$changes eq "" ? $commit : "$commit-dirty"}]
+    return [commit_label $commit $changes]
+}
+
+# A short hash such as 58e7691 reads as a number, and expr would return it as Inf, so the
+# label is put together as a string.
+proc commit_label {commit changes} {
+    if {$changes eq ""} {
+        return $commit
+    }
+    return "$commit-dirty"
 }
 
 proc put {path text} {

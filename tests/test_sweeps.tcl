@@ -112,6 +112,10 @@ test body-pins "the low-power pins follow the deck off the nominal supply" -body
     list [body 0.7 0.4] [body 1.32 0.4] [body 0.8 0.1]
 } -result {{0.4 0.4} {0.4 0.92} {0.1 0.7000000000000001}}
 
+test commit-number "a short hash that reads as a number stays as written" -body {
+    list [commit_label 58e7691 ""] [commit_label 0123456 ""] [commit_label 58e7691 " M Makefile"]
+} -result {58e7691 0123456 58e7691-dirty}
+
 test ordered-both "rows come in the corners' order whatever order they are read in" -body {
     set forward [ordered {{tt 1.0 a} {ss_cold 0.7 b} {tt 0.7 c}} {tt ss_cold} real]
     set backward [ordered {{tt 0.7 c} {ss_cold 0.7 b} {tt 1.0 a}} {tt ss_cold} real]

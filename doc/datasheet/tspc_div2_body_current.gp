@@ -11,6 +11,7 @@ set title "tspc_div2 body-pin current, low-power mode, VDD 0.8 V"
 set xlabel "temperature (C)"
 set ylabel "DC current (nA)"
 set logscale y
+set xrange [-45:130]
 set format y "%.0e"
 set key top left
 set grid

@@ -13,6 +13,7 @@ set ylabel "duty (%)"
 set key outside right top
 set grid
 set xrange [4:21]
+set yrange [44:56]
 set arrow from graph 0, first 45 to graph 1, first 45 nohead lc rgb "#808080" dt 3
 set arrow from graph 0, first 55 to graph 1, first 55 nohead lc rgb "#808080" dt 3
 

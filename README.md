@@ -84,6 +84,26 @@ until it has. Other targets:
 | `make crossings` | outside CI, on the extracted divider at every corner: the largest equal rise and fall that divide at 10 MHz (`benches/edge_limit.sp`, a top that still divides is a lower bound), and fmin in the low-power mode at 0.72 V with VNB and VPB at 0.4 V, whose frequency list looks for a window above the boundary (`char/crossings.tcl`) |
 | `make convergence` | outside CI: the fmin, edge and edge_limit benches at ff_hot (edge also at ss_cold) with their own maximum step and with half of it, failing when any verdict changes (`char/convergence.tcl`); `doc/ci_budget.rst` records the run |
 
+`make characterise` runs the divider's sweeps outside CI with `char/sweeps.tcl`.
+Each call is a `signoff sim` of `char/crossings.toml` on the extracted netlist,
+with `--samples 0` and a folder of its own under `build/characterise/`. The
+sweeps are fmax against supply from 0.70 to 1.32 V in both modes and against
+body bias at 0.8 V (tt, ss_cold and ff_hot), power against input frequency in
+both modes at tt, duty against load from 5 to 20 fF at 3 GHz at every corner,
+and the body-pin currents from -40 to 125 C with the models of tt, ss_hot and
+ff_hot. Each fmax search has a range of its own for its mode and supply. The
+tables go to `doc/datasheet/data/`, tab-separated, and their first lines name
+the command, the commit (with `-dirty` for a changed tree), the corners and the
+fixed conditions. A run that printed no figure, such as a search whose top
+still divides, or a figure that is not a number stops the step with no table.
+The calls take three jobs (`CHARACTERISE_JOBS=N` for more), and the whole run
+took 13 minutes here (797 s at 577ce7e).
+`make plots` draws the datasheet's plots (`doc/datasheet/tspc_div2_*.png`)
+from the committed tables with the gnuplot scripts beside them, the edge-limit
+plot from `doc/datasheet/data/edge_limit.tsv` of `make crossings`, and fails
+while a table is missing. `tests/test_sweeps.tcl` runs the scripts on the
+committed tables in `make test`.
+
 In Magic, after the kit's magicrc:
 
     cellname create demo
@@ -549,12 +569,12 @@ declare what it wrongly holds.
 | `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge, mode and tcq benches, and `edge_limit.sp`, the edge search of make crossings |
 | `checks/` | own geometric checks (KLayout Python) |
 | `xcheck/` | cross-checks (Python with numpy) |
-| `char/` | datasheet generator, the stamp and verdict of a signoff run, the crossings and convergence scripts, and the schematic probes of the design review |
+| `char/` | datasheet generator, the stamp and verdict of a signoff run, the crossings, convergence and sweep scripts (`sweeps.tcl`), and the schematic probes of the design review |
 | `signoff/` | `hantile.toml`, the locked `hantile.limits.toml`, and `pending` |
 | `tests/` | procedure and check tests, `cases/` (our own inputs), `fixtures/` (copies of tool output); neither holds a path of this machine or a line of the kit (`tests/test_fixtures.py`) |
-| `doc/` | design notes, `design_review.rst`, the CI budget |
+| `doc/` | design notes, `design_review.rst`, the CI budget, the datasheets with their tables (`doc/datasheet/data/`) and plot scripts |
 | `tools/` | set-up scripts, the pending-list check, the cell-folder check and the document check |
 
 Every tool above comes with the machine image of the `chip` kind, not from a
 package. `tools/deps.sh`, which `make` and `.ci/run` call first, installs the Debian packages that it needs (tcl, tcllib,
-make, rsync, git) where they are missing.
+make, rsync, git, and gnuplot-nox for the plots) where they are missing.

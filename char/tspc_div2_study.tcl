@@ -216,9 +216,30 @@ dict for {name title} $sweeps {
     lassign [read_table $path] sweep_run columns rows notes
     append study "### $title\n\n"
     foreach note $notes {
-        append study "$note\n"
+        append study "- $note\n"
     }
-    append study "From $sweep_run:\n\n[markdown $columns $rows]\n[picture $name]\n\n"
+    append study "\nFrom $sweep_run:\n\n[markdown $columns $rows]\n[picture $name]\n\n"
+}
+
+# our low-power power at the highest input of the sweep that divides
+set path [file join $data power_fin.tsv]
+lassign [read_table $path] - columns rows
+lassign [lmap name {mode fin_ghz divides power_uw} {column $path $columns $name}] modeAt finAt dividesAt powerAt
+set lowpower_fin ""
+foreach row $rows {
+    if {[lindex $row $modeAt] ne "lowpower" || [lindex $row $dividesAt] != 1} {
+        continue
+    }
+    if {![finite [lindex $row $finAt]] || ![finite [lindex $row $powerAt]]} {
+        fail "$path: cannot read \"[join $row { }]\""
+    }
+    if {$lowpower_fin eq "" || [lindex $row $finAt] > $lowpower_fin} {
+        set lowpower_fin [lindex $row $finAt]
+        set lowpower_power [lindex $row $powerAt]
+    }
+}
+if {$lowpower_fin eq ""} {
+    fail "$path has no low-power point that divides"
 }
 
 # the paper, "Low Power Frequency Divider Using Forward Body Bias Technique", section Results,
@@ -241,7 +262,8 @@ append study "| paper, conventional CMOS | 9 | 1.2 | 175.48 uW |\n"
 append study "| paper, forward body bias | 5 | 0.8 | 34.55 nW |\n"
 append study "| tspc_div2, nominal mode | [fmt [dict get $run values fmax_nominal tt]] | 1.2 |\
     [fmt [dict get $run values power_3ghz tt]] uW at 3 GHz |\n"
-append study "| tspc_div2, low-power mode | [fmt [dict get $run values fmax_lowpower tt]] | 0.8 | see Power against input frequency |\n\n"
+append study "| tspc_div2, low-power mode | [fmt [dict get $run values fmax_lowpower tt]] | 0.8 |\
+    $lowpower_power uW at $lowpower_fin GHz |\n\n"
 append study "Note that the paper's low-power figure lies below the C V^2 f floor of its own output. At\
     a 5 GHz input the output toggles at $paper_output_ghz GHz, and $paper_power_nw nW at $paper_vdd V\
     charges only [format %.3f $floor_ff] fF at that rate, less than the gate of one minimum transistor.\

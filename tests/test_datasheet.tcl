@@ -477,7 +477,7 @@ test study-no-run "a table that does not name its run gives no page" -body {
 } -result ok
 
 test study-garbled "a row with a field missing gives no page" -body {
-    study_refused {cannot read "tt} [study_data garbled power_fin.tsv {^tt\t1\t2$} "tt\t1"]
+    study_refused {cannot read "nominal} [study_data garbled power_fin.tsv {^nominal\t1.00\t.*$} "nominal\t1.00"]
 } -result ok
 
 test study-empty-field "a row with an empty field gives no page" -body {
@@ -502,6 +502,20 @@ test study-no-column "a crossings table without its misses column gives no page"
 
 test study-garbled-edge "an edge that is no number gives no page" -body {
     study_refused {cannot read "ss -40 nominal many 0"} [study_data edge_word edge_limit.tsv {^ss\t-40\tnominal\t32\.5\t0$} "ss\t-40\tnominal\tmany\t0"]
+} -result ok
+
+test study-lowpower-power "the paper's table gives the low-power power at the highest input that divides" -body {
+    divide
+    line_of {^\| tspc_div2, low-power mode \|.*$}
+} -result {{| tspc_div2, low-power mode | 2.737 | 0.8 | 41.8 uW at 1.50 GHz |}}
+
+test study-lowpower-power-first "the highest input that divides, listed first" -body {
+    divide {} {} {} {} {} [study_data power_first power_fin.tsv {^lowpower\t1.00\t(.*)\t28.9$} "lowpower\t1.70\t\\1\t47"]
+    line_of {^\| tspc_div2, low-power mode \|.*$}
+} -result {{| tspc_div2, low-power mode | 2.737 | 0.8 | 47 uW at 1.70 GHz |}}
+
+test study-lowpower-none "a power sweep in which the low-power mode never divides gives no page" -body {
+    study_refused {has no low-power point that divides} [study_data power_none power_fin.tsv {^(lowpower\t[0-9.]+\t[0-9.]+\t[0-9.]+\t[0-9.]+)\t1\t} "\\1\t0\t"]
 } -result ok
 
 test study-no-plot "a missing plot gives no page" -body {

@@ -280,3 +280,4 @@ append study "- Power with the clock stopped, the CLK input capacitance, and the
 append study "- Phase noise and jitter.\n"
 append study "- The hrhc and lrlc netlists are our own Magic extractions. signoff extracts in the kit's\
     nominal style only, and its corner's cap setting selects the MIM model, which the divider does not use.\n"
+append study "\n"

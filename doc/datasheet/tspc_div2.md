@@ -403,6 +403,7 @@ Note that the paper's low-power figure lies below the C V^2 f floor of its own o
 - Power with the clock stopped, the CLK input capacitance, and the rise and fall times of Q.
 - Phase noise and jitter.
 - The hrhc and lrlc netlists are our own Magic extractions. signoff extracts in the kit's nominal style only, and its corner's cap setting selects the MIM model, which the divider does not use.
+
 ## Cross-checks
 
 The cross-checks come from `make xcheck`, which reads the same run.

@@ -72,7 +72,7 @@ until it has. Other targets:
 | `make check-rings` | the isolation ring check (`checks/rings.py`) on every built GDS, against the well counts in `checks/rings.cells`; `doc/checks.rst` says what it judges and what it does not |
 | `make xcheck` | the cross-checks against the last signoff run: a second simulation of the inverter delays, the MIM unit's area and perimeter terms from both MIM arrays against the kit's coefficients, and for the divider the 3 GHz power and each supply's mean current integrated from the raw file, duty from the crossing times, the bench's rule on both ends of every fmax bracket, the body currents at 125 C against a hand calculation from the kit's junction parameters, and clock-to-Q against a second simulation (`benches/tcq.sp`) in which two clock edges come late. Each check reads the deck beside the raw file and fails when its corner, temperature or supply is not the row's |
 | `make schematics` | renews the committed schematic of every cell that has a `netlist.tcl` generator from its `sizing.tcl` (`make netlists` writes them to `build/netlist/`, which signoff compares with the committed files) |
-| `make datasheet` | renews the committed `doc/datasheet/primitives.md`, `doc/datasheet/tspc_div2.md` and its layout picture from the last signoff run, the cross-checks and the built GDS (a plain `make` writes the pages to `build/datasheet/` only). Each page names the commit that the run was made at, as `build/signoff/hantile.stamp` records it, says if the run had uncommitted sources, and gives the sha256 of its `report.json`. A run without a stamp, or one whose sources differ from the tree, gives no page and must be made again with `make signoff` |
+| `make datasheet` | renews the committed `doc/datasheet/primitives.md`, `doc/datasheet/tspc_div2.md` and its layout picture from the last signoff run, the cross-checks and the built GDS, and gives the divider's page the committed tables of `make crossings` and `make characterise` (`doc/datasheet/data/`) with their plots, each table naming its own run (a plain `make` writes the pages to `build/datasheet/` only). Each page names the commit that the run was made at, as `build/signoff/hantile.stamp` records it, says if the run had uncommitted sources, and gives the sha256 of its `report.json`. A run without a stamp, or one whose sources differ from the tree, gives no page and must be made again with `make signoff` |
 | `make check-latchup`, `make check-widemetal` | the own LU.b and wide-metal spacing checks on every built GDS |
 | `make check-body-current` | the body-current cross-check on a bias run of its own at tt (`signoff sim`), as the open-tie fault runs it |
 | `make layout-png` | renews the layout picture of the divider's datasheet (`doc/datasheet/layout_png.py`, KLayout) |

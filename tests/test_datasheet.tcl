@@ -295,25 +295,13 @@ proc study_data {name {file {}} {pattern {}} {replacement {}}} {
     set folder [file join $scratch study_$name]
     file delete -force $folder
     file mkdir $folder
-    file copy [file join $root tests cases datasheet data] [file join $folder data]
+    set data [copied [file join $root tests cases datasheet data] study_$name/data $file $pattern $replacement]
     foreach plot $plots {
         set handle [open [file join $folder tspc_div2_$plot.png] wb]
         puts -nonewline $handle "\x89PNG\r\n\x1a\n"
         close $handle
     }
-    if {$file ne ""} {
-        set path [file join $folder data $file]
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        if {[regsub -all -line $pattern $text $replacement text] == 0} {
-            error "$pattern is not in $file"
-        }
-        set handle [open $path w]
-        puts -nonewline $handle $text
-        close $handle
-    }
-    return [file join $folder data]
+    return $data
 }
 
 # {failed written message} of the tspc_div2 page

@@ -86,7 +86,7 @@ proc rows {path} {
     lsearch -all -inline -not -glob [split [string trimright [slurp $path] \n] \n] #*
 }
 
-test plan-size "every sweep asks for the points of the brief" -body {
+test plan-size "every sweep asks for its points" -body {
     set counts {}
     foreach call [plan] {
         dict incr counts [dict get $call sweep] \

@@ -389,6 +389,7 @@ proc judge {resultsPath limitsPath ownPath} {
     set misses {}
     set stretchMisses {}
     set windows {}
+    set windowRows {}
     set judged 0
     set expected [points $corners $rows $ownRows]
     set names [lmap point $expected {point_name $point}]
@@ -454,6 +455,7 @@ proc judge {resultsPath limitsPath ownPath} {
             if {$figure eq "fmin_mhz" && [dict exists $figures window_mhz]} {
                 lappend windows "$row at $key: fails at [format %.4g [dict get $figures window_mhz]] MHz, above the\
                     bisection's boundary, and divides from fmin $shown MHz up"
+                lappend windowRows [list $row $key [format %.4g [dict get $figures window_mhz]] $shown]
             }
         }
     }
@@ -467,7 +469,7 @@ proc judge {resultsPath limitsPath ownPath} {
         set rowMisses [llength [lsearch -all -glob [concat $misses $stretchMisses] "$row at *"]]
         lappend table [list $row [limit_text $entry] $value $key [format %.4g $room] $rowMisses]
     }
-    return [list $lines $misses $stretchMisses [llength $expected] $judged $run $table $values $windows]
+    return [list $lines $misses $stretchMisses [llength $expected] $judged $run $table $values $windows $windowRows]
 }
 
 # a figure of a case at the named corners, which has no limit
@@ -537,12 +539,14 @@ proc write_table {path run columns rows} {
 
 proc tables {resultsPath limitsPath ownPath dest} {
     global cornerCases
-    lassign [judge $resultsPath $limitsPath $ownPath] lines misses stretchMisses points judged run table values
+    lassign [judge $resultsPath $limitsPath $ownPath] lines misses stretchMisses points judged run table values \
+        - windowRows
     if {[llength $misses]} {
         puts "crossings: tables written with [llength $misses] misses open"
     }
     file mkdir $dest
     write_table [file join $dest crossings.tsv] $run {row limit worst_value worst_point margin misses} $table
+    write_table [file join $dest windows.tsv] $run {row point window_mhz fmin_mhz} $windowRows
     set edges {}
     set named {}
     foreach key [dict keys $values] {

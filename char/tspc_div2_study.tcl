@@ -4,7 +4,7 @@
 
 # A table file as {run columns rows notes}: "# from RUN" first, then "# " notes, the header and
 # rows of as many tab-separated fields, each non-empty
-proc read_table {path} {
+proc read_table {path {may_be_empty 0}} {
     set lines [split [string trimright [slurp $path] \n] \n]
     if {![regexp {^# from (.+)$} [lindex $lines 0] -> run]} {
         fail "$path does not begin by naming its run"
@@ -27,7 +27,7 @@ proc read_table {path} {
         }
         lappend rows $fields
     }
-    if {![llength $rows]} {
+    if {![llength $rows] && !$may_be_empty} {
         fail "$path holds no row"
     }
     return [list $run $columns $rows $notes]
@@ -193,6 +193,28 @@ append study "`make crossings` runs the divider's rows outside CI at every proce
     limits file. The margin is the distance to the nearest limit, in the row's unit, and a divides\
     row has a margin of 0 where it divides. From $crossings_run:\n\n$crossed\n"
 append study [expr {$open_misses ? "The binding rows miss at $open_misses points, which signoff/pending lists.\n\n" : "Every binding row holds at every point.\n\n"}]
+set path [file join $data windows.tsv]
+lassign [read_table $path 1] windows_run columns rows
+if {$windows_run ne $crossings_run} {
+    fail "$path comes from $windows_run, the crossings table from $crossings_run"
+}
+if {$columns ne {row point window_mhz fmin_mhz}} {
+    fail "$path has the columns $columns, not row, point, window_mhz and fmin_mhz"
+}
+if {[llength $rows]} {
+    foreach row $rows {
+        if {![finite [lindex $row 2]] || ![finite [lindex $row 3]]} {
+            fail "$path: cannot read \"[join $row { }]\""
+        }
+    }
+    append study "The fmin bench runs a list of frequencies above the boundary that its bisection finds,\
+        and reports fmin above the highest one that fails. At these points a window fails between the\
+        boundary and fmin, so the cell divides below the window and again from fmin up. From\
+        $crossings_run:\n\n"
+    append study [markdown {row point {fails at (MHz)} {fmin (MHz)}} $rows]\n
+} else {
+    append study "The fmin bench's list found no window above the boundary at any point.\n\n"
+}
 append study "The same run took the rows that CI runs at three corners to all seven, on the netlist that\
     signoff extracts, at the mode's supply. From $crossings_run:\n\n$named_table\n"
 append study "### Edge limit\n\nThe largest equal rise and fall time (10 to 90 %) at which the cell still\

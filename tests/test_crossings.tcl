@@ -275,6 +275,7 @@ test tables "the tables name the run and hold each row's worst point" -body {
     set path [results tables {
         {divide_nominal hrhc ss -40 1.08} {divides 1 duty_pct 54.2 power_uw 180}
         {edge_nominal signoff ss -40 1.2} {edge_lower_ns 40}
+        {fmin_lowpower lrlc tt 27 0.8} {fmin_mhz 10 window_mhz 7}
     }]
     exec tclsh [file join $root char crossings.tcl] tables $path $limits $own $dest
     set rows [read [set file [open [file join $dest crossings.tsv]]]]
@@ -283,11 +284,14 @@ test tables "the tables name the run and hold each row's worst point" -body {
     close $file
     set named [read [set file [open [file join $dest corners.tsv]]]]
     close $file
+    set windows [read [set file [open [file join $dest windows.tsv]]]]
+    close $file
     list [regexp {^# from make crossings at commit 0000000\n} $rows] \
         [regexp "duty_3ghz\t45 to 55 %\t54.2\tdivide_nominal hrhc ss -40 C 1.08 V\t0.8\t0" $rows] \
         [regexp "ss\t-40\tnominal\t40\t1" $edges] [regexp "tt\t27\tlowpower\t40\t1" $edges] \
-        [regexp "fmax_lowpower\tss\t-40\t0.8\t1.9" $named]
-} -result {1 1 1 1 1}
+        [regexp "fmax_lowpower\tss\t-40\t0.8\t1.9" $named] \
+        [regexp "^# from make crossings at commit 0000000\nrow\tpoint\twindow_mhz\tfmin_mhz\nfmin_lowpower\tfmin_lowpower lrlc tt 27 C 0.8 V\t7\t10\n$" $windows]
+} -result {1 1 1 1 1 1}
 
 test usage "a run without its count of jobs fails" -body {
     list [catch {exec tclsh [file join $root char crossings.tcl] run [file join $scratch out]} output] \

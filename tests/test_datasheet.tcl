@@ -506,6 +506,24 @@ test study-lowpower-none "a power sweep in which the low-power mode never divide
     study_refused {has no low-power point that divides} [study_data power_none power_fin.tsv {^(lowpower\t[0-9.]+\t[0-9.]+\t[0-9.]+\t[0-9.]+)\t1\t} "\\1\t0\t"]
 } -result ok
 
+test study-windows "the fmin windows of the crossings are listed" -body {
+    divide
+    line_of {^\| fmin_lowpower \| fmin_lowpower signoff sf 125 C 0\.8 V \|.*$}
+} -result {{| fmin_lowpower | fmin_lowpower signoff sf 125 C 0.8 V | 7 | 10 |}}
+
+test study-no-windows "a windows table with no row says that no window was found" -body {
+    divide {} {} {} {} {} [study_data no_windows windows.tsv {^fmin_lowpower\t.*\n} {}]
+    llength [line_of {^The fmin bench's list found no window above the boundary at any point\.$}]
+} -result 1
+
+test study-garbled-window "a window that is no number gives no page" -body {
+    study_refused {cannot read "fmin_lowpower} [study_data window_word windows.tsv {\t7\t10$} "\tseven\t10"]
+} -result ok
+
+test study-windows-other-run "a windows table from another run gives no page" -body {
+    study_refused {comes from make crossings at commit 2222222} [study_data windows_run windows.tsv {^# from .*$} {# from make crossings at commit 2222222}]
+} -result ok
+
 test study-no-plot "a missing plot gives no page" -body {
     set data [study_data no_plot]
     file delete [file join $data .. tspc_div2_duty_load.png]
@@ -1043,7 +1061,7 @@ test layout-tables-name-run "the paragraph before every table names the run" -bo
         }
     }
     list $tables $unnamed
-} -result {19 {}}
+} -result {20 {}}
 
 test layout-xcheck "the cross-checks of the extracted run stand on the page" -body {
     extracted

@@ -154,6 +154,17 @@ The bias_current_125c figure is a lower bound on the current of the body-bias pi
 
 The binding rows miss at 13 points, which signoff/pending lists.
 
+The fmin bench runs a list of frequencies above the boundary that its bisection finds, and reports fmin above the highest one that fails. At these points a window fails between the boundary and fmin, so the cell divides below the window and again from fmin up. From make crossings at commit c8d3387:
+
+| row | point | fails at (MHz) | fmin (MHz) |
+|---|---|---|---|
+| fmin_lowpower | fmin_lowpower signoff sf 125 C 0.8 V | 7 | 10 |
+| fmin_lowpower | fmin_lowpower signoff sf 125 C 0.88 V | 7 | 10 |
+| fmin_lowpower | fmin_lowpower hrhc tt 125 C 0.8 V | 5 | 7 |
+| fmin_lowpower | fmin_lowpower hrhc ss 125 C 0.88 V | 1.5 | 2 |
+| fmin_lowpower | fmin_lowpower hrhc sf 125 C 0.88 V | 7 | 10 |
+| fmin_lowpower | fmin_lowpower lrlc ss 125 C 0.88 V | 1.5 | 2 |
+
 The same run took the rows that CI runs at three corners to all seven, on the netlist that signoff extracts, at the mode's supply. From make crossings at commit c8d3387:
 
 | process, temperature | fmax nominal (GHz) | fmax low-power (GHz) | mode changes |

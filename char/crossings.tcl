@@ -476,6 +476,16 @@ proc judge {resultsPath limitsPath ownPath} {
 proc measured {key name figures missesName} {
     upvar 1 $missesName misses
     global cornerCases
+
+    # an edge search prints its limit or its lower bound, never both
+    set printed [lmap figure [dict get $cornerCases $name figures] {
+        if {![dict exists $figures $figure]} continue
+        set figure
+    }]
+    if {[llength $printed] > 1} {
+        lappend misses "$key: both [join $printed { and }], not one figure"
+        return "measured $key: none"
+    }
     foreach figure [dict get $cornerCases $name figures] {
         if {[dict exists $figures $figure]} {
             set text "measured $key: $figure [format %.4g [dict get $figures $figure]]"

@@ -201,6 +201,11 @@ test no-edge "an edge run without its figure is a miss" -body {
     list $status [regexp {miss edge_nominal signoff tt 27 C 1.2 V: no edge_ns or edge_lower_ns figure} $output]
 } -result {1 1}
 
+test edge-both "an edge run that prints both its limit and a lower bound is a miss" -body {
+    lassign [judge [results edge-both {{edge_lowpower signoff tt 27 0.8} {edge_ns 30 edge_lower_ns 40}}]] status output
+    list $status [regexp {miss edge_lowpower signoff tt 27 C 0.8 V: both edge_ns and edge_lower_ns, not one figure} $output]
+} -result {1 1}
+
 test other-conditions "a point run at other conditions is a miss" -body {
     set path [results conditions {}]
     set text [string map [list "vfbb 0.4 fin 0.5e9 cload 10e-15" "vfbb 0.4 fin 0.4e9 cload 10e-15"] [read [set file [open $path]]]]

@@ -1,20 +1,8 @@
 # Time-step convergence of a bench: every verdict must stay the same when the maximum step is halved
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-
-proc fail {message} {
-    puts "convergence: FAIL, $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path} file]} {
-        fail "cannot read $path"
-    }
-    set text [read $file]
-    close $file
-    return $text
-}
+set program convergence
+source [file join $root char readers.tcl]
 
 # the bench's own step divisor, from its first .param line that sets stepdiv
 proc stepdiv {deck} {

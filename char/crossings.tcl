@@ -2,7 +2,8 @@
 # temperature, supply and extraction corner, and the judge of their figures against the limits file
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tools toml.tcl]
+set program crossings
+source [file join $root char readers.tcl]
 
 # Crossed cases. Each takes its conditions and limits from rows of the limits file, and runs at
 # every process and temperature of its corners, at the row's supply and 10 % below and above. The
@@ -29,20 +30,6 @@ set cornerCases {
 # are the kit's high and low resistance and capacitance styles, extracted by char/extract.tcl
 set netlists {signoff hrhc lrlc}
 set supplySteps {0.9 1.0 1.1}
-
-proc fail {message} {
-    puts "crossings: FAIL, $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path} file]} {
-        fail "cannot read $path"
-    }
-    set text [read $file]
-    close $file
-    return $text
-}
 
 proc parse_toml {path} {
     if {[catch {toml::parse [slurp $path]} tables]} {

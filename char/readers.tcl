@@ -10,7 +10,7 @@ if {![info exists program]} {
 
 proc fail {message} {
     global program
-    puts stderr "$program: $message"
+    puts "$program: FAIL, $message"
     exit 1
 }
 

@@ -1,6 +1,8 @@
 # Characterisation sweeps of tspc_div2 on the extracted netlist, outside CI
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set program sweeps
+source [file join $root char readers.tcl]
 set config [file join $root char crossings.toml]
 
 set fmaxCorners {tt ss_cold ff_hot}
@@ -22,20 +24,6 @@ set fmaxRanges {
 set biasRanges {0.0 {0.30 3.50} 0.1 {0.40 3.60} 0.2 {0.45 4.00} 0.3 {0.55 4.30} 0.4 {0.60 4.80}}
 
 set modes {nominal 0.0 lowpower 0.4}
-
-proc fail {message} {
-    puts "sweeps: FAIL, $message"
-    exit 1
-}
-
-proc slurp {path} {
-    if {[catch {open $path} file]} {
-        fail "cannot read $path"
-    }
-    set text [read $file]
-    close $file
-    return $text
-}
 
 # body pins as the decks set them
 proc body {vdd vfbb} {

@@ -325,7 +325,7 @@ proc divide {{signoff {}} {xcheck {}} {config {}} {picture {}} {output {}} {data
 # ok when the page is refused with a message that holds pattern, or else what happened
 proc refused {pattern args} {
     lassign [divide {*}$args] failed written message
-    if {$failed && !$written && [string match "datasheet: *$pattern*" $message]} {
+    if {$failed && !$written && [string match "datasheet: FAIL, *$pattern*" $message]} {
         return ok
     }
     return [list $failed $written $message]
@@ -403,7 +403,7 @@ test div-clock "CLK states the edges that every corner divided with in both mode
 # the study's sections from the tables of make crossings and make characterise
 proc study_refused {pattern data} {
     lassign [divide {} {} {} {} {} $data] failed written message
-    if {$failed && !$written && [string match "datasheet: *$pattern*" $message]} {
+    if {$failed && !$written && [string match "datasheet: FAIL, *$pattern*" $message]} {
         return ok
     }
     return [list $failed $written $message]
@@ -622,7 +622,7 @@ test div-project-config "the project's configuration reads, with every row of ts
 test div-unknown-page "an unknown page fails" -body {
     set failed [catch {exec tclsh [file join $root char datasheet.tcl] $divider [file join $scratch out.md] $divider_xcheck sc_lpf 2>@1} message]
     list $failed [lindex [split $message \n] 0]
-} -result {1 {datasheet: no page sc_lpf, only primitives and tspc_div2}}
+} -result {1 {datasheet: FAIL, no page sc_lpf, only primitives and tspc_div2}}
 
 # each missing piece
 foreach {name folder file pattern} {
@@ -956,7 +956,7 @@ proc extracted {{signoff {}} {xcheck {}} {picture {}} {output {}}} {
 
 proc refused_layout {pattern args} {
     lassign [extracted {*}$args] failed written message
-    if {$failed && !$written && [string match "datasheet: *$pattern*" $message]} {
+    if {$failed && !$written && [string match "datasheet: FAIL, *$pattern*" $message]} {
         return ok
     }
     return [list $failed $written $message]
@@ -1254,7 +1254,7 @@ test stamp-changed-since "a run of another tree is refused, naming its commit an
     dict set inputs cells/prim_gone/prim_gone.spice [string repeat 2 64]
     stamp $run commit $older inputs $inputs
     primitives $run
-} -result [list 1 0 "datasheet: [file join $scratch changed] is the run of commit $older_short, and the tree has changed since in: cells/prim_gone/prim_gone.spice, cells/prim_inv_1x/prim_inv_1x.tcl and hantile/rules.tcl. Run make signoff again"]
+} -result [list 1 0 "datasheet: FAIL, [file join $scratch changed] is the run of commit $older_short, and the tree has changed since in: cells/prim_gone/prim_gone.spice, cells/prim_inv_1x/prim_inv_1x.tcl and hantile/rules.tcl. Run make signoff again"]
 
 test div-stamp-changed-since "the tspc_div2 page of a run of another tree is refused" -body {
     set run [fresh div_changed $divider]
@@ -1290,7 +1290,7 @@ test div-stamp-uncommitted "the tspc_div2 page names a run with uncommitted sour
 test stamp-missing "a run without a stamp gives no page" -body {
     set run [fresh missing]
     lassign [primitives $run] failed written message
-    list $failed $written [string match "datasheet: no stamp $run.stamp, so the commit of the run is unknown*" $message]
+    list $failed $written [string match "datasheet: FAIL, no stamp $run.stamp, so the commit of the run is unknown*" $message]
 } -result {1 0 1}
 
 test div-stamp-missing "a tspc_div2 run without a stamp gives no page" -body {
@@ -1322,7 +1322,7 @@ foreach {name pattern replacement message} {
         }
         spit $run.stamp $text
         lassign [primitives $run] failed written said
-        list $failed $written [string match "datasheet: $run.stamp*$message*" $said]
+        list $failed $written [string match "datasheet: FAIL, $run.stamp*$message*" $said]
     } -result {1 0 1}
 }
 
@@ -1394,20 +1394,20 @@ test stamp-writer-clears "stamp.tcl start removes the old stamp, so a run that s
     stamp $run
     stamp_tool start $run
     file delete [file join $run report.json]
-    list [file exists $run.stamp] [stamp_tool finish $run] [string match "stamp: $run holds no report.json, so signoff did not finish*" $said] \
+    list [file exists $run.stamp] [stamp_tool finish $run] [string match "stamp: FAIL, $run holds no report.json, so signoff did not finish*" $said] \
         [file exists $run.stamp] [lindex [primitives $run] 0]
 } -result {0 1 1 0 1}
 
 test stamp-writer-no-start "stamp.tcl finish without its start writes no stamp" -body {
     set run [fresh unstarted]
-    list [stamp_tool finish $run] [file exists $run.stamp] [string match "stamp: no $run.start, which stamp.tcl start writes*" $said]
+    list [stamp_tool finish $run] [file exists $run.stamp] [string match "stamp: FAIL, no $run.start, which stamp.tcl start writes*" $said]
 } -result {1 0 1}
 
 test stamp-writer-garbled-start "stamp.tcl finish on a garbled start writes no stamp" -body {
     set run [fresh garbled_start]
     stamp_tool start $run
     edit $run.start {^commit .*$} {commit HEAD}
-    list [stamp_tool finish $run] [file exists $run.stamp] [string match "stamp: $run.start line 1 \"commit HEAD\" cannot be read*" $said]
+    list [stamp_tool finish $run] [file exists $run.stamp] [string match "stamp: FAIL, $run.start line 1 \"commit HEAD\" cannot be read*" $said]
 } -result {1 0 1}
 
 set failed $::tcltest::numTests(Failed)

@@ -20,13 +20,13 @@ foreach {case result} {
     pass {0 {signoff: pass/run, commit 0123456789ab} {pending: 0 rows open in pass/pending} {SIGNOFF PASS}}
     fail {1 {signoff: fail/run, commit 0123456789ab} {pending: 2 rows open in fail/pending} {SIGNOFF FAIL}}
     partial {1 {signoff: partial/run, commit 0123456789ab} {pending: 2 rows open in partial/pending} {SIGNOFF PARTIAL}}
-    replaced {1 {verdict: replaced/run/report.json is not the report that replaced/run.stamp names, so its verdict is not the stamped run's}}
-    no_stamp {1 {verdict: no stamp no_stamp/run.stamp, so the commit of the run is unknown. make signoff writes it once signoff finishes}}
-    no_report {1 {verdict: cannot read no_report/run/report.json}}
-    garbled_report {1 {verdict: report.json is not JSON: unexpected token "" at position 6; expecting STRING}}
-    unknown_verdict {1 {verdict: report.json gives the verdict "MAYBE"}}
-    garbled_pending {1 {verdict: garbled_pending/pending line 2 is no row of a key and a reason: oops}}
-    no_pending {1 {verdict: cannot read no_pending/pending}}
+    replaced {1 {verdict: FAIL, replaced/run/report.json is not the report that replaced/run.stamp names, so its verdict is not the stamped run's}}
+    no_stamp {1 {verdict: FAIL, no stamp no_stamp/run.stamp, so the commit of the run is unknown. make signoff writes it once signoff finishes}}
+    no_report {1 {verdict: FAIL, cannot read no_report/run/report.json}}
+    garbled_report {1 {verdict: FAIL, report.json is not JSON: unexpected token "" at position 6; expecting STRING}}
+    unknown_verdict {1 {verdict: FAIL, report.json gives the verdict "MAYBE"}}
+    garbled_pending {1 {verdict: FAIL, garbled_pending/pending line 2 is no row of a key and a reason: oops}}
+    no_pending {1 {verdict: FAIL, cannot read no_pending/pending}}
 } {
     test verdict-$case "$case ends with its verdict or fails with its reason" -body {
         verdict $case
@@ -42,9 +42,9 @@ proc check {case} {
 
 foreach {case result} {
     open {0 {}}
-    replaced {1 {stamp: replaced/run/report.json is not the report that replaced/run.stamp names, so another signoff run wrote it. make signoff runs the whole sign-off again, and make signoff-part ONLY=... runs a part into build/signoff/part}}
-    no_stamp {1 {stamp: no stamp no_stamp/run.stamp, so the commit of the run is unknown. make signoff writes it once signoff finishes}}
-    no_report {1 {stamp: no_report/run holds no report.json, so the stamped run is gone. make signoff runs it again}}
+    replaced {1 {stamp: FAIL, replaced/run/report.json is not the report that replaced/run.stamp names, so another signoff run wrote it. make signoff runs the whole sign-off again, and make signoff-part ONLY=... runs a part into build/signoff/part}}
+    no_stamp {1 {stamp: FAIL, no stamp no_stamp/run.stamp, so the commit of the run is unknown. make signoff writes it once signoff finishes}}
+    no_report {1 {stamp: FAIL, no_report/run holds no report.json, so the stamped run is gone. make signoff runs it again}}
 } {
     test stamp-check-$case "the stamp check on $case" -body {
         check $case

@@ -422,7 +422,7 @@ Each row has a case that fails without its fix.
        crossings``.
      - The six edge rows in signoff, and ``edge-zero-width`` in
        ``tests/test_benches.tcl``, which applies
-       ``tests/cases/benches/edge_zero_width.patch`` (the old pulse
+       ``tests/faults/edge_zero_width.patch`` (the old pulse
        source) to a copy of the bench and must see its fall rejected.
    * - 37
      - Clock-to-Q wrapped past one input period: it was read from the
@@ -461,9 +461,10 @@ Each row has a case that fails without its fix.
        also take a 400th of the period, because one edge search point
        changed with half of a 200th. ``make convergence`` runs fmin and
        edge at ff_hot with their own step and with half of it.
-     - The row ``nodivide_6p49mhz_lowpower`` (must not divide at ff_hot),
-       ``make convergence`` (doc/ci_budget.rst) and
-       ``tests/test_convergence.tcl``.
+     - ``step-guard`` and ``step-guard-coarse`` in
+       ``tests/test_benches.tcl`` on a frozen schematic (row 60; until then
+       the row ``nodivide_6p49mhz_lowpower``), ``make convergence``
+       (doc/ci_budget.rst) and ``tests/test_convergence.tcl``.
 
 Repairs for a new user
 ----------------------

@@ -388,11 +388,6 @@ sizing step and before the benches of design review rows 35 to 39.
      - not run
      - divides
      - divides at all seven
-   * - nodivide_6p49mhz_lowpower
-     - does not divide
-     - not run
-     - ff_hot only
-     - 45 rises in 32 cycles at ff_hot
    * - sine_100mhz_nominal, sine_100mhz_lowpower
      - divides
      - divides at all seven
@@ -426,11 +421,27 @@ sizing step and before the benches of design review rows 35 to 39.
 
 fmin in the low-power mode is 7.23 MHz at ff_hot. The earlier figure,
 6.49 MHz, came from a step too coarse for the leaking dynamic nodes: at
-6.49 MHz the cell toggles Q on most clock edges (45 rises in 32 cycles),
-which the row nodivide_6p49mhz_lowpower now holds. The slow benches follow
-the node charge with ngspice's chgtol at 1e-17, and their verdicts do not
-change with half the maximum step (``doc/ci_budget.rst``). The boundary at
-ss_hot moved from 1 to 1.49 MHz for the same reason.
+6.49 MHz the cell toggles Q on most clock edges (45 rises in 32 cycles).
+The slow benches follow the node charge with ngspice's chgtol at 1e-17, and
+their verdicts do not change with half the maximum step
+(``doc/ci_budget.rst``). The boundary at ss_hot moved from 1 to 1.49 MHz
+for the same reason.
+
+The step is guarded by a bench test and not by a row, because a row that
+the cell must fail would fail once the cell leaks less. The case
+``step-guard`` of ``tests/test_benches.tcl`` runs the divide bench through
+``signoff sim`` on a frozen copy of the schematic
+(``tests/cases/benches/tspc_div2_frozen.spice``) at ff and 125 C in the
+low-power mode at 9.05 MHz. There the schematic toggles Q on every input
+edge (32 rises in 32 cycles) with the bench's own step and with a half and
+a quarter of it, and does not divide with a 3200th or a 6400th of the
+period at the default chgtol either (19 and 32 rises). With the default
+chgtol the step is a 200th of the period and the bench calls the run a
+division. The deliberate test bug ``tests/faults/coarse_step.patch`` takes
+chgtol out of a copy of the bench, and ``step-guard-coarse`` holds that the
+guard then fails. The frequencies were found with standalone ngspice runs
+of the divide bench's deck from ``signoff sim`` on the schematic at commit
+e7153d5, between 5 and 10 MHz.
 
 fmin is no longer the bisection's result alone. The bench runs a fixed
 list of frequencies from that result up to 100 MHz, because a window of

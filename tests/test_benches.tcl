@@ -49,9 +49,9 @@ proc stub_run {name deck stand_in args} {
     return $output
 }
 
-# the deck of a bench, or a copy of it with a patch from tests/cases/benches applied
+# the deck of a bench, or a copy of it with a deliberate test bug from tests/faults applied
 proc deck {bench {patch {}}} {
-    global root cases scratch
+    global root scratch
     if {$patch eq ""} {
         return [file join $root benches $bench.sp]
     }
@@ -59,7 +59,7 @@ proc deck {bench {patch {}}} {
     file delete -force $copy
     file mkdir [file join $copy benches]
     file copy [file join $root benches $bench.sp] [file join $copy benches]
-    exec patch -d $copy -p1 -s -i [file join $cases $patch]
+    exec patch -d $copy -p1 -s -i [file join $root tests faults $patch]
     return [file join $copy benches $bench.sp]
 }
 
@@ -265,6 +265,36 @@ foreach {bench cell names} {
     }
 }
 
+# The time-step guard. At ff and 125 C in the low-power mode the frozen schematic does not divide
+# 9.05 MHz: Q toggles on every input edge (32 rises in 32 cycles) with the bench's own step and
+# with a half and a quarter of it, and a 3200th or a 6400th of the period at the default chgtol
+# give 19 and 32 rises. With the default chgtol the step is a 200th of the period, and the leaking
+# nodes then hold long enough for the bench to call it a division.
+proc step_guard {name deck} {
+    global root
+    set folder [file join $root build test benches $name]
+
+    # signoff takes the configuration's paths from the folder it runs in
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim tests/cases/benches/step_guard.toml divide -D deck=$deck \
+        --schematic --corner ff_hot -j 1 --out $folder --at vdd=0.8 --at vfbb=0.4 --at fin=9.05e6 \
+        --at cload=1e-14 2>@1} output]
+    cd $here
+    if {$failed || ![regexp -- {divide ff_hot [^:]*: .*\mdivides=([0-9.]+)\M} $output -> divides]} {
+        return "no verdict: $output"
+    }
+    return [expr {$divides == 0 ? "holds" : "divides at 9.05 MHz"}]
+}
+
+test step-guard "the divide bench at its own step does not let the frozen schematic divide at 9.05 MHz" -body {
+    step_guard guard [deck divide]
+} -result holds
+
+test step-guard-coarse "the guard fails on a copy of the divide bench whose step is coarsened to a 200th of the period" -body {
+    step_guard guard-coarse [deck divide coarse_step.patch]
+} -result {divides at 9.05 MHz}
+
 # through signoff sim, on the schematic at tt
 
 proc sim {bench args} {
@@ -274,8 +304,12 @@ proc sim {bench args} {
     foreach at $args {
         lappend options --at $at
     }
-    catch {exec signoff sim [file join $root signoff hantile.toml] $bench --schematic --corner tt \
-        --out $folder {*}$options 2>@1} output
+    file delete -force $folder
+    set here [pwd]
+    cd $root
+    catch {exec signoff sim signoff/hantile.toml $bench --schematic --corner tt --out $folder \
+        {*}$options 2>@1} output
+    cd $here
     set logs {}
     foreach log [lsort [glob -nocomplain [file join $folder spec $bench * run.log]]] {
         append logs [slurp $log]

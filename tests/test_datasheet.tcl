@@ -617,7 +617,7 @@ test div-project-config "the project's configuration reads, with every row of ts
 } -result [lsort {nominal_3ghz lowpower_500mhz fmin_nominal fmin_lowpower duty_3ghz power_3ghz area nominal_3ghz_mc
     duty_3ghz_mc lowpower_2ghz bias_current_125c fmax_nominal fmax_lowpower tcq_3ghz edge_triangle_nominal
     edge_triangle_lowpower edge_slowrise_nominal edge_slowrise_lowpower edge_slowfall_nominal edge_slowfall_lowpower
-    mode nodivide_6p49mhz_lowpower sine_100mhz_nominal sine_100mhz_lowpower}]
+    mode sine_100mhz_nominal sine_100mhz_lowpower}]
 
 test div-unknown-page "an unknown page fails" -body {
     set failed [catch {exec tclsh [file join $root char datasheet.tcl] $divider [file join $scratch out.md] $divider_xcheck sc_lpf 2>@1} message]

@@ -542,6 +542,16 @@ below 100 MHz) set `chgtol` to 1e-17, because the dynamic nodes hold about
 ngspice on a stand-in divider (`tests/cases/benches/stub_div2.spice`) that
 fails only where a test asks it to.
 
+The maximum step of the slow benches is guarded by a bench test on a
+frozen copy of the divider's schematic
+(`tests/cases/benches/tspc_div2_frozen.spice`) and not by a row. At ff,
+125 C and 0.8 V, 9.05 MHz is a point where the divide bench at its own
+step sees no division and a coarser step sees one. `step-guard` in
+`tests/test_benches.tcl` holds the first, and `step-guard-coarse` runs a
+copy of the bench with the deliberate test bug
+`tests/faults/coarse_step.patch` (chgtol taken out) and holds that the
+guard then fails.
+
 ## Adding a cell
 
 A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script),

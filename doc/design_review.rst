@@ -83,7 +83,7 @@ divider's own schematic.
      - Every transient sets its maximum step from the input period; fmin
        bisects on log frequency with a fixed count of steps; bias is a DC
        operating point; CI is budgeted from measured runs.
-     - The CI budget tables in ``doc/ci_budget.rst``, the last from the
+     - The tables of the CI budget page, the last from the
        first whole extracted run of the divider.
    * - 6
      - Once duty is fixed in the buffer, the shrunk clocked NMOS of the
@@ -105,7 +105,7 @@ divider's own schematic.
        reruns fmin at low-power ff_hot.
      - fmin_lowpower at ff_hot in signoff, 9.31 MHz on the schematic and
        6.49 MHz on the extracted layout, with s1_clock_p and s3_pullup_p at
-       0.25 um (doc/tspc_div2.rst). The supply crossings at 125 C (make
+       0.25 um (divider page, How the sizing was chosen). The supply crossings at 125 C (make
        crossings at c8d3387) put fmin_lowpower at 10 MHz at most, at sf
        and 0.8 V (row 50).
    * - 8
@@ -150,7 +150,7 @@ divider's own schematic.
        a triangle clock with 20 ns edges and to each one-sided 20 ns edge,
        at all seven corners in both modes, and the rows
        sine_100mhz_nominal and sine_100mhz_lowpower divide a bare 100 MHz
-       sine at all seven corners (``signoff run``, doc/tspc_div2.rst).
+       sine at all seven corners (``signoff run``, divider page, Clock edges).
        ``make crossings`` searches the largest edge at 10 MHz.
    * - 12
      - Changing mode in the wrong pin order (VPB lowered to 0.4 V before
@@ -159,8 +159,8 @@ divider's own schematic.
      - The case holds. Probe ``mode_order`` (one prim_pmos_1x schematic,
        off, source and drain at VDD, 125 C) gave 0.00 nA into VPB in
        nominal mode, 8.5 nA in low-power mode and 233 uA with VDD at 1.2 V
-       and VPB at 0.4 V. The rule is in the port notes of
-       ``doc/tspc_div2.rst``: VDD - VPB and VNB - VSS stay at or below
+       and VPB at 0.4 V. The rule is in the Bias order section of the
+       divider page: VDD - VPB and VNB - VSS stay at or below
        0.4 V and VNB at or below VPB at all times, power-up included. The
        probe has no parasitic bipolars, so it says nothing of latch-up.
      - The mode row (``benches/mode.sp``) on the divider's schematic:
@@ -188,7 +188,7 @@ divider's own schematic.
      - In CI the fmax and mode rows run at tt, ss_cold and ff_hot, each
        row giving that reason. ``make crossings`` is to run all seven.
      - The rows fmax_nominal, fmax_lowpower and mode run at three
-       corners, and ``doc/ci_budget.rst`` has the run counts and CI time of
+       corners, and the CI budget page has the run counts and CI time of
        the extracted divider. The edge rows of row 36 run at all seven, as
        single runs. ``make crossings`` runs fmax, mode and the edge
        search at all seven, and the rows at every process, temperature
@@ -252,7 +252,8 @@ closing line of each test runner is in CI's log.
      - Every isolated p-well must hold a contacted ptap, and each well's
        ptap sides are printed. Which sides carry ptap is not judged, so
        three deleted sides still pass (listed miss
-       ``ptap_three_sides_removed``, see ``doc/checks.rst``).
+       ``ptap_three_sides_removed``, see Own geometric checks, What the
+       check does not judge).
      - ``tests/test_rings.py``, the ``ptap_*`` cases.
    * - 20
      - ``tools/pending.tcl`` passed fault rows with no configuration, missed
@@ -407,7 +408,7 @@ Each row has a case that fails without its fix.
        divider with a window (at 15 and 20 MHz, two windows in both
        orders, just below the top). Within the body-pin limits, 0.72 V with
        VNB and VPB at 0.4 V, ``make crossings`` finds no window at any
-       corner (doc/tspc_div2.rst).
+       corner (divider page, Crossings).
    * - 36
      - Finding 16. The edge bench's slowest clock fell in one time step,
        so every run at the top of its search tested a slow rise only, and
@@ -462,9 +463,9 @@ Each row has a case that fails without its fix.
        changed with half of a 200th. ``make convergence`` runs fmin and
        edge at ff_hot with their own step and with half of it.
      - ``step-guard`` and ``step-guard-coarse`` in
-       ``tests/test_benches.tcl`` on a frozen schematic (row 60; until then
-       the row ``nodivide_6p49mhz_lowpower``), ``make convergence``
-       (doc/ci_budget.rst) and ``tests/test_convergence.tcl``.
+       ``tests/test_benches.tcl`` on a frozen schematic (row 60),
+       ``make convergence`` (CI budget, Time step of the slow benches) and
+       ``tests/test_convergence.tcl``.
 
 Repairs for a new user
 ----------------------
@@ -583,7 +584,7 @@ a case that fails without its fix.
        cases in ``tests/test_hantile.tcl`` give "abc" to ``w`` and to
        the ``wn`` and ``wp`` of the inverter, the stages and the switch.
    * - 47
-     - ``doc/tspc_div2.rst`` cited a section of the paper by its Malay
+     - The divider page cited a section of the paper by its Malay
        title.
      - low
      - The section is cited in translation. ``tools/doccheck.tcl`` holds
@@ -656,7 +657,7 @@ below are what that run and the characterisation sweeps showed.
        with half the maximum step.
      - ``fmin-window`` and ``fmin-window-past`` in
        ``tests/test_crossings.tcl``; the convergence run at sf and 125 C
-       is named in ``doc/tspc_div2.rst``.
+       is named on the divider page (Crossings).
    * - 51
      - signoff extracts in the kit's nominal style only, and a corner's
        ``cap`` selects the kit's MIM model, so every corner simulates the

@@ -3,9 +3,13 @@
 namespace eval hantile::pintable {
     variable directions {input output inout}
     variable uses {signal clock power ground bias}
+    variable railUses {power ground bias}
+    variable portName {^[A-Za-z][A-Za-z0-9_]*$}
 
-    # supply names, and the words of a terminal's name that put it on a rail
+    # supply names and the use of a port named for each, and the words of a
+    # terminal's name that put it on a rail
     variable supplies {vss vdd vnb vpb}
+    variable supplyUses {vss ground vdd power vnb bias vpb bias}
     variable rails {vss vdd vnb vpb sub body nbody pbody ring tap}
 
     # set by hantile/build.tcl for the cell being built
@@ -53,7 +57,7 @@ proc hantile::read_pins {path} {
             pin_error "$path:$number: expected name terminal direction use, got \"[string trim $line]\""
         }
         lassign $fields name terminal direction use
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        if {![regexp $pintable::portName $name]} {
             pin_error "$path:$number: \"$name\" is not a port name"
         }
         if {$name in $names} {
@@ -70,9 +74,10 @@ proc hantile::read_pins {path} {
         }
 
         # A port on a rail terminal takes power, ground or bias, and any
-        # other port signal or clock. A port named for a supply takes a rail
-        # use, on a terminal of that supply or of none (VSS on nbody).
-        set railUse [expr {$use in {power ground bias}}]
+        # other port signal or clock. A port named for a supply takes that
+        # supply's use, which LEF USE is written from, on a terminal of that
+        # supply or of none (VSS on nbody).
+        set railUse [expr {$use in $pintable::railUses}]
         if {[rail_terminal $terminal] && !$railUse} {
             pin_error "$path:$number: port $name on rail terminal $terminal has use $use, not power, ground or bias"
         }
@@ -80,8 +85,9 @@ proc hantile::read_pins {path} {
             pin_error "$path:$number: port $name on signal terminal $terminal has use $use, not signal or clock"
         }
         foreach supply [name_words $name $pintable::supplies] {
-            if {!$railUse} {
-                pin_error "$path:$number: port $name is named for supply $supply and has use $use, not power, ground or bias"
+            set wanted [dict get $pintable::supplyUses $supply]
+            if {$use ne $wanted} {
+                pin_error "$path:$number: port $name is named for supply $supply and has use $use, not $wanted"
             }
             foreach other [name_words $terminal $pintable::supplies] {
                 if {$other ne $supply} {

@@ -61,6 +61,29 @@ foreach {name file pattern} {
     } -result 1
 }
 
+# a port named for a supply takes that supply's use
+foreach {name file pattern} {
+    vss-power     supply_vss_power.pins   {*:3: port VSS is named for supply vss and has use power, not ground}
+    vdd-ground    supply_vdd_ground.pins  {*:2: port VDD is named for supply vdd and has use ground, not power}
+    vnb-power     supply_vnb_power.pins   {*:2: port VNB is named for supply vnb and has use power, not bias}
+    vpb-ground    supply_vpb_ground.pins  {*:2: port VPB is named for supply vpb and has use ground, not bias}
+    nbody-bias    supply_nbody_bias.pins  {*:2: port VSS is named for supply vss and has use bias, not ground}
+    two-supplies  supply_two.pins         {*:1: port VDD_VSS is named for supply vss and has use power, not ground}
+} {
+    test read-supply-$name "$file is refused" -body {
+        string match $pattern [outcome {hantile::read_pins [case $file]}]
+    } -result 1
+}
+
+test read-supplies "each supply with its own use reads, in any case and on a rail of no supply" -body {
+    lmap row [hantile::read_pins [case supplies.pins]] {list [lindex $row 0] [lindex $row 3]}
+} -result {{vnb bias} {Vpb bias} {VSS ground} {VDD power}}
+
+test supply-lists "every supply has a use, and that use is a rail use" -body {
+    list [expr {[dict keys $hantile::pintable::supplyUses] eq $hantile::pintable::supplies}] \
+        [lmap use [dict values $hantile::pintable::supplyUses] {expr {$use in $hantile::pintable::railUses}}]
+} -result {1 {1 1 1 1}}
+
 # reading a schematic
 test subckt-good "ports of the named .subckt" -body {
     hantile::subckt_ports [case good.spice] cellx

@@ -383,16 +383,6 @@ proc hantile::draw {plan} {
     return [result $plan]
 }
 
-# ports from pin and terminal pairs
-proc hantile::pins {result pairs {first 1}} {
-    set index $first
-    foreach {name terminal} $pairs {
-        pin $name [dict get $result terminals $terminal] $index
-        incr index
-    }
-    return $index
-}
-
 # one port label
 proc hantile::pin {name terminal {index {}}} {
     lassign $terminal type x1 y1 x2 y2

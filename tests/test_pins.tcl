@@ -84,6 +84,23 @@ test supply-lists "every supply has a use, and that use is a rail use" -body {
         [lmap use [dict values $hantile::pintable::supplyUses] {expr {$use in $hantile::pintable::railUses}}]
 } -result {1 {1 1 1 1}}
 
+# the old pin call
+test old-call-gone "hantile::pins, the old pin call, is gone" -body {
+    info procs ::hantile::pins
+} -result {}
+
+test old-call-cells "no layout script calls hantile::pins" -body {
+    set callers {}
+    foreach script [glob -directory [file join $root cells] */*.tcl] {
+        set channel [open $script]
+        if {[regexp {\mhantile::pins\M} [read $channel]]} {
+            lappend callers [file tail $script]
+        }
+        close $channel
+    }
+    set callers
+} -result {}
+
 # reading a schematic
 test subckt-good "ports of the named .subckt" -body {
     hantile::subckt_ports [case good.spice] cellx

@@ -589,3 +589,10 @@ declare what it wrongly holds.
 Every tool above comes with the machine image of the `chip` kind, not from a
 package. `tools/deps.sh`, which `make` and `.ci/run` call first, installs the Debian packages that it needs (tcl, tcllib,
 make, rsync, git, and gnuplot-nox for the plots) where they are missing.
+
+## Changes
+
+`hantile::pins`, the old pin call that took a drawn result and a list of
+port and terminal names, has been removed. No cell called it. A script that
+still does lists its ports in a pin table instead and labels them with
+`hantile::place_pins`, as under Adding a cell.

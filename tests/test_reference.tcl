@@ -84,30 +84,62 @@ proc keys_of {name} {
     return $keys
 }
 
-# Problems of a README's Reference part for the exported procedures. A
-# drawing procedure's section names its plan form, a procedure that is no
-# plan form has a heading of its own or a row in the helpers table, and a
-# parameter table lists every key with its default.
-proc reference_problems {text names} {
+# the README's Reference part, or {} without one
+proc reference_part {text} {
     set start [string first "\n## Reference\n" $text]
     if {$start < 0} {
-        return [list "README.md has no Reference section"]
+        return {}
     }
     set part [string range $text [expr {$start + 1}] end]
     set end [string first "\n## " [string range $part 1 end]]
     if {$end >= 0} {
         set part [string range $part 0 $end]
     }
-    set sections [dict create]
-    set helpers {}
+    return $part
+}
+
+# the part's subsections, {heading text ...} in order
+proc reference_chunks {part} {
+    set chunks {}
     foreach chunk [lrange [split [string map [list "\n### " \x01] $part] \x01] 1 end] {
-        set heading [lindex [split $chunk \n] 0]
-        if {[regexp {^`hantile::(\w+)`$} $heading - name]} {
-            dict set sections $name $chunk
-        } elseif {$heading eq "Helpers"} {
-            set helpers [table_of $chunk call]
+        lappend chunks [lindex [split $chunk \n] 0] $chunk
+    }
+    return $chunks
+}
+
+# the last subsection under a heading, or {}
+proc reference_chunk {part heading} {
+    set found {}
+    foreach {title chunk} [reference_chunks $part] {
+        if {$title eq $heading} {
+            set found $chunk
         }
     }
+    return $found
+}
+
+# the procedures' subsections by name
+proc procedure_sections {part} {
+    set sections [dict create]
+    foreach {heading chunk} [reference_chunks $part] {
+        if {[regexp {^`hantile::(\w+)`$} $heading - name]} {
+            dict set sections $name $chunk
+        }
+    }
+    return $sections
+}
+
+# Problems of a README's Reference part for the exported procedures. A
+# drawing procedure's section names its plan form, a procedure that is no
+# plan form has a heading of its own or a row in the helpers table, and a
+# parameter table lists every key with its default.
+proc reference_problems {text names} {
+    set part [reference_part $text]
+    if {$part eq {}} {
+        return [list "README.md has no Reference section"]
+    }
+    set sections [procedure_sections $part]
+    set helpers [table_of [reference_chunk $part Helpers] call]
 
     set problems {}
     set plans [dict create]
@@ -214,6 +246,160 @@ proc rule_problems {text} {
     return $problems
 }
 
+# Limits {parameter rule quoted} that a procedure enforces: the fail calls
+# that name a rule of hantile/rules.tcl in its plan form and in every
+# unexported helper that it reaches, with quoted 1 where the message gives
+# the rule's own value. A helper's $param call counts for the name that the
+# call gives after $caller, and a rule held in a variable counts as each
+# rule named in quotes in the same body. A key of an exported plan form that
+# it calls takes that procedure's limits under the parameter that feeds it,
+# by [dict get $p NAME] or by {*}$args. A literal parameter in a shared
+# helper counts even for a procedure that never passes it (ptop in the
+# switch), and limit_problems passes it over as the table has no such row.
+proc limits_of {name} {
+    set plan [plan_form $name]
+    if {$plan eq {}} {
+        set plan $name
+    }
+    set exported [exports]
+    set helpers {}
+    set plans {}
+    foreach path [info procs ::hantile::*] {
+        set procedure [namespace tail $path]
+        if {$procedure ni $exported} {
+            if {$procedure ne "fail"} {
+                lappend helpers $procedure
+            }
+        } elseif {[string match *_plan $procedure] && $procedure ne $plan} {
+            lappend plans $procedure
+        }
+    }
+    set rule {([A-Za-z][A-Za-z0-9]*\.[A-Za-z0-9.]+)}
+    set limits {}
+    set queue [list $plan]
+    set seen {}
+    while {[llength $queue]} {
+        set queue [lassign $queue current]
+        if {$current in $seen} {
+            continue
+        }
+        lappend seen $current
+        set body [info body ::hantile::$current]
+
+        # its own fail calls
+        foreach {- param found message} [regexp -all -inline -line [format {\mfail \$caller (\w+) %s\s(.*)$} $rule] $body] {
+            lappend limits [list $param $found [quotes $found $message]]
+        }
+        foreach {- param} [regexp -all -inline {\mfail \$caller (\w+) \$\w+\s} $body] {
+            foreach {- found} [regexp -all -inline [format {"%s"} $rule] $body] {
+                if {[dict exists $::hantile::rules::values $found]} {
+                    lappend limits [list $param $found 0]
+                }
+            }
+        }
+
+        # helpers, and the parameter that each call of one names
+        foreach helper $helpers {
+            if {![regexp -line [format {(?:^\s*|[\[\{;]\s*)%s(?:\s|\]|$)} $helper] $body]} {
+                continue
+            }
+            lappend queue $helper
+            set failures [regexp -all -inline -line [format {\mfail \$caller \$param %s\s(.*)$} $rule] [info body ::hantile::$helper]]
+            foreach {- param} [regexp -all -inline [format {\m%s \$caller (\w+)\s} $helper] $body] {
+                foreach {- found message} $failures {
+                    lappend limits [list $param $found [quotes $found $message]]
+                }
+            }
+        }
+
+        # exported plan forms, key by key
+        foreach callee $plans {
+            foreach {- arguments} [regexp -all -inline -line [format {(?:^\s*|[\[\{;]\s*)%s\s+(.*)$} $callee] $body] {
+                set fed [dict create]
+                foreach {- key param} [regexp -all -inline {(\w+) \[dict get \$p (\w+)\]} $arguments] {
+                    dict set fed $key $param
+                }
+                set passed [regexp {\{\*\}\$args\M} $arguments]
+                foreach limit [limits_of $callee] {
+                    set key [lindex $limit 0]
+                    if {[dict exists $fed $key]} {
+                        lappend limits [lreplace $limit 0 0 [dict get $fed $key]]
+                    } elseif {$passed} {
+                        lappend limits $limit
+                    }
+                }
+            }
+        }
+    }
+    return [lsort -unique $limits]
+}
+
+# 1 when a fail message gives the rule's value, [rule_um RULE]
+proc quotes {rule message} {
+    return [expr {[string first "\[rule_um $rule\]" $message] >= 0}]
+}
+
+# a parameter's row of a section, and the rows that it refers to by "as for
+# `hantile::NAME`", joined into one text
+proc row_text {sections name param {seen {}}} {
+    if {$name in $seen || ![dict exists $sections $name]} {
+        return {}
+    }
+    lappend seen $name
+    set rows [lrange [table_of [dict get $sections $name] parameter] 1 end]
+    set row [lsearch -inline -index 0 -exact $rows "`$param`"]
+    set text [join $row { | }]
+    foreach {- other} [regexp -all -inline {as for `hantile::(\w+)`} $text] {
+        append text " | " [row_text $sections $other $param $seen]
+    }
+    return $text
+}
+
+# the rule as a word of a text, not a part of a longer name
+proc names_rule {text rule} {
+    set word [format {(?:^|[^A-Za-z0-9.])%s(?![A-Za-z0-9]|\.[A-Za-z0-9])} [string map {. \\.} $rule]]
+    return [regexp $word $text]
+}
+
+# the rule's value in um or um2 before parentheses that name it
+proc gives_value {text rule} {
+    foreach {- value inner} [regexp -all -inline {([0-9]+(?:\.[0-9]+)?) um2? \(([^()]*)\)} $text] {
+        if {[names_rule $inner $rule] && $value == [dict get $::hantile::rules::values $rule]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Every limit that a procedure enforces is named in its parameter's row or
+# in a row that it refers to, with the rule's value where the error gives it
+proc limit_problems {text names} {
+    set part [reference_part $text]
+    if {$part eq {}} {
+        return [list "README.md has no Reference section"]
+    }
+    set sections [procedure_sections $part]
+    set problems {}
+    foreach name $names {
+        if {![dict exists $sections $name]} {
+            continue
+        }
+        foreach limit [limits_of $name] {
+            lassign $limit param rule quoted
+            set row [row_text $sections $name $param]
+            if {$row eq {}} {
+                continue
+            }
+            if {![names_rule $row $rule]} {
+                lappend problems "hantile::$name's reference does not give $param its limit $rule"
+            } elseif {$quoted && ![gives_value $row $rule]} {
+                lappend problems "hantile::$name's reference names $rule for $param without its value, [dict get $::hantile::rules::values $rule] um"
+            }
+        }
+    }
+    return [lsort -unique $problems]
+}
+
 # every hantile procedure that a layout script calls is exported
 proc cell_problems {folder names} {
     set scripts [glob -nocomplain -directory $folder */*.tcl]
@@ -270,6 +456,69 @@ test reference-keys-route "route_plan's keys: its defaults, then its plan" -body
     lmap key [keys_of route_plan] {lindex $key 0}
 } -result {net ends layer track reach plan}
 
+# limits that the procedures enforce
+test limits-iso-well "iso_well's ring and extend limits, with the values that its errors give" -body {
+    set limits [limits_of iso_well]
+    list [expr {{ring nmosi.d 1} in $limits}] [expr {{extend NBL.a 1} in $limits}] [expr {{extend NW.a 0} in $limits}]
+} -result {1 1 1}
+
+test limits-fed {a key of mos_plan fed by [dict get $p wn] is the inverter's wn} -body {
+    lsearch -all -inline -index 0 [limits_of inverter] w*
+} -result {{wn Act.a 1} {wp Act.a 1}}
+
+test limits-args {a key passed on by {*}$args keeps its name} -body {
+    expr {{ring nmosi.d 1} in [limits_of isolated_column_plan]}
+} -result 1
+
+test limits-variable "a rule held in a variable is each rule quoted beside it" -body {
+    lsort [lmap limit [lsearch -all -inline -index 0 [limits_of mim_array] unit] {lindex $limit 1}]
+} -result {MIM.a MIM.f TM1.a TV2.c}
+
+test limits-helper {a helper's $param limit is the caller's parameter} -body {
+    lsearch -all -inline -index 0 [limits_of guard_ring] width
+} -result {{width Cnt.c 0}}
+
+foreach {text rule result} {
+    {0.13 um (Gat.a) and up}   Gat.a  1
+    {0.13 um (Gat.a2) and up}  Gat.a  0
+    {0.13 um (Gat.ab)}         Gat.a  0
+    {0.13 um (xGat.a)}         Gat.a  0
+    {0.13 um (Gat.a.b)}        Gat.a  0
+    {(Cnt.a and Cnt.c)}        Cnt.c  1
+} {
+    test limits-word-$rule-[string map {{ } _} $text] "\"$text\" names $rule: $result" -body {
+        names_rule $text $rule
+    } -result $result
+}
+
+foreach {text result} {
+    {0.122 um2 (Act.d) and up}       1
+    {0.12 um2 (Act.d) and up}        0
+    {0.1220 um2 (Act.d)}             1
+    {an area of at least Act.d}      0
+    {0.122 um2 and 0.30 um (Act.d)}  0
+} {
+    test limits-value-[string map {{ } _} $text] "\"$text\" gives Act.d's value: $result" -body {
+        gives_value $text Act.d
+    } -result $result
+}
+
+foreach {case names result} {
+    good.md                 few {}
+    no_reference.md         few {{README.md has no Reference section}}
+    limit_missing.md        few {{hantile::mos_array's reference does not give w its limit Act.a}}
+    limit_no_value.md       few {{hantile::tap_strip's reference names Act.d for box without its value, 0.122 um}}
+    limit_wrong_value.md    few {{hantile::tap_strip's reference names Act.d for box without its value, 0.122 um}}
+    limit_longer_rule.md    few {{hantile::mos_array's reference does not give l its limit Gat.a}}
+    limit_as_for.md         rows {}
+    limit_as_for_missing.md rows {{hantile::mos_row's reference does not give l its limit Gat.a}}
+    limit_as_for_itself.md  rows {{hantile::mos_row's reference does not give l its limit Gat.a}}
+} {
+    test limits-case-[file rootname $case] "$case gives its limit problems" -body {
+        limit_problems [slurp [file join $cases $case]] [dict get {few {mos_array mos_plan tap_strip tap_plan place_pins um} rows {mos_array mos_plan mos_row mos_row_plan}} $names]
+    } -result $result
+}
+
 # cells against the exports
 foreach {case names result} {
     cells    {draw rule}  {}
@@ -284,6 +533,10 @@ foreach {case names result} {
 # the project
 test reference-readme "the README's reference covers every exported procedure" -body {
     reference_problems [slurp [file join $root README.md]] [exports]
+} -result {}
+
+test reference-limits "every limit that a procedure enforces is in its reference, with the value that its error gives" -body {
+    limit_problems [slurp [file join $root README.md]] [exports]
 } -result {}
 
 test reference-cells "every hantile procedure that the cells call is exported" -body {

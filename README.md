@@ -234,10 +234,10 @@ over nBuLay from GDS as a pnpMPA. `hantile::iso_well_plan` is the plan form.
 | `box` | um | required | `{x1 y1 x2 y2}`, not empty | area that the p-well holds |
 | `clearance` | um | `0.25` | 0.21 um (Act.b) and up | from the box to the ptap ring |
 | `space` | um | `0.40` | 0.39 um (nmosi.c) and up | from the ptap ring to the NWell ring, or from the box on a side without ptaps |
-| `ring` | um | `0.90` | 0.78 um and up, so that it holds a 0.30 um ntap with 0.24 um (NW.e) on both sides, and at least 1.24 um (nmosi.b) less `space` | width of the NWell ring |
+| `ring` | um | `0.90` | 0.78 um and up, so that it holds a 0.30 um ntap with 0.24 um (NW.e) on both sides and clears the 0.62 um (nmosi.d) ring width, and at least 1.24 um (nmosi.b) less `space` | width of the NWell ring |
 | `ring_taps` | | `bottom top left right` | distinct sides, at least one | sides of the ring with an ntap strip |
 | `ptap_sides` | | `bottom top left right` | distinct sides, `bottom` among them | sides of the p-well with a ptap strip |
-| `extend` | um | none | boxes wider than 2.28 um (pnp.band) both ways, each touching the ring | NWell extensions |
+| `extend` | um | none | boxes at least 1.00 um (NBL.a) and wider than 2.28 um (pnp.band) both ways, each touching the ring's NWell (NW.a) | NWell extensions |
 
 | terminal | layer | is |
 |---|---|---|
@@ -259,7 +259,7 @@ inside. `hantile::guard_ring_plan` is the plan form.
 |---|---|---|---|---|
 | `kind` | | `p` | `p`, `n` | ptap or ntap ring |
 | `box` | um | required | `{x1 y1 x2 y2}`, not empty | area that the ring surrounds |
-| `space` | um | 0.50 for `p`, 0.55 for `n` | 0.21 um (Act.b) and up for `p`, 0.55 um and up for `n` | from the box to the ring |
+| `space` | um | 0.50 for `p`, 0.55 for `n` | 0.21 um (Act.b) and up for `p`, 0.55 um and up for `n`, so that the ring's NWell keeps 0.31 um (NW.d) from N+ inside | from the box to the ring |
 | `width` | um | `0.30` | 0.30 um and up, the narrowest Activ that holds a contact (Cnt.a and Cnt.c) | ring width |
 
 | terminal | layer | is |
@@ -425,7 +425,7 @@ counts `c1`, `c2` and `dummies`.
 
 | parameter | unit | default | range | meaning |
 |---|---|---|---|---|
-| `unit` | um | `4.0` | 1.90 um and up, a 0.90 um TopVia2 (TV2.a) with 0.50 um (TV2.c) around it | side of a square unit |
+| `unit` | um | `4.0` | 1.90 um and up, a 0.90 um TopVia2 (TV2.a) with 0.50 um (TV2.c) around it, which clears the 1.14 um (MIM.a) MIM width, the 1.64 um (TM1.a) TopMetal1 width and 1.30 um2 (MIM.f) of MIM | side of a square unit |
 | `rings` | | `1` | 1 and up | rings of C2 units |
 | `gap` | um | `2.0` | 1.64 um (TM1.b) and up, and `unit` + `gap` at least 3.90 um, so the TopMetal2 ends of C1 and C2 keep 2.00 um (TM2.b) | space between units |
 | `strap` | um | `1.0` | 0.20 um (Mn.a) up to `unit` | width of the Metal5 straps |

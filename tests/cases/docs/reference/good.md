@@ -33,7 +33,7 @@ Draws a tap. `hantile::tap_plan` is the plan form.
 | parameter | unit | default | range | meaning |
 |---|---|---|---|---|
 | `kind` | | `p` | `p`, `n` | ptap or ntap |
-| `box` | um | required | 0.122 um2 (Act.d) and up | Activ |
+| `box` | um | required | at least 0.30 um across (Cnt.a and Cnt.c), 0.122 um2 (Act.d) and 0.25 um2 (pSD.k) of pSD | Activ |
 
 | terminal | layer | is |
 |---|---|---|

@@ -6,8 +6,8 @@ namespace eval hantile::pintable {
     variable railUses {power ground bias}
     variable portName {^[A-Za-z][A-Za-z0-9_]*$}
 
-    # supply names and the use of a port named for each, and the words of a
-    # terminal's name that put it on a rail
+    # supply names and the use of a port named for each or on a terminal
+    # named for each, and the words of a terminal's name that put it on a rail
     variable supplies {vss vdd vnb vpb}
     variable supplyUses {vss ground vdd power vnb bias vpb bias}
     variable rails {vss vdd vnb vpb sub body nbody pbody ring tap}
@@ -74,9 +74,10 @@ proc hantile::read_pins {path} {
         }
 
         # A port on a rail terminal takes power, ground or bias, and any
-        # other port signal or clock. A port named for a supply takes that
-        # supply's use, which LEF USE is written from, on a terminal of that
-        # supply or of none (VSS on nbody).
+        # other port signal or clock. A port named for a supply, or on a
+        # terminal named for one, takes that supply's use, which LEF USE is
+        # written from, and a port named for a supply sits on a terminal of
+        # that supply or of none (VSS on nbody).
         set railUse [expr {$use in $pintable::railUses}]
         if {[rail_terminal $terminal] && !$railUse} {
             pin_error "$path:$number: port $name on rail terminal $terminal has use $use, not power, ground or bias"
@@ -93,6 +94,12 @@ proc hantile::read_pins {path} {
                 if {$other ne $supply} {
                     pin_error "$path:$number: port $name is named for supply $supply and names terminal $terminal of supply $other"
                 }
+            }
+        }
+        foreach supply [name_words $terminal $pintable::supplies] {
+            set wanted [dict get $pintable::supplyUses $supply]
+            if {$use ne $wanted} {
+                pin_error "$path:$number: port $name on terminal $terminal of supply $supply has use $use, not $wanted"
             }
         }
         dict set ports $terminal $name

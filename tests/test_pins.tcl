@@ -69,6 +69,8 @@ foreach {name file pattern} {
     vpb-ground    supply_vpb_ground.pins  {*:2: port VPB is named for supply vpb and has use ground, not bias}
     nbody-bias    supply_nbody_bias.pins  {*:2: port VSS is named for supply vss and has use bias, not ground}
     two-supplies  supply_two.pins         {*:1: port VDD_VSS is named for supply vss and has use power, not ground}
+    vss-terminal  terminal_vss_power.pins {*:2: port GND on terminal vss of supply vss has use power, not ground}
+    vnb-terminal  terminal_vnb_ground.pins {*:2: port BODY on terminal well_vnb of supply vnb has use ground, not bias}
 } {
     test read-supply-$name "$file is refused" -body {
         string match $pattern [outcome {hantile::read_pins [case $file]}]

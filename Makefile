@@ -49,10 +49,10 @@ build/gds/%.gds: cells/$$*/$$*.tcl cells/$$*/$$*.pins $(LIB) $(MAGICRC) \
 	@CELL=$* OUT=build/gds $(MAGIC) hantile/build.tcl > build/log/$*.gds.log 2>&1 \
 	  || { cat build/log/$*.gds.log; exit 1; }
 
-# Without this rule a cell folder that lacks its pin table gives "No rule to make target" for the
-# GDS, which does not say what is missing.
+# A cell folder without its pin table would otherwise stop with "No rule to make target" for the
+# GDS, which does not name the table.
 cells/%.pins:
-	@echo "gds: $@ is missing, and the layout script beside it needs its pin table (README.md, Adding a cell)" >&2; exit 1
+	@echo "gds: $@ is missing, the pin table that $(@:.pins=.tcl) labels its ports from (Adding a cell, in the README)" >&2; exit 1
 
 # a folder under cells/ that sign-off or the ring check would skip
 check-cells:

@@ -249,29 +249,6 @@ test signoff-part-named "make signoff-part without ONLY stops with what to give"
     list $status [regexp -line {^signoff-part: name the checks or groups, as in make signoff-part ONLY=drc,lvs$} $output]
 } -result {1 1}
 
-# a cell folder with its layout script and no pin table
-proc without_pins {args} {
-    global tree
-    file mkdir $tree/cells/nopins
-    file copy -force $tree/cells/prim_inv_1x/prim_inv_1x.tcl $tree/cells/nopins/nopins.tcl
-    file copy -force $tree/cells/prim_inv_1x/prim_inv_1x.spice $tree/cells/nopins/nopins.spice
-    set result [in_tree {*}$args]
-    file delete -force $tree/cells/nopins
-    return $result
-}
-
-foreach {name target} {
-    cell build/gds/nopins.gds
-    all  gds
-} {
-    test pins-missing-$name "make $target names the pin table that a cell folder lacks" -body {
-        settle
-        lassign [without_pins $target] status output
-        list $status [regexp -line {^gds: cells/nopins/nopins\.pins is missing\M} $output] \
-            [regexp {No rule to make target} $output]
-    } -result {1 1 0}
-}
-
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -1,4 +1,4 @@
-# Pin tables against the schematics, under plain tclsh
+# Pin tables against the schematics, and make on a cell folder without one
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -172,6 +172,42 @@ foreach dir [lsort [glob -directory [file join $root cells] -type d *]] {
         set rows [hantile::read_pins [file join $dir $cell.pins]]
         hantile::port_mismatch $rows [hantile::subckt_ports [file join $dir $cell.spice] $cell]
     } -result {}
+}
+
+# make on a scratch tree of the Makefile and one cell folder
+set tree [makeDirectory pins_make_tree]
+file delete -force $tree
+file mkdir $tree/cells $tree/checks
+foreach path {Makefile checks/checks.mk checks/own.mk} {
+    file copy [file join $root $path] [file join $tree $path]
+}
+file copy [case lone] $tree/cells/lone
+
+# exit status and output
+proc make_tree {args} {
+    global tree env
+    set saved [array get env MAKEFLAGS]
+    unset -nocomplain env(MAKEFLAGS) env(MAKELEVEL) env(MFLAGS)
+    set failed [catch {exec make -C $tree --no-print-directory {*}$args 2>@1} output]
+    array set env $saved
+    return [list $failed $output]
+}
+
+test make-pins-given "with its pin table the cell goes to its Magic run" -body {
+    lassign [make_tree -n build/gds/lone.gds] status output
+    list $status [regexp -line {hantile/build\.tcl} $output]
+} -result {0 1}
+
+foreach target {build/gds/lone.gds gds} {
+    test make-pins-missing-[file tail $target] "make $target names the pin table that the cell folder lacks" -setup {
+        file delete $tree/cells/lone/lone.pins
+    } -body {
+        lassign [make_tree $target] status output
+        list $status [regexp -line {^gds: cells/lone/lone\.pins is missing, the pin table that cells/lone/lone\.tcl labels its ports from\M} $output] \
+            [regexp {No rule to make target} $output]
+    } -cleanup {
+        file copy [case lone/lone.pins] $tree/cells/lone/lone.pins
+    } -result {1 1 0}
 }
 
 set failed $::tcltest::numTests(Failed)

@@ -1,0 +1,3 @@
+* lone ptap
+.subckt lone B
+.ends lone

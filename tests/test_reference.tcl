@@ -400,6 +400,169 @@ proc limit_problems {text names} {
     return [lsort -unique $problems]
 }
 
+# the words in backticks of a text
+proc ticked {text} {
+    set words {}
+    foreach {- inside} [regexp -all -inline {`([^`]*)`} $text] {
+        lappend words $inside
+    }
+    return $words
+}
+
+# read_pins's messages in the README's form: no PATH:LINE: prefix, the
+# pintable lists as their words, and every other value as X
+proc code_messages {} {
+    set messages {}
+    foreach {- message} [regexp -all -inline {pin_error "((?:[^"\\]|\\.)*)"} [info body ::hantile::read_pins]] {
+        regsub {^\$path:\$number: } $message {} message
+        set message [string map {\\" \"} $message]
+        foreach name [info vars ::hantile::pintable::*] {
+            set message [string map [list "\$pintable::[namespace tail $name]" [set $name]] $message]
+        }
+        regsub -all {\[[^\]]*\]} $message X message
+        regsub -all {\$[\w:]+} $message X message
+        lappend messages $message
+    }
+    return [lsort -unique $messages]
+}
+
+# The README's Pin tables against hantile::pintable and read_pins: the
+# fields, directions, uses, rail words and supplies, and one row for each
+# error, a capital word standing for a value
+proc pin_problems {text} {
+    set part [reference_part $text]
+    if {$part eq {}} {
+        return [list "README.md has no Reference section"]
+    }
+    set chunk [reference_chunk $part "Pin tables"]
+    if {$chunk eq {}} {
+        return [list "README.md's reference has no Pin tables"]
+    }
+    set problems {}
+
+    # fields
+    set fields [lrange [table_of $chunk field] 1 end]
+    set names [lmap row $fields {lindex $row 0}]
+    if {$names ne {name terminal direction use}} {
+        lappend problems "the Pin tables give the fields \"$names\", not name terminal direction use"
+    }
+    foreach {field wanted} [list direction $::hantile::pintable::directions use $::hantile::pintable::uses] {
+        set shown [ticked [lindex [lsearch -inline -index 0 -exact $fields $field] 1]]
+        if {$shown ne $wanted} {
+            lappend problems "the Pin tables give the ${field}s \"$shown\", not $wanted"
+        }
+    }
+    set pattern $::hantile::pintable::portName
+    if {$pattern ni [ticked [lindex [lsearch -inline -index 0 -exact $fields name] 1]]} {
+        lappend problems "the Pin tables do not give the port name pattern $pattern"
+    }
+
+    # rail and signal terminals
+    set terminals [lrange [table_of $chunk terminal] 1 end]
+    set rail [lsearch -inline -index 0 -exact $terminals rail]
+    set signal [lsearch -inline -index 0 -exact $terminals signal]
+    set signalUses [lmap use $::hantile::pintable::uses {
+        if {$use in $::hantile::pintable::railUses} continue
+        set use
+    }]
+    foreach {what shown wanted} [list \
+            "rail words" [ticked [lindex $rail 1]] $::hantile::pintable::rails \
+            "rail uses" [ticked [lindex $rail 2]] $::hantile::pintable::railUses \
+            "signal uses" [ticked [lindex $signal 2]] $signalUses] {
+        if {$shown ne $wanted} {
+            lappend problems "the Pin tables give the $what \"$shown\", not $wanted"
+        }
+    }
+
+    # supplies
+    set shown {}
+    foreach row [lrange [table_of $chunk supply] 1 end] {
+        lappend shown {*}[ticked [lindex $row 0]] {*}[ticked [lindex $row 1]]
+    }
+    if {$shown ne $::hantile::pintable::supplyUses} {
+        lappend problems "the Pin tables give the supplies \"$shown\", not $::hantile::pintable::supplyUses"
+    }
+
+    # errors
+    set given {}
+    foreach row [lrange [table_of $chunk "the table"] 1 end] {
+        set message [lindex [ticked [lindex $row 1]] 0]
+        lappend given [regsub -all {\m[A-Z][A-Z]+\M} $message X]
+    }
+    set code [code_messages]
+    foreach message $code {
+        if {$message ni $given} {
+            lappend problems "the Pin tables lack the error \"$message\""
+        }
+    }
+    foreach message $given {
+        if {$message ni $code} {
+            lappend problems "the Pin tables give the error \"$message\", which read_pins does not"
+        }
+    }
+    return $problems
+}
+
+# a level-two section of a text, or {}
+proc section {text heading} {
+    set start [string first "\n## $heading\n" $text]
+    if {$start < 0} {
+        return {}
+    }
+    set part [string range $text [expr {$start + 1}] end]
+    set end [string first "\n## " [string range $part 1 end]]
+    if {$end >= 0} {
+        set part [string range $part 0 $end]
+    }
+    return $part
+}
+
+# The files of a cell folder, as tools/cells.tcl and the GDS rule of the
+# Makefile ask for them, are in the Layout table's cells/CELL/ row and in
+# Adding a cell, and Adding a cell names a test that make runs and that
+# holds the pin tables to the schematics
+proc cell_file_problems {text cellsScript makefile testText} {
+    if {![regexp {foreach suffix \{([^\}]*)\}} $cellsScript - suffixes]} {
+        return [list "tools/cells.tcl has no list of a cell folder's files"]
+    }
+    if {![regexp -line {^build/gds/%\.gds:.*$} $makefile rule]} {
+        return [list "the Makefile has no GDS rule"]
+    }
+    foreach {- suffix} [regexp -all -inline {cells/\$\$\*/\$\$\*\.(\w+)} $rule] {
+        if {$suffix ni $suffixes} {
+            lappend suffixes $suffix
+        }
+    }
+
+    set problems {}
+    set layout [section $text Layout]
+    set row [lsearch -inline -index 0 -exact [lrange [table_of $layout folder] 1 end] "`cells/CELL/`"]
+    set adding [section $text "Adding a cell"]
+    if {$adding eq {}} {
+        lappend problems "README.md has no Adding a cell section"
+    }
+    foreach suffix $suffixes {
+        if {"CELL.$suffix" ni [ticked [lindex $row 1]]} {
+            lappend problems "the Layout table's cells/CELL/ row lacks CELL.$suffix"
+        }
+        if {$adding ne {} && "CELL.$suffix" ni [ticked $adding]} {
+            lappend problems "Adding a cell does not name CELL.$suffix"
+        }
+    }
+
+    set holds 0
+    foreach test [lsort -unique [regexp -all -inline {tests/\w+\.tcl} $adding]] {
+        if {[regexp -line "^\\s+tclsh [string map {. \\.} $test]\\s*$" $makefile]
+                && [regexp {\mhantile::port_mismatch\M} [apply $testText $test]]} {
+            set holds 1
+        }
+    }
+    if {$adding ne {} && !$holds} {
+        lappend problems "Adding a cell names no test that make runs and that holds the pin tables to the schematics"
+    }
+    return $problems
+}
+
 # every hantile procedure that a layout script calls is exported
 proc cell_problems {folder names} {
     set scripts [glob -nocomplain -directory $folder */*.tcl]
@@ -519,6 +682,58 @@ foreach {case names result} {
     } -result $result
 }
 
+# the Pin tables against hantile::pintable and read_pins
+foreach {case result} {
+    pins_good.md              {}
+    no_reference.md           {{README.md has no Reference section}}
+    pins_no_section.md        {{README.md's reference has no Pin tables}}
+    pins_no_clock.md          {{the Pin tables give the uses "signal power ground bias", not signal clock power ground bias}}
+    pins_inout_missing.md     {{the Pin tables give the directions "input output", not input output inout}}
+    pins_no_pattern.md        {{the Pin tables do not give the port name pattern ^[A-Za-z][A-Za-z0-9_]*$}}
+    pins_fields_order.md      {{the Pin tables give the fields "name direction terminal direction use", not name terminal direction use}}
+    pins_rail_tap_missing.md  {{the Pin tables give the rail words "vss vdd vnb vpb sub body nbody pbody ring", not vss vdd vnb vpb sub body nbody pbody ring tap}}
+    pins_signal_bias.md       {{the Pin tables give the signal uses "signal clock bias", not signal clock}}
+    pins_vnb_power.md         {{the Pin tables give the supplies "vss ground vdd power vnb power vpb bias", not vss ground vdd power vnb bias vpb bias}}
+    pins_error_missing.md     {{the Pin tables lack the error "pin table X lists no port"}}
+    pins_error_stale.md       {{the Pin tables give the error "port X has no terminal", which read_pins does not}}
+    pins_error_value.md       {{the Pin tables lack the error "direction "X" is not one of input output inout"} {the Pin tables give the error "direction "X" is not one of input output", which read_pins does not}}
+} {
+    test pins-case-[file rootname $case] "$case gives its pin table problems" -body {
+        pin_problems [slurp [file join $cases $case]]
+    } -result $result
+}
+
+test pins-messages "read_pins's messages in the README's form" -body {
+    lrange [code_messages] 0 1
+} -result {{"X" is not a port name} {direction "X" is not one of input output inout}}
+
+# a cell folder's files and the test that holds its table
+set cellsScript [slurp [file join $root tools cells.tcl]]
+set makefile [slurp [file join $root Makefile]]
+set testText {path {
+    set path [file join $::root $path]
+    expr {[file exists $path] ? [slurp $path] : {}}
+}}
+foreach {case script make text result} {
+    pins_good.md              cells   make   files  {}
+    cell_layout_no_pins.md    cells   make   files  {{the Layout table's cells/CELL/ row lacks CELL.pins}}
+    cell_adding_no_pins.md    cells   make   files  {{Adding a cell does not name CELL.pins}}
+    cell_adding_no_test.md    cells   make   files  {{Adding a cell names no test that make runs and that holds the pin tables to the schematics}}
+    cell_no_adding.md         cells   make   files  {{README.md has no Adding a cell section}}
+    pins_good.md              cells   unrun  files  {{Adding a cell names no test that make runs and that holds the pin tables to the schematics}}
+    pins_good.md              cells   make   empty  {{Adding a cell names no test that make runs and that holds the pin tables to the schematics}}
+    pins_good.md              garbled make   files  {{tools/cells.tcl has no list of a cell folder's files}}
+    pins_good.md              cells   norule files  {{the Makefile has no GDS rule}}
+} {
+    test cells-case-[file rootname $case]-$script-$make-$text "$case with $script, $make and $text gives its problems" -body {
+        cell_file_problems [slurp [file join $cases $case]] \
+            [dict get [list cells $cellsScript garbled {foreach kind {tcl spice} {}}] $script] \
+            [dict get [list make $makefile unrun [string map {{tclsh tests/test_pins.tcl} {}} $makefile] \
+                norule [regsub -all -line {^build/gds/%\.gds:} $makefile {gds/%.gds:}]] $make] \
+            [dict get [list files $testText empty {path {}}] $text]
+    } -result $result
+}
+
 # cells against the exports
 foreach {case names result} {
     cells    {draw rule}  {}
@@ -537,6 +752,14 @@ test reference-readme "the README's reference covers every exported procedure" -
 
 test reference-limits "every limit that a procedure enforces is in its reference, with the value that its error gives" -body {
     limit_problems [slurp [file join $root README.md]] [exports]
+} -result {}
+
+test reference-pins "the README's Pin tables give the pin table's form and read_pins's errors" -body {
+    pin_problems [slurp [file join $root README.md]]
+} -result {}
+
+test reference-cell-files "the README names every file of a cell folder and where its pin table meets its schematic" -body {
+    cell_file_problems [slurp [file join $root README.md]] $cellsScript $makefile $testText
 } -result {}
 
 test reference-cells "every hantile procedure that the cells call is exported" -body {

@@ -379,9 +379,8 @@ own Metal1 or Metal2, or beside it on a short Metal1 stub. The route is
 refused where it would come within the metal's space of another net, or join
 an end that is already on another net (vdd on a route of vss). An end that is
 on no net yet is told by its name: a supply net (vss, vdd, vnb, vpb) joins
-only rail terminals, whose name holds one of the words vss, vdd, vnb, vpb,
-sub, body, nbody, pbody, ring or tap between underscores, and any other net
-only signal terminals. It returns the plan with the route, adds it to
+only rail terminals, as under Pin tables, and any other net only signal
+terminals. It returns the plan with the route, adds it to
 `info routes` and its ends to `info nets`, and has no drawing form. Errors
 name `hantile::route`.
 
@@ -478,16 +477,78 @@ N+ for an NWell (kind `n`). `hantile::tap_plan` is the plan form.
 |---|---|---|
 | `tap` | metal1 | the tap's Metal1 |
 
+### Pin tables
+
+A cell's pin table, `cells/CELL/CELL.pins`, lists its ports one a line in the
+order of the schematic's `.subckt` line. A line holds four fields separated by
+blanks: name, terminal, direction and use. A `#` starts a comment that runs to
+the end of the line, and blank lines are skipped. The table of an NMOS
+device with a ptap reads:
+
+    # name  terminal   direction  use
+    D       drain      inout      signal
+    G       gate       input      signal
+    S       source     inout      signal
+    B       tap_tap    inout      ground
+
+| field | takes |
+|---|---|
+| name | the port's name on the `.subckt` line, a letter and then letters, digits or underscores (`^[A-Za-z][A-Za-z0-9_]*$`) |
+| terminal | a terminal of the drawn cell, as `hantile::place_pins` gets them |
+| direction | `input`, `output`, `inout` |
+| use | `signal`, `clock`, `power`, `ground`, `bias` |
+
+The use `clock` marks a clock input and `bias` a body pin, and LEF USE will
+be written from this column. A terminal is a rail terminal or a signal
+terminal by the words of its name between underscores, so `tap_tap` and
+`well_body` are rail terminals and `tapx` is not. Names and words are matched
+in any case.
+
+| terminal | its name holds | its ports take |
+|---|---|---|
+| rail | one of the words `vss`, `vdd`, `vnb`, `vpb`, `sub`, `body`, `nbody`, `pbody`, `ring`, `tap` | `power`, `ground`, `bias` |
+| signal | none of them | `signal`, `clock` |
+
+A port named for a supply, or on a terminal named for one, takes that
+supply's use. A port named for a supply must also sit on a terminal of that
+supply or of none, so `VSS` may sit on `nbody` but not on `vdd`.
+
+| supply | use |
+|---|---|
+| `vss` | `ground` |
+| `vdd` | `power` |
+| `vnb` | `bias` |
+| `vpb` | `bias` |
+
+`hantile::place_pins` reads the whole table before it labels anything and
+stops at the first line that breaks a rule, with the Tcl error code
+`HANTILE PINS`. Each message below comes after `PATH:LINE: `, except the two
+about the whole table, which give its path.
+
+| the table | message |
+|---|---|
+| cannot be read | `pin table PATH cannot be read` |
+| has a line of other than four fields | `expected name terminal direction use, got "LINE"` |
+| has a name that is not a port name | `"NAME" is not a port name` |
+| lists a port twice | `port NAME is listed twice` |
+| has an unknown direction | `direction "DIRECTION" is not one of input output inout` |
+| has an unknown use | `use "USE" is not one of signal clock power ground bias` |
+| names a terminal twice | `port NAME names terminal TERMINAL, which port OTHER names too` |
+| puts a port on a rail terminal with a signal use | `port NAME on rail terminal TERMINAL has use USE, not power, ground or bias` |
+| puts a port on a signal terminal with a rail use | `port NAME on signal terminal TERMINAL has use USE, not signal or clock` |
+| gives a port named for a supply another use | `port NAME is named for supply SUPPLY and has use USE, not WANTED` |
+| puts a port named for a supply on another supply's terminal | `port NAME is named for supply SUPPLY and names terminal TERMINAL of supply OTHER` |
+| gives a port on a supply's terminal another use | `port NAME on terminal TERMINAL of supply SUPPLY has use USE, not WANTED` |
+| lists no port | `pin table PATH lists no port` |
+
 ### `hantile::place_pins`
 
-`hantile::place_pins terminals ?path?` labels the cell's ports from a pin
-table (name, terminal, direction, use, one port a line in the order of the
-`.subckt` line, as under Adding a cell). Each port becomes a label on its
-terminal's box and layer, numbered in table order from 1. Nothing is labelled
-when a row names a terminal that the dict lacks, two ports name one terminal
-box, or a use does not fit its terminal (a rail terminal takes power, ground
-or bias). Such an error has the code `HANTILE PINS`. It returns the table's
-rows.
+`hantile::place_pins terminals ?path?` labels the cell's ports from its pin
+table (Pin tables). Each port becomes a label on its terminal's box and
+layer, numbered in table order from 1. Nothing is labelled when the table is
+refused, a row names a terminal that the dict lacks, or two ports name one
+terminal box, and every such error has the code `HANTILE PINS`. It returns
+the table's rows.
 
 | parameter | unit | default | range | meaning |
 |---|---|---|---|---|
@@ -555,12 +616,17 @@ guard then fails.
 ## Adding a cell
 
 A cell is a folder `cells/CELL/` holding `CELL.tcl` (the layout script),
-`CELL.spice` (its hand-written schematic) and `CELL.pins`, its pin table
-(name, terminal, direction, use), one port a line in the order of the
-`.subckt` line. The layout script ends with `hantile::place_pins`, which
-labels each terminal of the table, and `tests/test_pins.tcl` holds every
-table to its schematic. `make gds` picks up every folder that holds its `CELL.tcl`,
-but two lists name the cell by hand. The cell goes into the `cells` list under
+`CELL.spice` (its hand-written schematic) and `CELL.pins`, its pin table in
+the form given under Pin tables. The layout script ends with
+`hantile::place_pins`, which labels each port of the table on its terminal.
+The build reads the table but does not compare it with the schematic.
+`tests/test_pins.tcl`, which `make test` runs, holds every cell's table to
+the ports of its `.subckt` line, name by name and in order, so run it after
+an edit of either.
+
+`make gds` picks up every folder that holds its `CELL.tcl`, and stops with a
+message that names the missing table where the folder has no `CELL.pins`.
+Two lists name the cell by hand. The cell goes into the `cells` list under
 `[library]` in `signoff/hantile.toml`, or gets a `[[cell]]` entry of its own
 there when it needs settings such as its parasitics, and
 `checks/rings.cells` needs a line `CELL COUNT`, where COUNT is the number of
@@ -576,7 +642,7 @@ declare what it wrongly holds.
 | folder | contents |
 |---|---|
 | `hantile/` | the primitive library; rule values in `hantile/rules.tcl` |
-| `cells/CELL/` | `CELL.spice` (schematic) and `CELL.tcl` (layout script); a block also has its device sizes and the generator that writes its schematic from them (`cells/tspc_div2/sizing.tcl`, `cells/tspc_div2/netlist.tcl`) |
+| `cells/CELL/` | `CELL.tcl` (layout script), `CELL.spice` (schematic) and `CELL.pins` (pin table); a block also has its device sizes and the generator that writes its schematic from them (`cells/tspc_div2/sizing.tcl`, `cells/tspc_div2/netlist.tcl`) |
 | `benches/` | ngspice decks: the primitives' stretch rows and the divider's divide, fmin, fmax, bias, edge, mode and tcq benches, and `edge_limit.sp`, the edge search of make crossings |
 | `checks/` | own geometric checks (KLayout Python) |
 | `xcheck/` | cross-checks (Python with numpy) |

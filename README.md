@@ -662,3 +662,7 @@ make, rsync, git, and gnuplot-nox for the plots) where they are missing.
 port and terminal names, has been removed. No cell called it. A script that
 still does lists its ports in a pin table instead and labels them with
 `hantile::place_pins`, as under Adding a cell.
+
+A pin table is refused where a port named for a supply, or on a terminal
+named for one, has any use but that supply's own (Pin tables). A table that
+gave VSS `power`, for example, read before and now stops the build.

@@ -165,11 +165,14 @@ proc read_record {out} {
                 if {[llength $fields] != 2 || [lindex $fields 1] eq ""} {
                     fail "$path: cannot read \"$line\""
                 }
+                if {[lindex $fields 0] eq "jobs" && ![regexp {^[1-9][0-9]*$} [lindex $fields 1]]} {
+                    fail "$path: cannot read \"$line\""
+                }
                 dict set record [lindex $fields 0] [lindex $fields 1]
             }
             seconds {
                 lassign $fields - sweep folder seconds
-                if {[llength $fields] != 4 || ![string is integer -strict $seconds]} {
+                if {[llength $fields] != 4 || ![regexp {^[0-9]+$} $seconds]} {
                     fail "$path: cannot read \"$line\""
                 }
                 dict set record seconds $sweep $folder $seconds
@@ -199,7 +202,7 @@ proc figures {log wanted} {
             continue
         }
         set value [string trim $rest]
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        if {![decimal $value]} {
             fail "$log: cannot read \"$line\""
         }
         if {[dict exists $found $name]} {
@@ -215,35 +218,119 @@ proc figures {log wanted} {
     return $found
 }
 
-# Process, temperature and parameters of a run, from the deck that signoff wrote. The corner
-# is the start of the run's folder name, one of those asked for, and its process must be the
-# deck's.
+# Decimal notation only, because Tcl also reads inf, nan, 0x10 and 0b1 as numbers, and a
+# finite value only, because 1e999 reads as Inf.
+proc decimal {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) <= 1.7976931348623157e308}
+}
+
+# The corners of a configuration and the files it includes, as name to process, supply,
+# temperature and capacitor section. signoff loads cap_typ for a corner that names none.
+proc corner_table {path} {
+    global root
+    set config [read_config $path $root]
+    if {![dict exists $config corner]} {
+        fail "$path defines no corners"
+    }
+    set table {}
+    foreach entry [dict get $config corner] {
+        if {![dict exists $entry name]} {
+            fail "$path defines a corner without a name"
+        }
+        set name [dict get $entry name]
+        if {[dict exists $table $name]} {
+            fail "$path defines the corner $name twice"
+        }
+        foreach key {process vdd temp} {
+            if {![dict exists $entry $key]} {
+                fail "$path gives the corner $name no $key"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![decimal [dict get $entry $key]]} {
+                fail "$path gives $name the $key [dict get $entry $key], which is no decimal number"
+            }
+        }
+        set cap [expr {[dict exists $entry cap] ? [dict get $entry cap] : "typ"}]
+        dict set table $name [dict create process [dict get $entry process] vdd [dict get $entry vdd] \
+            temp [dict get $entry temp] cap $cap]
+    }
+    return $table
+}
+
+# A run's process, supply, temperature and capacitors: its corner's, less what its sweep sets
+proc expected {table call corner value} {
+    global config
+    if {![dict exists $table $corner]} {
+        fail "$config defines no corner $corner"
+    }
+    set asked [dict get $table $corner]
+    set point [dict replace [dict get $call fixed] [dict get $call swept] $value]
+    foreach key {vdd temp} {
+        if {[dict exists $point $key]} {
+            dict set asked $key [dict get $point $key]
+        }
+    }
+    return $asked
+}
+
+# the first condition in which a run differs from what it asked for, as a phrase of each
+proc mismatch {found asked} {
+    foreach key {process vdd temp cap} {
+        set have [dict get $found $key]
+        set want [dict get $asked $key]
+        if {$key in {vdd temp} ? ![same $have $want] : $have ne $want} {
+            set name [dict get {process process vdd supply temp temperature cap {capacitor section}} $key]
+            set unit [dict get {process {} vdd { V} temp { C} cap {}} $key]
+            return [list "the $name $have$unit" "$want$unit"]
+        }
+    }
+    return {}
+}
+
+# Process, capacitors, temperature and parameters of a run, from the lines that signoff
+# writes ahead of the cells in its deck. Any other line there fails, and so does a
+# condition set twice. The corner is the start of the run's folder name, one of those asked for.
 proc conditions {deck corners} {
     if {![file isfile $deck]} {
         fail "$deck is missing"
     }
     set found [dict create params {}]
     set text [slurp $deck]
-    foreach line [split $text \n] {
-        if {$line eq ".include cells.spice"} {
-            break
-        }
-        if {[regexp {^\.lib \S+/cornerMOSlv\.lib mos_(\S+)$} $line -> process]} {
-            dict set found process $process
-        } elseif {[regexp {^\.temp (\S+)$} $line -> temp]} {
-            dict set found temp $temp
-        } elseif {[regexp {^\.param (\w+)=(\S+)$} $line -> name value]} {
-            dict set found params $name $value
-        }
+    set lines [split $text \n]
+    set end [lsearch -exact $lines ".include cells.spice"]
+    if {$end < 0} {
+        fail "$deck includes no cells.spice"
     }
-    foreach key {process temp} {
+    if {![string match {\**} [lindex $lines 0]]} {
+        fail "$deck has no title line"
+    }
+    foreach line [lrange $lines 1 $end-1] {
+        if {[regexp {^\.lib \S+/cornerMOSlv\.lib mos_(\S+)$} $line -> value]} {
+            set key process
+        } elseif {[regexp {^\.lib \S+/cornerCAP\.lib cap_(\S+)$} $line -> value]} {
+            set key cap
+        } elseif {[regexp {^\.temp (\S+)$} $line -> value] && [decimal $value]} {
+            set key temp
+        } elseif {[regexp {^\.param (\w+)=(\S+)$} $line -> name value] && [decimal $value]} {
+            set key [list params $name]
+        } elseif {[regexp {^\.(lib|include|options?)\s} $line] || [regexp {^(\*.*|\s*)$} $line]} {
+            continue
+        } else {
+            fail "$deck: cannot read \"$line\""
+        }
+        if {[dict exists $found {*}$key]} {
+            fail "$deck sets its [lindex $key end] twice"
+        }
+        dict set found {*}$key $value
+    }
+    foreach key {process cap temp} {
         if {![dict exists $found $key]} {
             fail "$deck names no $key"
         }
     }
-    if {![string is double -strict [dict get $found temp]]} {
-        fail "$deck: cannot read the temperature [dict get $found temp]"
-    }
+
     set folder [file tail [file dirname $deck]]
     set corner ""
     foreach name $corners {
@@ -254,9 +341,6 @@ proc conditions {deck corners} {
     if {$corner eq ""} {
         fail "$deck is in a folder of none of the corners $corners"
     }
-    if {[lindex [split $corner _] 0] ne [dict get $found process]} {
-        fail "$deck runs the process [dict get $found process], not that of $corner"
-    }
     dict set found corner $corner
     if {[regexp {\nset steps = (\d+)\n} $text -> steps]} {
         dict set found steps $steps
@@ -266,13 +350,51 @@ proc conditions {deck corners} {
     return $found
 }
 
+# The log of a run must come from the deck asked for. ngspice prints the deck's title, in
+# which signoff names process, supply, temperature and capacitors, on every Circuit and
+# Reset line, and the temperature of every analysis. A log without either fails.
+proc log_conditions {log asked where} {
+    set titles 0
+    set analyses 0
+    foreach line [split [slurp $log] \n] {
+        if {[regexp {^(Circuit:|Reset re-loads)} $line]} {
+            if {![regexp {^(?:Circuit:|Reset re-loads circuit) \* run at (\w+), (\S+) v, (\S+) c(?:, cap (\w+))?$} \
+                    $line -> process vdd temp cap] || ![decimal $vdd] || ![decimal $temp]} {
+                fail "$log: cannot read \"$line\""
+            }
+            set found [dict create process $process vdd $vdd temp $temp cap [expr {$cap eq "" ? "typ" : $cap}]]
+            set phrase "names"
+            incr titles
+        } elseif {[string match "Doing analysis*" $line]} {
+            if {![regexp {^Doing analysis at TEMP = (\S+) and TNOM = \S+$} $line -> temp] || ![decimal $temp]} {
+                fail "$log: cannot read \"$line\""
+            }
+            set found [dict replace $asked temp $temp]
+            set phrase "simulates at"
+            incr analyses
+        } else {
+            continue
+        }
+        set differs [mismatch $found $asked]
+        if {[llength $differs]} {
+            fail "$log $phrase [lindex $differs 0] in \"$line\", and $where asks for [lindex $differs 1]"
+        }
+    }
+    if {!$titles} {
+        fail "$log holds no Circuit line, so its run cannot be told"
+    }
+    if {!$analyses} {
+        fail "$log holds no analysis, so its temperature cannot be told"
+    }
+}
+
 proc same {a b} {
     expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b), 1e-30)}
 }
 
 # The runs of one call, one for each corner and value, with their conditions and figures.
-# A missing or extra run fails, as does a run whose deck is not the one asked for.
-proc runs {out call wanted} {
+# A missing or extra run fails, as does a run whose deck or log is not the one asked for.
+proc runs {out call wanted table} {
     set bench [dict get $call bench]
     set folder [file join $out [dict get $call sweep] [dict get $call folder] spec $bench]
     set decks [lsort [glob -nocomplain -directory $folder -- */run.sp]]
@@ -305,9 +427,23 @@ proc runs {out call wanted} {
             fail "$where: $deck is not one of the points asked for, or repeats one"
         }
         lappend taken $key
+        set value [lindex $key 1]
+
+        # process, supply, temperature and capacitors of its corner and point
+        set asked [expected $table $call $corner $value]
+        set point "$corner at $swept $value"
+        if {![dict exists $params vdd]} {
+            fail "$where: $deck sets no vdd"
+        }
+        set differs [mismatch [dict replace $run vdd [dict get $params vdd]] $asked]
+        if {[llength $differs]} {
+            fail "$deck sets [lindex $differs 0], and $point asks for [lindex $differs 1]"
+        }
+
         set log [file join [file dirname $deck] run.log]
         dict set run figures [figures $log $wanted]
-        dict set run value [lindex $key 1]
+        log_conditions $log $asked $point
+        dict set run value $value
         lappend rows $run
     }
     return $rows
@@ -391,14 +527,15 @@ proc rank {list item} {
 
 # every table from one run folder
 proc tables {out dest} {
-    global allCorners modes
+    global allCorners modes config
     set record [read_record $out]
+    set table [corner_table $config]
     set calls [plan]
     set gathered {}
     foreach call $calls {
         set wanted [dict get {fmax {fmax_ghz} divide {divides power_uw duty_pct} bias {ivnb_na ivpb_na ibias_ua}} \
             [dict get $call bench]]
-        dict lappend gathered [dict get $call sweep] [list $call [runs $out $call $wanted]]
+        dict lappend gathered [dict get $call sweep] [list $call [runs $out $call $wanted $table]]
     }
 
     # fmax against supply

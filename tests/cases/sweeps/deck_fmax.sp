@@ -1,5 +1,6 @@
-* run at @PROCESS@, @VDD@ V, @TEMP@ C
+@TITLE@
 .lib models/cornerMOSlv.lib mos_@PROCESS@
+.lib models/cornerCAP.lib cap_@CAP@
 .option seed=1 
 .temp @TEMP@
 @PARAMS@

@@ -1,0 +1,12 @@
+# one corner defined twice
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 25

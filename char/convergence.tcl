@@ -14,6 +14,53 @@ proc stepdiv {deck} {
     fail "$deck sets no stepdiv on a .param line"
 }
 
+# Decimal notation only, because Tcl also reads inf, nan, 0x10 and 0b1 as numbers, and a
+# finite value only, because 1e999 reads as Inf.
+proc decimal {text} {
+    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+        && abs(double($text)) <= 1.7976931348623157e308}
+}
+
+# The step divisor that a run used, from the deck that signoff wrote beside its log. signoff
+# sets its parameters both ahead of the bench and after it, and ngspice keeps the last
+# top-level value, so the last one counts. A deck that alters stepdiv in its control section
+# cannot be read this way and fails.
+proc run_stepdiv {deck} {
+    if {![file isfile $deck]} {
+        fail "$deck is missing, so the step of its run is unknown"
+    }
+    set found ""
+    set depth 0
+    set control 0
+    foreach line [split [regsub -all {\n\+} [slurp $deck] " "] \n] {
+        set lower [string tolower $line]
+        if {[regexp {^\.subckt\M} $lower]} {
+            incr depth
+        } elseif {[regexp {^\.ends\M} $lower]} {
+            incr depth -1
+        } elseif {[regexp {^\.control\M} $lower]} {
+            set control 1
+        } elseif {[regexp {^\.endc\M} $lower]} {
+            set control 0
+        } elseif {$control} {
+            if {[regexp {\malterparam\M.*\mstepdiv\M} $lower]} {
+                fail "$deck alters stepdiv in its control section, so the step of its run is unknown"
+            }
+        } elseif {!$depth && [regexp {^\.param\M} $lower]} {
+            foreach {- value} [regexp -all -inline {\sstepdiv\s*=\s*(\S*)} $lower] {
+                if {![decimal $value] || $value <= 0} {
+                    fail "$deck: cannot read the stepdiv of \"$line\""
+                }
+                set found $value
+            }
+        }
+    }
+    if {$found eq ""} {
+        fail "$deck sets no stepdiv"
+    }
+    return $found
+}
+
 # Verdicts of one run.log in order: search steps ("step N at F Hz: divides D"), then any
 # printed divides. A log with neither, or a step line that cannot be read, fails.
 proc verdicts {log} {
@@ -25,7 +72,7 @@ proc verdicts {log} {
             }
             lappend found "step $step at $point: $verdict"
         } elseif {[regexp {^divides\s*=\s*(\S+)$} $line -> value]} {
-            if {![string is double -strict $value] || ($value != 0 && $value != 1)} {
+            if {![decimal $value] || ($value != 0 && $value != 1)} {
                 fail "$log: cannot read the verdict \"$line\""
             }
             lappend found "divides: [expr {$value != 0}]"
@@ -54,7 +101,8 @@ proc places {folder} {
     return $found
 }
 
-# the coarse and the fine run of each place must give the same verdicts, point by point
+# The fine run of each place must take half the step of the coarse one, and both must give
+# the same verdicts, point by point.
 proc compare {coarse fine} {
     set left [places $coarse]
     set right [places $fine]
@@ -63,6 +111,12 @@ proc compare {coarse fine} {
     foreach place [lsort -unique [concat [dict keys $left] [dict keys $right]]] {
         if {![dict exists $left $place] || ![dict exists $right $place]} {
             lappend problems "$place was run with one step only"
+            continue
+        }
+        set wide [run_stepdiv [file join [file dirname [dict get $left $place]] run.sp]]
+        set narrow [run_stepdiv [file join [file dirname [dict get $right $place]] run.sp]]
+        if {$narrow != 2.0 * $wide} {
+            lappend problems "$place: the fine run has a stepdiv of $narrow, not twice the coarse run's $wide"
             continue
         }
         set a [verdicts [dict get $left $place]]

@@ -4,6 +4,7 @@ package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set scratch [file join $root build test convergence]
+set cases [file join $root tests cases convergence]
 
 proc spit {path text} {
     file mkdir [file dirname $path]
@@ -12,12 +13,21 @@ proc spit {path text} {
     close $file
 }
 
-# a signoff sim folder holding one run.log a place
-proc folder {name logs} {
-    global scratch
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# a signoff sim folder holding one deck and one run.log a place, the deck at a step divisor
+proc folder {name logs divisor} {
+    global scratch cases
     set top [file join $scratch $name]
     file mkdir $top
+    set deck [string map [list @STEPDIV@ $divisor] [slurp [file join $cases fmin.sp]]]
     dict for {place text} $logs {
+        spit [file join $top spec fmin $place run.sp] $deck
         spit [file join $top spec fmin $place run.log] $text
     }
     return $top
@@ -38,10 +48,23 @@ set search [join {
 } \n]
 set place ff_hot_cload_1e-14_vdd_0.8_vfbb_0.4
 
-proc case {name coarse fine} {
+proc case {name coarse fine {divisors {200.0 400.0}}} {
     global scratch
     file delete -force [file join $scratch $name]
-    list [folder $name/coarse $coarse] [folder $name/fine $fine]
+    lassign $divisors wide narrow
+    list [folder $name/coarse $coarse $wide] [folder $name/fine $fine $narrow]
+}
+
+# the fine run's decks changed by string map
+proc edit_fine {folders map} {
+    foreach deck [glob [file join [lindex $folders 1] spec fmin * run.sp]] {
+        set text [slurp $deck]
+        set changed [string map $map $text]
+        if {$changed eq $text} {
+            error "$deck holds none of $map"
+        }
+        spit $deck $changed
+    }
 }
 
 test same "the same verdicts at every point pass" -body {
@@ -109,6 +132,86 @@ test empty "a folder without run logs fails" -body {
     file mkdir [file join $scratch empty coarse] [file join $scratch empty fine]
     lassign [compare [file join $scratch empty coarse] [file join $scratch empty fine]] status output
     list $status [regexp {holds no run.log} $output]
+} -result {1 1}
+
+# The step of each run, from its own deck
+test same-step "two runs of the same step fail, though their verdicts agree" -body {
+    lassign [compare {*}[case same-step [list $place $search] [list $place $search] {200.0 200.0}]] status output
+    list $status [regexp "$place: the fine run has a stepdiv of 200.0, not twice the coarse run's 200.0" $output] \
+        [regexp {0 passed, 1 failed} $output]
+} -result {1 1 1}
+
+test step-swapped "a coarse run with half the fine run's step fails" -body {
+    lassign [compare {*}[case step-swapped [list $place $search] [list $place $search] {400.0 200.0}]] status output
+    list $status [regexp {the fine run has a stepdiv of 200.0, not twice the coarse run's 400.0} $output]
+} -result {1 1}
+
+test step-near "a fine stepdiv just off twice the coarse one fails on either side" -body {
+    lassign [compare {*}[case step-low [list $place $search] [list $place $search] {200.0 399.0}]] low first
+    lassign [compare {*}[case step-high [list $place $search] [list $place $search] {200.0 400.001}]] high second
+    list $low [regexp {stepdiv of 399.0, not twice} $first] $high [regexp {stepdiv of 400.001, not twice} $second]
+} -result {1 1 1 1}
+
+test step-written "a stepdiv written as an integer on one side passes" -body {
+    lassign [compare {*}[case step-written [list $place $search] [list $place $search] {200 400.0}]] status output
+    list $status [regexp {1 passed, 0 failed} $output]
+} -result {0 1}
+
+test step-last "the bench's own stepdiv counts where signoff sets none after it" -body {
+    set folders [case step-last [list $place $search] [list $place $search]]
+    edit_fine $folders [list ".endc\n.param vdd=0.8\n.param cload=1e-14\n.param stepdiv=400.0\n" ".endc\n"]
+    lassign [compare {*}$folders] status output
+    list $status [regexp {the fine run has a stepdiv of 200, not twice the coarse run's 200.0} $output]
+} -result {1 1}
+
+test step-continued "a stepdiv on a continuation line counts" -body {
+    set folders [case step-continued [list $place $search] [list $place $search]]
+    edit_fine $folders [list ".param stepdiv=400.0\n.param vfbb=0.4\n.end" ".param vfbb=0.4\n+ stepdiv=300\n.end"]
+    lassign [compare {*}$folders] status output
+    list $status [regexp {the fine run has a stepdiv of 300, not twice} $output]
+} -result {1 1}
+
+test step-subcircuit "a stepdiv inside a subcircuit does not count" -body {
+    set folders [case step-subcircuit [list $place $search] [list $place $search]]
+    edit_fine $folders [list "\n.end" "\n.subckt spare a\n.param stepdiv=200\n.ends\n.end"]
+    lassign [compare {*}$folders] status output
+    list $status [regexp {1 passed, 0 failed} $output]
+} -result {0 1}
+
+test step-altered "a deck that alters stepdiv in its control section fails" -body {
+    set folders [case step-altered [list $place $search] [list $place $search]]
+    edit_fine $folders {{alterparam fin = 1e6} {alterparam stepdiv = 200}}
+    lassign [compare {*}$folders] status output
+    list $status [regexp {alters stepdiv in its control section} $output]
+} -result {1 1}
+
+test step-no-deck "a run without its deck fails" -body {
+    lassign [case step-no-deck [list $place $search] [list $place $search]] coarse fine
+    file delete [file join $coarse spec fmin $place run.sp]
+    lassign [compare $coarse $fine] status output
+    list $status [regexp "$place/run.sp is missing, so the step of its run is unknown" $output]
+} -result {1 1}
+
+test step-none "a deck that sets no stepdiv fails" -body {
+    set folders [case step-none [list $place $search] [list $place $search]]
+    edit_fine $folders {{.param stepdiv=400.0} {} { stepdiv=200} {} stepdiv={stepdiv} {}}
+    lassign [compare {*}$folders] status output
+    list $status [regexp {run.sp sets no stepdiv} $output]
+} -result {1 1}
+
+foreach {name value} {hex 0x190 inf inf overflow 1e999 zero 0 expression {{800/2}}} {
+    test step-$name "a stepdiv of $value fails" -body {
+        set folders [case step-$name [list $place $search] [list $place $search]]
+        edit_fine $folders [list {.param stepdiv=400.0} ".param stepdiv=$value"]
+        lassign [compare {*}$folders] status output
+        list $status [string match "*cannot read the stepdiv of \".param stepdiv=$value\"*" $output]
+    } -result {1 1}
+}
+
+test divides-hex "a printed divides in hexadecimal fails" -body {
+    lassign [compare {*}[case divides-hex [list $place "divides = 0x1\n"] [list $place "divides = 0x1\n"]]] \
+        status output
+    list $status [regexp {cannot read the verdict "divides = 0x1"} $output]
 } -result {1 1}
 
 set failed $::tcltest::numTests(Failed)

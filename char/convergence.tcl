@@ -14,13 +14,6 @@ proc stepdiv {deck} {
     fail "$deck sets no stepdiv on a .param line"
 }
 
-# Decimal notation only, because Tcl also reads inf, nan, 0x10 and 0b1 as numbers, and a
-# finite value only, because 1e999 reads as Inf.
-proc decimal {text} {
-    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        && abs(double($text)) <= 1.7976931348623157e308}
-}
-
 # The step divisor that a run used, from the deck that signoff wrote beside its log. signoff
 # sets its parameters both ahead of the bench and after it, and ngspice keeps the last
 # top-level value, so the last one counts. A deck that alters stepdiv in its control section
@@ -48,7 +41,7 @@ proc run_stepdiv {deck} {
             }
         } elseif {!$depth && [regexp {^\.param\M} $lower]} {
             foreach {- value} [regexp -all -inline {\sstepdiv\s*=\s*(\S*)} $lower] {
-                if {![decimal $value] || $value <= 0} {
+                if {![finite $value] || $value <= 0} {
                     fail "$deck: cannot read the stepdiv of \"$line\""
                 }
                 set found $value
@@ -72,7 +65,7 @@ proc verdicts {log} {
             }
             lappend found "step $step at $point: $verdict"
         } elseif {[regexp {^divides\s*=\s*(\S+)$} $line -> value]} {
-            if {![decimal $value] || ($value != 0 && $value != 1)} {
+            if {![finite $value] || ($value != 0 && $value != 1)} {
                 fail "$log: cannot read the verdict \"$line\""
             }
             lappend found "divides: [expr {$value != 0}]"

@@ -202,7 +202,7 @@ proc figures {log wanted} {
             continue
         }
         set value [string trim $rest]
-        if {![decimal $value]} {
+        if {![finite $value]} {
             fail "$log: cannot read \"$line\""
         }
         if {[dict exists $found $name]} {
@@ -216,13 +216,6 @@ proc figures {log wanted} {
         }
     }
     return $found
-}
-
-# Decimal notation only, because Tcl also reads inf, nan, 0x10 and 0b1 as numbers, and a
-# finite value only, because 1e999 reads as Inf.
-proc decimal {text} {
-    expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-        && abs(double($text)) <= 1.7976931348623157e308}
 }
 
 # The corners of a configuration and the files it includes, as name to process, supply,
@@ -248,7 +241,7 @@ proc corner_table {path} {
             }
         }
         foreach key {vdd temp} {
-            if {![decimal [dict get $entry $key]]} {
+            if {![finite [dict get $entry $key]]} {
                 fail "$path gives $name the $key [dict get $entry $key], which is no decimal number"
             }
         }
@@ -311,9 +304,9 @@ proc conditions {deck corners} {
             set key process
         } elseif {[regexp {^\.lib \S+/cornerCAP\.lib cap_(\S+)$} $line -> value]} {
             set key cap
-        } elseif {[regexp {^\.temp (\S+)$} $line -> value] && [decimal $value]} {
+        } elseif {[regexp {^\.temp (\S+)$} $line -> value] && [finite $value]} {
             set key temp
-        } elseif {[regexp {^\.param (\w+)=(\S+)$} $line -> name value] && [decimal $value]} {
+        } elseif {[regexp {^\.param (\w+)=(\S+)$} $line -> name value] && [finite $value]} {
             set key [list params $name]
         } elseif {[regexp {^\.(lib|include|options?)\s} $line] || [regexp {^(\*.*|\s*)$} $line]} {
             continue
@@ -359,14 +352,14 @@ proc log_conditions {log asked where} {
     foreach line [split [slurp $log] \n] {
         if {[regexp {^(Circuit:|Reset re-loads)} $line]} {
             if {![regexp {^(?:Circuit:|Reset re-loads circuit) \* run at (\w+), (\S+) v, (\S+) c(?:, cap (\w+))?$} \
-                    $line -> process vdd temp cap] || ![decimal $vdd] || ![decimal $temp]} {
+                    $line -> process vdd temp cap] || ![finite $vdd] || ![finite $temp]} {
                 fail "$log: cannot read \"$line\""
             }
             set found [dict create process $process vdd $vdd temp $temp cap [expr {$cap eq "" ? "typ" : $cap}]]
             set phrase "names"
             incr titles
         } elseif {[string match "Doing analysis*" $line]} {
-            if {![regexp {^Doing analysis at TEMP = (\S+) and TNOM = \S+$} $line -> temp] || ![decimal $temp]} {
+            if {![regexp {^Doing analysis at TEMP = (\S+) and TNOM = \S+$} $line -> temp] || ![finite $temp]} {
                 fail "$log: cannot read \"$line\""
             }
             set found [dict replace $asked temp $temp]

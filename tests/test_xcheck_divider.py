@@ -161,6 +161,23 @@ class RawFiles(unittest.TestCase):
         with self.assertRaises(divider_raw.Failure):
             divider_raw.input_period(vectors)
 
+    def test_clocked_at_fin(self):
+        where = f"tt {NOMINAL}"
+        for factor, fails in ((1 + 0.99e-3, False), (1 - 0.99e-3, False), (1 + 1.01e-3, True), (1 - 1.01e-3, True)):
+            with self.subTest(factor=factor):
+                vectors = divider(factor * 3e9)
+                if fails:
+                    with self.assertRaisesRegex(divider_raw.Failure, "was clocked at .* GHz, not at fin"):
+                        divider_raw.clocked_period(vectors, where, "case.raw")
+                else:
+                    self.assertAlmostEqual(divider_raw.clocked_period(vectors, where, "case.raw"),
+                                           1 / (factor * 3e9), delta=1e-18)
+
+    def test_clocked_without_fin(self):
+        for where in ("tt cload=1e-14 vfbb=0.0", "tt cload=1e-14 fin=3GHz vfbb=0.0"):
+            with self.subTest(where=where), self.assertRaises(divider_raw.Failure):
+                divider_raw.clocked_period(divider(3e9), where, "case.raw")
+
     def test_crossings(self):
         time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
         wave = np.array([0.0, 1.0, 1.0, 0.0, 0.5])
@@ -557,6 +574,14 @@ class Power(unittest.TestCase):
                 self.assertEqual(status, 1, printed)
                 self.assertIn("power: 0 passed, 1 failed", printed)
 
+    def test_main_other_clock(self):
+        for frequency, said in ((2e9, "2 GHz"), (4e9, "4 GHz")):
+            with self.subTest(frequency=frequency):
+                raw = written(f"power_{said[0]}ghz.raw", divider(frequency))
+                status, printed = run_main(power, run_folder(f"power_{said[0]}ghz", divide={"tt": raw}))
+                self.assertEqual(status, 1, printed)
+                self.assertIn(f"was clocked at {said}, not at fin of \"tt {NOMINAL}\"", printed)
+
     def test_body_terms(self):
         """A sign or a pin wrong in one term, in the raw file or in the printed figures."""
         vectors = divider(3e9)
@@ -682,6 +707,18 @@ class Duty(unittest.TestCase):
                 status, printed = run_main(duty, run_folder(f"duty_{name}", **options))
                 self.assertEqual(status, 1, printed)
                 self.assertIn(summary, printed)
+
+    def test_main_other_clock(self):
+        """A raw file clocked below or above fin, in the tt place and in another corner's."""
+        cases = {"2ghz_tt": ("tt", 2e9, "2 GHz"), "4ghz_tt": ("tt", 4e9, "4 GHz"),
+                 "2ghz_ss_cold": ("ss_cold", 2e9, "2 GHz")}
+        for name, (corner, frequency, said) in cases.items():
+            with self.subTest(name=name):
+                raw = written(f"duty_{name}.raw", divider(frequency), divider_cases.NAMES[:4])
+                status, printed = run_main(duty, run_folder(f"duty_{name}", divide={corner: raw}))
+                self.assertEqual(status, 1, printed)
+                self.assertIn(f"was clocked at {said}, not at fin of \"{corner} {NOMINAL}\"", printed)
+                self.assertIn("duty: 0 passed, 1 failed", printed)
 
     def test_run_not_the_corner(self):
         deck = divide_deck("ss_hot")

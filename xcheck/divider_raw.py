@@ -21,6 +21,9 @@ CLOCK_SPREAD = 1e-6
 # Relative. VDD is an ideal source, so v(vdd) holds the row's supply to the raw file's digits.
 SUPPLY_TOLERANCE = 1e-6
 
+# Relative. A raw file must be clocked at its row's fin, whatever its folder is called.
+FREQUENCY_TOLERANCE = 1e-3
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SUFFIX = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
           "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -128,6 +131,17 @@ def input_period(vectors):
         raise Failure("the clock's rising crossings are not evenly spaced")
     if vectors["time"][-1] < STOP * period:
         raise Failure(f"the run ends at {vectors['time'][-1]:.4g} s, before the judged window ends at {STOP * period:.4g} s")
+    return period
+
+
+def clocked_period(vectors, where, path):
+    """Input period of a raw file whose clock runs at the fin of its place."""
+    period = input_period(vectors)
+    fin = parameters(where)[1].get("fin")
+    if fin is None:
+        raise Failure(f"\"{where}\" gives no fin to hold {path} to")
+    if abs(1 / period - fin) > FREQUENCY_TOLERANCE * fin:
+        raise Failure(f"{path} was clocked at {1e-9 / period:.6g} GHz, not at fin of \"{where}\"")
     return period
 
 

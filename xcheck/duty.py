@@ -82,7 +82,7 @@ def check(run, limits):
         supply = divider_raw.supply_problem(vectors, row["supply"], raw)
         if supply:
             raise Failure(supply)
-        own[corner] = duty_pct(vectors, divider_raw.input_period(vectors))
+        own[corner] = duty_pct(vectors, divider_raw.clocked_period(vectors, where, raw))
         lines.append(f"duty {corner}: {own[corner]:.4f} % here, {theirs[corner]:.4f} % from signoff on the "
                      f"{netlist}, {abs(own[corner] - theirs[corner]):.4f} points apart")
     return lines, own, theirs

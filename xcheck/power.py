@@ -35,9 +35,6 @@ CURRENT_TOLERANCE = 1e-6
 # 1.2 pA and 7 nA, so a negated or swapped body term misses by far more.
 BODY_FLOOR = 1e-6
 
-# The run must be the 3 GHz one, whatever its folder is called.
-FREQUENCY_TOLERANCE = 1e-3
-
 
 def integral(time, wave, start, stop):
     """Trapezoid integral over [start, stop], with the ends interpolated."""
@@ -120,9 +117,7 @@ def check(run, limits):
     raw = place / "divide.raw"
     row = divider_raw.check_deck(place, WHERE, limits, [raw])
     vectors = divider_raw.read_raw(raw, NEEDED)
-    period = divider_raw.input_period(vectors)
-    if abs(1 / period - parameters["fin"]) > FREQUENCY_TOLERANCE * parameters["fin"]:
-        raise Failure(f"{raw} was clocked at {1e-9 / period:.6g} GHz, not at fin of \"{WHERE}\"")
+    period = divider_raw.clocked_period(vectors, WHERE, raw)
     figures = divider_raw.printed(place / "run.log", [figure for figure, _ in FIGURES.values()],
                                   divider_raw.raw_title(raw))
 

@@ -9,7 +9,11 @@ if {$argc != 1 || ![file exists [lindex $argv 0]]} {
 }
 set deck [file normalize [lindex $argv 0]]
 set name [file rootname [file tail $deck]]
-set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2]
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    puts stderr "probe $name: PDK_ROOT is not set, so the kit's model files cannot be read"
+    exit 1
+}
+set kit [file join $env(PDK_ROOT) ihp-sg13g2]
 set folder [file join $root build probe $name]
 file mkdir $folder
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # The datasheet's layout picture on small GDS files written here
 
+import os
 import struct
 import subprocess
 import sys
@@ -18,9 +19,9 @@ METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 
 
-def run(*arguments):
+def run(*arguments, environment=None):
     command = [sys.executable, str(SCRIPT), *map(str, arguments)]
-    result = subprocess.run(command, capture_output=True, text=True, timeout=60)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60, env=environment)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -108,6 +109,25 @@ class LayoutPng(unittest.TestCase):
 
     def test_labels_only_cell(self):
         self.refuses(self.gds, "labels", "cell labels is empty")
+
+    def test_without_pdk_root(self):
+        out = self.folder / "unrooted.png"
+        for root in (None, ""):
+            environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+            if root is not None:
+                environment["PDK_ROOT"] = root
+            with self.subTest(root=root):
+                status, output = run(self.gds, "boxes", out, environment=environment)
+                self.assertEqual((status, output),
+                                 (1, "layout_png: PDK_ROOT is not set, so the kit's layer properties cannot be read\n"))
+                self.assertFalse(out.exists())
+
+    def test_pdk_root_without_kit(self):
+        out = self.folder / "elsewhere.png"
+        status, output = run(self.gds, "boxes", out, environment=dict(os.environ, PDK_ROOT=str(self.folder)))
+        self.assertEqual(status, 1, output)
+        self.assertIn("sg13g2.lyp: no such file", output)
+        self.assertFalse(out.exists())
 
     def test_missing_folder(self):
         status, output = run(self.gds, "boxes", self.folder / "absent/boxes.png")

@@ -9,6 +9,7 @@ import shutil
 import sys
 import tempfile
 import unittest
+import unittest.mock
 from pathlib import Path
 
 import numpy as np
@@ -152,6 +153,20 @@ class Inputs(unittest.TestCase):
         with contextlib.redirect_stdout(printed):
             self.assertEqual(inv_delay.main(), 1)
         self.assertIn("inv-delay: 0 passed, 1 failed", printed.getvalue())
+
+    def test_main_without_pdk_root(self):
+        # the kit is looked for first, so neither signoff's run nor ngspice is reached
+        sys.argv = ["inv_delay.py", "--signoff", str(CASES / "absent"), "--folder", str(ROOT / "build/test/xcheck")]
+        for root in (None, ""):
+            environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+            if root is not None:
+                environment["PDK_ROOT"] = root
+            printed = io.StringIO()
+            with self.subTest(root=root), contextlib.redirect_stdout(printed), \
+                    unittest.mock.patch.dict(os.environ, environment, clear=True):
+                self.assertEqual(inv_delay.main(), 1)
+                self.assertEqual(printed.getvalue(), "inv-delay: FAIL, PDK_ROOT is not set, so the kit's model files "
+                                                     "cannot be read\ninv-delay: 0 passed, 1 failed\n")
 
 
 class MimUnit(unittest.TestCase):
@@ -307,6 +322,20 @@ class MimUnit(unittest.TestCase):
         status, printed = self.run_main(CASES / "absent")
         self.assertEqual(status, 1)
         self.assertIn("mim-unit: 0 passed, 1 failed", printed)
+
+    def test_kit_from_pdk_root(self):
+        arguments = ["mim_unit.py", "--signoff", str(self.RUN), "--cells", str(CASES / "cells")]
+        for root, status in ((str(self.kit.parent), 0), (None, 1), ("", 1)):
+            environment = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+            if root is not None:
+                environment["PDK_ROOT"] = root
+            printed = io.StringIO()
+            with self.subTest(root=root), contextlib.redirect_stdout(printed), \
+                    unittest.mock.patch.dict(os.environ, environment, clear=True), \
+                    unittest.mock.patch.object(sys, "argv", arguments):
+                self.assertEqual(mim_unit.main(), status, printed.getvalue())
+                self.assertEqual("mim-unit: FAIL, no --kit given and PDK_ROOT is not set" in printed.getvalue(),
+                                 status == 1)
 
 
 if __name__ == "__main__":

@@ -152,9 +152,14 @@ def compare(own, theirs, tolerance=TOLERANCE):
     return problems
 
 
-def simulate(netlist, folder):
+def installed_kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise Failure("PDK_ROOT is not set, so the kit's model files cannot be read")
+    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+
+
+def simulate(netlist, folder, kit):
     folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     osdi = kit / "libs.tech/ngspice/osdi"
     (folder / ".spiceinit").write_text("".join(f"osdi {osdi / name}\n" for name in ("psp103.osdi", "psp103_nqs.osdi")))
     (folder / "inv.sp").write_text(DECK.format(kit=kit, netlist=netlist, vdd=VDD, vfbb=VFBB, vpb=VDD - VFBB))
@@ -175,11 +180,12 @@ def main():
     arguments = parser.parse_args()
     signoff = Path(arguments.signoff)
     try:
+        kit = installed_kit()
         netlist = signoff / "spec/inv" / RUN / "cells.spice"
         if not netlist.is_file():
             raise Failure(f"no netlist {netlist}; run signoff first")
         theirs = reported(signoff / "spec/values.csv")
-        own = delays(simulate(netlist.resolve(), Path(arguments.folder)), VDD)
+        own = delays(simulate(netlist.resolve(), Path(arguments.folder), kit), VDD)
         problems = compare(own, theirs)
     except Failure as error:
         print(f"inv-delay: FAIL, {error}")

@@ -228,12 +228,18 @@ def check(values_csv, signoff, kit, cells):
 def main():
     parser = argparse.ArgumentParser(description="MIM coefficients from signoff's C1 of both arrays")
     parser.add_argument("--signoff", default=str(ROOT / "build/signoff/hantile"))
-    parser.add_argument("--kit", default=str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"))
+    parser.add_argument("--kit", help="the kit's folder, by default ihp-sg13g2 under $PDK_ROOT")
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     arguments = parser.parse_args()
     signoff = Path(arguments.signoff)
     try:
-        lines, problems = check(signoff / "spec/values.csv", signoff, Path(arguments.kit), Path(arguments.cells))
+        if arguments.kit:
+            kit = Path(arguments.kit)
+        elif os.environ.get("PDK_ROOT"):
+            kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+        else:
+            raise Failure("no --kit given and PDK_ROOT is not set")
+        lines, problems = check(signoff / "spec/values.csv", signoff, kit, Path(arguments.cells))
     except Failure as error:
         print(f"mim-unit: FAIL, {error}")
         print("mim-unit: 0 passed, 1 failed")

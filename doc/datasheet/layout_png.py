@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYER_PROPERTIES = Path("ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # GDS datatype of the kit's text layers
 TEXT_PURPOSE = 25
@@ -45,18 +45,26 @@ def extent(layout, cell):
     return box
 
 
+def layer_properties():
+    if not os.environ.get("PDK_ROOT"):
+        raise DrawError("PDK_ROOT is not set, so the kit's layer properties cannot be read")
+    path = Path(os.environ["PDK_ROOT"]) / LAYER_PROPERTIES
+    if not path.is_file():
+        raise DrawError(f"{path}: no such file")
+    return path
+
+
 def framed(box, dbu):
     pad = MARGIN * max(box.width(), box.height())
     return box.enlarged(pad, pad).to_dtype(dbu)
 
 
 def draw(gds, name, out, width, background):
+    layer_file = layer_properties()
     layout, cell = read_cell(gds, name)
     box = extent(layout, cell)
     if box.empty():
         raise DrawError(f"{gds}: cell {name} is empty")
-    if not LAYER_PROPERTIES.is_file():
-        raise DrawError(f"{LAYER_PROPERTIES}: no such file")
     if not out.parent.is_dir():
         raise DrawError(f"{out.parent}: no such folder")
 
@@ -68,7 +76,7 @@ def draw(gds, name, out, width, background):
 
     index = view.load_layout(str(gds), False)
     view.cellview(index).cell_name = name
-    view.load_layer_props(str(LAYER_PROPERTIES), index, True)
+    view.load_layer_props(str(layer_file), index, True)
     view.max_hier()
 
     # every layer the GDS holds but its text layers, including some the kit hides (PolyRes)

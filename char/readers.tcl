@@ -1,4 +1,5 @@
-# Readers of a signoff run, its configuration and the cross-check texts, shared by the datasheet pages
+# Readers of a signoff run, its stamp, its configuration and the cross-check texts, shared by the
+# datasheet pages, the stamp check and the verdict
 
 package require csv
 package require json
@@ -263,10 +264,10 @@ proc stamp_names_report {run stamp} {
     return [expr {[dict get [sums $run report.json] report.json] eq [dict get $stamp report]}]
 }
 
-# sources that differ from HEAD, staged, unstaged or untracked
-proc uncommitted {root} {
+# sources that differ from a commit, staged, unstaged or untracked
+proc uncommitted {root {commit HEAD}} {
     global run_sources
-    set files [git_list $root diff -z --name-only --no-renames HEAD -- {*}$run_sources]
+    set files [git_list $root diff -z --name-only --no-renames $commit -- {*}$run_sources]
     lappend files {*}[git_list $root ls-files -z --others --exclude-standard -- {*}$run_sources]
     return [lsort -unique $files]
 }
@@ -308,18 +309,21 @@ proc read_stamp {path {needed {commit report inputs}}} {
 
 # The run that made the figures, as a dict: commit (short), report (its sha256), read (how many
 # files of the tree report.json lists) and changed (sources off the commit when it ran). The stamp
-# must name this report.json, the report's own list of what it read must agree with the stamp, and
-# the sources in the tree now must equal the stamp's.
+# must name a commit of root and this report.json, the report's own list of what it read must agree
+# with the stamp, the sources in the tree now must equal the stamp's, and every source where the
+# tree differs from the commit must be one that the stamp lists as changed. The datasheet pages,
+# the stamp check and the verdict all take the run through here.
 proc run_origin {signoff root report} {
     set path [stamp_file $signoff]
     set stamp [read_stamp $path]
     set commit [dict get $stamp commit]
     if {[catch {exec -ignorestderr git -C $root rev-parse --short --verify --quiet "$commit^{commit}"} short]} {
-        fail "$path names commit $commit, which this repository does not hold"
+        fail "$path names commit $commit, which this repository does not hold. Run make signoff again"
     }
 
     if {![stamp_names_report $signoff $stamp]} {
-        fail "[file join $signoff report.json] is not the report that $path names, so make did not stamp this run"
+        fail "[file join $signoff report.json] is not the report that $path names, so another signoff run wrote it.\
+            make signoff runs the whole sign-off again, and make signoff-part ONLY=... runs a part into build/signoff/part"
     }
 
     # what the report says it read
@@ -333,10 +337,10 @@ proc run_origin {signoff root report} {
             continue
         }
         if {![dict exists $inputs $file]} {
-            fail "report.json lists $file as read, and $path does not hold it"
+            fail "report.json lists $file as read, and $path does not hold it. Run make signoff again"
         }
         if {$said ne [dict get $inputs $file]} {
-            fail "report.json gives $file the sha256 $said, and $path [dict get $inputs $file]"
+            fail "report.json gives $file the sha256 $said, and $path [dict get $inputs $file]. Run make signoff again"
         }
         incr read
     }
@@ -355,7 +359,31 @@ proc run_origin {signoff root report} {
     if {[llength $changed] > 0} {
         fail "$signoff is the run of commit $short, and the tree has changed since in: [some $changed]. Run make signoff again"
     }
+
+    # The sums alone would pass a stamp that names the wrong commit, so the commit is held to the
+    # tree as well.
+    set unlisted {}
+    foreach file [uncommitted $root $commit] {
+        if {$file ni [dict get $stamp changed]} {
+            lappend unlisted $file
+        }
+    }
+    if {[llength $unlisted] > 0} {
+        fail "$path names commit $short, and the tree's sources differ from it in: [some $unlisted],\
+            which the stamp does not list as changed. Run make signoff again"
+    }
     return [dict create commit $short report [dict get $stamp report] read $read changed [dict get $stamp changed]]
+}
+
+# The report and origin of a stamped run, for the stamp check and the verdict. The stamp goes
+# first, so that a run that make never stamped is named as such before its report is looked for.
+proc stamped_run {run root} {
+    read_stamp [stamp_file $run]
+    if {![file isfile [file join $run report.json]]} {
+        fail "$run holds no report.json, so the stamped run is gone. make signoff runs it again"
+    }
+    set report [read_report $run]
+    return [list $report [run_origin $run $root $report]]
 }
 
 # the run as the pages name it in their sentences

@@ -2,7 +2,7 @@
 # The stamp of a signoff run, which names the commit and sources that the datasheet pages come from
 #   tclsh char/stamp.tcl start RUN    before signoff run
 #   tclsh char/stamp.tcl finish RUN   after it, once it has written RUN/report.json
-#   tclsh char/stamp.tcl check RUN    before reading the run: the stamp names RUN/report.json
+#   tclsh char/stamp.tcl check RUN    before reading the run: the stamp names RUN/report.json and the tree
 #   tclsh char/stamp.tcl sources      the files that start takes, one a line, for make
 
 set here [file dirname [file normalize [info script]]]
@@ -47,15 +47,8 @@ if {$step eq "start"} {
     exit 0
 }
 
-# A signoff run --only without --out empties the stamped run's folder and writes its partial report there.
 if {$step eq "check"} {
-    set taken [read_stamp $stamp {commit report}]
-    if {![file isfile [file join $run report.json]]} {
-        fail "$run holds no report.json, so the stamped run is gone. make signoff runs it again"
-    }
-    if {![stamp_names_report $run $taken]} {
-        fail "[file join $run report.json] is not the report that $stamp names, so another signoff run wrote it. make signoff runs the whole sign-off again, and make signoff-part ONLY=... runs a part into build/signoff/part"
-    }
+    stamped_run $run $root
     exit 0
 }
 

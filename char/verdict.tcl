@@ -13,13 +13,8 @@ if {$argc < 1 || $argc > 2} {
 set run [lindex $argv 0]
 set pending [expr {$argc == 2 ? [lindex $argv 1] : "signoff/pending"}]
 
-# the stamped report
-set stamp [stamp_file $run]
-set taken [read_stamp $stamp {commit report}]
-set report [read_report $run]
-if {![stamp_names_report $run $taken]} {
-    fail "[file join $run report.json] is not the report that $stamp names, so its verdict is not the stamped run's"
-}
+# the stamped report, of the tree as it is
+lassign [stamped_run $run $root] report origin
 set verdict [dict get $report verdict]
 if {$verdict ni {PASS OPEN PARTIAL FAIL ERROR}} {
     fail "report.json gives the verdict \"$verdict\""
@@ -40,7 +35,12 @@ foreach line [split [slurp [file join $root $pending]] \n] {
     incr rows
 }
 
-puts "signoff: $run, commit [string range [dict get $taken commit] 0 11]"
+set made "commit [dict get $origin commit]"
+if {[llength [dict get $origin changed]] > 0} {
+    append made " with uncommitted changes"
+}
+
+puts "signoff: $run, $made"
 puts "pending: $rows [expr {$rows == 1 ? {row} : {rows}}] open in $pending"
 puts "SIGNOFF $verdict"
 exit [expr {$verdict in {PASS OPEN} ? 0 : 1}]

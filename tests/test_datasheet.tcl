@@ -25,20 +25,33 @@ proc sha256 {path} {
     return [lindex [exec sha256sum $path] 0]
 }
 
-# The stamp writer's list of the tree's sources, taken once. Every run under test gets a stamp
-# made of it, and its report.json a list of what it read, because both follow each edit of the
-# tree and so cannot be kept with the fixtures.
+# The stamp writer's list of the tree's sources and of those off HEAD, taken once. Every run under
+# test gets a stamp made of them, and its report.json a list of what it read, because both follow
+# each edit of the tree and so cannot be kept with the fixtures.
 set head [exec git -C $root rev-parse HEAD]
 set older [exec git -C $root rev-parse HEAD~1]
 set sources [dict create]
+set uncommitted {}
 if {[catch {exec tclsh [file join $root char stamp.tcl] start [file join $scratch tree] 2>@1} problem]} {
     puts "stamp.tcl start failed, so every stamped run fails: $problem"
 } else {
     foreach line [split [slurp [file join $scratch tree.start]] \n] {
         if {[regexp {^input (\S+) (\S+)$} $line - sum file]} {
             dict set sources $file $sum
+        } elseif {[regexp {^changed (\S+)$} $line - file]} {
+            lappend uncommitted $file
         }
     }
+}
+
+# how the pages name a run of HEAD made in this tree
+set off_head [expr {[llength $uncommitted] ? " with uncommitted changes" : ""}]
+
+# The sources where the tree differs from the older commit, which a stamp of that commit must
+# list as changed, taken by the stamp writer's own procedure.
+if {[catch {exec tclsh << "source [list [file join $root char readers.tcl]]; puts \[uncommitted [list $root] $older\]"} older_changed]} {
+    puts "cannot list the sources off $older, so the runs stamped with it fail: $older_changed"
+    set older_changed {}
 }
 set listed {benches/divide.sp cells/tspc_div2/tspc_div2.spice tests/faults/open_body_tie.patch}
 
@@ -62,14 +75,23 @@ proc listing {signoff {inputs {}}} {
     }
 }
 
-# a stamp beside the run, of HEAD and the tree's sources unless told otherwise
+# A stamp beside the run, of HEAD and the tree's sources unless told otherwise. A stamp of HEAD
+# lists the sources off HEAD after any that it is told, as stamp.tcl would.
 proc stamp {signoff args} {
-    global head sources
+    global head sources uncommitted
     set options [dict merge [dict create commit $head changed {} inputs $sources] $args]
+    set changed [dict get $options changed]
+    if {[dict get $options commit] eq $head} {
+        foreach file $uncommitted {
+            if {$file ni $changed} {
+                lappend changed $file
+            }
+        }
+    }
     set report [file join $signoff report.json]
     set text "commit [dict get $options commit]\n"
     append text "report [expr {[file isfile $report] ? [sha256 $report] : [string repeat 0 64]}]\n"
-    foreach file [dict get $options changed] {
+    foreach file $changed {
         append text "changed $file\n"
     }
     dict for {file sum} [dict get $options inputs] {
@@ -392,7 +414,7 @@ test div-good "a good run gives the tspc_div2 page" -body {
 test div-lead "the lead names the netlist and the run" -body {
     divide
     list [llength [line_of {simulated on the schematic netlist, because the cell has no layout yet}]] \
-        [llength [line_of {from `signoff run signoff/hantile.toml` at commit [0-9a-f]+ \(verdict OPEN\)}]]
+        [llength [line_of "from `signoff run signoff/hantile.toml` at commit \[0-9a-f\]+$off_head \\(verdict OPEN\\)"]]
 } -result {1 1}
 
 test div-clock "CLK states the edges that every corner divided with in both modes" -body {
@@ -1020,7 +1042,7 @@ test layout-area "the area comes from its row, with the limit" -body {
     extracted
     list [line_of {^\| area \|.*$}] [line_of {^The bounding box.*$}]
 } -result [list {{| area | cell area including its guard ring | at most 400 | um2 | layout | 164.2 |  |  |  |  |  |  |}} \
-    [list "The bounding box, guard ring included, is 164.2 um2, within the specification's limit of at most 400 um2. This is the area row of `signoff run signoff/hantile.toml` at commit [exec git -C $root rev-parse --short HEAD]."]]
+    [list "The bounding box, guard ring included, is 164.2 um2, within the specification's limit of at most 400 um2. This is the area row of `signoff run signoff/hantile.toml` at commit [exec git -C $root rev-parse --short HEAD]$off_head."]]
 
 test layout-picture "the layout section links the picture from the page's folder" -body {
     extracted
@@ -1152,7 +1174,7 @@ test layout-area-no-limit "an area row without a limit says so" -body {
     set config [config_with area_no_limit tspc_div2.limits.toml {^max = 400$} {}]
     lassign [divide $layout_run $layout_xcheck $config] failed written
     list $failed $written [line_of {^The bounding box.*$}]
-} -result [list 0 1 [list "The bounding box, guard ring included, is 164.2 um2, and has no limit. This is the area row of `signoff run signoff/hantile.toml` at commit [exec git -C $root rev-parse --short HEAD]."]]
+} -result [list 0 1 [list "The bounding box, guard ring included, is 164.2 um2, and has no limit. This is the area row of `signoff run signoff/hantile.toml` at commit [exec git -C $root rev-parse --short HEAD]$off_head."]]
 
 test layout-no-area-row "a configuration without an area row fails" -body {
     refused {has no area row of tspc_div2} $layout_run $layout_xcheck [config_with no_area_row tspc_div2.limits.toml {^figure = "tspc_div2\.area_um2"$} {figure = "prim_inv_1x.area_um2"}]
@@ -1227,20 +1249,29 @@ test stamp-matching "a stamp that matches the tree gives a page naming its commi
     set run [fresh matching]
     stamp $run
     lassign [primitives $run] failed written
-    list $failed $written [string match "*at commit $head_short (verdict OPEN). The run's report.json has the sha256 sum [string range [sha256 $run/report.json] 0 11] and lists the 3 files of the tree that the run read, each equal to its file in the tree the page was made in.*" [page]] \
-        [string match *uncommitted* [page]]
-} -result {0 1 1 0}
+    list $failed $written [string match "*at commit $head_short$off_head (verdict OPEN). The run's report.json has the sha256 sum [string range [sha256 $run/report.json] 0 11] and lists the 3 files of the tree that the run read, each equal to its file in the tree the page was made in.*" [page]] \
+        [expr {[string match *uncommitted* [page]] == ($off_head ne "")}]
+} -result {0 1 1 1}
 
 test stamp-older "a run stamped with an older commit names that commit, not HEAD" -body {
     set run [fresh older]
-    stamp $run commit $older
+    stamp $run commit $older changed $older_changed
     lassign [primitives $run] failed written
-    list $failed $written [string match "*at commit $older_short (verdict OPEN)*" [page]] [string match *$head_short* [page]]
+    set made [expr {[llength $older_changed] ? " with uncommitted changes" : ""}]
+    list $failed $written [string match "*at commit $older_short$made (verdict OPEN)*" [page]] [string match *$head_short* [page]]
 } -result {0 1 1 0}
+
+test stamp-older-unlisted "a stamp of a commit whose sources differ from the tree's, none listed as changed, gives no page" -body {
+    set first [exec git -C $root rev-list --max-parents=0 HEAD]
+    set run [fresh older_unlisted]
+    stamp $run commit $first
+    lassign [primitives $run] failed written message
+    list $failed $written [string match "datasheet: FAIL, $run.stamp names commit [exec git -C $root rev-parse --short $first], and the tree's sources differ from it in: *, which the stamp does not list as changed. Run make signoff again" $message]
+} -result {1 0 1}
 
 test div-stamp-older "every mention of the run on the tspc_div2 page names the older commit of its stamp" -body {
     set run [fresh div_older $layout_run]
-    stamp $run commit $older
+    stamp $run commit $older changed $older_changed
     lassign [as_is {divide $run $layout_xcheck}] failed written
     set text [slurp [file join $scratch out.md]]
     list $failed $written [lsort -unique [regexp -all -inline {toml` at commit [0-9a-f]+} $text]] [string match *$head_short* $text]
@@ -1276,7 +1307,7 @@ test stamp-uncommitted "a run made with uncommitted sources says so where it nam
     stamp $run changed {cells/prim_inv_1x/prim_inv_1x.spice benches/inv.sp}
     lassign [primitives $run] failed written
     list $failed $written [string match "*at commit $head_short with uncommitted changes (verdict OPEN)*" [page]] \
-        [string match "*The run was made with uncommitted changes in cells/prim_inv_1x/prim_inv_1x.spice and benches/inv.sp, so it is not a run of commit $head_short alone.*" [page]]
+        [regexp "The run was made with uncommitted changes in cells/prim_inv_1x/prim_inv_1x\\.spice(, | and )benches/inv\\.sp(, \\S+)*( and \\S+)?, so it is not a run of commit $head_short alone\\." [page]]
 } -result {0 1 1 1}
 
 test div-stamp-uncommitted "the tspc_div2 page names a run with uncommitted sources as such" -body {
@@ -1284,7 +1315,7 @@ test div-stamp-uncommitted "the tspc_div2 page names a run with uncommitted sour
     stamp $run changed {cells/tspc_div2/sizing.tcl}
     lassign [as_is {divide $run $layout_xcheck}] failed written
     list $failed $written [llength [line_of "This is the area row of `signoff run signoff/hantile.toml` at commit $head_short with uncommitted changes\\.$"]] \
-        [llength [line_of {The run was made with uncommitted changes in cells/tspc_div2/sizing\.tcl, so}]]
+        [llength [line_of {The run was made with uncommitted changes in cells/tspc_div2/sizing\.tcl(, \S+)*( and \S+)?, so}]]
 } -result {0 1 1 1}
 
 test stamp-missing "a run without a stamp gives no page" -body {
@@ -1330,7 +1361,7 @@ test stamp-unknown-commit "a stamp of a commit that the repository does not hold
     set run [fresh unknown_commit]
     stamp $run commit 0123456789abcdef0123456789abcdef01234567
     lassign [primitives $run] failed written message
-    list $failed $written [string match "*names commit 0123456789abcdef0123456789abcdef01234567, which this repository does not hold" $message]
+    list $failed $written [string match "*names commit 0123456789abcdef0123456789abcdef01234567, which this repository does not hold. Run make signoff again" $message]
 } -result {1 0 1}
 
 test stamp-other-report "a report.json that is not the one the stamp names gives no page" -body {
@@ -1338,7 +1369,7 @@ test stamp-other-report "a report.json that is not the one the stamp names gives
     stamp $run
     edit [file join $run report.json] {"OPEN"} {"PASS"}
     lassign [primitives $run] failed written message
-    list $failed $written [string match "*report.json is not the report that $run.stamp names*" $message]
+    list $failed $written [string match "*report.json is not the report that $run.stamp names, so another signoff run wrote it. make signoff runs the whole sign-off again*" $message]
 } -result {1 0 1}
 
 test div-stamp-other-report "a tspc_div2 run replaced after its stamp gives no page" -body {
@@ -1353,14 +1384,14 @@ test stamp-report-read-other "a report that read a source unlike the stamp's giv
     set run [fresh read_other {} $inputs]
     stamp $run
     lassign [primitives $run] failed written message
-    list $failed $written [string match "*report.json gives benches/divide.sp the sha256 [string repeat 5 64], and $run.stamp [dict get $sources benches/divide.sp]" $message]
+    list $failed $written [string match "*report.json gives benches/divide.sp the sha256 [string repeat 5 64], and $run.stamp [dict get $sources benches/divide.sp]. Run make signoff again" $message]
 } -result {1 0 1}
 
 test stamp-report-unlisted "a report that read a file outside the stamp gives no page" -body {
     set run [fresh unlisted {} [dict create benches/divide.sp [dict get $sources benches/divide.sp] doc/tspc_div2.rst [string repeat 6 64]]]
     stamp $run
     lassign [primitives $run] failed written message
-    list $failed $written [string match "*report.json lists doc/tspc_div2.rst as read, and $run.stamp does not hold it" $message]
+    list $failed $written [string match "*report.json lists doc/tspc_div2.rst as read, and $run.stamp does not hold it. Run make signoff again" $message]
 } -result {1 0 1}
 
 test stamp-report-no-inputs "a report that lists no inputs gives no page" -body {

@@ -1,0 +1,1 @@
+# layout script of the verdict tests

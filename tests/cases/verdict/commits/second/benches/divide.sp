@@ -1,0 +1,1 @@
+* divide bench of the verdict tests

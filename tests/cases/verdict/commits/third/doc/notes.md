@@ -1,0 +1,2 @@
+Notes of the verdict tests, with a second line.
+The sources are those of the second commit.

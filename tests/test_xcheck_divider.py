@@ -174,7 +174,8 @@ class RawFiles(unittest.TestCase):
                                            1 / (factor * 3e9), delta=1e-18)
 
     def test_clocked_without_fin(self):
-        for where in ("tt cload=1e-14 vfbb=0.0", "tt cload=1e-14 fin=3GHz vfbb=0.0"):
+        for where in ("tt cload=1e-14 vfbb=0.0", "tt cload=1e-14 fin=3GHz vfbb=0.0", "tt fin=nan", "tt fin=inf",
+                      "tt fin=0", "tt fin=-3e9"):
             with self.subTest(where=where), self.assertRaises(divider_raw.Failure):
                 divider_raw.clocked_period(divider(3e9), where, "case.raw")
 

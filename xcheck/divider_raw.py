@@ -138,8 +138,8 @@ def clocked_period(vectors, where, path):
     """Input period of a raw file whose clock runs at the fin of its place."""
     period = input_period(vectors)
     fin = parameters(where)[1].get("fin")
-    if fin is None:
-        raise Failure(f"\"{where}\" gives no fin to hold {path} to")
+    if fin is None or not (math.isfinite(fin) and fin > 0):
+        raise Failure(f"\"{where}\" gives no finite positive fin to hold {path} to")
     if abs(1 / period - fin) > FREQUENCY_TOLERANCE * fin:
         raise Failure(f"{path} was clocked at {1e-9 / period:.6g} GHz, not at fin of \"{where}\"")
     return period

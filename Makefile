@@ -1,7 +1,6 @@
 # Hantile: SG13G2 layout primitives and blocks
 
-PDK_ROOT ?= /opt/pdk
-KIT      := $(PDK_ROOT)/ihp-sg13g2
+KIT      := $(if $(strip $(PDK_ROOT)),$(PDK_ROOT)/ihp-sg13g2,$(error PDK_ROOT is not set; it names the folder that holds ihp-sg13g2))
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 SHELL    := /bin/bash

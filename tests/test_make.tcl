@@ -249,6 +249,33 @@ test signoff-part-named "make signoff-part without ONLY stops with what to give"
     list $status [regexp -line {^signoff-part: name the checks or groups, as in make signoff-part ONLY=drc,lvs$} $output]
 } -result {1 1}
 
+# without a kit folder
+proc without_pdk_root {args} {
+    global root
+    set status [catch {exec env -u PDK_ROOT -u MAKEFLAGS -u MAKELEVEL -u MFLAGS {*}$args 2>@1} output]
+    list $status $output
+}
+
+test no-pdk-root "make stops and names PDK_ROOT where it is not set" -body {
+    lassign [without_pdk_root make -C $root --no-print-directory -n gds] status output
+    list $status [regexp {PDK_ROOT is not set} $output] [regexp {magic} $output]
+} -result {1 1 0}
+
+test no-pdk-root-empty "an empty PDK_ROOT is refused as an unset one" -body {
+    lassign [without_pdk_root PDK_ROOT= make -C $root --no-print-directory -n gds] status output
+    list $status [regexp {PDK_ROOT is not set} $output]
+} -result {1 1}
+
+test deps-no-pdk-root "tools/deps.sh stops and names PDK_ROOT where it is not set" -body {
+    lassign [without_pdk_root sh [file join $root tools deps.sh]] status output
+    list $status [regexp {PDK_ROOT is not set} $output]
+} -result {1 1}
+
+test deps-no-kit "tools/deps.sh stops where PDK_ROOT holds no ihp-sg13g2" -body {
+    lassign [without_pdk_root PDK_ROOT=[file join $root tests cases nokit] sh [file join $root tools deps.sh]] status output
+    list $status [regexp {kit is missing under} $output]
+} -result {1 1}
+
 set failed $::tcltest::numTests(Failed)
 set passed $::tcltest::numTests(Passed)
 cleanupTests

@@ -10,8 +10,12 @@ if [ -n "$missing" ]; then
     echo "deps: not on PATH:$missing (they come with the machine image, not from a package)" >&2
     exit 1
 fi
-[ -f "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ] || {
-    echo "deps: the ihp-sg13g2 kit is missing under ${PDK_ROOT:-/opt/pdk}" >&2
+[ -n "${PDK_ROOT:-}" ] || {
+    echo "deps: PDK_ROOT is not set; it names the folder that holds ihp-sg13g2" >&2
+    exit 1
+}
+[ -f "$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc" ] || {
+    echo "deps: the ihp-sg13g2 kit is missing under $PDK_ROOT" >&2
     exit 1
 }
 

@@ -21,7 +21,7 @@ block is a switched-capacitor low-pass filter clocked by the divider.
 | KLayout 0.30 and `$PYTHON_EXE` | the kit's DRC deck, own geometric checks |
 | netgen | LVS, run by `signoff` |
 | tclsh 8.6 with tcltest | procedure tests and the Tcl tooling |
-| the ihp-sg13g2 kit under `$PDK_ROOT` | tech files, models, rule decks, also read by the tests, which fail without `PDK_ROOT` |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | tech files, models, rule decks, also read by the tests; make, `tools/deps.sh`, the tests and every script that reads the kit stop without `PDK_ROOT` |
 
 Only a run of `signoff run signoff/hantile.toml` whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the

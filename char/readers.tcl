@@ -15,9 +15,10 @@ proc fail {message} {
     exit 1
 }
 
-# Take decimal notation only, because Tcl also reads inf, nan and hexadecimal as doubles.
+# Take decimal notation only, because Tcl also reads inf, nan and hexadecimal as doubles. An
+# integer part with a leading zero is refused too, because expr reads 010 as octal 8.
 proc finite {text} {
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
+    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
         return 0
     }
     return [expr {abs(double($text)) <= 1.7976931348623157e308}]

@@ -419,8 +419,8 @@ foreach {name problem} {inf {gives tt the temp inf, which is no decimal number} 
 
 # Non-finite and foreign numbers in a figure, a deck, a log or the record
 test decimal "only finite decimal numbers are read" -body {
-    lmap text {1.2 -40 +.5 5. 3e9 1e-999 1e999 -1e999 inf nan 0x10 0b1 0o7 {1.2 } { 1.2} 1_0 {}} {finite $text}
-} -result {1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0}
+    lmap text {1.2 -40 +.5 5. 3e9 1e-999 0 -0.5 1e08 1e999 -1e999 inf nan 0x10 0b1 0o7 010 08 -040 {1.2 } { 1.2} 1_0 {}} {finite $text}
+} -result {1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
 
 foreach {name sweep folder run line} {
     duty-overflow duty_load nominal tt_10e-15 {duty_pct = 1e999}

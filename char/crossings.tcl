@@ -195,21 +195,124 @@ proc point_folder {out point} {
     return [file join $out runs $name $netlist ${process}_[format %g $temp]_[volts $vdd]]
 }
 
+# Numbers of a log or a results file pass finite first, since Tcl also reads inf, nan and 0x10
+# as doubles, and scan then reads 010 as ten where expr would take it for octal.
+proc number {text} {
+    if {![finite $text]} {
+        return -code error "\"$text\" is no finite decimal number"
+    }
+    return [scan $text %g]
+}
+
+# whether two numbers agree to a part in a million, as signoff's titles keep six digits
+proc same {text expected} {
+    if {[catch {number $text} value] || [catch {number $expected} wanted]} {
+        return 0
+    }
+    return [expr {abs($value - $wanted) <= 1e-6 * max(abs($value), abs($wanted))}]
+}
+
 # the figures printed in one run.log, as a dict
-proc printed {log} {
+proc printed {log text} {
     set found {}
-    foreach line [split [slurp $log] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^([a-z_0-9]+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                fail "$log: cannot read \"$line\""
+            if {[catch {number $value} value]} {
+                error "$log: cannot read \"$line\""
             }
             if {[dict exists $found $name]} {
-                fail "$log prints $name twice"
+                error "$log prints $name twice"
             }
             dict set found $name $value
         }
     }
     return $found
+}
+
+# The figures of the point's own run. signoff sim writes it to spec/BENCH/CORNER_NAME_VALUE...,
+# and ngspice prints the deck's title (process, supply, temperature) on every Circuit and Reset
+# line of the log, and the temperature of every analysis. All of them must be the point's, or the
+# log belongs to another run.
+proc run_figures {folder point} {
+    lassign $point name netlist process temp vdd conditions bench corner
+    set logs [glob -nocomplain -directory [file join $folder spec] -- */*/run.log]
+    if {[llength $logs] != 1} {
+        error "[llength $logs] run logs, not one"
+    }
+    set log [lindex $logs 0]
+    set place [file dirname $log]
+
+    # the folder
+    set ran [file tail [file dirname $place]]
+    if {$ran ne $bench} {
+        error "the run is of the bench $ran, not $bench"
+    }
+    set tail [file tail $place]
+    set stated [split [string range $tail [string length $corner]+1 end] _]
+    set expected [dict merge $conditions [list temp $temp vdd $vdd]]
+    if {[string first ${corner}_ $tail] != 0} {
+        error "the run's folder $tail is not of the corner $corner"
+    }
+    if {[llength $stated] != 2 * [dict size $expected]} {
+        error "the run's folder $tail does not state exactly [lsort [dict keys $expected]]"
+    }
+    dict for {key value} $expected {
+        if {![dict exists $stated $key] || ![same [dict get $stated $key] $value]} {
+            error "the run's folder $tail is not at $key $value"
+        }
+    }
+
+    # the log
+    set text [slurp $log]
+    set circuits [regexp -all -inline -line {^(?:Circuit:|Reset re-loads circuit) (.*)$} $text]
+    set analyses [regexp -all -inline -line {Doing analysis at TEMP = (\S+)} $text]
+    if {![llength $circuits] || ![llength $analyses]} {
+        error "$log names no circuit or holds no analysis"
+    }
+    foreach {- circuit} $circuits {
+        set circuit [string trim $circuit]
+        if {![regexp -nocase {^\* run at ([a-z]+), (\S+) V, (\S+) C(, .*)?$} $circuit -> ranProcess ranVdd ranTemp] ||
+                $ranProcess ne $process || ![same $ranVdd $vdd] || ![same $ranTemp $temp]} {
+            error "$log is of the circuit \"$circuit\", not of $process at $vdd V and $temp C"
+        }
+    }
+    foreach {- value} $analyses {
+        if {![same $value $temp]} {
+            error "$log holds an analysis at $value C, not at $temp C"
+        }
+    }
+    return [printed $log $text]
+}
+
+# Why the signoff sim of a point failed, or nothing. signoff sim exits 1 as well when a row of the
+# bench misses, as the 3 GHz rows do at a 2 GHz point that stops dividing, and such a point is
+# judged here on its figures. So exit 1 passes only where signoff names a missed row that gates
+# and the run's own figure misses that row too.
+proc sim_failure {exit output bench figures} {
+    global rows
+    if {$exit eq "0"} {
+        return ""
+    }
+    if {![string is integer -strict $exit]} {
+        return "signoff sim $exit"
+    }
+    if {$exit != 1} {
+        return "signoff sim exited $exit"
+    }
+    foreach {- row} [regexp -all -inline -line {^row (\S+), missed: } $output] {
+        if {![dict exists $rows $row] || ([dict exists $rows $row stretch] && [dict get $rows $row stretch])} {
+            continue
+        }
+        set entry [dict get $rows $row]
+        lassign [split [dict get $entry figure] .] rowBench figure
+        if {$rowBench eq $bench && [dict exists $figures $figure]} {
+            set room [margin $entry [dict get $figures $figure]]
+            if {$room ne "" && $room < 0} {
+                return ""
+            }
+        }
+    }
+    return "signoff sim exited 1, and the run's figures miss no row that gates"
 }
 
 # --- running
@@ -232,26 +335,41 @@ proc finished {pipe point folder started} {
         return
     }
     fconfigure $pipe -blocking 1
-    set status [expr {[catch {close $pipe}] ? "signoff sim exited non-zero" : ""}]
+    set exit 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set exit [lindex $code 2]}
+            CHILDKILLED {set exit "killed by [lindex $code 2]"}
+            default {set exit "failed, [string trim $message]"}
+        }
+    }
     set log [open [file join $folder sim.log] w]
     puts -nonewline $log $output($pipe)
     close $log
+    set failure {}
+    if {[catch {run_figures $folder $point} figures]} {
+        lappend failure $figures
+        set figures {}
+    }
+    set failed [sim_failure $exit $output($pipe) [lindex $point 6] $figures]
+    if {$failed ne ""} {
+        set failure [linsert $failure 0 $failed]
+    }
+    set failure [regsub -all {\s+} [join $failure "; "] " "]
     unset output($pipe)
     incr running -1
     incr done
-    set logs [glob -nocomplain -directory [file join $folder spec] -- */*/run.log]
-    set figures {}
-    if {[llength $logs] == 1} {
-        set figures [printed [lindex $logs 0]]
-    }
-    lappend results [list $point $figures]
+    lappend results [list $point $figures $failure]
     set seconds [expr {([clock milliseconds] - $started) / 1000}]
     set shown [join [lmap {key value} $figures {
         if {$key ni {divides duty_pct power_uw fmin_mhz window_mhz fmax_ghz edge_ns edge_lower_ns}} continue
         set _ "$key [format %.4g $value]"
     }] ", "]
-    if {![llength $figures]} {
-        set shown "no figures ([llength $logs] run logs) $status"
+    if {$failure ne ""} {
+        set shown "failed, $failure"
+    } elseif {![llength $figures]} {
+        set shown "no figures"
     }
     puts "crossings: $done of $total, [point_name $point]: $shown ($seconds s)"
     flush stdout
@@ -282,8 +400,12 @@ proc write_results {path results run} {
     puts $file "# run: $run"
     puts $file "# case\tnetlist\tprocess\ttemp\tvdd\tconditions\tfigure\tvalue"
     foreach result [lsort -index 0 $results] {
-        lassign $result point figures
+        lassign $result point figures failure
         lassign $point name netlist process temp vdd conditions
+        if {$failure ne ""} {
+            puts $file [join [list $name $netlist $process $temp $vdd $conditions - $failure] \t]
+            continue
+        }
         if {![llength $figures]} {
             puts $file [join [list $name $netlist $process $temp $vdd $conditions - -] \t]
         }
@@ -297,7 +419,8 @@ proc write_results {path results run} {
 
 # --- judging
 
-# the figures of a results file, by point name then figure, with each point's conditions
+# The figures of a results file, by point name then figure, with each point's conditions. A line
+# with the figure "-" holds the reason that the point's run failed, or "-" where it printed nothing.
 proc read_results {path} {
     set values {}
     set lineNumber 0
@@ -315,7 +438,7 @@ proc read_results {path} {
             fail "$path line $lineNumber: not eight tab-separated fields"
         }
         lassign $fields name netlist process temp vdd conditions figure value
-        if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
+        if {[catch {number $temp} temp] || [catch {number $vdd} vdd]} {
             fail "$path line $lineNumber: cannot read the temperature or supply"
         }
         set key [point_name [list $name $netlist $process $temp $vdd]]
@@ -326,13 +449,21 @@ proc read_results {path} {
         if {$figure eq "-" && $value eq "-"} {
             continue
         }
-        if {![regexp {^[a-z_0-9]+$} $figure] || ![string is double -strict $value]} {
+        if {$figure eq "-" && [string trim $value] ne ""} {
+            if {[dict exists $values $key failed]} {
+                fail "$path line $lineNumber: $key failed twice"
+            }
+            dict set values $key failed $value
+        } elseif {![regexp {^[a-z_0-9]+$} $figure] || [catch {number $value} number]} {
             fail "$path line $lineNumber: cannot read \"$figure\" = \"$value\""
-        }
-        if {[dict exists $values $key figures $figure]} {
+        } elseif {[dict exists $values $key figures $figure]} {
             fail "$path line $lineNumber: $key has $figure twice"
+        } else {
+            dict set values $key figures $figure $number
         }
-        dict set values $key figures $figure $value
+        if {[dict exists $values $key failed] && [dict exists $values $key figures]} {
+            fail "$path line $lineNumber: $key has figures from a run that failed"
+        }
     }
     if {$run eq ""} {
         fail "$path does not name its run"
@@ -397,6 +528,10 @@ proc judge {resultsPath limitsPath ownPath} {
             lappend misses "$key: run at [dict get $values $key conditions], not at $conditions"
             continue
         }
+        if {[dict exists $values $key failed]} {
+            lappend misses "$key: [dict get $values $key failed]"
+            continue
+        }
         set figures [expr {[dict exists $values $key figures] ? [dict get $values $key figures] : {}}]
         if {![dict exists $gridCases $name]} {
             lappend lines [measured $key $name $figures misses]
@@ -438,8 +573,13 @@ proc judge {resultsPath limitsPath ownPath} {
                 }
             }
             # The bench puts fmin above a failing window of its list, so the row is judged on that
-            # figure and the window is reported beside it.
+            # figure and the window is reported beside it. A window at or above fmin is a miss.
             if {$figure eq "fmin_mhz" && [dict exists $figures window_mhz]} {
+                if {[dict get $figures window_mhz] >= $value} {
+                    lappend misses "$row at $key: window_mhz [format %.6g [dict get $figures window_mhz]]\
+                        is not below fmin_mhz $shown"
+                    continue
+                }
                 lappend windows "$row at $key: fails at [format %.4g [dict get $figures window_mhz]] MHz, above the\
                     bisection's boundary, and divides from fmin $shown MHz up"
                 lappend windowRows [list $row $key [format %.4g [dict get $figures window_mhz]] $shown]

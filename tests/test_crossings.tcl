@@ -1,4 +1,5 @@
-# char/crossings.tcl judging results files written here, against a small limits file of two corners
+# char/crossings.tcl judging results files written here against a small limits file of two corners,
+# and running its points with a stand-in signoff
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -301,6 +302,252 @@ test tables "the tables name the run and hold each row's worst point" -body {
 test usage "a run without its count of jobs fails" -body {
     list [catch {exec tclsh [file join $root char crossings.tcl] run [file join $scratch out]} output] \
         [regexp {usage} $output]
+} -result {1 1}
+
+# --- non-finite and foreign numbers, and the fmin window
+
+foreach {name figures text} {
+    inf {divides inf duty_pct 50 power_uw 180} {"divides" = "inf"}
+    nan {divides 1 duty_pct nan power_uw 180} {"duty_pct" = "nan"}
+    huge {divides 1 duty_pct 1e999 power_uw 180} {"duty_pct" = "1e999"}
+    hex {divides 0x10 duty_pct 50 power_uw 180} {"divides" = "0x10"}
+} {
+    test number-$name "a figure of $text fails" -body {
+        lassign [judge [results number-$name [list {divide_nominal signoff tt 27 1.2} $figures]]] status output
+        list $status [string match "*crossings: FAIL, *cannot read $text*" $output]
+    } -result {1 1}
+}
+
+test number-minus-inf "an fmin of -inf fails" -body {
+    lassign [judge [results minus-inf {{fmin_nominal hrhc tt 27 1.2} {fmin_mhz -inf}}]] status output
+    list $status [string match {*crossings: FAIL, *cannot read "fmin_mhz" = "-inf"*} $output]
+} -result {1 1}
+
+test number-hex-temperature "a temperature in hexadecimal fails" -body {
+    lassign [judge [results hex-temperature {} "fmin_nominal\thrhc\ttt\t0x1b\t1.2\tvfbb 0.0 cload 10e-15\tfmin_mhz\t1\n"]] status output
+    list $status [regexp {cannot read the temperature or supply} $output]
+} -result {1 1}
+
+test fmin-window-above "a window just above its fmin is a miss" -body {
+    lassign [judge [results window-above {{fmin_nominal signoff tt 27 1.08} {fmin_mhz 7 window_mhz 7.01}}]] status output
+    list $status [regexp {miss fmin_nominal at fmin_nominal signoff tt 27 C 1.08 V: window_mhz 7.01 is not below fmin_mhz 7} $output] \
+        [regexp {(?n)0 fmin windows, 0 stretch misses, 1 misses$} $output]
+} -result {1 1 1}
+
+test fmin-window-at "a window at its fmin is a miss" -body {
+    lassign [judge [results window-at {{fmin_lowpower lrlc ss 27 0.88} {fmin_mhz 12 window_mhz 12}}]] status output
+    list $status [regexp {miss fmin_lowpower at fmin_lowpower lrlc ss 27 C 0.88 V: window_mhz 12 is not below fmin_mhz 12} $output]
+} -result {1 1}
+
+test fmin-window-below "a window just below its fmin passes" -body {
+    lassign [judge [results window-below {{fmin_lowpower lrlc ss 27 0.88} {fmin_mhz 12 window_mhz 11.99}}]] status output
+    list $status [regexp {(?n)1 fmin windows, 0 stretch misses, 0 misses$} $output]
+} -result {0 1}
+
+test failed-point "a point whose run failed is a miss" -body {
+    lassign [judge [results failed {{divide_2ghz lrlc tt 27 0.8} absent} \
+        "divide_2ghz\tlrlc\ttt\t27\t0.8\tvfbb 0.4 fin 2.0e9 cload 10e-15\t-\tsignoff sim exited 2\n"]] status output
+    list $status [regexp {(?n)^miss divide_2ghz lrlc tt 27 C 0.8 V: signoff sim exited 2$} $output]
+} -result {1 1}
+
+test failed-with-figures "a point that failed and has figures fails" -body {
+    lassign [judge [results failed-figures {} \
+        "divide_2ghz\tlrlc\ttt\t27\t0.8\tvfbb 0.4 fin 2.0e9 cload 10e-15\t-\tsignoff sim exited 2\n"]] status output
+    list $status [regexp {has figures from a run that failed} $output]
+} -result {1 1}
+
+# --- make crossings with a stand-in signoff
+#
+# The tree holds the crossings script, its readers, the small limits files as the project's and
+# empty netlists, all untracked. Its commit is of an empty tree at fixed dates, so that its hash
+# is known and the tree is clean. The messages give hashes that read as numbers.
+set tree [file join $scratch tree]
+set commits {
+    48e9160 {crossings test tree 11}
+    0574222 {crossings test tree 670}
+    9267885 {crossings test tree 35}
+}
+
+proc make_tree {} {
+    global root tree cases
+    file delete -force $tree
+    foreach path {char/crossings.tcl char/readers.tcl tools/toml.tcl} {
+        file mkdir [file dirname [file join $tree $path]]
+        file copy [file join $root $path] [file join $tree $path]
+    }
+    file mkdir [file join $tree signoff]
+    file copy [file join $cases limits.toml] [file join $tree signoff hantile.limits.toml]
+    file copy [file join $cases own.toml] [file join $tree signoff hantile.toml]
+    foreach netlist {signoff hrhc lrlc} {
+        spit [file join $tree build crossings netlist tspc_div2_$netlist.spice] ""
+    }
+    exec git -c init.defaultBranch=main -C $tree init -q
+}
+
+proc use_commit {hash} {
+    global tree commits
+    set who {Hantile maintainers}
+    set address maintainers@users.noreply.hantile.example
+    set empty [exec git -C $tree write-tree]
+    set commit [exec env GIT_AUTHOR_NAME=$who GIT_AUTHOR_EMAIL=$address "GIT_AUTHOR_DATE=@0 +0000" \
+        GIT_COMMITTER_NAME=$who GIT_COMMITTER_EMAIL=$address "GIT_COMMITTER_DATE=@0 +0000" \
+        git -C $tree commit-tree $empty -m [dict get $commits $hash]]
+    exec git -C $tree update-ref HEAD $commit
+    if {[exec git -C $tree rev-parse --short HEAD] ne $hash} {
+        error "the tree's commit is $commit, not $hash"
+    }
+}
+
+# make crossings in the tree, with the STANDIN_ variables of settings
+proc crossings {name {settings {}}} {
+    global tree cases scratch env
+    set path $env(PATH)
+    set env(PATH) [file join $cases bin]:$path
+    foreach {key value} $settings {
+        set env(STANDIN_$key) $value
+    }
+    try {
+        set status [catch {exec tclsh [file join $tree char crossings.tcl] run [file join $scratch run $name] 4} output]
+    } finally {
+        set env(PATH) $path
+        array unset env STANDIN_*
+    }
+    return [list $status $output]
+}
+
+make_tree
+use_commit 48e9160
+
+test run-good "a run of good points passes and names its commit" -body {
+    lassign [crossings good] status output
+    list $status [regexp {(?n)^crossings: 154 points, 198 figures judged against their rows, 0 fmin windows, 0 stretch misses, 0 misses$} $output] \
+        [regexp {(?n)^run: make crossings at commit 48e9160$} $output] \
+        [regexp {(?n)^crossings: 154 of 154, } $output]
+} -result {0 1 1 1}
+
+# commit_of, on hashes that expr would read as numbers
+foreach hash {0574222 9267885} {
+    test commit-$hash "the commit $hash is named as written" -setup {
+        use_commit $hash
+    } -body {
+        lassign [crossings commit-$hash] status output
+        set file [open [file join $scratch run commit-$hash results.tsv]]
+        set first [gets $file]
+        close $file
+        list [regexp "(?n)^run: make crossings at commit $hash\$" $output] $first
+    } -cleanup {
+        use_commit 48e9160
+    } -result [list 1 "# run: make crossings at commit $hash"]
+}
+
+test commit-dirty "a commit with a staged change is named dirty" -setup {
+    spit [file join $tree staged.txt] "staged\n"
+    exec git -C $tree add staged.txt
+} -body {
+    lassign [crossings dirty] status output
+    regexp {(?n)^run: make crossings at commit 48e9160-dirty$} $output
+} -cleanup {
+    exec git -C $tree rm -q --cached staged.txt
+    file delete [file join $tree staged.txt]
+} -result 1
+
+# exit status of signoff sim
+test sim-exit-1 "a run that exits 1 with good figures is a miss" -body {
+    lassign [crossings exit-1 {MATCH divide_nominal/hrhc/ss_-40_1.08 EXIT 1}] status output
+    list $status [regexp {(?n)^miss divide_nominal hrhc ss -40 C 1.08 V: signoff sim exited 1, and the run's figures miss no row that gates$} $output] \
+        [regexp {(?n), 1 misses$} $output]
+} -result {1 1 1}
+
+test sim-exit-1-named "a run that exits 1 and names a row missed that its figures meet is a miss" -body {
+    lassign [crossings exit-1-named {
+        MATCH divide_nominal/hrhc/ss_-40_1.08 EXIT 1
+        SAY {{row duty_3ghz, missed: 41.05 % (at least 45, at most 55) at ss_cold}}
+    }] status output
+    list $status [regexp {(?n)^miss divide_nominal hrhc ss -40 C 1.08 V: signoff sim exited 1, and the run's figures miss no row that gates$} $output]
+} -result {1 1}
+
+test sim-exit-1-stretch "a stretch row's miss does not account for exit 1" -body {
+    lassign [crossings exit-1-stretch {
+        MATCH divide_2ghz/lrlc/ss_-40_0.72 EXIT 1 FIGURES {divides 0}
+        SAY {{row lowpower_2ghz, missed: 0 (at least 1) at ss_cold}}
+    }] status output
+    list $status [regexp {(?n)^miss divide_2ghz lrlc ss -40 C 0.72 V: signoff sim exited 1, and the run's figures miss no row that gates$} $output]
+} -result {1 1}
+
+test sim-exit-1-miss "a run that exits 1 for a row that its figures miss is judged on them" -body {
+    lassign [crossings exit-1-miss {
+        MATCH divide_nominal/hrhc/ss_-40_1.08 EXIT 1 FIGURES {divides 1 duty_pct 44.99 power_uw 180}
+        SAY {{row duty_3ghz, missed: 44.99 % (at least 45, at most 55) at ss_cold}}
+    }] status output
+    list $status [regexp {(?n)^miss duty_3ghz at divide_nominal hrhc ss -40 C 1.08 V: duty_pct 44.99, limit 45 to 55 %$} $output] \
+        [regexp {(?n), 1 misses$} $output]
+} -result {1 1 1}
+
+test sim-exit-2 "a run that exits 2 is a miss" -body {
+    lassign [crossings exit-2 {MATCH fmax_nominal/signoff/ss_-40_1.2 EXIT 2}] status output
+    list $status [regexp {(?n)^miss fmax_nominal signoff ss -40 C 1.2 V: signoff sim exited 2$} $output]
+} -result {1 1}
+
+# each point bound to its own run
+test run-other-point "the runs of a case written as that of one point are misses" -body {
+    lassign [crossings other-point {MATCH divide_nominal/* AS {tt 27 1.32}}] status output
+    list $status [llength [regexp -all -inline -line {^miss divide_nominal .*: the run's folder \S+ is not} $output]] \
+        [regexp {(?n)^miss divide_nominal hrhc ss -40 C 1.08 V: the run's folder tt_cload_1e-14_fin_3000000000.0_temp_27.0_vdd_1.32_vfbb_0.0 is not of the corner ss_cold$} $output] \
+        [regexp {(?n)^miss divide_nominal lrlc tt 27 C 1.2 V: the run's folder \S+ is not at vdd 1.2$} $output] \
+        [regexp {(?n), 33 misses$} $output]
+} -result {1 33 1 1 1}
+
+test run-other-folder "a run in the folder of another point is a miss" -body {
+    lassign [crossings other-folder {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        PLACE tt_cload_1e-14_fin_2000000000.0_temp_27.0_vdd_0.8_vfbb_0.4
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: the run's folder \S+ is not at fin 0.5e9$} $output]
+} -result {1 1}
+
+test run-folder-extra "a run folder that states a condition more is a miss" -body {
+    lassign [crossings folder-extra {
+        MATCH edge_nominal/signoff/tt_27_1.2
+        PLACE tt_cload_1e-14_fin_10000000.0_seed_1_temp_27.0_vdd_1.2_vfbb_0.0
+    }] status output
+    list $status [regexp {(?n)^miss edge_nominal signoff tt 27 C 1.2 V: the run's folder \S+ does not state exactly cload fin temp vdd vfbb$} $output]
+} -result {1 1}
+
+test run-no-log "a run without its log is a miss" -body {
+    lassign [crossings no-log {MATCH fmax_lowpower/signoff/tt_27_0.8 PLACE deeper/tt}] status output
+    list $status [regexp {(?n)^miss fmax_lowpower signoff tt 27 C 0.8 V: 0 run logs, not one$} $output]
+} -result {1 1}
+
+test run-other-bench "a run of another bench is a miss" -body {
+    lassign [crossings other-bench {MATCH fmin_nominal/hrhc/ss_27_1.2 BENCH divide}] status output
+    list $status [regexp {(?n)^miss fmin_nominal hrhc ss 27 C 1.2 V: the run is of the bench divide, not fmin$} $output]
+} -result {1 1}
+
+test run-twice "two runs of one point are a miss" -body {
+    lassign [crossings twice {MATCH mode/signoff/tt_27_1.2 TWICE 1}] status output
+    list $status [regexp {(?n)^miss mode signoff tt 27 C 1.2 V: 2 run logs, not one$} $output]
+} -result {1 1}
+
+foreach {name what map text} {
+    process "a log of another process" {{run at ss} {run at tt}} {is of the circuit "\* run at tt, 1.08 v, -40 c"}
+    supply "a log of another supply" {{1.08 v} {1.2 v}} {is of the circuit "\* run at ss, 1.2 v, -40 c"}
+    temperature "a log of another temperature" {{TEMP = -40.000000} {TEMP = 27.000000}}
+        {holds an analysis at 27.000000 C, not at -40 C}
+    reset "a log that re-loads another circuit"
+        {{Doing analysis} "Reset re-loads circuit * run at ss, 1.32 v, -40 c\n\nDoing analysis"}
+        {is of the circuit "\* run at ss, 1.32 v, -40 c"}
+    no-circuit "a log without its Circuit line" {{Circuit:} {Title:}} {names no circuit or holds no analysis}
+} {
+    test run-log-$name "$what is a miss" -body {
+        lassign [crossings log-$name [list MATCH divide_nominal/lrlc/ss_-40_1.08 LOG $map]] status output
+        list $status [regexp "(?n)^miss divide_nominal lrlc ss -40 C 1.08 V: \\S+/run.log $text" $output] \
+            [regexp {(?n), 1 misses$} $output]
+    } -result {1 1 1}
+}
+
+test run-log-inf "a log that prints inf is a miss" -body {
+    lassign [crossings log-inf {MATCH divide_lowpower/hrhc/tt_-40_0.88 FIGURES {divides inf}}] status output
+    list $status [regexp {(?n)^miss divide_lowpower hrhc tt -40 C 0.88 V: \S+/run.log: cannot read "divides = inf"$} $output]
 } -result {1 1}
 
 set failed $::tcltest::numTests(Failed)

@@ -14,44 +14,22 @@ proc stepdiv {deck} {
     fail "$deck sets no stepdiv on a .param line"
 }
 
-# The step divisor that a run used, from the deck that signoff wrote beside its log. signoff
-# sets its parameters both ahead of the bench and after it, and ngspice keeps the last
-# top-level value, so the last one counts. A deck that alters stepdiv in its control section
-# cannot be read this way and fails.
+# the step divisor that a run used, from the deck that signoff wrote beside its log
 proc run_stepdiv {deck} {
     if {![file isfile $deck]} {
         fail "$deck is missing, so the step of its run is unknown"
     }
-    set found ""
-    set depth 0
-    set control 0
-    foreach line [split [regsub -all {\n\+} [slurp $deck] " "] \n] {
-        set lower [string tolower $line]
-        if {[regexp {^\.subckt\M} $lower]} {
-            incr depth
-        } elseif {[regexp {^\.ends\M} $lower]} {
-            incr depth -1
-        } elseif {[regexp {^\.control\M} $lower]} {
-            set control 1
-        } elseif {[regexp {^\.endc\M} $lower]} {
-            set control 0
-        } elseif {$control} {
-            if {[regexp {\malterparam\M.*\mstepdiv\M} $lower]} {
-                fail "$deck alters stepdiv in its control section, so the step of its run is unknown"
-            }
-        } elseif {!$depth && [regexp {^\.param\M} $lower]} {
-            foreach {- value} [regexp -all -inline {\sstepdiv\s*=\s*(\S*)} $lower] {
-                if {![finite $value] || $value <= 0} {
-                    fail "$deck: cannot read the stepdiv of \"$line\""
-                }
-                set found $value
-            }
+    if {[catch {deck_param $deck stepdiv} found]} {
+        if {[string match "*alters stepdiv*" $found]} {
+            fail "$found, so the step of its run is unknown"
         }
+        fail $found
     }
-    if {$found eq ""} {
-        fail "$deck sets no stepdiv"
+    lassign $found value line
+    if {$value <= 0} {
+        fail "$deck: cannot read the stepdiv of \"$line\""
     }
-    return $found
+    return $value
 }
 
 # Verdicts of one run.log in order: search steps ("step N at F Hz: divides D"), then any

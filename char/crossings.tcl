@@ -281,6 +281,15 @@ proc run_figures {folder point} {
             error "$log holds an analysis at $value C, not at $temp C"
         }
     }
+
+    # the deck beside it, for the conditions that the title does not state
+    set deck [file join $place run.sp]
+    dict for {key value} [dict merge $conditions [list vdd $vdd]] {
+        set ran [lindex [deck_param $deck $key] 0]
+        if {![same $ran $value]} {
+            error "$deck sets $key to $ran, not $value"
+        }
+    }
     return [printed $log $text]
 }
 

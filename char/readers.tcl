@@ -34,6 +34,46 @@ proc slurp {path {translation auto}} {
     return $text
 }
 
+# The last top-level value of a .param in a deck that signoff wrote, as ngspice takes it, with
+# its line. signoff sets a run's parameters both ahead of the bench and after it, so the last one
+# counts. A deck that alters the parameter in its control section cannot be read this way.
+proc deck_param {deck name} {
+    if {![file isfile $deck]} {
+        error "$deck is missing"
+    }
+    set name [string tolower $name]
+    set found {}
+    set depth 0
+    set control 0
+    foreach line [split [regsub -all {\n\+} [slurp $deck] " "] \n] {
+        set lower [string tolower $line]
+        if {[regexp {^\.subckt\M} $lower]} {
+            incr depth
+        } elseif {[regexp {^\.ends\M} $lower]} {
+            incr depth -1
+        } elseif {[regexp {^\.control\M} $lower]} {
+            set control 1
+        } elseif {[regexp {^\.endc\M} $lower]} {
+            set control 0
+        } elseif {$control} {
+            if {[regexp "\\malterparam\\M.*\\m$name\\M" $lower]} {
+                error "$deck alters $name in its control section"
+            }
+        } elseif {!$depth && [regexp {^\.param\M} $lower]} {
+            foreach {- value} [regexp -all -inline "\\s$name\\s*=\\s*(\\S*)" $lower] {
+                if {![finite $value]} {
+                    error "$deck: cannot read the $name of \"$line\""
+                }
+                set found [list $value $line]
+            }
+        }
+    }
+    if {![llength $found]} {
+        error "$deck sets no $name"
+    }
+    return $found
+}
+
 # a, b and c
 proc words {items} {
     if {[llength $items] < 2} {

@@ -505,6 +505,46 @@ test run-other-folder "a run in the folder of another point is a miss" -body {
     list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: the run's folder \S+ is not at fin 0.5e9$} $output]
 } -result {1 1}
 
+test run-deck-other "a run whose deck sets another frequency than its folder states is a miss" -body {
+    lassign [crossings deck-other {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        DECK {fin=500000000.0 fin=2000000000.0}
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp sets fin to 2000000000.0, not 0.5e9$} $output]
+} -result {1 1}
+
+test run-deck-supply "a run whose deck sets another supply is a miss" -body {
+    lassign [crossings deck-supply {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        DECK {vdd=0.8 vdd=0.72}
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp sets vdd to 0.72, not 0.8$} $output]
+} -result {1 1}
+
+test run-deck-altered "a run whose deck alters a condition in its control section is a miss" -body {
+    lassign [crossings deck-altered {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        DECK {.end ".control\nalterparam fin = 2e9\n.endc\n.end"}
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp alters fin in its control section$} $output]
+} -result {1 1}
+
+test run-deck-unset "a run whose deck does not set a condition is a miss" -body {
+    lassign [crossings deck-unset {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        DECK {.param\ cload=1e-14 {}}
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp sets no cload$} $output]
+} -result {1 1}
+
+test run-no-deck "a run without its deck is a miss" -body {
+    lassign [crossings no-deck {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        NODECK 1
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp is missing$} $output]
+} -result {1 1}
+
 test run-folder-extra "a run folder that states a condition more is a miss" -body {
     lassign [crossings folder-extra {
         MATCH edge_nominal/signoff/tt_27_1.2

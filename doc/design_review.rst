@@ -524,7 +524,8 @@ a case that fails without its fix.
        ``report.json`` newer than the stamp makes make run the whole
        sign-off again, and ``char/stamp.tcl check`` stops the
        cross-checks and the pending check on a report that the stamp does
-       not name, saying what to run.
+       not name, saying what to run. Row 56 holds the stamp to the tree's
+       commit and input sums as well.
      - ``signoff-part``, ``signoff-part-named`` and ``stamp-replaced`` in
        ``tests/test_make.tcl``, and ``stamp-check-*`` in
        ``tests/test_verdict.tcl``.
@@ -548,7 +549,8 @@ a case that fails without its fix.
      - low
      - Both end with ``char/verdict.tcl``: the stamped run and its commit,
        the number of open rows in ``signoff/pending``, and the verdict
-       from the stamped ``report.json``.
+       from the stamped ``report.json``, which since row 56 is refused
+       where the stamp does not match the tree.
      - ``all-verdict``, ``test-verdict`` and ``signoff-verdict`` in
        ``tests/test_make.tcl``, and ``tests/test_verdict.tcl`` (every
        verdict, a replaced or garbled report, no stamp, a garbled or
@@ -672,3 +674,207 @@ below are what that run and the characterisation sweeps showed.
        nominal-style extraction gave a clock-to-Q 7 % shorter than
        signoff's, so all three netlists are judged.
      - ``make crossings``; the netlists' paths are checked before any run.
+
+Repairs from the review of the crossings and the new-user work
+--------------------------------------------------------------
+
+A private copy of the tree at 289730a was given planted wrong inputs, and
+23 held-out primitive cells were built again from the README alone. Each
+row below was reproduced there, and each has a case that fails on the tree
+before its fix. No limit, tolerance or gate moved, and the GDS of all 40
+cells is the same before and after (``strmcmp`` of ``make gds`` at 289730a
+and at the closing commit of this section).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 52
+     - ``char/crossings.tcl run`` ignored the exit status of ``signoff
+       sim``. A ``signoff`` that wrote a good run.log and exited 1 gave
+       530 points, 0 misses and exit 0.
+     - high
+     - A point whose ``signoff sim`` exits other than 0 fails, with the
+       reason in the results table. Exit 1 stands only where signoff
+       names a missed row that gates and the run's own figure misses it
+       too, as at a 2 GHz point that stops dividing.
+     - ``sim-exit-*``, ``failed-point`` and ``failed-with-figures`` in
+       ``tests/test_crossings.tcl``, on a stand-in ``signoff``
+       (``tests/cases/crossings/bin/signoff``), and ``make crossings`` at
+       98faab6 on the real one: 530 points, none failed, and each of the
+       84 points with exit 1 named a missed row that its own log misses.
+   * - 53
+     - ``char/crossings.tcl run`` took whichever run.log it found under a
+       point's folder. With every run written under
+       ``spec/BENCH/ff_hot_temp_125_vdd_1.32``, the point ss, -40 C,
+       1.08 V took that log and passed.
+     - high
+     - A point takes exactly one run. Its folder must be of the point's
+       bench and corner and state exactly the point's supply, temperature
+       and conditions. Every Circuit and Reset line of the log (the deck's
+       title) and every analysis must be at the point's process, supply
+       and temperature, and the last top-level ``.param`` of the deck
+       beside it must give the point's supply and each of its conditions
+       (``deck_param`` in ``char/readers.tcl``, shared with the
+       convergence script).
+     - ``run-*`` in ``tests/test_crossings.tcl`` (another point's log,
+       another folder, an extra condition, another bench, a log of another
+       process, supply or temperature, a deck of another frequency or
+       supply, a deck that alters or lacks a condition, two runs, no log,
+       no deck). A log copied alone from a run of another frequency at the
+       same process, supply and temperature still passes, because the log
+       does not state the frequency.
+   * - 54
+     - ``char/sweeps.tcl tables`` checked only the process of a run. The
+       duty_load folders ``ss_hot_5e-15`` and ``ss_cold_5e-15`` swapped
+       gave a table that put ss_hot at -40 C, and a run.log whose Circuit
+       line named another temperature passed.
+     - high
+     - Each run is held to its corner in ``char/crossings.toml`` and to
+       its point: process, supply, temperature and capacitor section in
+       the deck and in every Circuit, Reset and analysis line of the log.
+     - ``swapped-corners``, ``deck-*`` and ``log-*`` in
+       ``tests/test_sweeps.tcl``.
+   * - 55
+     - The crossings judge passed ``divides inf`` and ``fmin_mhz -inf``
+       with 0 misses, read ``0x10`` as 16 and accepted an fmin window
+       above its fmin. The sweeps tables printed ``duty_pct = 1e999`` as
+       ``inf``, and ``.param fin=inf`` matched any frequency asked for.
+     - medium
+     - Figures, deck and log values, corners and results are read by
+       ``finite`` in ``char/readers.tcl``, which takes finite decimal
+       notation only and no integer part with a leading zero (which expr
+       reads as octal). A window must lie below the fmin it belongs to.
+     - ``number-*``, ``run-log-inf`` and ``fmin-window-*`` in
+       ``tests/test_crossings.tcl``,
+       ``decimal``, ``figure-*``, ``deck-*`` number cases, ``log-circuit-inf``
+       and ``record-hex`` in ``tests/test_sweeps.tcl``.
+   * - 56
+     - ``char/stamp.tcl check`` and ``char/verdict.tcl`` compared the stamp
+       with report.json alone. A stamp naming commit 8c87c94 with a zeroed
+       input sum printed ``SIGNOFF PASS`` and exited 0, as did an older
+       commit with the tree's sums.
+     - high
+     - Both read the run through ``run_origin`` in ``char/readers.tcl``, as
+       the datasheet does. The stamp's input sums must equal the tree's,
+       and every source that differs from the stamp's commit must be
+       listed in it as changed. Each refusal names ``make signoff``.
+     - ``verdict-*`` and ``stamp-check-*`` (``old_zeroed``, ``zeroed``,
+       ``stale_commit``, ``stale_listed``, ``read_other``) and
+       ``stamp-committed`` in ``tests/test_verdict.tcl``, on a scratch git
+       tree, and ``stamp-older-unlisted`` in ``tests/test_datasheet.tcl``.
+   * - 57
+     - ``char/convergence.tcl compare`` never checked that the fine run used
+       half the coarse run's step. Two folders of the same step and the
+       same log gave "1 passed".
+     - high
+     - Each run's ``stepdiv`` is read from the deck beside its log (the
+       last top-level value, as ngspice takes it), and the fine one must
+       be exactly twice the coarse one. A deck that alters ``stepdiv`` in
+       its control section, or gives none, fails.
+     - ``same-step``, ``step-*`` and ``divides-hex`` in
+       ``tests/test_convergence.tcl``.
+   * - 58
+     - ``xcheck/duty.py`` did not check the clock of the raw file it read.
+       A raw file clocked at 2 GHz in the tt 3 GHz place passed, where
+       ``xcheck/power.py`` refused it.
+     - medium
+     - Duty and power share one clock test in ``xcheck/divider_raw.py``,
+       which holds the raw file's clock within 1e-3 of the row's fin, a
+       finite positive number.
+     - ``Duty.test_main_other_clock``, ``RawFiles.test_clocked_at_fin`` and
+       ``test_clocked_without_fin`` in ``tests/test_xcheck_divider.py``.
+   * - 59
+     - ``hantile::read_pins`` read ``VSS vss inout power``,
+       ``VDD vdd inout ground`` and ``VNB vnb inout power`` without error.
+       LEF USE will be written from the use column.
+     - high
+     - A port named for a supply, or on a terminal named for one, takes
+       that supply's use: VSS ground, VDD power, VNB and VPB bias. Any
+       other use is refused with the reason.
+     - ``read-supply-*`` and ``supply-lists`` in ``tests/test_pins.tcl``.
+   * - 60
+     - The binding row ``nodivide_6p49mhz_lowpower`` held the cell to not
+       dividing 6.49 MHz at ff_hot, to guard the fmin bench's step (row
+       39). A cell whose dynamic nodes leak less would divide there and
+       fail the gate.
+     - high
+     - The row is removed, and the guard is a bench test on a frozen copy
+       of the divider's schematic. At ff, 125 C and 0.8 V in the low-power
+       mode the divide bench sees no division at 9.05 MHz (32 rises in 32
+       cycles) with its own step and with a half and a quarter of it, and
+       sees one (16 rises) with chgtol taken out.
+     - ``step-guard`` and ``step-guard-coarse`` in
+       ``tests/test_benches.tcl``, the second with the deliberate test bug
+       ``tests/faults/coarse_step.patch``. On a copy of the tree with that
+       patch applied, ``step-guard`` failed ("divides at 9.05 MHz").
+   * - 61
+     - The README's Reference did not give the pin table's form: fields,
+       comments, names, directions, uses (``clock`` was never named), the
+       rail words or the errors. Its layout table left out ``CELL.pins``,
+       and Adding a cell implied that the build held the table to the
+       ``.subckt``.
+     - medium
+     - A Pin tables section under Reference gives all of it, with every
+       message of ``read_pins``. The layout table lists ``CELL.pins``, and
+       Adding a cell says that ``tests/test_pins.tcl`` holds a table to its
+       schematic and the build does not.
+     - ``reference-pins`` and ``reference-cell-files`` in
+       ``tests/test_reference.tcl``, which compare the README with
+       ``hantile::pintable``, ``read_pins``, ``tools/cells.tcl`` and the
+       Makefile.
+   * - 62
+     - A cell folder with ``CELL.tcl`` and no ``CELL.pins`` gave make's
+       "No rule to make target 'build/gds/CELL.gds'".
+     - low
+     - A rule for the pin table stops make with a message that names the
+       missing table and the layout script that reads it.
+     - ``make-pins-missing-*`` and ``make-pins-given`` in
+       ``tests/test_pins.tcl``, on a scratch cell.
+   * - 63
+     - ``hantile::iso_well`` refused ``ring 0.5`` citing 0.62 um (nmosi.d)
+       and a 0.5 um ``extend`` citing NBL.a 1.00 um, and the README gave
+       neither.
+     - medium
+     - Every rule limit that a procedure enforces is in its Reference row
+       with its value: ``iso_well`` ``ring`` and ``extend``,
+       ``guard_ring`` ``space`` and ``mim_array`` ``unit``.
+     - ``reference-limits``, ``limits-*`` and ``limits-case-*`` in
+       ``tests/test_reference.tcl``.
+   * - 64
+     - The unexported ``hantile::pins`` in ``hantile/util.tcl`` was the old
+       pin call, and no cell called it.
+     - low
+     - Removed, with a change note in the README.
+     - ``old-call-gone`` and ``old-call-cells`` in ``tests/test_pins.tcl``.
+   * - 65
+     - ``xcheck/inv_delay.py``, ``xcheck/mim_unit.py``, ``char/probe.tcl``
+       and ``doc/datasheet/layout_png.py`` fell back to a fixed kit folder
+       when PDK_ROOT was unset. The Makefile and ``tools/deps.sh`` did the
+       same.
+     - low
+     - Each stops with "PDK_ROOT is not set". make stops before any rule
+       runs.
+     - ``test_main_without_pdk_root`` and ``test_kit_from_pdk_root`` in
+       ``tests/test_xcheck.py``, ``no-pdk-root`` in
+       ``tests/test_probe.tcl``, ``test_without_pdk_root`` in
+       ``tests/test_layout_png.py``, and ``no-pdk-root*`` and
+       ``deps-no-pdk-root`` in ``tests/test_make.tcl``.
+   * - 66
+     - The convergence, crossings and sweeps scripts each defined their own
+       ``fail`` and ``slurp``, and ``char/readers.tcl`` a fourth pair that
+       printed to stderr without the FAIL form. ``commit_of`` in the
+       crossings script had no test.
+     - low
+     - One pair in ``char/readers.tcl``, which prints ``PROGRAM: FAIL,
+       MESSAGE`` and exits 1, is sourced by all of them. ``commit_of`` keeps
+       a hash that reads as a number as its text.
+     - The FAIL lines expected by ``tests/test_verdict.tcl`` and
+       ``tests/test_datasheet.tcl``, and ``run-good`` and ``commit-*`` in
+       ``tests/test_crossings.tcl``, whose scratch commits have the hashes
+       48e9160, 0574222 and 9267885.

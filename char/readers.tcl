@@ -36,7 +36,8 @@ proc slurp {path {translation auto}} {
 
 # The last top-level value of a .param in a deck that signoff wrote, as ngspice takes it, with
 # its line. signoff sets a run's parameters both ahead of the bench and after it, so the last one
-# counts. A deck that alters the parameter in its control section cannot be read this way.
+# counts, and an earlier value in the bench's own notation (10f) is passed over. A deck that
+# alters the parameter in its control section cannot be read this way.
 proc deck_param {deck name} {
     if {![file isfile $deck]} {
         error "$deck is missing"
@@ -61,15 +62,16 @@ proc deck_param {deck name} {
             }
         } elseif {!$depth && [regexp {^\.param\M} $lower]} {
             foreach {- value} [regexp -all -inline "\\s$name\\s*=\\s*(\\S*)" $lower] {
-                if {![finite $value]} {
-                    error "$deck: cannot read the $name of \"$line\""
-                }
                 set found [list $value $line]
             }
         }
     }
     if {![llength $found]} {
         error "$deck sets no $name"
+    }
+    lassign $found value line
+    if {![finite $value]} {
+        error "$deck: cannot read the $name of \"$line\""
     }
     return $found
 }

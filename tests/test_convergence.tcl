@@ -171,6 +171,13 @@ test step-continued "a stepdiv on a continuation line counts" -body {
     list $status [regexp {the fine run has a stepdiv of 300, not twice} $output]
 } -result {1 1}
 
+test step-bench-value "a stepdiv in the bench's own notation ahead of the run's is passed over" -body {
+    set folders [case step-bench-value [list $place $search] [list $place $search]]
+    edit_fine $folders [list ".param stepdiv=400.0" ".param stepdiv={2*stepbase}\n.param stepdiv=400.0"]
+    lassign [compare {*}$folders] status output
+    list $status [regexp {1 passed, 0 failed} $output]
+} -result {0 1}
+
 test step-subcircuit "a stepdiv inside a subcircuit does not count" -body {
     set folders [case step-subcircuit [list $place $search] [list $place $search]]
     edit_fine $folders [list "\n.end" "\n.subckt spare a\n.param stepdiv=200\n.ends\n.end"]

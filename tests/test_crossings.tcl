@@ -513,6 +513,22 @@ test run-deck-other "a run whose deck sets another frequency than its folder sta
     list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp sets fin to 2000000000.0, not 0.5e9$} $output]
 } -result {1 1}
 
+test run-deck-bench-value "a bench's own value in SPICE notation ahead of the run's is passed over" -body {
+    lassign [crossings deck-bench-value {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        DECK {".temp " ".param vdd=1.2 fin=3e9 cload=10f\n.temp "}
+    }] status output
+    list [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V} $output] [regexp {cannot read} $output]
+} -result {0 0}
+
+test run-deck-last-unreadable "a run whose last value of a condition cannot be read is a miss" -body {
+    lassign [crossings deck-last-unreadable {
+        MATCH divide_lowpower/signoff/tt_27_0.8
+        DECK {cload=1e-14 cload=10f}
+    }] status output
+    list $status [regexp {(?n)^miss divide_lowpower signoff tt 27 C 0.8 V: \S+/run.sp: cannot read the cload of ".param cload=10f"$} $output]
+} -result {1 1}
+
 test run-deck-supply "a run whose deck sets another supply is a miss" -body {
     lassign [crossings deck-supply {
         MATCH divide_lowpower/signoff/tt_27_0.8

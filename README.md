@@ -81,9 +81,9 @@ until it has. Other targets:
 | `make signoff-part ONLY=...` | some checks or groups of signoff (`signoff run --only`), written to `build/signoff/part/` so that the stamped run stays |
 | `make verdict` | prints the stamped run's verdict and the number of open rows again |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
-| `make crossings` | outside CI: the divider's rows on three extracted netlists (the one signoff extracts, and `char/extract.tcl`'s extractions in the kit's hrhc and lrlc styles) at every process of cornerMOSlv.lib at -40, 27 and 125 C, each at its mode's supply and 10 % below and above; fmin at 125 C only; fmax, mode and the largest equal clock edge at 10 MHz (`benches/edge_limit.sp`) at the seven named corners. Every run is a `signoff sim` of its own with one thread, `CROSSINGS_JOBS` at a time (default one a core), and prints a line when it ends. `char/crossings.tcl` then judges every figure against its row of `signoff/hantile.limits.toml` and ends with its count of misses, which make reports as a failure. The 530 runs at c8d3387 took 33 minutes with `CROSSINGS_JOBS=5` on an 8-core machine, the fmin searches about 75 s each |
+| `make crossings` | outside CI: the divider's rows on three extracted netlists (the one signoff extracts, and `char/extract.tcl`'s extractions in the kit's hrhc and lrlc styles) at every process of cornerMOSlv.lib at -40, 27 and 125 C, each at its mode's supply and 10 % below and above; fmin at 125 C only; fmax, mode and the largest equal clock edge at 10 MHz (`benches/edge_limit.sp`) at the seven named corners. Every run is a `signoff sim` of its own with one thread, `CROSSINGS_JOBS` at a time (default one a core), and prints a line when it ends. `char/crossings.tcl` then judges every figure against its row of `signoff/hantile.limits.toml` and ends with its count of misses, which make reports as a failure. A point is a miss where its `signoff sim` fails (exit 1 stands only where signoff names a missed row that the run's own figures miss too), where its figure is not a finite decimal number, or where its run folder, deck or log states another bench, process, supply, temperature or condition. The 530 runs at c8d3387 took 33 minutes with `CROSSINGS_JOBS=5` on an 8-core machine, the fmin searches about 75 s each |
 | `make crossings-tables` | writes the tables of the last `make crossings` to `doc/datasheet/data/` (each row's worst point and its misses, the fmin windows, the edge limits, the rows at the named corners), each naming its run; `tools/pending.tcl` reads the first to keep `plan:crossing:` rows honest |
-| `make convergence` | outside CI: the fmin, edge and edge_limit benches at ff_hot (edge also at ss_cold) with their own maximum step and with half of it, failing when any verdict changes (`char/convergence.tcl`); `doc/ci_budget.rst` records the run |
+| `make convergence` | outside CI: the fmin, edge and edge_limit benches at ff_hot (edge also at ss_cold) with their own maximum step and with half of it, failing when any verdict changes or when the fine run's `stepdiv`, read from its own deck, is not twice the coarse run's (`char/convergence.tcl`); the CI budget page records the run |
 
 `make characterise` runs the divider's sweeps outside CI with `char/sweeps.tcl`.
 Each call is a `signoff sim` of `char/crossings.toml` on the extracted netlist,
@@ -96,7 +96,9 @@ ff_hot. Each fmax search has a range of its own for its mode and supply. The
 tables go to `doc/datasheet/data/`, tab-separated, and their first lines name
 the command, the commit (with `-dirty` for a changed tree), the corners and the
 fixed conditions. A run that printed no figure, such as a search whose top
-still divides, or a figure that is not a number stops the step with no table.
+still divides, or a figure that is not a finite decimal number stops the step
+with no table, and so does a run whose deck or log is not at its corner's
+process, supply, temperature and capacitors and its point's conditions.
 The calls take three jobs (`CHARACTERISE_JOBS=N` for more), and the whole run
 took 13 minutes here (797 s at 577ce7e).
 `make plots` draws the datasheet's plots (`doc/datasheet/tspc_div2_*.png`)

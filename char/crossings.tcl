@@ -526,37 +526,35 @@ proc judge {resultsPath limitsPath ownPath} {
         }
     }
     set worst {}
+    set pointMisses {}
     foreach point $expected {
         lassign $point name netlist process temp vdd conditions bench
         set key [point_name $point]
+
+        # a point without a run of its own is a miss of each row it holds
+        set problem ""
         if {![dict exists $values $key]} {
-            lappend misses "$key: not run"
+            set problem "not run"
+        } elseif {[lsort -stride 2 [dict get $values $key conditions]] ne [lsort -stride 2 $conditions]} {
+            set problem "run at [dict get $values $key conditions], not at $conditions"
+        } elseif {[dict exists $values $key failed]} {
+            set problem [dict get $values $key failed]
+        }
+        if {$problem ne ""} {
+            lappend misses "$key: $problem"
+            foreach row [case_rows $name $process $corners $rows] {
+                dict incr pointMisses $row
+            }
             continue
         }
-        if {[lsort -stride 2 [dict get $values $key conditions]] ne [lsort -stride 2 $conditions]} {
-            lappend misses "$key: run at [dict get $values $key conditions], not at $conditions"
-            continue
-        }
-        if {[dict exists $values $key failed]} {
-            lappend misses "$key: [dict get $values $key failed]"
-            continue
-        }
+
         set figures [expr {[dict exists $values $key figures] ? [dict get $values $key figures] : {}}]
         if {![dict exists $gridCases $name]} {
             lappend lines [measured $key $name $figures misses]
             continue
         }
-        foreach row [dict get $gridCases $name rows] {
+        foreach row [case_rows $name $process $corners $rows] {
             set entry [dict get $rows $row]
-            if {[dict exists $entry corners]} {
-                set allowed [lmap corner $corners {
-                    if {[lindex $corner 0] ni [dict get $entry corners]} continue
-                    lindex $corner 1
-                }]
-                if {$process ni $allowed} {
-                    continue
-                }
-            }
             set figure [lindex [split [dict get $entry figure] .] 1]
             set stretch [expr {[dict exists $entry stretch] && [dict get $entry stretch]}]
             if {![dict exists $figures $figure]} {
@@ -603,9 +601,35 @@ proc judge {resultsPath limitsPath ownPath} {
         lappend lines "worst $row: $value$unit at $key, margin [format %.4g $room]$unit\
             (limit [limit_text $entry])"
         set rowMisses [llength [lsearch -all -glob [concat $misses $stretchMisses] "$row at *"]]
+        if {[dict exists $pointMisses $row]} {
+            incr rowMisses [dict get $pointMisses $row]
+        }
         lappend table [list $row [limit_text $entry] $value $key [format %.4g $room] $rowMisses]
     }
     return [list $lines $misses $stretchMisses [llength $expected] $judged $run $table $values $windows $windowRows]
+}
+
+# the rows that a grid case judges at a process, leaving out those that run at other corners
+proc case_rows {name process corners rows} {
+    global gridCases
+    if {![dict exists $gridCases $name]} {
+        return {}
+    }
+    set found {}
+    foreach row [dict get $gridCases $name rows] {
+        set entry [dict get $rows $row]
+        if {[dict exists $entry corners]} {
+            set allowed [lmap corner $corners {
+                if {[lindex $corner 0] ni [dict get $entry corners]} continue
+                lindex $corner 1
+            }]
+            if {$process ni $allowed} {
+                continue
+            }
+        }
+        lappend found $row
+    }
+    return $found
 }
 
 # a figure of a case at the named corners, which has no limit

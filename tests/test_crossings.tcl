@@ -350,6 +350,27 @@ test failed-point "a point whose run failed is a miss" -body {
     list $status [regexp {(?n)^miss divide_2ghz lrlc tt 27 C 0.8 V: signoff sim exited 2$} $output]
 } -result {1 1}
 
+test failed-point-table "a point whose run failed counts as a miss of its row in the tables" -body {
+    set dest [file join $scratch tables-failed]
+    file delete -force $dest
+    set path [results tables-failed {{fmin_lowpower lrlc tt 27 0.8} absent} \
+        "fmin_lowpower\tlrlc\ttt\t27\t0.8\tvfbb 0.4 cload 10e-15\t-\tsignoff sim exited 1\n"]
+    exec tclsh [file join $root char crossings.tcl] tables $path $limits $own $dest
+    set rows [read [set file [open [file join $dest crossings.tsv]]]]
+    close $file
+    regexp -line {^fmin_lowpower\t.*\t1$} $rows
+} -result 1
+
+test not-run-table "a point that was not run counts as a miss of its row in the tables" -body {
+    set dest [file join $scratch tables-not-run]
+    file delete -force $dest
+    set path [results tables-not-run {{fmin_lowpower lrlc tt 27 0.8} absent}]
+    exec tclsh [file join $root char crossings.tcl] tables $path $limits $own $dest
+    set rows [read [set file [open [file join $dest crossings.tsv]]]]
+    close $file
+    regexp -line {^fmin_lowpower\t.*\t1$} $rows
+} -result 1
+
 test failed-with-figures "a point that failed and has figures fails" -body {
     lassign [judge [results failed-figures {} \
         "divide_2ghz\tlrlc\ttt\t27\t0.8\tvfbb 0.4 fin 2.0e9 cload 10e-15\t-\tsignoff sim exited 2\n"]] status output

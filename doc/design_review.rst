@@ -878,3 +878,22 @@ and at the closing commit of this section).
        ``tests/test_datasheet.tcl``, and ``run-good`` and ``commit-*`` in
        ``tests/test_crossings.tcl``, whose scratch commits have the hashes
        48e9160, 0574222 and 9267885.
+   * - 67
+     - ``make crossings`` at c27973e, the first run with the judge of rows
+       52 and 53, failed the fmin point at tt, 125 C and 0.8 V on the lrlc
+       extraction. One bisection step (2.37 MHz) stopped with "Timestep
+       too small" at ``xdut.q.t0``, the bench took it as a failure to
+       divide, and signoff left fmin_lowpower unmeasured there. The same
+       deck on the lrlc extraction of an earlier checkout, with the same
+       capacitors in another order, ran every step.
+     - medium
+     - None in this change. Listed as ``plan:crossing:fmin_lowpower``. The
+       point now fails, where the judge before row 52 would have taken
+       the printed 2.46 MHz. The bench must hold its step whatever the
+       order of the netlist, and a stopped step must not count as a
+       verdict.
+     - ``make crossings`` at c27973e (14 misses, 13 of them as at
+       c8d3387), ngspice by hand on both lrlc netlists, and
+       ``failed-point-table`` and ``not-run-table`` in
+       ``tests/test_crossings.tcl``, which count such a point in its
+       row's misses in the committed table.

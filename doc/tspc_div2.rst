@@ -579,6 +579,23 @@ ff and 125 C in the low-power mode is 4.37 MHz at 0.55 V, 3.52 MHz at
 signoff's netlist at 1b14b91), below its 7.23 MHz at 0.8 V, because VPB
 stays at 0.4 V and the PMOS bodies lose forward bias as the supply drops.
 
+``make crossings`` ran again at commit c27973e (four jobs, 530 runs), after
+the judge began to fail a point whose ``signoff sim`` fails and to bind
+each point to its own run (design review rows 52 and 53). Every figure
+judged was the same as at c8d3387, and one point more missed. At tt,
+125 C and 0.8 V on the lrlc extraction, one step of the fmin bisection
+(2.37 MHz) stopped at 5.59 us with "Timestep too small" at node
+``xdut.q.t0``. signoff reported fmin_lowpower unmeasured there and exited 1,
+although the log still printed 2.46 MHz, because the bench took the
+stopped step as a failure to divide. We ran the same deck by hand with
+ngspice on the lrlc extraction of the earlier run, whose capacitors Magic
+wrote in another order with the same values, and every step ran to its
+end with the same 2.46 MHz. So our Magic extraction is not reproducible
+line for line, and at that point the bench's step is close enough to a
+convergence failure that the order of the matrix decides it. The miss is
+listed as ``plan:crossing:fmin_lowpower``, and the committed crossings
+tables come from this run.
+
 Where the cell stops working, from these runs and from ``signoff sim`` of
 the divide bench on signoff's netlist at 625106f, in steps of 20 mV:
 

@@ -295,8 +295,8 @@ proc run_figures {folder point} {
 
 # Why the signoff sim of a point failed, or nothing. signoff sim exits 1 as well when a row of the
 # bench misses, as the 3 GHz rows do at a 2 GHz point that stops dividing, and such a point is
-# judged here on its figures. So exit 1 passes only where signoff names a missed row that gates
-# and the run's own figure misses that row too.
+# judged here on its figures. So exit 1 passes only where signoff measured every row, names a
+# missed row that gates, and the run's own figure misses that row too.
 proc sim_failure {exit output bench figures} {
     global rows
     if {$exit eq "0"} {
@@ -307,6 +307,11 @@ proc sim_failure {exit output bench figures} {
     }
     if {$exit != 1} {
         return "signoff sim exited $exit"
+    }
+
+    # a row without a value means a run that gave none, as a stopped transient does
+    foreach {- row} [regexp -all -inline -line {^row (\S+), not measured: } $output] {
+        return "signoff sim exited 1, and the row $row is not measured"
     }
     foreach {- row} [regexp -all -inline -line {^row (\S+), missed: } $output] {
         if {![dict exists $rows $row] || ([dict exists $rows $row stretch] && [dict get $rows $row stretch])} {

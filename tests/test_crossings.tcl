@@ -504,6 +504,15 @@ test sim-exit-1-miss "a run that exits 1 for a row that its figures miss is judg
         [regexp {(?n), 1 misses$} $output]
 } -result {1 1 1}
 
+test sim-exit-1-unmeasured "a run that exits 1 with a row not measured is a miss, even beside a row its figures miss" -body {
+    lassign [crossings exit-1-unmeasured {
+        MATCH divide_nominal/hrhc/ss_-40_1.08 EXIT 1 FIGURES {divides 1 duty_pct 44.99 power_uw 180}
+        SAY {{row duty_3ghz, missed: 44.99 % (at least 45, at most 55) at ss_cold}
+            {row power_3ghz, not measured: 1 of 1 runs gave no value: at ss_cold, ngspice: doAnalyses: TRAN:  Timestep too small}}
+    }] status output
+    list $status [regexp {(?n)^miss divide_nominal hrhc ss -40 C 1.08 V: signoff sim exited 1, and the row power_3ghz is not measured$} $output]
+} -result {1 1}
+
 test sim-exit-2 "a run that exits 2 is a miss" -body {
     lassign [crossings exit-2 {MATCH fmax_nominal/signoff/ss_-40_1.2 EXIT 2}] status output
     list $status [regexp {(?n)^miss fmax_nominal signoff ss -40 C 1.2 V: signoff sim exited 2$} $output]

@@ -229,10 +229,9 @@ proc printed {log text} {
     return $found
 }
 
-# The figures of the point's own run. signoff sim writes it to spec/BENCH/CORNER_NAME_VALUE...,
-# and ngspice prints the deck's title (process, supply, temperature) on every Circuit and Reset
-# line of the log, and the temperature of every analysis. All of them must be the point's, or the
-# log belongs to another run.
+# The figures of the point's own run, which signoff sim writes to spec/BENCH/CORNER_NAME_VALUE...
+# The folder, every title and analysis of the log and the last parameters of the deck must all
+# be the point's, or the run belongs to another point.
 proc run_figures {folder point} {
     lassign $point name netlist process temp vdd conditions bench corner
     set logs [glob -nocomplain -directory [file join $folder spec] -- */*/run.log]
@@ -264,19 +263,19 @@ proc run_figures {folder point} {
 
     # the log
     set text [slurp $log]
-    set circuits [regexp -all -inline -line {^(?:Circuit:|Reset re-loads circuit) (.*)$} $text]
-    set analyses [regexp -all -inline -line {Doing analysis at TEMP = (\S+)} $text]
-    if {![llength $circuits] || ![llength $analyses]} {
+    lassign [log_states $log $text] titles analyses
+    if {![llength $titles] || ![llength $analyses]} {
         error "$log names no circuit or holds no analysis"
     }
-    foreach {- circuit} $circuits {
-        set circuit [string trim $circuit]
-        if {![regexp -nocase {^\* run at ([a-z]+), (\S+) V, (\S+) C(, .*)?$} $circuit -> ranProcess ranVdd ranTemp] ||
-                $ranProcess ne $process || ![same $ranVdd $vdd] || ![same $ranTemp $temp]} {
+    foreach title $titles {
+        lassign $title line ranProcess ranVdd ranTemp
+        if {$ranProcess ne $process || ![same $ranVdd $vdd] || ![same $ranTemp $temp]} {
+            set circuit [string trim [regsub {^(Circuit:|Reset re-loads circuit) } $line ""]]
             error "$log is of the circuit \"$circuit\", not of $process at $vdd V and $temp C"
         }
     }
-    foreach {- value} $analyses {
+    foreach analysis $analyses {
+        lassign $analysis line value
         if {![same $value $temp]} {
             error "$log holds an analysis at $value C, not at $temp C"
         }

@@ -76,6 +76,31 @@ proc deck_param {deck name} {
     return $found
 }
 
+# What a signoff run.log states of its run. ngspice prints the deck's title, in which signoff
+# names process, supply, temperature and capacitors, on every Circuit and Reset line, and the
+# temperature of every analysis. Returns the titles as {line process vdd temp cap} (cap typ where
+# the title names none) and the analyses as {line temp}; a line of either kind that cannot be
+# read is an error.
+proc log_states {log text} {
+    set titles {}
+    set analyses {}
+    foreach line [split $text \n] {
+        if {[regexp {^(Circuit:|Reset re-loads)} $line]} {
+            if {![regexp {^(?:Circuit:|Reset re-loads circuit) \* run at (\w+), (\S+) v, (\S+) c(?:, cap (\w+))?$} \
+                    $line -> process vdd temp cap] || ![finite $vdd] || ![finite $temp]} {
+                error "$log: cannot read \"$line\""
+            }
+            lappend titles [list $line $process $vdd $temp [expr {$cap eq "" ? "typ" : $cap}]]
+        } elseif {[string match "Doing analysis*" $line]} {
+            if {![regexp {^Doing analysis at TEMP = (\S+) and TNOM = \S+$} $line -> temp] || ![finite $temp]} {
+                error "$log: cannot read \"$line\""
+            }
+            lappend analyses [list $line $temp]
+        }
+    }
+    return [list $titles $analyses]
+}
+
 # a, b and c
 proc words {items} {
     if {[llength $items] < 2} {

@@ -343,40 +343,31 @@ proc conditions {deck corners} {
     return $found
 }
 
-# The log of a run must come from the deck asked for. ngspice prints the deck's title, in
-# which signoff names process, supply, temperature and capacitors, on every Circuit and
-# Reset line, and the temperature of every analysis. A log without either fails.
+# The log of a run must come from the deck asked for, in every Circuit and Reset line and
+# every analysis. A log without either fails.
 proc log_conditions {log asked where} {
-    set titles 0
-    set analyses 0
-    foreach line [split [slurp $log] \n] {
-        if {[regexp {^(Circuit:|Reset re-loads)} $line]} {
-            if {![regexp {^(?:Circuit:|Reset re-loads circuit) \* run at (\w+), (\S+) v, (\S+) c(?:, cap (\w+))?$} \
-                    $line -> process vdd temp cap] || ![finite $vdd] || ![finite $temp]} {
-                fail "$log: cannot read \"$line\""
-            }
-            set found [dict create process $process vdd $vdd temp $temp cap [expr {$cap eq "" ? "typ" : $cap}]]
-            set phrase "names"
-            incr titles
-        } elseif {[string match "Doing analysis*" $line]} {
-            if {![regexp {^Doing analysis at TEMP = (\S+) and TNOM = \S+$} $line -> temp] || ![finite $temp]} {
-                fail "$log: cannot read \"$line\""
-            }
-            set found [dict replace $asked temp $temp]
-            set phrase "simulates at"
-            incr analyses
-        } else {
-            continue
-        }
-        set differs [mismatch $found $asked]
+    if {[catch {log_states $log [slurp $log]} states]} {
+        fail $states
+    }
+    lassign $states titles analyses
+    foreach title $titles {
+        lassign $title line process vdd temp cap
+        set differs [mismatch [dict create process $process vdd $vdd temp $temp cap $cap] $asked]
         if {[llength $differs]} {
-            fail "$log $phrase [lindex $differs 0] in \"$line\", and $where asks for [lindex $differs 1]"
+            fail "$log names [lindex $differs 0] in \"$line\", and $where asks for [lindex $differs 1]"
         }
     }
-    if {!$titles} {
+    foreach analysis $analyses {
+        lassign $analysis line temp
+        set differs [mismatch [dict replace $asked temp $temp] $asked]
+        if {[llength $differs]} {
+            fail "$log simulates at [lindex $differs 0] in \"$line\", and $where asks for [lindex $differs 1]"
+        }
+    }
+    if {![llength $titles]} {
         fail "$log holds no Circuit line, so its run cannot be told"
     }
-    if {!$analyses} {
+    if {![llength $analyses]} {
         fail "$log holds no analysis, so its temperature cannot be told"
     }
 }

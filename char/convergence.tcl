@@ -16,14 +16,8 @@ proc stepdiv {deck} {
 
 # the step divisor that a run used, from the deck that signoff wrote beside its log
 proc run_stepdiv {deck} {
-    if {![file isfile $deck]} {
-        fail "$deck is missing, so the step of its run is unknown"
-    }
     if {[catch {deck_param $deck stepdiv} found]} {
-        if {[string match "*alters stepdiv*" $found]} {
-            fail "$found, so the step of its run is unknown"
-        }
-        fail $found
+        fail "$found, so the step of its run is unknown"
     }
     lassign $found value line
     if {$value <= 0} {

@@ -4,22 +4,9 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests files.tcl]
 set cases [file join $root tests cases benches]
 set scratch [file join $root build test benches]
-
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
-
-proc spit {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
 
 # a bench deck with its title and .end taken off
 proc body {deck} {

@@ -3,22 +3,9 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests files.tcl]
 set scratch [file join $root build test convergence]
 set cases [file join $root tests cases convergence]
-
-proc spit {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
-
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 # a signoff sim folder holding one deck and one run.log a place, the deck at a step divisor
 proc folder {name logs divisor} {

@@ -4,17 +4,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests files.tcl]
 set scratch [file join $root build test crossings]
 set cases [file join $root tests cases crossings]
 set limits [file join $cases limits.toml]
 set own [file join $cases own.toml]
-
-proc spit {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
 
 # every point of the study on the two corners of limits.toml, with good figures
 proc good_points {} {

@@ -3,27 +3,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests files.tcl]
 set fixtures [file join $root tests fixtures datasheet]
 set scratch [file join $root build test datasheet]
 file delete -force $scratch
 file mkdir $scratch
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc sha256 {path} {
-    return [lindex [exec sha256sum $path] 0]
-}
 
 # The stamp writer's list of the tree's sources and of those off HEAD, taken once. Every run under
 # test gets a stamp made of them, and its report.json a list of what it read, because both follow

@@ -3,27 +3,11 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests files.tcl]
 set cases [file join $root tests cases verdict]
 set scratch [file join $root build test verdict]
 file delete -force $scratch
 file mkdir $scratch
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc sha256 {path} {
-    return [lindex [exec sha256sum $path] 0]
-}
 
 # the files of one folder laid over another
 proc overlay {from to} {

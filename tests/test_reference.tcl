@@ -86,16 +86,7 @@ proc keys_of {name} {
 
 # the README's Reference part, or {} without one
 proc reference_part {text} {
-    set start [string first "\n## Reference\n" $text]
-    if {$start < 0} {
-        return {}
-    }
-    set part [string range $text [expr {$start + 1}] end]
-    set end [string first "\n## " [string range $part 1 end]]
-    if {$end >= 0} {
-        set part [string range $part 0 $end]
-    }
-    return $part
+    return [section $text Reference]
 }
 
 # the part's subsections, {heading text ...} in order

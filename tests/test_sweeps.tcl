@@ -3,19 +3,14 @@
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests files.tcl]
 set cases [file join $root tests cases sweeps]
 set scratch [file join $root build test sweeps]
 set script [file join $root char sweeps.tcl]
 
+# sweeps.tcl brings the readers' slurp, which takes the place of the tests' own
 set sweepsLibrary 1
 source $script
-
-proc spit {path text} {
-    file mkdir [file dirname $path]
-    set file [open $path w]
-    puts -nonewline $file $text
-    close $file
-}
 
 proc case {name} {
     global cases

@@ -701,9 +701,10 @@ and at the closing commit of this section).
      - high
      - A point whose ``signoff sim`` exits other than 0 fails, with the
        reason in the results table. Exit 1 stands only where signoff
-       names a missed row that gates and the run's own figure misses it
-       too, as at a 2 GHz point that stops dividing.
-     - ``sim-exit-*``, ``failed-point`` and ``failed-with-figures`` in
+       measured every row, names a missed row that gates and the run's own
+       figure misses it too, as at a 2 GHz point that stops dividing.
+     - ``sim-exit-*`` (``sim-exit-1-unmeasured`` for a row not measured
+       beside a real miss), ``failed-point`` and ``failed-with-figures`` in
        ``tests/test_crossings.tcl``, on a stand-in ``signoff``
        (``tests/cases/crossings/bin/signoff``), and ``make crossings`` at
        98faab6 on the real one: 530 points, none failed, and each of the

@@ -81,7 +81,7 @@ until it has. Other targets:
 | `make signoff-part ONLY=...` | some checks or groups of signoff (`signoff run --only`), written to `build/signoff/part/` so that the stamped run stays |
 | `make verdict` | prints the stamped run's verdict and the number of open rows again |
 | `make probes` | the schematic probes of the design review (`char/probes/`), outside CI |
-| `make crossings` | outside CI: the divider's rows on three extracted netlists (the one signoff extracts, and `char/extract.tcl`'s extractions in the kit's hrhc and lrlc styles) at every process of cornerMOSlv.lib at -40, 27 and 125 C, each at its mode's supply and 10 % below and above; fmin at 125 C only; fmax, mode and the largest equal clock edge at 10 MHz (`benches/edge_limit.sp`) at the seven named corners. Every run is a `signoff sim` of its own with one thread, `CROSSINGS_JOBS` at a time (default one a core), and prints a line when it ends. `char/crossings.tcl` then judges every figure against its row of `signoff/hantile.limits.toml` and ends with its count of misses, which make reports as a failure. A point is a miss where its `signoff sim` fails (exit 1 stands only where signoff names a missed row that the run's own figures miss too), where its figure is not a finite decimal number, or where its run folder, deck or log states another bench, process, supply, temperature or condition. The 530 runs at c8d3387 took 33 minutes with `CROSSINGS_JOBS=5` on an 8-core machine, the fmin searches about 75 s each |
+| `make crossings` | outside CI: the divider's rows on three extracted netlists (the one signoff extracts, and `char/extract.tcl`'s extractions in the kit's hrhc and lrlc styles) at every process of cornerMOSlv.lib at -40, 27 and 125 C, each at its mode's supply and 10 % below and above; fmin at 125 C only; fmax, mode and the largest equal clock edge at 10 MHz (`benches/edge_limit.sp`) at the seven named corners. Every run is a `signoff sim` of its own with one thread, `CROSSINGS_JOBS` at a time (default one a core), and prints a line when it ends. `char/crossings.tcl` then judges every figure against its row of `signoff/hantile.limits.toml` and ends with its count of misses, which make reports as a failure. A point is a miss where its `signoff sim` fails (exit 1 stands only where signoff measured every row and names a missed row that the run's own figures miss too), where its figure is not a finite decimal number, or where its run folder, deck or log states another bench, process, supply, temperature or condition. The 530 runs at c8d3387 took 33 minutes with `CROSSINGS_JOBS=5` on an 8-core machine, the fmin searches about 75 s each |
 | `make crossings-tables` | writes the tables of the last `make crossings` to `doc/datasheet/data/` (each row's worst point and its misses, the fmin windows, the edge limits, the rows at the named corners), each naming its run; `tools/pending.tcl` reads the first to keep `plan:crossing:` rows honest |
 | `make convergence` | outside CI: the fmin, edge and edge_limit benches at ff_hot (edge also at ss_cold) with their own maximum step and with half of it, failing when any verdict changes or when the fine run's `stepdiv`, read from its own deck, is not twice the coarse run's (`char/convergence.tcl`); the CI budget page records the run |
 

@@ -615,7 +615,7 @@ dict for {shape names} $covered {
     set where [expr {$where eq $corners ? "at every corner" : "at [words $where]"}]
     dict lappend scopes "$where $modes" $shape
 }
-set clock "clock, full swing, edge times from 10 to 90 %."
+set clock "clock, full swing, 50 % duty, edge times from 10 to 90 %."
 dict for {scope group} $scopes {
     append clock " Divides at $clock_mhz MHz [shape_words $group], $scope."
 }
@@ -967,6 +967,12 @@ proc negatives {} {
 source [file join [file dirname [info script]] tspc_div2_study.tcl]
 append clock " The search of `make crossings` at 10 MHz divided with equal edges of $edge_words at every\
     named corner in both modes."
+
+# CLK duty, which every testbench holds at 50 %
+set duty_ghz "[format %g [expr {[dict get [field duty_3ghz at] fin] / 1e9}]] GHz"
+append clock " Every row is measured with a 50 % CLK. At the ss corners the output duty at $duty_ghz in\
+    [mode_of duty_3ghz] mode follows the CLK duty. A CLK a few points from 50 % puts it outside\
+    [limit duty_3ghz] [field duty_3ghz unit] (duty_3ghz), and further off the cell stops dividing $duty_ghz."
 
 # page
 if {$netlist eq "layout"} {

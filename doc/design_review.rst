@@ -898,3 +898,9 @@ and at the closing commit of this section).
        ``failed-point-table`` and ``not-run-table`` in
        ``tests/test_crossings.tcl``, which count such a point in its
        row's misses in the committed table.
+   * - 68
+     - The Ports tables gave CLK no duty. Every bench applies 50 %, and at
+       ss the output duty at 3 GHz follows it.
+     - low
+     - The CLK rows of both Ports tables state it.
+     - ``div-clock`` and ``layout-clock`` in ``tests/test_datasheet.tcl``.

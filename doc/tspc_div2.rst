@@ -27,7 +27,7 @@ Ports
      - Function
    * - CLK
      - input
-     - clock, full swing; divides with 20 ns edges (10 to 90 %) at 20 MHz and 40 ns edges at 10 MHz, the longest tested, see Clock edges
+     - clock, full swing, 50 % duty. It divides with 20 ns edges (10 to 90 %) at 20 MHz and with 40 ns edges at 10 MHz, the longest tested (see Clock edges). Every row is measured with a 50 % CLK. At the ss corners the output duty at 3 GHz in nominal mode follows the CLK duty. A CLK a few points from 50 % puts it outside 45 to 55 % (duty_3ghz), and further off the cell stops dividing 3 GHz.
    * - Q
      - output
      - divided clock, buffered

@@ -404,7 +404,7 @@ test div-lead "the lead names the netlist and the run" -body {
 test div-clock "CLK states the edges that every corner divided with in both modes" -body {
     divide
     line_of {^\| CLK \| input \| .*$}
-} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. |}}
+} -result {{| CLK | input | clock, full swing, 50 % duty, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. Every row is measured with a 50 % CLK. At the ss corners the output duty at 3 GHz in nominal mode follows the CLK duty. A CLK a few points from 50 % puts it outside 45 to 55 % (duty_3ghz), and further off the cell stops dividing 3 GHz. |}}
 
 # the study's sections from the tables of make crossings and make characterise
 proc study_refused {pattern data} {
@@ -786,7 +786,7 @@ test div-edge-fails-once "an edge row that does not divide at one corner is stat
     lassign [divide $run] failed written
     list $failed $written [line_of {^\| CLK \|.*$}] [line_of {^\| edge_slowfall_lowpower \| divides,.*$}] \
         [lindex [line_of {^(Outside the limit|Every value).*$}] 0]
-} -result {0 1 {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise and a 0.024 ns fall, at every corner in both modes. Divides at 20 MHz with a 0.024 ns rise and a 20 ns fall, at every corner in nominal mode. In low-power mode with a 0.024 ns rise and a 20 ns fall (edge_slowfall_lowpower), it does not divide at ss_cold and divides at the other corners. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. |}} {{| edge_slowfall_lowpower | divides, 0.024 / 20 | divides, 0.024 / 20 | does not divide, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 |}} {Outside the limit: edge_slowfall_lowpower at ss_cold.}}
+} -result {0 1 {{| CLK | input | clock, full swing, 50 % duty, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise and a 0.024 ns fall, at every corner in both modes. Divides at 20 MHz with a 0.024 ns rise and a 20 ns fall, at every corner in nominal mode. In low-power mode with a 0.024 ns rise and a 20 ns fall (edge_slowfall_lowpower), it does not divide at ss_cold and divides at the other corners. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. Every row is measured with a 50 % CLK. At the ss corners the output duty at 3 GHz in nominal mode follows the CLK duty. A CLK a few points from 50 % puts it outside 45 to 55 % (duty_3ghz), and further off the cell stops dividing 3 GHz. |}} {{| edge_slowfall_lowpower | divides, 0.024 / 20 | divides, 0.024 / 20 | does not divide, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 | divides, 0.024 / 20 |}} {Outside the limit: edge_slowfall_lowpower at ss_cold.}}
 
 test div-edge-off "an edge run whose applied edges were off judges nothing, and the page says so" -body {
     run_with edge_off spec/values.csv {^edge_slowfall_lowpower,ss_cold .*\n} {}
@@ -1084,7 +1084,7 @@ test layout-tcq "the extracted run gives clock-to-Q at every corner and its cros
 test layout-clock "the extracted run's CLK states every edge shape at every corner in both modes" -body {
     extracted
     line_of {^\| CLK \|.*$}
-} -result {{| CLK | input | clock, full swing, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. |}}
+} -result {{| CLK | input | clock, full swing, 50 % duty, edge times from 10 to 90 %. Divides at 20 MHz with a 20 ns rise and fall and with a 20 ns rise or fall alone (the other edge 0.024 ns), at every corner in both modes. The search of `make crossings` at 10 MHz divided with equal edges of 32.5 ns at every named corner in both modes. Every row is measured with a 50 % CLK. At the ss corners the output duty at 3 GHz in nominal mode follows the CLK duty. A CLK a few points from 50 % puts it outside 45 to 55 % (duty_3ghz), and further off the cell stops dividing 3 GHz. |}}
 
 test schematic-no-picture "the schematic run shows no layout" -body {
     divide

@@ -537,6 +537,19 @@ if {[llength $frequencies] != 1} {
 }
 set clock_mhz [format %g [expr {[lindex $frequencies 0] / 1e6}]]
 
+# a condition of the row's runs, and its input frequency in words
+proc condition {name key} {
+    set at [field $name at]
+    if {![dict exists $at $key] || ![finite [dict get $at $key]]} {
+        fail "the row $name sets no $key"
+    }
+    return [dict get $at $key]
+}
+
+proc ghz {name} {
+    return "[format %g [expr {[condition $name fin] / 1e9}]] GHz"
+}
+
 # the rows' mode from their body bias, as the bench takes it
 proc mode_of {name} {
     set at [field $name at]
@@ -789,12 +802,6 @@ append duty "\nThe largest difference is $worst_apart points ($worst_corner), ag
 
 # clock to Q at every corner it runs
 set tcq_corners [runs tcq_3ghz]
-set tcq_at [field tcq_3ghz at]
-foreach key {fin cload} {
-    if {![dict exists $tcq_at $key] || ![finite [dict get $tcq_at $key]]} {
-        fail "the row tcq_3ghz sets no $key"
-    }
-}
 set delays {}
 foreach corner $corners {
     if {$corner ni $tcq_corners} {
@@ -803,8 +810,8 @@ foreach corner $corners {
         lappend delays [fmt [dict get $run values tcq_3ghz $corner]]
     }
 }
-set tcq "The delay from a CLK rising edge to the Q rising edge that it causes, at [format %g [expr {[dict get $tcq_at fin] / 1e9}]] GHz\
-    in [mode_of tcq_3ghz] mode into [format %g [expr {[dict get $tcq_at cload] * 1e15}]] fF, is the row tcq_3ghz of $made:\n\n"
+set tcq "The delay from a CLK rising edge to the Q rising edge that it causes, at [ghz tcq_3ghz]\
+    in [mode_of tcq_3ghz] mode into [format %g [expr {[condition tcq_3ghz cload] * 1e15}]] fF, is the row tcq_3ghz of $made:\n\n"
 append tcq "| | [join $corners { | }] |\n|---|[string repeat ---| [llength $corners]]\n"
 append tcq "| Q rising (ps) | [join $delays { | }] |\n"
 
@@ -969,7 +976,7 @@ append clock " The search of `make crossings` at 10 MHz divided with equal edges
     named corner in both modes."
 
 # CLK duty, which every testbench holds at 50 %
-set duty_ghz "[format %g [expr {[dict get [field duty_3ghz at] fin] / 1e9}]] GHz"
+set duty_ghz [ghz duty_3ghz]
 append clock " Every row is measured with a 50 % CLK. At the ss corners the output duty at $duty_ghz in\
     [mode_of duty_3ghz] mode follows the CLK duty. A CLK a few points from 50 % puts it outside\
     [limit duty_3ghz] [field duty_3ghz unit] (duty_3ghz), and further off the cell stops dividing $duty_ghz."

@@ -812,6 +812,22 @@ test div-tcq-twice "a clock-to-Q cross-check with two figures fails" -body {
     refused {holds 2 clock-to-Q figures} {} [xcheck_with tcq_twice tcq.txt {^(tcq tt: .*)$} "\\1\n\\1"]
 } -result ok
 
+# a row that gives the page a condition of its runs, run and configured without it
+test div-duty-no-fin "a duty_3ghz row and runs without fin fail" -body {
+    set run [run_with duty_no_fin spec/values.csv {^(duty_3ghz,\S+ cload=1e-14) fin=3000000000\.0} {\1}]
+    refused {the row duty_3ghz sets no fin} $run {} [config_with duty_no_fin tspc_div2.limits.toml {^(max = 55\nunit = "%"\n)at = .*$} {\1at = {vfbb = 0.0, cload = 10e-15}}]
+} -result ok
+
+test div-tcq-no-fin "a tcq_3ghz row and runs without fin fail" -body {
+    set run [run_with tcq_no_fin spec/values.csv {^(tcq_3ghz,\S+ cload=1e-14) fin=3000000000\.0} {\1}]
+    refused {the row tcq_3ghz sets no fin} $run {} [config_with tcq_no_fin tspc_div2.toml {^(stretch = true\n)at = \{vfbb = 0\.0, fin = 3\.0e9, cload = 10e-15\}$} {\1at = {vfbb = 0.0, cload = 10e-15}}]
+} -result ok
+
+test div-tcq-no-cload "a tcq_3ghz row and runs without cload fail" -body {
+    set run [run_with tcq_no_cload spec/values.csv {^(tcq_3ghz,\S+) cload=1e-14} {\1}]
+    refused {the row tcq_3ghz sets no cload} $run {} [config_with tcq_no_cload tspc_div2.toml {^(stretch = true\n)at = \{vfbb = 0\.0, fin = 3\.0e9, cload = 10e-15\}$} {\1at = {vfbb = 0.0, fin = 3.0e9}}]
+} -result ok
+
 test div-tcq-missing-row "a configuration without tcq_3ghz fails" -body {
     refused {has no row tcq_3ghz} {} {} [config_with no_tcq tspc_div2.toml {^cell = "tspc_div2"\n(unit = "ps")$} "cell = \"prim_inv_1x\"\n\\1"]
 } -result ok
